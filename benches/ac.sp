@@ -1,0 +1,49 @@
+tia ac: transimpedance, bandwidth and peaking at the output buffer
+.include spice/tia_top.spice
+.include benches/fixture.inc
+.param code=8
+ipd 0 in dc 0 ac 1
+
+.control
+op
+let istack_left = 1e6*@n.xtia.xcore.xm1.nsg13_lv_nmos[ids]
+let istack_right = 1e6*@n.xtia.xcore.xm5.nsg13_lv_nmos[ids]
+let g_left = 1e3*@n.xtia.xcore.xm1.nsg13_lv_nmos[gm] + 1e3*@n.xtia.xcore.xm2.nsg13_lv_pmos[gm]
+let g_right = 1e3*@n.xtia.xcore.xm5.nsg13_lv_nmos[gm] + 1e3*@n.xtia.xcore.xm6.nsg13_lv_pmos[gm]
+let pair_vov = @n.xtia.xout.xm1.nsg13_lv_nmos[vgs] - @n.xtia.xout.xm1.nsg13_lv_nmos[vth]
+let pair_margin = @n.xtia.xout.xm1.nsg13_lv_nmos[vds] - @n.xtia.xout.xm1.nsg13_lv_nmos[vdss]
+let tail_margin = @n.xtia.xout.xmt.nsg13_lv_nmos[vds] - @n.xtia.xout.xmt.nsg13_lv_nmos[vdss]
+let fol_n_margin = @n.xtia.xhp.xm9.nsg13_lv_nmos[vds] - @n.xtia.xhp.xm9.nsg13_lv_nmos[vdss]
+let fol_p_margin = abs(@n.xtia.xhp.xm10.nsg13_lv_pmos[vds]) - abs(@n.xtia.xhp.xm10.nsg13_lv_pmos[vdss])
+let bias_n_headroom = vdd - v(xtia.vbsn)
+let bias_p_headroom = v(xtia.vbsp)
+let v1_dc = v(xtia.v1)
+let v2_margin = vdd - v(xtia.v2)
+echo "istack_left_ua = $&istack_left"
+echo "istack_right_ua = $&istack_right"
+echo "g_left_ms = $&g_left"
+echo "g_right_ms = $&g_right"
+echo "pair_vov_v = $&pair_vov"
+echo "pair_margin_v = $&pair_margin"
+echo "tail_margin_v = $&tail_margin"
+echo "follower_n_margin_v = $&fol_n_margin"
+echo "follower_p_margin_v = $&fol_p_margin"
+echo "follower_bias_n_headroom_v = $&bias_n_headroom"
+echo "follower_bias_p_headroom_v = $&bias_p_headroom"
+echo "v1_dc_v = $&v1_dc"
+echo "v2_margin_v = $&v2_margin"
+
+ac dec 40 1e5 2e10
+let zdiff = db(v(outp)-v(outn))
+meas ac zt_dbohm find zdiff at=10e6
+meas ac zmax max zdiff from=10e6 to=2e10
+let z3 = zt_dbohm - 3
+meas ac bw when zdiff=z3 cross=last
+let rmon = vdb(monp) - vdb(monn)
+meas ac mon_ratio_db find rmon at=10e6
+let bw_ghz = bw/1e9
+let peak_db = zmax - zt_dbohm
+echo "bw_ghz = $&bw_ghz"
+echo "peak_db = $&peak_db"
+.endc
+.end

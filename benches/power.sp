@@ -1,0 +1,16 @@
+tia power: supply power at zero photocurrent
+.include spice/tia_top.spice
+.include benches/fixture.inc
+.param code=8
+ipd 0 in dc 0
+
+.control
+tran 1n 1u
+meas tran supply_v avg v(vsup) from=0.5u to=1u
+meas tran supply_a avg i(vsup) from=0.5u to=1u
+let current_ma = -1e3*supply_a
+let power = supply_v*current_ma
+echo "i_ma = $&current_ma"
+echo "p_mw = $&power"
+.endc
+.end

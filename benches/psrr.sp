@@ -1,0 +1,20 @@
+tia psrr: supply rejection at 100 MHz, single-ended against differential
+.include spice/tia_top.spice
+.include benches/fixture.inc
+.param code=8
+ipd 0 in dc 0
+
+.control
+alter vsup ac = 1
+ac lin 1 100e6 100e6
+
+let single = abs(v(outp))
+let diff = abs(v(outp)-v(outn))
+let rejection_single = -db(single)
+let rejection_diff = -db(diff)
+let advantage = db(single/diff)
+echo "rejection_single_db = $&rejection_single"
+echo "rejection_diff_db = $&rejection_diff"
+echo "advantage_db = $&advantage"
+.endc
+.end

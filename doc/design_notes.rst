@@ -1,0 +1,90 @@
+Design notes
+============
+
+Each entry is a failure met while the circuit was designed, with its cause and the fix.
+Figures come from schematic simulations at the corner named; the runs are the benches
+of ``signoff/tia.toml`` unless a private bench is named.
+
+Stack current spreads sixteen times, not three
+----------------------------------------------
+
+A self-biased 1u/2.5u inverter at L = 0.13 um carries 4 uA at ss_cold, 25 uA at tt and
+66 uA at ff_hot, and its G spreads from 0.17 to 0.83 mS. At 1.14 V and -40 C the two
+thresholds nearly fill the supply, so the inverter sits in weak inversion. Any current
+that is a fixed fraction of the reference current is therefore wrong by a large factor at
+some corner: a fixed 90 uA trim bleed took all of the cascode current at ss_cold and left
+v1 at 1.1 V. Every current that must scale with the stack (trim bleeds, mid-code bleeds,
+cascode bias, follower bias, input clamp) now comes from ``Iu``, the current of one
+1u/0.13u NMOS at the trip point of a replica of the right half.
+
+Replica inverter without cascodes misplaced the trip point
+-----------------------------------------------------------
+
+A plain diode-connected inverter sets its input devices at 0.6 V of drain voltage, while
+the core's sit at 0.25 V. At L = 0.13 um the difference in drain-induced barrier lowering
+moved the trip point enough to drive 53 uA through rf2 at tt, and the DC loop copied the
+offset to the left half. The replica is now a one-twelfth copy of the cascode inverter with
+its mid-code bleeds, biased from the same cascode gates.
+
+No PMOS diode drops only 0.2 V
+------------------------------
+
+The first cascode bias put a long PMOS diode between vdd and the replica cascode to hold
+v2 0.25 V below vdd. Its threshold is 0.57 V even at L = 4 um, so v2 fell to 0.6 V and the
+feeding NMOS went into triode. vbp now comes from a PMOS replica at four times the core's
+current density with its source on vdd. The NMOS side keeps a long NMOS diode (threshold
+about 0.25 V) under a replica at the core's density.
+
+Complementary follower headroom and speed
+-----------------------------------------
+
+At L = 0.13 um the follower needs Vgs9 + Vsg10 near 1.2 V. At L = 1 um and about 1 uA/um
+it fits in 0.94 V at ss_cold, but its gate capacitance (330 fF on v1 and 600 fF on v2 for
+100u/200u) put poles near 1 GHz inside the TIA loop; the loop gain measured by double
+injection at rf1 had 50 degrees of margin at tt. Halving the follower raised the margin to
+59 degrees at tt and 61 degrees at ss_hot, and the peaking fell from 1.9 to 1.4 dB at tt.
+
+Right half input resistance is 1/G, whatever rf2 is
+-----------------------------------------------------
+
+The follower drives the right half's input, whose resistance is RF2/A = 1/G for a
+high-gain cascode, about 200 ohm at tt. With a follower that fits the headroom, alpha is
+0.3 to 0.5, not the 0.75 to 0.8 of the plan. At low frequency the cross-coupled cascodes
+set the inverting gain (the common mode of v1 and v5 carries the error), so the core still
+works, but the monitor ratio at code 8 came out near 0.75. rf2 is made 1.2 times rf1 (six
+units against five) to bring the ratio to balance near mid-code.
+
+Follower bias from diode replicas was 2:1 out of balance
+--------------------------------------------------------
+
+Diode-connected replicas of M9 and M10 run at 0.2 V less drain voltage than the real
+follower. In weak inversion at L = 1 um that is a factor of two in current, so at ss_cold
+the follower's two halves carried 43 and 16 uA and the difference flowed through rf2. The
+follower bias is now a push-pull replica with its drains on the rails, held on the trip
+point by a small servo amplifier.
+
+DC loop latches with the sink at full current
+---------------------------------------------
+
+At ss_cold the operating point came out with the sink at full current, ``in`` at 0.09 V
+and M1 off. Once the sink draws more than the pedestal plus what the core's PMOS cascode
+can source (about 140 uA at ss_cold), pulling ``in`` down pulls von down too, and the
+loop's sign reverses. The same state follows a photocurrent step from 200 uA to zero,
+because the sink is still set for 200 uA. Two fixes: a series limiter of 360 uA in the
+sink, and a short NMOS clamp at ``in`` whose gate sits on a replica at the trip point, so
+it idles near 2 uA and sources the excess once ``in`` falls about 0.15 V.
+
+Matched dummies on v5 and v6 raised the peaking
+-----------------------------------------------
+
+MOS capacitors sized to the follower's input capacitance on v5 and v6 raised the peaking
+at tt from 2.3 to 2.8 dB. The dummy is the high-pass capacitor into its bias resistor, as
+on v1 and v2, without the follower's gate.
+
+Output pair common mode
+-----------------------
+
+With the pair's gates near 0.9 V the tail had 0.135 V across it at ss_cold against a
+Vdsat of 0.2 V. The gates are biased from vdd (port vbcm of tia_outbuf is tied to vdd in
+tia_top, and tia_bias no longer drives it), and the monitor followers sit on the biased
+gates, because on vop and von their sinks had no headroom.

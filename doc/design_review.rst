@@ -1,0 +1,90 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, working by
+hand from the requirements, the plan and the kit's model cards; nothing was simulated in
+that round. A second reading of the plan later added the last two rows. Each row names the
+bench or row of ``signoff/tia.toml`` that now covers it. Rows that are not met yet stand in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 34 24
+
+   * - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - Output pair DC coupled to vop and von at the trip point: no tail headroom for a short
+       pair at ss_cold, picofarads of gate for a long one; THD 8 to 19 % at ss_cold.
+     - blocks THD, gain, bandwidth
+     - Pair AC coupled (cap_cmim, rppd to its gate bias). The gate bias is vdd, not 0.9 V:
+       at 0.9 V the tail had 0.135 V against 0.2 V of Vdsat at ss_cold.
+     - rows thd, gain, bandwidth at every corner; ac prints pair_vov_v, pair_margin_v,
+       tail_margin_v
+   * - Copy stage not unity (alpha 0.74 to 0.81), so the monitor ratio is 1.23 to 1.36 at
+       code 8, and a trim on the cascode gate voltage moves G only through DIBL.
+     - blocks trim range, the -1 gain
+     - The trim bleeds current into v1 and out of v2, as planned. With the follower that fits
+       the headroom alpha is 0.3 to 0.5, so rf2 is 1.2 times rf1 and the cascodes are narrow,
+       to centre the ratio at mid-code.
+     - rows trim_step, trim_range at every corner; imbalance_mismatch; ac prints
+       mon_ratio_db
+   * - The trim read vop and von, which are not pins; at outp and outn the pair's common-mode
+       rejection hides the core and load mismatch dominates.
+     - blocks the production trim
+     - Matched monitor followers drive monp and monn (on the pair's gates, after the
+       coupling, for headroom); load resistors 60 um^2 each.
+     - trim bench reads monp and monn; rows imbalance and imbalance_mismatch at outp and
+       outn; imbalance_untrimmed printed
+   * - At zero photocurrent the loop reaches only Iped times RF, less than the follower's
+       level error times (A - 1); at ff_hot the OTA floor keeps the sink on.
+     - blocks phase margin at 0 uA
+     - Follower bias from a replica of the right half, held on the trip point by a servo;
+       pedestal with two-sided reach; OTA senses vop and von with long inputs.
+     - row dcr_phase_margin at 0, 100 and 200 uA; row startup at 0 and 200 uA; function
+       rows
+   * - Long input devices put about 0.5 pF on the input and make gm/Id of 3.5 impossible.
+     - likely misses bandwidth and noise
+     - Input devices at L = 0.13 um; weak inversion accepted at ss_cold.
+     - row bandwidth at ss_cold; row noise at ss_hot; ac prints istack_left_ua, g_left_ms
+       and the right half's pair
+   * - The complementary follower needs 1.21 V of Vgs9 + Vsg10 at L = 0.13 um and ss_cold,
+       more than its biases can span in 1.14 V.
+     - blocks the inverting path at ss_cold
+     - Follower at L = 1 um in weak inversion, PMOS in its own well on inb; its gate load is
+       kept to half of what alpha alone asks for, since it sits inside the TIA loop.
+     - rows function and thd at ss_cold; ac prints follower_n_margin_v,
+       follower_p_margin_v and both bias headrooms
+   * - Peaking grows with A = G RF, and G is 1.3 times higher at ff_hot.
+     - likely misses peaking at ff_hot
+     - Loop gain measured by double injection at rf1 during design; the follower's gate
+       load and the cascode width were set for 59 degrees of margin at tt.
+     - row peaking at every corner; rows bandwidth at ss_hot and ss_cold
+   * - A Tian probe at the OTA output would run on a copy of tia_dcr, so a slip in the real
+       loop capacitor would not move the figure.
+     - risk: the row passes on a netlist that is not the product
+     - The pm bench takes the loop gain of the real tia_top by closed-loop inversion,
+       L = Z(10 MHz)/Z(f) - 1, from photocurrent to von, and prints nothing where there is no
+       crossover.
+     - row dcr_phase_margin; the planted fault on the loop capacitor is not built yet
+   * - Transients that start away from their signal mean wait for the DC loop: about
+       1.3 million extra points per corner for a PRBS run.
+     - risk: CI time
+     - Every transient starts from an operating point at its signal mean (func at 50 uA,
+       trim tones at their mean).
+     - CI log time
+   * - A trim current from the fixed reference cannot meet both step and range over the
+       spread of stack current, which is sixteen times on this kit, not three.
+     - blocks trim step or range at the corners
+     - Every bleed follows the stack: the trim and mid-code bleeds are mirrored from sense
+       devices at in and inb, so each half's bleeds are a fixed share of its own input
+       current.
+     - rows trim_step and trim_range at every corner; a mismatch run of the codes bench is
+       not built yet
+   * - The sink range leaves out the offset correction at 200 uA: at ss_cold it needs the
+       pedestal plus 240 uA.
+     - blocks the DC loop at 200 uA with mismatch
+     - Sink sized for pedestal plus 240 uA at ss_cold. A startup run at 200 uA with the
+       worst offset of inb in both polarities is not built yet.
+     - row startup at 200 uA; dcr_phase_margin at 200 uA

@@ -1,0 +1,128 @@
+.subckt tia_bias in inb iref t0 t1 t2 t3 vbn vbp vbsn vbsp i1n i1p i5n i5p vbtail vbmon vbota vbped vbcl vdd vss
+
+* replica of the right half
+* one sixth of the cascode inverter, its cascodes narrowed to the core's mid-code density
+* instead of carrying the bleeds: bleeds fed from Iu made a second stable state in which
+* they cut the replica's own cascodes off
+xmr5 r5 vt vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xmr6 r6 vt vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2
+xmr7 vt vbn r5 vss sg13_lv_nmos w=0.53u l=0.13u ng=1
+xmr8 vt vbp r6 vdd sg13_lv_pmos w=1.33u l=0.13u ng=1
+
+* stack-tracking references
+* one unit at the trip point gives Iu; the nmos side copies it through the pmos mirror
+xmtn pb vt vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmpb pb pb vdd vdd sg13_lv_pmos w=10u l=1u ng=2
+xmtp nb pb vdd vdd sg13_lv_pmos w=10u l=1u ng=2
+xmnb nb nb vss vss sg13_lv_nmos w=4u l=1u ng=1
+
+* bleed references
+* each half's bleeds follow the current of its own input devices, sensed at in and inb;
+* bleeds fed from the replica outran m1 once in fell 30 mV below the trip point at ss_cold
+* and cut the cascode off. 1 Mohm and 1 pF keep the signal out of the bleeds
+xsnl pl in vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xdpl pl pl vdd vdd sg13_lv_pmos w=10u l=1u ng=2
+xspl nl in vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1
+xdnl nl nl vss vss sg13_lv_nmos w=4u l=1u ng=1
+xsnr pr inb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xdpr pr pr vdd vdd sg13_lv_pmos w=10u l=1u ng=2
+xspr nr inb vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1
+xdnr nr nr vss vss sg13_lv_nmos w=4u l=1u ng=1
+xrpl pl plf vss rhigh w=0.5u l=335u
+xcpl plf vdd cap_cmim w=26u l=26u
+xrnl nl nlf vss rhigh w=0.5u l=335u
+xcnl nlf vss cap_cmim w=26u l=26u
+xrpr pr prf vss rhigh w=0.5u l=335u
+xcpr prf vdd cap_cmim w=26u l=26u
+xrnr nr nrf vss rhigh w=0.5u l=335u
+xcnr nrf vss cap_cmim w=26u l=26u
+
+* trim bleed into v1
+* 1.3 Iu fixed and 0.4 Iu a step
+xmi0 i1n plf vdd vdd sg13_lv_pmos w=13u l=1u ng=4
+xmia0 na0 plf vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+xmia1 na1 plf vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+xmia2 na2 plf vdd vdd sg13_lv_pmos w=16u l=1u ng=4
+xmia3 na3 plf vdd vdd sg13_lv_pmos w=32u l=1u ng=8
+xsa0 na0 t0 i1n vss sg13_lv_nmos w=1u l=0.13u ng=1
+xsa1 na1 t1 i1n vss sg13_lv_nmos w=2u l=0.13u ng=1
+xsa2 na2 t2 i1n vss sg13_lv_nmos w=4u l=0.13u ng=2
+xsa3 na3 t3 i1n vss sg13_lv_nmos w=8u l=0.13u ng=4
+
+* trim bleed out of v2
+xmo0 i1p_s nlf vss vss sg13_lv_nmos w=5.2u l=1u ng=2
+xso0 i1p vdd i1p_s vss sg13_lv_nmos w=2u l=0.13u ng=1
+xmob0 nb0 nlf vss vss sg13_lv_nmos w=1.6u l=1u ng=1
+xmob1 nb1 nlf vss vss sg13_lv_nmos w=3.2u l=1u ng=1
+xmob2 nb2 nlf vss vss sg13_lv_nmos w=6.4u l=1u ng=2
+xmob3 nb3 nlf vss vss sg13_lv_nmos w=12.8u l=1u ng=4
+xsb0 i1p t0 nb0 vss sg13_lv_nmos w=1u l=0.13u ng=1
+xsb1 i1p t1 nb1 vss sg13_lv_nmos w=2u l=0.13u ng=1
+xsb2 i1p t2 nb2 vss sg13_lv_nmos w=4u l=0.13u ng=2
+xsb3 i1p t3 nb3 vss sg13_lv_nmos w=8u l=0.13u ng=4
+
+* fixed mid-code bleeds of the right half
+* series switches held on so both halves see the same drain network
+xm5n i5n_s prf vdd vdd sg13_lv_pmos w=45u l=1u ng=12
+xs5n i5n_s vdd i5n vss sg13_lv_nmos w=15u l=0.13u ng=6
+xm5p i5p_s nrf vss vss sg13_lv_nmos w=18u l=1u ng=6
+xs5p i5p vdd i5p_s vss sg13_lv_nmos w=15u l=0.13u ng=6
+
+* cascode gate bias
+* nmos: replica at the core's mid-code density over a long diode that holds v1 near 0.22 V
+* fed so that a rise of vt raises vbn and vbp: fed from the vt devices directly, both
+* loops through the replica were positive and it latched with its cascodes off
+xmfn vbn pb vdd vdd sg13_lv_pmos w=10u l=1u ng=2
+xm3r vbn vbn xn vss sg13_lv_nmos w=0.27u l=0.13u ng=1
+xmxn xn xn vss vss sg13_lv_nmos w=40u l=4u ng=4
+* pmos: replica at four times the core density, as no pmos diode on this kit drops only 0.2 V
+xmtq nq vt vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1
+xmnq nq nq vss vss sg13_lv_nmos w=4u l=1u ng=1
+xmfp vbp nq vss vss sg13_lv_nmos w=4u l=1u ng=1
+xm4r vbp vbp vdd vdd sg13_lv_pmos w=0.17u l=0.13u ng=1
+
+* follower bias
+* push-pull replica at one fifth with its drains on the rails, as in the real follower;
+* the amplifier holds its output on the trip point, so both devices carry 0.5 Iu.
+* diode replicas alone left the follower 2:1 out of balance at ss_cold (drain-induced
+* barrier lowering at 0.2 V less drain voltage), and that current flowed through rf2
+xm9r vdd vbsn fx vss sg13_lv_nmos w=10u l=1u ng=1
+xm10r vss vbsp fx fx sg13_lv_pmos w=20u l=1u ng=2
+* pmos gate from a diode at half an Iu; the mirror returns its current to vt
+xm10d vbsp vbsp vt vt sg13_lv_pmos w=20u l=1u ng=2
+xmfb vbsp nb vss vss sg13_lv_nmos w=2u l=1u ng=1
+xmfr vt pb vdd vdd sg13_lv_pmos w=5u l=1u ng=1
+* servo amplifier, 2.5 uA; long devices for gain, as 15 mV of offset here moved vop by 60 mV at ss_cold
+xsv1 sm vt st vss sg13_lv_nmos w=4u l=8u ng=1
+xsv2 vbsn fx st vss sg13_lv_nmos w=4u l=8u ng=1
+xsv3 sm sm vdd vdd sg13_lv_pmos w=4u l=8u ng=1
+xsv4 vbsn sm vdd vdd sg13_lv_pmos w=4u l=8u ng=1
+xsv5 st iref vss vss sg13_lv_nmos w=1u l=4u ng=1
+xcsv vbsn vss cap_cmim w=26u l=26u
+
+* input clamp bias
+* replica of the clamp at the trip point, fed 0.08 Iu
+xmcf vbcl pb vdd vdd sg13_lv_pmos w=0.8u l=1u ng=1
+xmcr vbcl vbcl vt vss sg13_lv_nmos w=20u l=0.13u ng=4
+xmcs vt nb vss vss sg13_lv_nmos w=0.32u l=1u ng=1
+
+* reference current input
+* long device keeps the mirrors saturated down to 0.15 V
+xmir iref iref vss vss sg13_lv_nmos w=8u l=4u ng=2
+xmp0 pref iref vss vss sg13_lv_nmos w=8u l=4u ng=2
+xmpr pref pref vdd vdd sg13_lv_pmos w=8u l=2u ng=2
+
+* nmos bias lines, 20 uA into a 2u/1u diode each
+xmt1 vbtail pref vdd vdd sg13_lv_pmos w=8u l=2u ng=2
+xmtd vbtail vbtail vss vss sg13_lv_nmos w=2u l=1u ng=1
+xmm1 vbmon pref vdd vdd sg13_lv_pmos w=8u l=2u ng=2
+xmmd vbmon vbmon vss vss sg13_lv_nmos w=2u l=1u ng=1
+xmo1 vbota pref vdd vdd sg13_lv_pmos w=8u l=2u ng=2
+xmod vbota vbota vss vss sg13_lv_nmos w=2u l=1u ng=1
+
+* pedestal reference leg, a copy of the loop's pedestal at one fifth
+xmpd vbped iref vss vss sg13_lv_nmos w=8u l=4u ng=2
+xmpe vbped vbped pedr vdd sg13_lv_pmos w=5u l=0.3u ng=2
+xrpe vdd pedr vss rppd w=1u l=54u
+
+.ends tia_bias

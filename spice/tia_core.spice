@@ -1,0 +1,43 @@
+.subckt tia_core in inb von vop v1 v2 v5 v6 vbn vbp vdd vss
+
+* left half, driven by the photodiode
+* short input devices keep CT low; twelve 1u/2.5u units set G near 4.8 mS at tt
+xm1 v1 in vss vss sg13_lv_nmos w=12u l=0.13u ng=6
+xm2 v2 in vdd vdd sg13_lv_pmos w=30u l=0.13u ng=12
+* narrow cascodes in strong inversion: gm1/(2 gm3) near 1/alpha at mid-code
+xm3 von g3 v1 vss sg13_lv_nmos w=2u l=0.13u ng=1
+xm4 von g4 v2 vdd sg13_lv_pmos w=5u l=0.13u ng=2
+* 1.5 kohm
+xrf1 in von vss rsil w=0.5u l=96u
+
+* right half, driven by the follower at inb
+xm5 v5 inb vss vss sg13_lv_nmos w=12u l=0.13u ng=6
+xm6 v6 inb vdd vdd sg13_lv_pmos w=30u l=0.13u ng=12
+xm7 vop g7 v5 vss sg13_lv_nmos w=2u l=0.13u ng=1
+xm8 vop g8 v6 vdd sg13_lv_pmos w=5u l=0.13u ng=2
+* 1.2 times rf1, six units against five, so the follower's alpha needs less bleed
+xrf2 inb vop vss rsil w=0.5u l=115.2u
+
+* cross-coupling of the cascode gates
+* 1 pF against 250 kohm puts the corner near 0.6 MHz
+xcb1 v5 g3 cap_cmim w=26u l=26u
+xrb1 g3 vbn vss rhigh w=0.5u l=84u
+xcb2 v1 g7 cap_cmim w=26u l=26u
+xrb2 g7 vbn vss rhigh w=0.5u l=84u
+xcb3 v6 g4 cap_cmim w=26u l=26u
+xrb3 g4 vbp vss rhigh w=0.5u l=84u
+xcb4 v2 g8 cap_cmim w=26u l=26u
+xrb4 g8 vbp vss rhigh w=0.5u l=84u
+
+* dummy load on v5 and v6: the high-pass capacitor into its bias resistor
+xccd5 v5 d5 cap_cmim w=36u l=36u
+xrbd5 d5 vss vss rppd w=0.5u l=190u
+xccd6 v6 d6 cap_cmim w=36u l=36u
+xrbd6 d6 vdd vss rppd w=0.5u l=190u
+
+* estimated wire loads
+cw1 in vss 20f
+cw2 inb vss 20f
+cw3 von vss 15f
+cw4 vop vss 15f
+.ends tia_core

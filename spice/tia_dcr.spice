@@ -1,0 +1,52 @@
+.subckt tia_dcr vop von in vbota vbped vbcl vdd vss
+
+* output low-pass
+* 200 kohm and 0.94 pF put the pole near 0.85 MHz
+xrfp vop fp vss rhigh w=0.5u l=68u
+xrfn von fn vss rhigh w=0.5u l=68u
+xcfp fp vss cap_cmim w=25u l=25u
+xcfn fn vss cap_cmim w=25u l=25u
+
+* error amplifier
+* long narrow inputs for gain, while the tail keeps 0.15 V at ss_cold
+xm1 mirror fp tail vss sg13_lv_nmos w=4u l=16u ng=2
+xm2 gate fn tail vss sg13_lv_nmos w=4u l=16u ng=2
+xm3 mirror mirror vdd vdd sg13_lv_pmos w=8u l=4u ng=2
+xm4 gate mirror vdd vdd sg13_lv_pmos w=8u l=4u ng=2
+* about 3 uA from the 20 uA reference
+xm5 tail vbota vss vss sg13_lv_nmos w=0.4u l=1u ng=1
+
+* loop capacitor
+xcl1 gate vss cap_cmim w=100u l=100u
+xcl2 gate vss cap_cmim w=100u l=100u
+xcl3 gate vss cap_cmim w=100u l=100u
+xcl4 gate vss cap_cmim w=100u l=100u
+
+* sink
+* minimum L for the highest threshold, so the gate range reaches the pedestal at ff_hot
+xms in gate sink vss sg13_lv_nmos w=4u l=0.13u ng=2
+xrs sink vss vss rppd w=4u l=2u
+
+* sink guard
+* off in use (the sink gate sits within a threshold of in); once in is pulled far below
+* the trip point it pulls the sink gate down, so the loop cannot latch with the sink at full
+* current, which the core's cascodes cannot source
+xmg vss in gate gate sg13_lv_pmos w=0.5u l=0.5u ng=1
+
+* pedestal gate filter
+* reference-leg noise is filtered here (500 kohm, 4 pF) because it would otherwise reach the input five times larger
+xrpg vbped pgate vss rhigh w=0.5u l=170u
+xcpg pgate vdd cap_cmim w=52u l=52u
+
+* pedestal
+* five times the reference leg, 100 uA
+xmp in pgate ped vdd sg13_lv_pmos w=25u l=0.3u ng=10
+xrp vdd ped vss rppd w=5u l=54u
+
+.ends
+
+* pedestal reference leg, held by the bias block and fed with 20 uA from an nmos mirror
+* .subckt tia_dcr_pedref vbped vdd
+* xmr vbped vbped ref vdd sg13_lv_pmos w=5u l=0.3u ng=2
+* xrr vdd ref 0 rppd w=1u l=54u
+* .ends

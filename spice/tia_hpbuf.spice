@@ -1,0 +1,20 @@
+.subckt tia_hpbuf v1 v2 inb vbsn vbsp vdd vss
+
+* high-pass from v1 and v2
+* 2 pF against 100 kohm gives a 0.8 MHz corner
+xcc1 v1 g9 cap_cmim w=36u l=36u
+xrbb1 g9 vbsn vss rppd w=0.5u l=190u
+xcc2 v2 g10 cap_cmim w=36u l=36u
+xrbb2 g10 vbsp vss rppd w=0.5u l=190u
+
+* complementary source follower
+* weak inversion near 1 uA/um keeps vgs9 + vsg10 under 0.94 V at ss_cold;
+* half the width that alpha alone asks for, because its gate loads v1 and v2 inside the tia loop
+xm9 vdd g9 inb vss sg13_lv_nmos w=50u l=1u ng=5
+* own well on inb: no body effect
+xm10 vss g10 inb inb sg13_lv_pmos w=100u l=1u ng=10
+
+* estimated wire loads
+cw1 g9 vss 5f
+cw2 g10 vss 5f
+.ends tia_hpbuf

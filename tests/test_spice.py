@@ -1,0 +1,148 @@
+import os
+import stat
+import sys
+from pathlib import Path
+
+import pytest
+
+from tia.spice import SimulationError, failure_lines, parse_figures, run_ngspice
+
+CASES = Path(__file__).parent / "cases"
+
+# stand-in for ngspice that obeys a few commands written in the deck
+FAKE_NGSPICE = """#!{python}
+import sys
+import time
+from pathlib import Path
+
+if len(sys.argv) != 3 or sys.argv[1] != "-b":
+    print("fake ngspice: unexpected arguments", sys.argv[1:])
+    sys.exit(3)
+status = 0
+for line in Path(sys.argv[2]).read_text().splitlines():
+    command, _, rest = line.partition(" ")
+    if command == "print":
+        print(rest)
+    elif command == "touch":
+        Path(rest).write_text("0 0\\n")
+    elif command == "sleep":
+        time.sleep(float(rest))
+    elif command == "exit":
+        status = int(rest)
+sys.exit(status)
+"""
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    program = bin_dir / "ngspice"
+    program.write_text(FAKE_NGSPICE.format(python=sys.executable))
+    program.chmod(program.stat().st_mode | stat.S_IXUSR)
+    monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ.get('PATH', '')}")
+
+    deck_dir = tmp_path / "deck"
+    work_dir = tmp_path / "work"
+    deck_dir.mkdir()
+    work_dir.mkdir()
+
+    def write_deck(*lines):
+        deck = deck_dir / "run.sp"
+        deck.write_text("\n".join(lines) + "\n")
+        return deck, work_dir
+
+    return write_deck
+
+
+# figures and log checks
+
+def test_parse_figures_case():
+    figures = parse_figures((CASES / "ngspice_measure.log").read_text())
+    assert figures == {
+        "v(out)": pytest.approx(0.61730382436),
+        "zt": pytest.approx(60.2081),
+        "gain_error": pytest.approx(0.0125),
+        "trise": pytest.approx(3.12e-11),
+    }
+
+
+def test_parse_figures_later_value_wins():
+    assert parse_figures("gain = 1.5\nother = 2\ngain = -3.25e-1\n") == {"gain": -0.325, "other": 2.0}
+
+
+@pytest.mark.parametrize("line", ["zt = failed", "zt                  =  failed", "zt = 1.2.3", "zt = nan"])
+def test_parse_figures_rejects(line):
+    with pytest.raises(SimulationError, match="zt"):
+        parse_figures(f"gain = 1.0\n{line}\n")
+
+
+def test_failure_lines_clean_log():
+    assert failure_lines((CASES / "ngspice_measure.log").read_text()) == []
+
+
+def test_failure_lines_timestep_log():
+    found = failure_lines((CASES / "ngspice_timestep.log").read_text())
+    assert len(found) == 2
+    assert "Timestep too small" in found[0]
+    assert found[1] == "tran simulation(s) aborted"
+
+
+@pytest.mark.parametrize(
+    "line",
+    [
+        "Error: no such vector v(outp)",
+        "Error on line 12 :",
+        "ERROR: (internal)  unknown subckt: x1 in out tia_core",
+        "Warning: singular matrix:  check node x1.n4",
+        "run simulation(s) aborted",
+        "error",
+    ],
+)
+def test_failure_lines_detects(line):
+    assert failure_lines(f"Note: No compatibility mode selected!\n{line}\nzt = 1.0\n") == [line]
+
+
+# runner with a fake ngspice
+
+def test_run_ngspice_success(fake_ngspice):
+    deck, work_dir = fake_ngspice("print zt                  =  6.020811e+01", "print zt = 60.2081", "touch tran.wrdata")
+    text = run_ngspice(deck, work_dir, timeout_s=30, outputs=["tran.wrdata"])
+    assert parse_figures(text) == {"zt": pytest.approx(60.2081)}
+    assert (deck.parent / "run.log").read_text() == text
+    assert (work_dir / "tran.wrdata").is_file()
+
+
+def test_run_ngspice_exit_code(fake_ngspice):
+    deck, work_dir = fake_ngspice("print last words from the deck", "exit 1")
+    with pytest.raises(SimulationError, match="(?s)code 1.*last words"):
+        run_ngspice(deck, work_dir)
+
+
+def test_run_ngspice_error_in_log(fake_ngspice):
+    deck, work_dir = fake_ngspice("print doAnalyses: TRAN:  Timestep too small; time = 1e-09", "print tran simulation(s) aborted")
+    with pytest.raises(SimulationError, match="Timestep too small"):
+        run_ngspice(deck, work_dir)
+
+
+def test_run_ngspice_missing_output(fake_ngspice):
+    deck, work_dir = fake_ngspice("print zt = 1.0")
+
+    # an output left by an earlier run must not count
+    (work_dir / "tran.wrdata").write_text("0 0\n")
+    with pytest.raises(SimulationError, match="tran.wrdata"):
+        run_ngspice(deck, work_dir, outputs=["tran.wrdata"])
+
+
+def test_run_ngspice_timeout(fake_ngspice):
+    deck, work_dir = fake_ngspice("print started", "sleep 20")
+    with pytest.raises(SimulationError, match="timed out"):
+        run_ngspice(deck, work_dir, timeout_s=1)
+
+
+def test_run_ngspice_not_installed(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    deck = tmp_path / "run.sp"
+    deck.write_text("* empty\n")
+    with pytest.raises(SimulationError, match="not found"):
+        run_ngspice(deck, tmp_path)
