@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test function pytest signoff clean
+.PHONY: test function pytest signoff clean docs
 
 function:
 	signoff sim signoff/tia.toml func --corner tt
@@ -23,3 +23,9 @@ signoff:
 
 clean:
 	rm -rf build
+
+# plots and the README's results table from the last signoff run; LABEL names that run
+docs:
+	@test -n "$(LABEL)" || { echo 'make docs LABEL="..." names the run'; exit 1; }
+	$(PYTHON) doc/plots.py "$(LABEL)"
+	$(PYTHON) doc/results.py tia "$(LABEL)"

@@ -44,6 +44,7 @@ meas ac mon_ratio_db find rmon at=10e6
 let bw_ghz = bw/1e9
 let peak_db = zmax - zt_dbohm
 echo "bw_ghz = $&bw_ghz"
+wrdata transimpedance.txt zdiff
 echo "peak_db = $&peak_db"
 .endc
 .end

@@ -51,8 +51,9 @@ The follower drives the right half's input, whose resistance is RF2/A = 1/G for 
 high-gain cascode, about 200 ohm at tt. With a follower that fits the headroom, alpha is
 0.3 to 0.5, not the 0.75 to 0.8 of the plan. At low frequency the cross-coupled cascodes
 set the inverting gain (the common mode of v1 and v5 carries the error), so the core still
-works, but the monitor ratio at code 8 came out near 0.75. rf2 is made 1.2 times rf1 (six
-units against five) to bring the ratio to balance near mid-code.
+works, but the monitor ratio at code 8 came out near 0.75. rf2 is made 1.4 times rf1
+(seven units against five) and the cascodes are narrow (2u and 5u), so the ratio sits near
+balance at mid-code.
 
 Follower bias from diode replicas was 2:1 out of balance
 --------------------------------------------------------
@@ -70,9 +71,74 @@ At ss_cold the operating point came out with the sink at full current, ``in`` at
 and M1 off. Once the sink draws more than the pedestal plus what the core's PMOS cascode
 can source (about 140 uA at ss_cold), pulling ``in`` down pulls von down too, and the
 loop's sign reverses. The same state follows a photocurrent step from 200 uA to zero,
-because the sink is still set for 200 uA. Two fixes: a series limiter of 360 uA in the
-sink, and a short NMOS clamp at ``in`` whose gate sits on a replica at the trip point, so
-it idles near 2 uA and sources the excess once ``in`` falls about 0.15 V.
+because the sink is still set for 200 uA. Two first attempts failed: a short NMOS clamp at
+``in`` on a trip-point replica needed 20u to hold ``in`` and put its junction on the input,
+and a 360 uA series limiter in the sink left too little headroom, so at 200 uA the sink's
+gate ran to the rail at tt. The fix is a small PMOS guard from the sink's gate to ground
+with its gate on ``in``: it is off in use and pulls the sink's gate down once ``in`` is
+pulled far below the trip point.
+
+Bias replica latched through its own cascode biases
+---------------------------------------------------
+
+vbn was fed by a PMOS gated at vt and vbp by an NMOS gated at vt. A rise of vt then lowered
+vbn and vbp, which weakened the replica's NMOS cascode and strengthened its PMOS one and
+raised vt further: at ss_cold the solver settled with vt at 0.74 V and the core's v6 at
+0.02 V. vbn is now fed from the Iu mirror and vbp pulled by a current from a PMOS at vt,
+so both loops are negative. The replica's own bleeds, also fed from Iu, were a second
+positive loop; its cascodes are narrowed to the mid-code density instead.
+
+Bleeds outran the input devices
+-------------------------------
+
+With the bleeds a fixed share of the replica's current, ``in`` 30 mV below the trip point
+at ss_cold left M1 carrying less than the bleed into v1; v1 rose, M3 cut off and the left
+half ran on its PMOS side alone, a DC state that the loop accepted. Each half's bleeds now
+follow its own input devices, sensed at ``in`` and ``inb``. Three details mattered. The
+sense mirrors' pole was near 70 MHz, not the 100 kHz first assumed, and the bleeds carried
+the signal (peaking 2.5 dB); an RC of 1 Mohm and 1 pF now filters each mirror. The sense
+devices at 0.6 to 0.8 V of drain voltage carried far more than a twelfth of the core's
+devices at 0.2 V; each now sits under a cascode like the core's. Series limiters on the
+bleeds, biased like the core's cascodes, removed the dead state but looked like a second
+cascode at signal frequency and cut the bandwidth at tt from 1.5 to 1.2 GHz; they were
+taken out.
+
+Trim steps of 9 % at the top codes
+----------------------------------
+
+With a step of 0.4 Iu the top codes left the cascode with 39 % of the stack current, where
+the ratio moves fastest: the codes bench gave 2 % at code 0 and 8.9 % at code 15 at tt. The
+step is now a quarter Iu over 1.25 Iu fixed, and rf2 rose from 1.2 to 1.4 times rf1 to keep
+the ratio centred. The range is then narrower, about +-6 % at tt and +-1.2 % at ff_hot,
+where the cascodes are in strong inversion.
+
+Operating point on the wrong branch
+-----------------------------------
+
+The loops in the macro (DC loop, follower servo, bias replica) gave ngspice several DC
+solutions, and gmin stepping often found a wrong one at ss_cold. The fixture sets nodesets
+on the core and bias nodes, and ``rshunt=1e12`` in the simulator options gives the floating
+nodes of the 1 Mohm filters a DC path, so that source stepping completes where gmin
+stepping fails. A transient operating point is treated as a failure by the trim bench.
+
+DC loop saturates at ss_cold
+----------------------------
+
+At ss_cold the stacks carry 30 to 45 uA and the pedestal 90 uA. Offsets of 5 to 15 mV at
+inb need a correction that the left half, in weak inversion, can take only by moving far
+from its trip point, and the loop can end with the sink off. This is not fixed; a
+pedestal that follows the stack current is the likely cure. A constant floor under the
+follower's bias current was tried for alpha at ss_cold and raised the gain there by 1.7 dB
+but cost ss_hot 4 % of bandwidth; it was not kept.
+
+Peaking near 1.5 dB at tt
+-------------------------
+
+Feedback capacitors of 15 and 40 fF across the feedback resistors lowered the peaking at
+ff_hot but not at tt, where it stayed at 1.5 dB, and cost bandwidth at ss_hot. The loop gain
+of the left half, measured by double injection at rf1 in a private bench, showed that the
+follower's gate load was the lever; the gate load at half the follower of the first cut
+gave about 59 degrees of margin.
 
 Matched dummies on v5 and v6 raised the peaking
 -----------------------------------------------

@@ -1,4 +1,4 @@
-.subckt tia_bias in inb iref t0 t1 t2 t3 vbn vbp vbsn vbsp i1n i1p i5n i5p vbtail vbmon vbota vbped vbcl vdd vss
+.subckt tia_bias in inb iref t0 t1 t2 t3 vbn vbp vbsn vbsp i1n i1p i5n i5p vbtail vbmon vbota vbped vdd vss
 
 * replica of the right half
 * one sixth of the cascode inverter, its cascodes narrowed to the core's mid-code density
@@ -19,14 +19,19 @@ xmnb nb nb vss vss sg13_lv_nmos w=4u l=1u ng=1
 * bleed references
 * each half's bleeds follow the current of its own input devices, sensed at in and inb;
 * bleeds fed from the replica outran m1 once in fell 30 mV below the trip point at ss_cold
-* and cut the cascode off. 1 Mohm and 1 pF keep the signal out of the bleeds
-xsnl pl in vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* and cut the cascode off. each sense device sits under a cascode like the core's, so
+* its drain voltage matches; 1 Mohm and 1 pF keep the signal out of the bleeds
+xsnl sl in vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xcnl pl vbn sl vss sg13_lv_nmos w=0.27u l=0.13u ng=1
 xdpl pl pl vdd vdd sg13_lv_pmos w=10u l=1u ng=2
-xspl nl in vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1
+xspl tl in vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1
+xcpl nl vbp tl vdd sg13_lv_pmos w=0.67u l=0.13u ng=1
 xdnl nl nl vss vss sg13_lv_nmos w=4u l=1u ng=1
-xsnr pr inb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xsnr sr inb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xcnr pr vbn sr vss sg13_lv_nmos w=0.27u l=0.13u ng=1
 xdpr pr pr vdd vdd sg13_lv_pmos w=10u l=1u ng=2
-xspr nr inb vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1
+xspr tr inb vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1
+xcpr nr vbp tr vdd sg13_lv_pmos w=0.67u l=0.13u ng=1
 xdnr nr nr vss vss sg13_lv_nmos w=4u l=1u ng=1
 xrpl pl plf vss rhigh w=0.5u l=335u
 xcpl plf vdd cap_cmim w=26u l=26u
@@ -38,24 +43,25 @@ xrnr nr nrf vss rhigh w=0.5u l=335u
 xcnr nrf vss cap_cmim w=26u l=26u
 
 * trim bleed into v1
-* 1.3 Iu fixed and 0.4 Iu a step
-xmi0 i1n plf vdd vdd sg13_lv_pmos w=13u l=1u ng=4
-xmia0 na0 plf vdd vdd sg13_lv_pmos w=4u l=1u ng=1
-xmia1 na1 plf vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-xmia2 na2 plf vdd vdd sg13_lv_pmos w=16u l=1u ng=4
-xmia3 na3 plf vdd vdd sg13_lv_pmos w=32u l=1u ng=8
+* 1.25 Iu fixed and a quarter Iu a step; larger steps starved the cascode at the top codes,
+* where the ratio then moved 9 % a step
+xmi0 i1n plf vdd vdd sg13_lv_pmos w=12.5u l=1u ng=4
+xmia0 na0 plf vdd vdd sg13_lv_pmos w=2.5u l=1u ng=1
+xmia1 na1 plf vdd vdd sg13_lv_pmos w=5u l=1u ng=2
+xmia2 na2 plf vdd vdd sg13_lv_pmos w=10u l=1u ng=4
+xmia3 na3 plf vdd vdd sg13_lv_pmos w=20u l=1u ng=8
 xsa0 na0 t0 i1n vss sg13_lv_nmos w=1u l=0.13u ng=1
 xsa1 na1 t1 i1n vss sg13_lv_nmos w=2u l=0.13u ng=1
 xsa2 na2 t2 i1n vss sg13_lv_nmos w=4u l=0.13u ng=2
 xsa3 na3 t3 i1n vss sg13_lv_nmos w=8u l=0.13u ng=4
 
 * trim bleed out of v2
-xmo0 i1p_s nlf vss vss sg13_lv_nmos w=5.2u l=1u ng=2
+xmo0 i1p_s nlf vss vss sg13_lv_nmos w=5u l=1u ng=2
 xso0 i1p vdd i1p_s vss sg13_lv_nmos w=2u l=0.13u ng=1
-xmob0 nb0 nlf vss vss sg13_lv_nmos w=1.6u l=1u ng=1
-xmob1 nb1 nlf vss vss sg13_lv_nmos w=3.2u l=1u ng=1
-xmob2 nb2 nlf vss vss sg13_lv_nmos w=6.4u l=1u ng=2
-xmob3 nb3 nlf vss vss sg13_lv_nmos w=12.8u l=1u ng=4
+xmob0 nb0 nlf vss vss sg13_lv_nmos w=1u l=1u ng=1
+xmob1 nb1 nlf vss vss sg13_lv_nmos w=2u l=1u ng=1
+xmob2 nb2 nlf vss vss sg13_lv_nmos w=4u l=1u ng=2
+xmob3 nb3 nlf vss vss sg13_lv_nmos w=8u l=1u ng=4
 xsb0 i1p t0 nb0 vss sg13_lv_nmos w=1u l=0.13u ng=1
 xsb1 i1p t1 nb1 vss sg13_lv_nmos w=2u l=0.13u ng=1
 xsb2 i1p t2 nb2 vss sg13_lv_nmos w=4u l=0.13u ng=2
@@ -63,9 +69,9 @@ xsb3 i1p t3 nb3 vss sg13_lv_nmos w=8u l=0.13u ng=4
 
 * fixed mid-code bleeds of the right half
 * series switches held on so both halves see the same drain network
-xm5n i5n_s prf vdd vdd sg13_lv_pmos w=45u l=1u ng=12
+xm5n i5n_s prf vdd vdd sg13_lv_pmos w=32.5u l=1u ng=12
 xs5n i5n_s vdd i5n vss sg13_lv_nmos w=15u l=0.13u ng=6
-xm5p i5p_s nrf vss vss sg13_lv_nmos w=18u l=1u ng=6
+xm5p i5p_s nrf vss vss sg13_lv_nmos w=13u l=1u ng=6
 xs5p i5p vdd i5p_s vss sg13_lv_nmos w=15u l=0.13u ng=6
 
 * cascode gate bias
@@ -88,10 +94,10 @@ xm4r vbp vbp vdd vdd sg13_lv_pmos w=0.17u l=0.13u ng=1
 * barrier lowering at 0.2 V less drain voltage), and that current flowed through rf2
 xm9r vdd vbsn fx vss sg13_lv_nmos w=10u l=1u ng=1
 xm10r vss vbsp fx fx sg13_lv_pmos w=20u l=1u ng=2
-* pmos gate from a diode at half an Iu; the mirror returns its current to vt
-xm10d vbsp vbsp vt vt sg13_lv_pmos w=20u l=1u ng=2
-xmfb vbsp nb vss vss sg13_lv_nmos w=2u l=1u ng=1
-xmfr vt pb vdd vdd sg13_lv_pmos w=5u l=1u ng=1
+* pmos gate from a diode at a tenth of an Iu; the mirror returns its current to vt
+xm10d vbsp vbsp vt vt sg13_lv_pmos w=4u l=1u ng=1
+xmfb vbsp nb vss vss sg13_lv_nmos w=0.4u l=1u ng=1
+xmfr vt pb vdd vdd sg13_lv_pmos w=1u l=1u ng=1
 * servo amplifier, 2.5 uA; long devices for gain, as 15 mV of offset here moved vop by 60 mV at ss_cold
 xsv1 sm vt st vss sg13_lv_nmos w=4u l=8u ng=1
 xsv2 vbsn fx st vss sg13_lv_nmos w=4u l=8u ng=1
@@ -99,12 +105,6 @@ xsv3 sm sm vdd vdd sg13_lv_pmos w=4u l=8u ng=1
 xsv4 vbsn sm vdd vdd sg13_lv_pmos w=4u l=8u ng=1
 xsv5 st iref vss vss sg13_lv_nmos w=1u l=4u ng=1
 xcsv vbsn vss cap_cmim w=26u l=26u
-
-* input clamp bias
-* replica of the clamp at the trip point, fed 0.08 Iu
-xmcf vbcl pb vdd vdd sg13_lv_pmos w=0.8u l=1u ng=1
-xmcr vbcl vbcl vt vss sg13_lv_nmos w=20u l=0.13u ng=4
-xmcs vt nb vss vss sg13_lv_nmos w=0.32u l=1u ng=1
 
 * reference current input
 * long device keeps the mirrors saturated down to 0.15 V

@@ -15,8 +15,8 @@ xm5 v5 inb vss vss sg13_lv_nmos w=12u l=0.13u ng=6
 xm6 v6 inb vdd vdd sg13_lv_pmos w=30u l=0.13u ng=12
 xm7 vop g7 v5 vss sg13_lv_nmos w=2u l=0.13u ng=1
 xm8 vop g8 v6 vdd sg13_lv_pmos w=5u l=0.13u ng=2
-* 1.2 times rf1, six units against five, so the follower's alpha needs less bleed
-xrf2 inb vop vss rsil w=0.5u l=115.2u
+* 1.4 times rf1, seven units against five: with alpha near 0.5 this centres the ratio at mid-code
+xrf2 inb vop vss rsil w=0.5u l=134.4u
 
 * cross-coupling of the cascode gates
 * 1 pF against 250 kohm puts the corner near 0.6 MHz

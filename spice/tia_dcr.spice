@@ -1,4 +1,4 @@
-.subckt tia_dcr vop von in vbota vbped vbcl vdd vss
+.subckt tia_dcr vop von in vbota vbped vdd vss
 
 * output low-pass
 * 200 kohm and 0.94 pF put the pole near 0.85 MHz

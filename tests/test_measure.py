@@ -66,6 +66,20 @@ def test_tone_last_periods_nonuniform():
     assert tone(time, signal, FREQ, 3) == pytest.approx(0.123, rel=5e-3)
 
 
+def test_tone_rejects_dead_node():
+    rng = np.random.default_rng(7)
+    time = np.linspace(0, 1e-6, 4001)
+    noise = 1e-3 * rng.standard_normal(time.size)
+    with pytest.raises(MeasureError, match="no tone"):
+        tone(time, 0.5 + noise, FREQ, 3)
+    with pytest.raises(MeasureError, match="no tone"):
+        tone(time, np.full(time.size, 0.5), FREQ, 3)
+
+    # the same noise under a tone of ten times its rms is a tone
+    signal = 0.5 + 0.01 * np.sin(2 * np.pi * FREQ * time) + noise
+    assert tone(time, signal, FREQ, 3) == pytest.approx(0.01, rel=0.05)
+
+
 def test_thd_two_harmonics():
     time = jittered_time(1e-6, 0.5e-9, seed=2)
     phase = 2 * np.pi * FREQ * time

@@ -94,13 +94,29 @@ def test_failure_lines_timestep_log():
         "Error: no such vector v(outp)",
         "Error on line 12 :",
         "ERROR: (internal)  unknown subckt: x1 in out tia_core",
-        "Warning: singular matrix:  check node x1.n4",
         "run simulation(s) aborted",
+        "Warning: source stepping failed",
+        "Note: Transient op started",
         "error",
     ],
 )
 def test_failure_lines_detects(line):
     assert failure_lines(f"Note: No compatibility mode selected!\n{line}\nzt = 1.0\n") == [line]
+
+
+def test_singular_matrix_recovered_is_no_failure():
+    log = (
+        "Note: Starting dynamic gmin stepping\n"
+        "Warning: singular matrix:  check node n.x1.xr1.nr1#i2\n"
+        "Note: Dynamic gmin stepping completed\n"
+        "zt = 1.0\n"
+    )
+    assert failure_lines(log) == []
+
+
+def test_singular_matrix_then_abort_fails():
+    log = "Warning: singular matrix:  check node x1.n4\nop simulation(s) aborted\n"
+    assert failure_lines(log) == ["op simulation(s) aborted"]
 
 
 # runner with a fake ngspice

@@ -132,19 +132,29 @@ def _window(t, y, freq, periods, per_period):
     return grid, np.interp(grid, t, y)
 
 
-def _fit(grid, values, freq, harmonics):
+def _fit(grid, values, freq, harmonics, residual=False):
     phase = 2 * np.pi * freq * (grid - grid[0])
     columns = [np.ones_like(grid)]
     for harmonic in harmonics:
         columns.append(np.cos(harmonic * phase))
         columns.append(np.sin(harmonic * phase))
-    solution = np.linalg.lstsq(np.column_stack(columns), values, rcond=None)[0]
-    return np.hypot(solution[1::2], solution[2::2])
+    matrix = np.column_stack(columns)
+    solution = np.linalg.lstsq(matrix, values, rcond=None)[0]
+    amplitudes = np.hypot(solution[1::2], solution[2::2])
+    if not residual:
+        return amplitudes
+    return amplitudes, float(np.sqrt(np.mean((values - matrix @ solution) ** 2)))
 
 
 def tone(t, y, freq, periods):
     grid, values = _window(t, y, freq, periods, 8)
-    return float(_fit(grid, values, freq, (1,))[0])
+    amplitude, residual = _fit(grid, values, freq, (1,), residual=True)
+    amplitude = float(amplitude[0])
+
+    # a dead node still fits some small amplitude; the tone must stand well above what is left
+    if not amplitude > 3.0 * residual:
+        raise MeasureError(f"no tone at {freq:.6g} Hz: amplitude {amplitude:.3g}, residual {residual:.3g} rms")
+    return amplitude
 
 
 def thd_pct(t, y, freq, periods, harmonics=(2, 3, 4, 5)):

@@ -8,8 +8,12 @@ class SimulationError(RuntimeError):
     pass
 
 
+# a singular matrix met during gmin stepping is only a warning when the stepping completes;
+# what fails is an aborted analysis, or an operating point that fell back to a transient one,
+# which leaves the DC loop unsettled
 _FAILURE = re.compile(
-    r"(?<!\w)errors?(?!\w)|timestep too small|singular matrix|simulation\(s\) aborted",
+    r"(?<!\w)errors?(?!\w)|timestep too small|simulation\(s\) aborted"
+    r"|source stepping failed|transient op (started|failed)",
     re.IGNORECASE,
 )
 _FIGURE = re.compile(r"^\s*([^\s=]+)\s*=\s*(\S+)")
