@@ -1,6 +1,7 @@
 tia ac: transimpedance, bandwidth and peaking at the output buffer
 .include spice/tia_top.spice
 .include benches/fixture.inc
+.include benches/quiet.inc
 .param code=8
 ipd 0 in dc 0 ac 1
 

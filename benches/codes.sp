@@ -1,6 +1,7 @@
 tia codes: monitor amplitude ratio at 10 MHz over the 16 trim codes
 .include spice/tia_top.spice
 .include benches/fixture.inc
+.include benches/quiet.inc
 .param code=8
 ipd 0 in dc 0 ac 1
 

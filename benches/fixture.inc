@@ -26,7 +26,6 @@ con outn 0 100f
 
 xtia in outp outn monp monn iref t0 t1 t2 t3 vdd 0 tia_top
 
-* operating point guess near the trip point, away from the loop's latched state
-.nodeset v(in)=0.58 v(xtia.von)=0.58 v(xtia.vop)=0.58 v(xtia.inb)=0.58 v(xtia.xdcr.gate)=0.65
-+ v(xtia.v1)=0.25 v(xtia.v5)=0.25 v(xtia.v2)=0.95 v(xtia.v6)=0.95 v(xtia.vbn)=0.9 v(xtia.vbp)=0.3
-+ v(xtia.xbias.vt)=0.6 v(xtia.vbsn)=0.95 v(xtia.vbsp)=0.2 v(xtia.xbias.fx)=0.6
+* operating point guess for the bias loops (replica, follower servo); guesses on the core
+* and DC-loop nodes made the solver fail once photocurrent flowed
+.nodeset v(xtia.xbias.vt)=0.6 v(xtia.vbsn)=0.95 v(xtia.vbsp)=0.2 v(xtia.xbias.fx)=0.6 v(xtia.vbn)=0.9 v(xtia.vbp)=0.3

@@ -1,6 +1,7 @@
 tia noise: input-referred noise over 1 MHz to 1 GHz at zero photocurrent
 .include spice/tia_top.spice
 .include benches/fixture.inc
+.include benches/quiet.inc
 .param code=8
 ipd 0 in dc 0 ac 1
 

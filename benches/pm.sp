@@ -1,6 +1,7 @@
 tia pm: phase margin of the dc-restoration loop by closed-loop inversion
 .include spice/tia_top.spice
 .include benches/fixture.inc
+.include benches/quiet.inc
 .param code=8
 .param ipd=0
 ipd 0 in dc {ipd} ac 1

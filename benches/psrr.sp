@@ -1,6 +1,7 @@
 tia psrr: supply rejection at 100 MHz, single-ended against differential
 .include spice/tia_top.spice
 .include benches/fixture.inc
+.include benches/quiet.inc
 .param code=8
 ipd 0 in dc 0
 

@@ -53,7 +53,7 @@ def environment():
     return header, netlist, workdir
 
 
-def write_deck(path, title, header, netlist, code, freq, dc, amplitude, periods, nodes, output):
+def write_deck(path, title, header, netlist, code, freq, dc, amplitude, periods, nodes, output, guesses):
     period = 1.0 / freq
     vectors = " ".join(f"v({node})" for node in nodes)
     path.write_text(
@@ -62,7 +62,7 @@ def write_deck(path, title, header, netlist, code, freq, dc, amplitude, periods,
 .include {netlist}
 .include {ROOT / "spice" / "tia_top.spice"}
 .include {ROOT / "benches" / "fixture.inc"}
-.param code={code}
+{guesses}.param code={code}
 ipd 0 in dc {dc:g} sin({dc:g} {amplitude:g} {freq:g})
 
 .control
@@ -79,8 +79,19 @@ def simulate(name, title, setup, code, freq, dc, amplitude, periods, nodes):
     header, netlist, workdir = setup
     deck = workdir / f"{name}.sp"
     output = f"{name}.wrdata"
-    write_deck(deck, title, header, netlist, code, freq, dc, amplitude, periods, nodes, output)
-    run_ngspice(deck, workdir, timeout_s=TIMEOUT_S, outputs=[output])
+
+    # the core's operating-point guess suits small photocurrents; where it sends the solver
+    # to a transient operating point, the bias guesses alone are tried once, and a second
+    # failure stands
+    for guesses in (f".include {ROOT / 'benches' / 'quiet.inc'}\n", ""):
+        write_deck(deck, title, header, netlist, code, freq, dc, amplitude, periods, nodes, output, guesses)
+        try:
+            run_ngspice(deck, workdir, timeout_s=TIMEOUT_S, outputs=[output])
+            break
+        except SimulationError as error:
+            text = str(error).lower()
+            if not guesses or not ("transient op" in text or "source stepping failed" in text):
+                raise
     return read_wrdata(workdir / output, nodes)
 
 

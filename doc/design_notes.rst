@@ -17,6 +17,12 @@ v1 at 1.1 V. Every current that must scale with the stack (trim bleeds, mid-code
 cascode bias, follower bias, input clamp) now comes from ``Iu``, the current of one
 1u/0.13u NMOS at the trip point of a replica of the right half.
 
+The spread itself was cut by the length of the input devices. At L = 0.18 um the threshold
+is lower than at 0.13 um, and a 1u/2.5u unit's G goes from 0.22 mS at ss_cold to 0.66 mS at
+ff_hot, three times rather than five; its gate capacitance rises from 1.3 to 2.9 fF. With
+twelve units at 0.13 um, ss_cold reached 61 dBOhm and 0.54 GHz; eighteen units at 0.18 um
+reach 65 dBOhm and 1.1 GHz there, at 1.4 mW for the core at tt.
+
 Replica inverter without cascodes misplaced the trip point
 -----------------------------------------------------------
 
@@ -112,14 +118,31 @@ step is now a quarter Iu over 1.25 Iu fixed, and rf2 rose from 1.2 to 1.4 times 
 the ratio centred. The range is then narrower, about +-6 % at tt and +-1.2 % at ff_hot,
 where the cascodes are in strong inversion.
 
+Trim acted on the wrong half
+----------------------------
+
+On the final core the left bleed alone moved the monitor ratio by 3 % over the 16 codes at
+tt, although inb followed the code by a third. The cross-coupling drives M7's gate from v1,
+so M7 passes the inverting signal straight into vop and the right cascode sets the inverting
+gain as much as the left one. The right half's bleed now runs on the inverted code (four
+static inverters on the trim pins), which gives about 10 % of range at tt and 14 % at ss_hot.
+At ff_hot, where the cascodes are in strong inversion, the range stays near 2 % and its sign
+reverses; the ratio at code 8 spreads from 0.78 at ss_cold to 0.98 at ff_hot, so no single
+centre covers every corner.
+
 Operating point on the wrong branch
 -----------------------------------
 
 The loops in the macro (DC loop, follower servo, bias replica) gave ngspice several DC
-solutions, and gmin stepping often found a wrong one at ss_cold. The fixture sets nodesets
-on the core and bias nodes, and ``rshunt=1e12`` in the simulator options gives the floating
-nodes of the 1 Mohm filters a DC path, so that source stepping completes where gmin
-stepping fails. A transient operating point is treated as a failure by the trim bench.
+solutions, and gmin stepping often found a wrong one at ss_cold. Guesses on the
+bias loops' nodes help everywhere; guesses on ``in``, von and the sink's gate helped at zero
+photocurrent but made the solver fail once photocurrent flowed, because those nodes move with
+it. The fixture therefore sets only the bias guesses, and the decks at zero photocurrent add
+the core's from ``benches/quiet.inc``. ``rshunt=1e12`` in the simulator options gives the
+floating nodes of the 1 Mohm filters a DC path, so that source stepping completes where gmin
+stepping fails. A transient operating point is treated as a failure by the trim bench: a
+long one with a supply ramp (300 us) was tried as the operating point of every deck and left
+the monitors dead at ss_cold.
 
 DC loop saturates at ss_cold
 ----------------------------
@@ -131,8 +154,15 @@ pedestal that follows the stack current is the likely cure. A constant floor und
 follower's bias current was tried for alpha at ss_cold and raised the gain there by 1.7 dB
 but cost ss_hot 4 % of bandwidth; it was not kept.
 
-Peaking near 1.5 dB at tt
--------------------------
+Peaking near 1.5 dB at tt, and the cascode width
+------------------------------------------------
+
+The peaking is in vop, not in von: von stayed within 0.5 dB of its 10 MHz value while vop
+rose by 3.2 dB near 700 MHz. At low frequency the cross-coupled cascodes set the inverting
+gain; above about 100 MHz the direct path through v1 and the follower takes over, and its
+gain grows as the cascodes widen. Cascodes of 2u, 2.2u, 2.5u and 3u at fifteen units gave
+1.17, 1.30, 1.63 and 1.83 dB of peaking at tt and 0.90 to 1.08 GHz at ss_cold; 2.2u at
+eighteen units meets both with about 0.15 dB and 12 % to spare.
 
 Feedback capacitors of 15 and 40 fF across the feedback resistors lowered the peaking at
 ff_hot but not at tt, where it stayed at 1.5 dB, and cost bandwidth at ss_hot. The loop gain

@@ -46,7 +46,8 @@ bench or row of ``signoff/tia.toml`` that now covers it. Rows that are not met y
        rows
    * - Long input devices put about 0.5 pF on the input and make gm/Id of 3.5 impossible.
      - likely misses bandwidth and noise
-     - Input devices at L = 0.13 um; weak inversion accepted at ss_cold.
+     - Input devices at L = 0.18 um (the plan's limit is 0.2 um), where the threshold is
+       lower and G spreads three times over the corners instead of five.
      - row bandwidth at ss_cold; row noise at ss_hot; ac prints istack_left_ua, g_left_ms
        and the right half's pair
    * - The complementary follower needs 1.21 V of Vgs9 + Vsg10 at L = 0.13 um and ss_cold,

@@ -30,6 +30,10 @@ step, stop = (float(value) for value in re.search(r"^tran (\\S+) (\\S+)", deck, 
 output, vectors = re.search(r"^wrdata (\\S+) (.*)$", deck, re.M).groups()
 if mode == "silent":
     sys.exit(0)
+if mode == "retry_fail" or (mode == "retry" and "quiet.inc" in deck):
+    print("Warning: source stepping failed")
+    print("Note: Transient op started")
+    sys.exit(0)
 
 time = np.arange(0.0, stop + step / 2, step)
 phase = 2 * math.pi * freq * time
@@ -119,3 +123,17 @@ def test_simulation_failure(tmp_path, mode, message):
     assert completed.returncode != 0
     assert message in completed.stderr
     assert completed.stdout == ""
+
+
+def test_transient_operating_point_retries_with_bias_guesses(tmp_path):
+    completed, work_dir = run_bench(tmp_path, mode="retry")
+    assert completed.returncode == 0, completed.stderr
+    assert "quiet.inc" not in (work_dir / "tone_code8.sp").read_text()
+    assert figures(completed.stdout)["code"] == 9
+
+
+def test_transient_operating_point_twice_fails(tmp_path):
+    completed, _ = run_bench(tmp_path, mode="retry_fail")
+    assert completed.returncode == 1
+    assert "transient op" in (completed.stdout + completed.stderr).lower()
+    assert "imbalance_pct" not in completed.stdout

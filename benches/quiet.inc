@@ -1,0 +1,5 @@
+* operating point guess for the core and the DC loop at zero photocurrent, away from the
+* loop's dead states; decks with photocurrent leave these nodes to the solver, as a guess
+* that does not follow the photocurrent made it fail
+.nodeset v(in)=0.58 v(xtia.von)=0.58 v(xtia.vop)=0.58 v(xtia.inb)=0.58 v(xtia.xdcr.gate)=0.65
++ v(xtia.v1)=0.25 v(xtia.v5)=0.25 v(xtia.v2)=0.95 v(xtia.v6)=0.95
