@@ -25,9 +25,10 @@ bench or row of ``signoff/tia.toml`` that now covers it. Rows that are not met y
    * - Copy stage not unity (alpha 0.74 to 0.81), so the monitor ratio is 1.23 to 1.36 at
        code 8, and a trim on the cascode gate voltage moves G only through DIBL.
      - blocks trim range, the -1 gain
-     - The trim bleeds current into v1 and out of v2, as planned. With the follower that fits
-       the headroom alpha is 0.3 to 0.5, so rf2 is 1.2 times rf1 and the cascodes are narrow,
-       to centre the ratio at mid-code.
+     - The trim bleeds current into v1 and out of v2, as planned, and around the right half's
+       cascodes on the inverted code, because the cross-coupling lets the right cascode set
+       the inverting gain as much as the left one. With the follower that fits the headroom
+       alpha is 0.3 to 0.5; rf2 is 1.46 times rf1 to centre the ratio between the corners.
      - rows trim_step, trim_range at every corner; imbalance_mismatch; ac prints
        mon_ratio_db
    * - The trim read vop and von, which are not pins; at outp and outn the pair's common-mode

@@ -35,7 +35,7 @@ def transimpedance(folder, label):
     axes.axhline(64, color="grey", linewidth=0.8, linestyle="--")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7)
-    axes.set_title(f"Differential transimpedance, schematic ({label})", fontsize=8)
+    axes.set_title(f"Differential transimpedance, schematic\n{label}", fontsize=8)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "transimpedance.png")
 
@@ -53,7 +53,7 @@ def eye(folder, label):
     axes.axvline(1e12 * 1.5 * BIT_PERIOD, color="grey", linewidth=0.8, linestyle="--")
     axes.set_xlabel("time in two bits (ps)")
     axes.set_ylabel("outp - outn (mV)")
-    axes.set_title(f"2 Gb/s PRBS7, 0 to 100 uA, tt, schematic ({label})", fontsize=8)
+    axes.set_title(f"2 Gb/s PRBS7, 0 to 100 uA, tt, schematic\n{label}", fontsize=8)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "eye_tt.png")
 
@@ -71,7 +71,7 @@ def codes(folder, label):
     axes.set_ylabel("|monp / monn| at 10 MHz")
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=7)
-    axes.set_title(f"Monitor ratio against trim code, schematic ({label})", fontsize=8)
+    axes.set_title(f"Monitor ratio against trim code, schematic\n{label}", fontsize=8)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "trim_codes.png")
 

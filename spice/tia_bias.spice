@@ -10,7 +10,7 @@ xmr7 vt vbn r5 vss sg13_lv_nmos w=0.39u l=0.13u ng=1
 xmr8 vt vbp r6 vdd sg13_lv_pmos w=0.98u l=0.13u ng=1
 
 * stack-tracking references
-* one unit at the trip point gives Iu; the nmos side copies it through the pmos mirror
+* one 1u/2.5u unit at the trip point gives Iu; the nmos side copies it through the pmos mirror
 xmtn pb vt vss vss sg13_lv_nmos w=1u l=0.18u ng=1
 xmpb pb pb vdd vdd sg13_lv_pmos w=10u l=1u ng=2
 xmtp nb pb vdd vdd sg13_lv_pmos w=10u l=1u ng=2
@@ -43,8 +43,9 @@ xrgr nr nrf vss rhigh w=0.5u l=335u
 xfnr nrf vss cap_cmim w=26u l=26u
 
 * trim bleed into v1
-* 1.25 Iu fixed and a quarter Iu a step, Iu being a twelfth of the input devices' current;
-* larger steps starved the cascode at the top codes, where the ratio then moved 9 % a step
+* 1.25 times the sensed current fixed and a quarter of it a step (it is a twelfth of the
+* input devices' current); larger steps starved the cascode at the top codes, where the
+* ratio then moved 9 % a step
 xmi0 i1n plf vdd vdd sg13_lv_pmos w=12.5u l=1u ng=4
 xmia0 na0 plf vdd vdd sg13_lv_pmos w=2.5u l=1u ng=1
 xmia1 na1 plf vdd vdd sg13_lv_pmos w=5u l=1u ng=2
@@ -116,7 +117,8 @@ xm4r vbp vbp vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
 
 * follower bias
 * push-pull replica at one fifth with its drains on the rails, as in the real follower;
-* the amplifier holds its output on the trip point, so both devices carry 0.5 Iu.
+* the amplifier holds its output on the trip point, so both devices carry 0.4 Iu (2 Iu in
+* the follower).
 * diode replicas alone left the follower 2:1 out of balance at ss_cold (drain-induced
 * barrier lowering at 0.2 V less drain voltage), and that current flowed through rf2
 xm9r vdd vbsn fx vss sg13_lv_nmos w=8u l=1u ng=1

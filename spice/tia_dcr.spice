@@ -43,10 +43,4 @@ xcpg pgate vdd cap_cmim w=52u l=52u
 xmp in pgate ped vdd sg13_lv_pmos w=25u l=0.3u ng=10
 xrp vdd ped vss rppd w=5u l=54u
 
-.ends
-
-* pedestal reference leg, held by the bias block and fed with 20 uA from an nmos mirror
-* .subckt tia_dcr_pedref vbped vdd
-* xmr vbped vbped ref vdd sg13_lv_pmos w=5u l=0.3u ng=2
-* xrr vdd ref 0 rppd w=1u l=54u
-* .ends
+.ends tia_dcr
