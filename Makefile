@@ -29,3 +29,4 @@ docs:
 	@test -n "$(LABEL)" || { echo 'make docs LABEL="..." names the run'; exit 1; }
 	$(PYTHON) doc/plots.py "$(LABEL)"
 	$(PYTHON) doc/results.py tia "$(LABEL)"
+	$(PYTHON) doc/review_figures.py "$(LABEL)"

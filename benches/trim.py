@@ -75,15 +75,26 @@ wrdata {output} {vectors}
     )
 
 
+def core_guesses(dc):
+    # the sink carries the pedestal plus the DC photocurrent, so its gate sits higher with it
+    gate = 0.65 + 3000.0 * dc
+    level = 0.58 + 800.0 * dc
+    return (
+        f".nodeset v(in)={level:.3f} v(xtia.von)={level:.3f} v(xtia.vop)={level:.3f} v(xtia.inb)=0.58"
+        f" v(xtia.xdcr.gate)={gate:.3f}\n"
+        "+ v(xtia.v1)=0.25 v(xtia.v5)=0.25 v(xtia.v2)=0.95 v(xtia.v6)=0.95\n"
+    )
+
+
 def simulate(name, title, setup, code, freq, dc, amplitude, periods, nodes):
     header, netlist, workdir = setup
     deck = workdir / f"{name}.sp"
     output = f"{name}.wrdata"
 
-    # the core's operating-point guess suits small photocurrents; where it sends the solver
-    # to a transient operating point, the bias guesses alone are tried once, and a second
-    # failure stands
-    for guesses in (f".include {ROOT / 'benches' / 'quiet.inc'}\n", ""):
+    # a guess on the core's nodes, scaled to the photocurrent, serves most decks; where it
+    # sends the solver to a transient operating point, the bias guesses alone are tried
+    # once, and a second failure stands
+    for guesses in (core_guesses(dc), ""):
         write_deck(deck, title, header, netlist, code, freq, dc, amplitude, periods, nodes, output, guesses)
         try:
             run_ngspice(deck, workdir, timeout_s=TIMEOUT_S, outputs=[output])

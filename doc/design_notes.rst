@@ -13,9 +13,9 @@ A self-biased 1u/2.5u inverter at L = 0.13 um carries 4 uA at ss_cold, 25 uA at 
 thresholds nearly fill the supply, so the inverter sits in weak inversion. Any current
 that is a fixed fraction of the reference current is therefore wrong by a large factor at
 some corner: a fixed 90 uA trim bleed took all of the cascode current at ss_cold and left
-v1 at 1.1 V. Every current that must scale with the stack (trim bleeds, mid-code bleeds,
-cascode bias, follower bias, input clamp) now comes from ``Iu``, the current of one
-1u/0.13u NMOS at the trip point of a replica of the right half.
+v1 at 1.1 V. Every current that must scale with the stack now follows it: the bleeds are mirrored
+from sense devices at each half's input, and the cascode and follower biases from ``Iu``,
+the current of one 1u/2.5u unit at the trip point of a replica of the right half.
 
 The spread itself was cut by the length of the input devices. At L = 0.18 um the threshold
 is lower than at 0.13 um, and a 1u/2.5u unit's G goes from 0.22 mS at ss_cold to 0.66 mS at
@@ -29,8 +29,9 @@ Replica inverter without cascodes misplaced the trip point
 A plain diode-connected inverter sets its input devices at 0.6 V of drain voltage, while
 the core's sit at 0.25 V. At L = 0.13 um the difference in drain-induced barrier lowering
 moved the trip point enough to drive 53 uA through rf2 at tt, and the DC loop copied the
-offset to the left half. The replica is now a one-twelfth copy of the cascode inverter with
-its mid-code bleeds, biased from the same cascode gates.
+offset to the left half. The replica is now a copy of the cascode inverter (one ninth of the final core)
+biased from the same cascode gates; its bleeds later gave way to narrower cascodes (see
+Bias replica latched through its own cascode biases).
 
 No PMOS diode drops only 0.2 V
 ------------------------------
@@ -48,7 +49,8 @@ At L = 0.13 um the follower needs Vgs9 + Vsg10 near 1.2 V. At L = 1 um and about
 it fits in 0.94 V at ss_cold, but its gate capacitance (330 fF on v1 and 600 fF on v2 for
 100u/200u) put poles near 1 GHz inside the TIA loop; the loop gain measured by double
 injection at rf1 had 50 degrees of margin at tt. Halving the follower raised the margin to
-59 degrees at tt and 61 degrees at ss_hot, and the peaking fell from 1.9 to 1.4 dB at tt.
+59 degrees at tt and 61 degrees at ss_hot, and the peaking fell from 1.9 to 1.4 dB at tt;
+the final core uses 40u/80u.
 
 Right half input resistance is 1/G, whatever rf2 is
 -----------------------------------------------------
@@ -57,9 +59,8 @@ The follower drives the right half's input, whose resistance is RF2/A = 1/G for 
 high-gain cascode, about 200 ohm at tt. With a follower that fits the headroom, alpha is
 0.3 to 0.5, not the 0.75 to 0.8 of the plan. At low frequency the cross-coupled cascodes
 set the inverting gain (the common mode of v1 and v5 carries the error), so the core still
-works, but the monitor ratio at code 8 came out near 0.75. rf2 is made 1.4 times rf1
-(seven units against five) and the cascodes are narrow (2u and 5u), so the ratio sits near
-balance at mid-code.
+works, but the monitor ratio at code 8 came out near 0.75. rf2 is made 1.46 times rf1 and
+the cascodes are narrow (2.2u and 5.5u), so the ratio sits near balance at mid-code.
 
 Follower bias from diode replicas was 2:1 out of balance
 --------------------------------------------------------
@@ -137,8 +138,12 @@ The loops in the macro (DC loop, follower servo, bias replica) gave ngspice seve
 solutions, and gmin stepping often found a wrong one at ss_cold. Guesses on the
 bias loops' nodes help everywhere; guesses on ``in``, von and the sink's gate helped at zero
 photocurrent but made the solver fail once photocurrent flowed, because those nodes move with
-it. The fixture therefore sets only the bias guesses, and the decks at zero photocurrent add
-the core's from ``benches/quiet.inc``. ``rshunt=1e12`` in the simulator options gives the
+it. The fixture therefore sets only the bias guesses; the decks at zero photocurrent add
+the core's from ``benches/quiet.inc``, and the decks with photocurrent (func, and the trim
+bench's tone and THD decks) set them scaled to the DC photocurrent, with the sink's gate
+3 mV higher per uA. Before that, the func deck took its operating point from ngspice's
+transient fallback at ss_hot and ss_cold, and one or two seeds of the mismatch run were
+voided. ``rshunt=1e12`` in the simulator options gives the
 floating nodes of the 1 Mohm filters a DC path, so that source stepping completes where gmin
 stepping fails. A transient operating point is treated as a failure by the trim bench: a
 long one with a supply ramp (300 us) was tried as the operating point of every deck and left
@@ -184,3 +189,50 @@ With the pair's gates near 0.9 V the tail had 0.135 V across it at ss_cold again
 Vdsat of 0.2 V. The gates are biased from vdd (port vbcm of tia_outbuf is tied to vdd in
 tia_top, and tia_bias no longer drives it), and the monitor followers sit on the biased
 gates, because on vop and von their sinks had no headroom.
+
+Ports that differ from the plan
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Change
+     - Reason
+   * - tia_bias
+     - takes ``in`` and ``inb``
+     - the bleeds follow the current of each half's own input devices, sensed at its input
+   * - tia_bias
+     - no ``vbcm`` output
+     - the output pair's gates are biased from vdd (see Output pair common mode)
+   * - tia_bias, tia_core
+     - the bleed outputs ``i1n``, ``i1p``, ``i5n``, ``i5p`` are wired to the core's nodes
+       ``v1``, ``v2``, ``v5``, ``v6``, which tia_core brings out as ports
+     - the bleeds are currents into and out of those nodes
+   * - tia_dcr
+     - ports ``vop von in vbota vbped vdd vss``; the pedestal's reference leg is in tia_bias
+     - the reference leg is fed from the reference current, like the other bias lines
+
+Budgets of the plan not met
+---------------------------
+
+These miss the plan's budgets, not the specification's rows, and were left as they are.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Budget
+     - Simulated
+   * - noise at ``in`` from the sink and pedestal, 1 MHz to 1 GHz
+     - 60 nA
+     - 118 to 148 nA on a stand-in core; the total noise row is met at every corner
+   * - pedestal reach above the lowest sink current at ff_hot
+     - 40 uA
+     - about 31 uA on a stand-in core
+   * - load of the output buffer on vop and von
+     - 25 fF
+     - about 26 fF, more once the coupling capacitor's bottom plate is drawn
+   * - output tail headroom at ss_hot
+     - (0.15 V planned for every stack at ss_cold)
+     - 0.07 V at ss_hot (tail_margin_v of the ac bench in the signoff run of e42d6bc)

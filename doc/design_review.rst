@@ -90,3 +90,110 @@ bench or row of ``signoff/tia.toml`` that now covers it. Rows that are not met y
      - Sink sized for pedestal plus 240 uA at ss_cold. A startup run at 200 uA with the
        worst offset of inb in both polarities is not built yet.
      - row startup at 200 uA; dcr_phase_margin at 200 uA
+
+.. review figures: written by doc/review_figures.py
+
+Operating points printed by the ac bench in the signoff run of commit e42d6bc on the development machine, from the schematic.
+The number after each figure is the row of the table above that it measures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (finding)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - left stack current (uA) (5)
+     - 375
+     - 214
+     - 106
+     - 713
+     - 646
+   * - right stack current (uA) (5)
+     - 367
+     - 210
+     - 102
+     - 700
+     - 633
+   * - left G (mS) (5)
+     - 6.09
+     - 4.06
+     - 3.27
+     - 6.82
+     - 9.06
+   * - right G (mS) (5)
+     - 6.02
+     - 4.02
+     - 3.22
+     - 6.7
+     - 8.95
+   * - v1 (V) (5)
+     - 0.186
+     - 0.191
+     - 0.255
+     - 0.137
+     - 0.171
+   * - vdd - v2 (V) (5)
+     - 0.146
+     - 0.141
+     - 0.104
+     - 0.172
+     - 0.167
+   * - M9 Vds - Vdsat (V) (6)
+     - 0.499
+     - 0.453
+     - 0.501
+     - 0.461
+     - 0.537
+   * - M10 Vsd - Vsdsat (V) (6)
+     - 0.438
+     - 0.407
+     - 0.465
+     - 0.427
+     - 0.475
+   * - vdd - vbsn (V) (6)
+     - 0.297
+     - 0.296
+     - 0.251
+     - 0.308
+     - 0.293
+   * - vbsp (V) (6)
+     - 0.147
+     - 0.152
+     - 0.13
+     - 0.192
+     - 0.159
+   * - pair overdrive (V) (1)
+     - 0.298
+     - 0.3
+     - 0.29
+     - 0.313
+     - 0.308
+   * - pair Vds - Vdsat (V) (1)
+     - 0.301
+     - 0.312
+     - 0.378
+     - 0.228
+     - 0.296
+   * - tail Vds - Vdsat (V) (1)
+     - 0.188
+     - 0.0705
+     - 0.122
+     - 0.258
+     - 0.3
+   * - monitor ratio at code 8 (dB) (2)
+     - -0.402
+     - -0.994
+     - -0.706
+     - 0.0712
+     - 0.103
+   * - peaking (dB) (7)
+     - 1.19
+     - 1.38
+     - 1.3
+     - 0.0906
+     - 0.87
+
+.. end of review figures

@@ -30,7 +30,7 @@ step, stop = (float(value) for value in re.search(r"^tran (\\S+) (\\S+)", deck, 
 output, vectors = re.search(r"^wrdata (\\S+) (.*)$", deck, re.M).groups()
 if mode == "silent":
     sys.exit(0)
-if mode == "retry_fail" or (mode == "retry" and "quiet.inc" in deck):
+if mode == "retry_fail" or (mode == "retry" and "xdcr.gate" in deck):
     print("Warning: source stepping failed")
     print("Note: Transient op started")
     sys.exit(0)
@@ -128,7 +128,7 @@ def test_simulation_failure(tmp_path, mode, message):
 def test_transient_operating_point_retries_with_bias_guesses(tmp_path):
     completed, work_dir = run_bench(tmp_path, mode="retry")
     assert completed.returncode == 0, completed.stderr
-    assert "quiet.inc" not in (work_dir / "tone_code8.sp").read_text()
+    assert "xdcr.gate" not in (work_dir / "tone_code8.sp").read_text()
     assert figures(completed.stdout)["code"] == 9
 
 

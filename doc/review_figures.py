@@ -1,0 +1,64 @@
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from tia.spice import parse_figures  # noqa: E402
+
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
+BEGIN = ".. review figures: written by doc/review_figures.py"
+END = ".. end of review figures"
+FIGURES = (
+    ("istack_left_ua", "left stack current (uA)", 5),
+    ("istack_right_ua", "right stack current (uA)", 5),
+    ("g_left_ms", "left G (mS)", 5),
+    ("g_right_ms", "right G (mS)", 5),
+    ("v1_dc_v", "v1 (V)", 5),
+    ("v2_margin_v", "vdd - v2 (V)", 5),
+    ("follower_n_margin_v", "M9 Vds - Vdsat (V)", 6),
+    ("follower_p_margin_v", "M10 Vsd - Vsdsat (V)", 6),
+    ("follower_bias_n_headroom_v", "vdd - vbsn (V)", 6),
+    ("follower_bias_p_headroom_v", "vbsp (V)", 6),
+    ("pair_vov_v", "pair overdrive (V)", 1),
+    ("pair_margin_v", "pair Vds - Vdsat (V)", 1),
+    ("tail_margin_v", "tail Vds - Vdsat (V)", 1),
+    ("mon_ratio_db", "monitor ratio at code 8 (dB)", 2),
+    ("peak_db", "peaking (dB)", 7),
+)
+
+
+def main():
+    if len(sys.argv) != 2:
+        sys.exit("usage: review_figures.py LABEL   (the run, named in the text)")
+    values = {}
+    for corner in CORNERS:
+        log = ROOT / "build" / "signoff" / "tia" / "spec" / "ac" / corner / "run.log"
+        if not log.is_file():
+            sys.exit(f"review_figures: {log} does not exist; run signoff first")
+        values[corner] = parse_figures(log.read_text())
+
+    lines = [BEGIN, "", f"Operating points printed by the ac bench in the {sys.argv[1]}, from the schematic.",
+             "The number after each figure is the row of the table above that it measures.", ""]
+    lines += [".. list-table::", "   :header-rows: 1", ""]
+    lines.append("   * - Figure (finding)")
+    lines += [f"     - {corner}" for corner in CORNERS]
+    for name, label, finding in FIGURES:
+        lines.append(f"   * - {label} ({finding})")
+        for corner in CORNERS:
+            if name not in values[corner]:
+                sys.exit(f"review_figures: the ac bench printed no {name} at {corner}")
+            lines.append(f"     - {values[corner][name]:.3g}")
+    lines += ["", END]
+
+    path = ROOT / "doc" / "design_review.rst"
+    text = path.read_text()
+    if BEGIN in text:
+        head, rest = text.split(BEGIN, 1)
+        tail = rest.split(END, 1)[1]
+    else:
+        head, tail = text.rstrip("\n") + "\n\n", "\n"
+    path.write_text(head + "\n".join(lines) + tail)
+
+
+if __name__ == "__main__":
+    main()
