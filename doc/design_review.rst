@@ -93,7 +93,7 @@ bench or row of ``signoff/tia.toml`` that now covers it. Rows that are not met y
 
 .. review figures: written by doc/review_figures.py
 
-Operating points printed by the ac bench in the signoff run of commit e42d6bc on the development machine, from the schematic.
+Operating points printed by the ac bench in the signoff run of commit e3465ad on the development machine, from the schematic.
 The number after each figure is the row of the table above that it measures.
 
 .. list-table::

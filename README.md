@@ -68,7 +68,7 @@ are not met stand, with their reasons, in `signoff/pending`. The mismatch row ru
 tt; where one run of a row fails, signoff reports the row as not measured.
 
 <!-- results: written by doc/results.py -->
-Figures from signoff run of commit e42d6bc on the development machine. Each cell is the value at that corner (a range where the row runs at
+Figures from signoff run of commit e3465ad on the development machine. Each cell is the value at that corner (a range where the row runs at
 several photocurrents); an empty cell was not measured or is not required there.
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_hot | ff_cold | Status |
@@ -79,13 +79,13 @@ several photocurrents); an empty cell was not measured or is not required there.
 | noise | at most 400 | nA | 307.6 | 326.7 | 315.4 | 336.8 | 301.9 | met on the schematic |
 | thd | at most 5 | % | 0.6045 | 0.9873 | 4.567 | 0.3666 | 0.6901 | met on the schematic |
 | imbalance | at most 3 | % | 0.2229 | 0.549 | 0.2755 | 0.2065 | 0.2196 | met on the schematic |
-| imbalance_mismatch | at most 3 | % |  |  |  |  |  | not measured |
+| imbalance_mismatch | at most 3 | % | 0.02074 to 0.6895 |  |  |  |  | met on the schematic |
 | dcr_phase_margin | at least 50 | deg | 89.44 to 91.57 | 88.35 to 89.58 | 82.77 to 86.77 | 94.75 to 96.16 | 91.57 to 93.95 | met on the schematic |
 | power | at most 8 | mW | 3.015 |  |  |  |  | met on the schematic |
 | trim_step | at most 3 | % | 0.8544 | 1.201 | 2.067 | 0.1998 | 0.5722 | met on the schematic |
 | trim_range | at least 0 | % | 0.5171 | -4.203 | 1.828 | -0.2276 | 0.198 | missed on the schematic |
 | function_typical | at least 40 | mV | 113 |  |  |  |  | met on the schematic |
-| function | at least 40 | mV | 113 | 127.5 | 76.79 | 87.64 | 80.15 | met on the schematic |
+| function | at least 40 | mV | 113 | 137.2 | 79.87 | 87.64 | 80.15 | met on the schematic |
 | startup | at most 100 | us | 24.94 to 31.53 | 39.93 to 44.08 | 37.54 to 49.86 | 19.77 to 20.99 | 16.78 to 22.19 | met on the schematic |
 | model_bandwidth | at most 10 | % |  |  |  |  |  | not measured |
 | imbalance_untrimmed | no limit | % | 0.4302 | 0.991 | 0.76 | 0.188 | 0.1588 | measured on the schematic (stretch) |
@@ -93,13 +93,10 @@ several photocurrents); an empty cell was not measured or is not required there.
 | supply_rejection | at least 20 | dB | 10.48 | 8.57 | 11.38 | 11.24 | 8.558 | missed on the schematic (stretch) |
 <!-- end of results -->
 
-Three rows are not met. In the mismatch run one of the 20 samples, a different one from run to
-run, finds no DC operating point for one of its trim decks and voids the row. The trim range
-misses at ss_hot and ff_hot: the monitor ratio at code 8 spreads from 0.89 to 1.01 over the
-corners, while the trim spans 2 % at ff_hot. The model row waits for the model. At ss_hot and
-ss_cold the PRBS deck reaches its operating point only through ngspice's transient fallback,
-which signoff notes; its margins there are 128 and 77 mV. Supply rejection, a stretch row, is
-about 10 dB better at the differential output, not the 20 dB asked for.
+Two rows are not met. The trim range misses at ss_hot and ff_hot: the monitor ratio at code 8
+spreads from 0.89 to 1.01 over the corners, while the trim spans 2 % at ff_hot. The model row
+waits for the model. Supply rejection, a stretch row, is about 10 dB better at the differential
+output, not the 20 dB asked for.
 
 ![Differential transimpedance at each corner](doc/transimpedance.png)
 
