@@ -8,8 +8,9 @@ The core is a cross-coupled cascode inverter TIA. The photodiode drives the left
 its rsil feedback resistor. The drains of its input devices (v1, v2) reach the right inverter through
 an RC high-pass and a complementary source follower, so the right half produces the inverted output,
 and each cascode's gate is AC coupled to the source of the opposite cascode, which sets the inverting
-path's gain. A 4-bit current trim bleeds current around the left cascodes to balance the two outputs;
-it is set once in production by a Python procedure that reads two monitor pins. A DC-restoration loop
+path's gain. A 4-bit current trim bleeds current around the cascodes of both halves, the right
+half on the inverted code, to balance the two outputs; it is set once in production by a Python
+procedure that reads two monitor pins. A DC-restoration loop
 removes the photodiode's DC current, and an AC-coupled differential pair buffers the core onto 100 fF
 per side.
 
