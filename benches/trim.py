@@ -12,7 +12,8 @@ from tia.trim import TrimError, choose_end_code, imbalance_pct, pick_code  # noq
 
 DEFAULT_CODE = 8
 
-# monp/monn rises with the code (at tt about 0.7 at code 0 and 1.35 at code 15)
+# monp/monn rises with the code (at tt about 0.92 at code 0 and 1.00 at code 15); at
+# ff_hot it falls by 2 % over the codes, which signoff/pending lists
 SLOPE_SIGN = 1
 
 TONE_HZ = 10e6
