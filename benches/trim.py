@@ -7,7 +7,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from tia.measure import MeasureError, read_wrdata, thd_pct, tone  # noqa: E402
-from tia.spice import SimulationError, run_ngspice  # noqa: E402
+from tia.spice import OperatingPointError, SimulationError, run_ngspice  # noqa: E402
 from tia.trim import TrimError, choose_end_code, imbalance_pct, pick_code  # noqa: E402
 
 DEFAULT_CODE = 8
@@ -100,9 +100,8 @@ def simulate(name, title, setup, code, freq, dc, amplitude, periods, nodes):
         try:
             run_ngspice(deck, workdir, timeout_s=TIMEOUT_S, outputs=[output])
             break
-        except SimulationError as error:
-            text = str(error).lower()
-            if not guesses or not ("transient op" in text or "source stepping failed" in text):
+        except OperatingPointError:
+            if not guesses:
                 raise
     return read_wrdata(workdir / output, nodes)
 

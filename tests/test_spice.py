@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from tia.spice import SimulationError, failure_lines, parse_figures, run_ngspice
+from tia.spice import OperatingPointError, SimulationError, failure_lines, parse_figures, run_ngspice
 
 CASES = Path(__file__).parent / "cases"
 
@@ -117,6 +117,19 @@ def test_singular_matrix_recovered_is_no_failure():
 def test_singular_matrix_then_abort_fails():
     log = "Warning: singular matrix:  check node x1.n4\nop simulation(s) aborted\n"
     assert failure_lines(log) == ["op simulation(s) aborted"]
+
+
+def test_operating_point_fallback_is_its_own_error(fake_ngspice):
+    deck, work_dir = fake_ngspice("print Warning: source stepping failed", "print Note: Transient op started")
+    with pytest.raises(OperatingPointError, match="source stepping failed"):
+        run_ngspice(deck, work_dir, timeout_s=30)
+
+
+def test_fallback_beside_another_failure_is_not_retryable(fake_ngspice):
+    deck, work_dir = fake_ngspice("print Note: Transient op started", "print tran simulation(s) aborted")
+    with pytest.raises(SimulationError) as caught:
+        run_ngspice(deck, work_dir, timeout_s=30)
+    assert not isinstance(caught.value, OperatingPointError)
 
 
 # runner with a fake ngspice

@@ -1,3 +1,4 @@
+import importlib.util
 import os
 import stat
 import subprocess
@@ -137,3 +138,25 @@ def test_transient_operating_point_twice_fails(tmp_path):
     assert completed.returncode == 1
     assert "transient op" in (completed.stdout + completed.stderr).lower()
     assert "imbalance_pct" not in completed.stdout
+
+
+def nodeset_values(lines):
+    start = next(index for index, line in enumerate(lines) if line.startswith(".nodeset"))
+    block = [lines[start][len(".nodeset"):]]
+    for line in lines[start + 1:]:
+        if not line.startswith("+"):
+            break
+        block.append(line[1:])
+    pairs = (item.split("=") for item in " ".join(block).split())
+    return {node: float(value) for node, value in pairs}
+
+
+def test_core_guesses_match_the_decks():
+    spec = importlib.util.spec_from_file_location("trim_bench", BENCH)
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+
+    # quiet.inc is the guess at zero photocurrent, func.sp's the one at its 50 uA mean
+    for path, dc in ((ROOT / "benches" / "quiet.inc", 0.0), (ROOT / "benches" / "func.sp", 50e-6)):
+        expected = nodeset_values(bench.core_guesses(dc).splitlines())
+        assert nodeset_values(path.read_text().splitlines()) == pytest.approx(expected, abs=1e-9), path.name

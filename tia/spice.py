@@ -8,6 +8,10 @@ class SimulationError(RuntimeError):
     pass
 
 
+class OperatingPointError(SimulationError):
+    pass
+
+
 # a singular matrix met during gmin stepping is only a warning when the stepping completes;
 # what fails is an aborted analysis, or an operating point that fell back to a transient one,
 # which leaves the DC loop unsettled
@@ -16,6 +20,7 @@ _FAILURE = re.compile(
     r"|source stepping failed|transient op (started|failed)",
     re.IGNORECASE,
 )
+_OPERATING_POINT = re.compile(r"source stepping failed|transient op (started|failed)", re.IGNORECASE)
 _FIGURE = re.compile(r"^\s*([^\s=]+)\s*=\s*(\S+)")
 
 
@@ -94,7 +99,9 @@ def run_ngspice(deck_path, workdir, timeout_s=None, outputs=()):
         raise SimulationError(f"ngspice exited with code {completed.returncode} on {deck.name}\n{_tail(text)}")
     failures = failure_lines(text)
     if failures:
-        raise SimulationError(f"ngspice reported a failure on {deck.name}: {failures[0]}\n{_tail(text)}")
+        # an operating point that fell back to a transient one is the only failure a caller may retry
+        kind = OperatingPointError if all(_OPERATING_POINT.search(line) for line in failures) else SimulationError
+        raise kind(f"ngspice reported a failure on {deck.name}: {failures[0]}\n{_tail(text)}")
     missing = [str(path) for path in expected if not path.is_file()]
     if missing:
         raise SimulationError(f"{deck.name} did not write {', '.join(missing)}\n{_tail(text)}")
