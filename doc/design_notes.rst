@@ -2,8 +2,11 @@ Design notes
 ============
 
 Each entry is a failure met while the circuit was designed, with its cause and the fix.
-Figures come from schematic simulations at the corner named; the runs are the benches
-of ``signoff/tia.toml`` unless a private bench is named.
+Figures come from schematic simulations at the corner named, of the design as it stood at
+that step (between commits 4447140 and e3465ad), with the benches of ``signoff/tia.toml``
+or with private design benches that are not part of the project; they are not figures of
+the final design unless a named run is given. The final design's figures are in the README
+and in ``doc/design_review.rst``, from the signoff run of e3465ad.
 
 Stack current spreads sixteen times, not three
 ----------------------------------------------
