@@ -125,8 +125,24 @@ def test_operating_point_fallback_is_its_own_error(fake_ngspice):
         run_ngspice(deck, work_dir, timeout_s=30)
 
 
-def test_fallback_beside_another_failure_is_not_retryable(fake_ngspice):
-    deck, work_dir = fake_ngspice("print Note: Transient op started", "print tran simulation(s) aborted")
+def test_operating_point_without_fallback_fails():
+    log = (CASES / "ngspice_no_operating_point.log").read_text()
+    assert failure_lines(log)[:2] == [
+        "Warning: source stepping failed",
+        "Error: The operating point could not be simulated successfully.",
+    ]
+    assert "tran simulation(s) aborted" in failure_lines(log)
+
+
+def test_operating_point_failure_named_before_its_aftermath(fake_ngspice):
+    lines = [f"print {line}" for line in (CASES / "ngspice_no_operating_point.log").read_text().splitlines() if line]
+    deck, work_dir = fake_ngspice(*lines, "exit 1")
+    with pytest.raises(OperatingPointError, match="no operating point for run.sp: Warning: source stepping failed"):
+        run_ngspice(deck, work_dir, timeout_s=30)
+
+
+def test_other_failure_is_no_operating_point_error(fake_ngspice):
+    deck, work_dir = fake_ngspice("print doAnalyses: TRAN:  Timestep too small", "print tran simulation(s) aborted")
     with pytest.raises(SimulationError) as caught:
         run_ngspice(deck, work_dir, timeout_s=30)
     assert not isinstance(caught.value, OperatingPointError)

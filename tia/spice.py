@@ -13,14 +13,15 @@ class OperatingPointError(SimulationError):
 
 
 # a singular matrix met during gmin stepping is only a warning when the stepping completes;
-# what fails is an aborted analysis, or an operating point that fell back to a transient one,
-# which leaves the DC loop unsettled
+# what fails is an aborted analysis, or an operating point that did not converge or fell back
+# to a transient one, which leaves the DC loop unsettled
+_OPERATING_POINT = re.compile(
+    r"source stepping failed|transient op (started|failed)|operating point could not be simulated", re.IGNORECASE
+)
 _FAILURE = re.compile(
-    r"(?<!\w)errors?(?!\w)|timestep too small|simulation\(s\) aborted"
-    r"|source stepping failed|transient op (started|failed)",
+    rf"(?<!\w)errors?(?!\w)|timestep too small|simulation\(s\) aborted|{_OPERATING_POINT.pattern}",
     re.IGNORECASE,
 )
-_OPERATING_POINT = re.compile(r"source stepping failed|transient op (started|failed)", re.IGNORECASE)
 _FIGURE = re.compile(r"^\s*([^\s=]+)\s*=\s*(\S+)")
 
 
@@ -95,13 +96,14 @@ def run_ngspice(deck_path, workdir, timeout_s=None, outputs=()):
         raise SimulationError(f"ngspice timed out after {timeout_s} s on {deck.name}\n{_tail(text)}") from None
 
     text = log_path.read_text(errors="replace")
+    failures = failure_lines(text)
+    operating_point = [line for line in failures if _OPERATING_POINT.search(line)]
+    if operating_point:
+        raise OperatingPointError(f"no operating point for {deck.name}: {operating_point[0]}\n{_tail(text)}")
     if completed.returncode != 0:
         raise SimulationError(f"ngspice exited with code {completed.returncode} on {deck.name}\n{_tail(text)}")
-    failures = failure_lines(text)
     if failures:
-        # an operating point that fell back to a transient one is the only failure a caller may retry
-        kind = OperatingPointError if all(_OPERATING_POINT.search(line) for line in failures) else SimulationError
-        raise kind(f"ngspice reported a failure on {deck.name}: {failures[0]}\n{_tail(text)}")
+        raise SimulationError(f"ngspice reported a failure on {deck.name}: {failures[0]}\n{_tail(text)}")
     missing = [str(path) for path in expected if not path.is_file()]
     if missing:
         raise SimulationError(f"{deck.name} did not write {', '.join(missing)}\n{_tail(text)}")
