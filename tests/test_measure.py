@@ -4,7 +4,16 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tia.measure import MeasureError, eye_margin, prbs7, read_wrdata, settling_time, thd_pct, tone
+from tia.measure import (
+    MeasureError,
+    eye_margin,
+    prbs7,
+    read_wrdata,
+    settled_thd_pct,
+    settling_time,
+    thd_pct,
+    tone,
+)
 
 CASES = Path(__file__).parent / "cases"
 FREQ = 10e6
@@ -27,23 +36,43 @@ def test_read_wrdata_case():
     assert data["monn"][5] == pytest.approx(0.569098301)
 
 
+HEADER = " time monp time monn\n"
+
+
+def test_read_wrdata_columns_by_name(tmp_path):
+    path = tmp_path / "swapped.wrdata"
+    path.write_text(" time monn time monp\n 0.0 1.0 0.0 2.0\n 1.0 1.5 1.0 2.5\n")
+    data = read_wrdata(path, ["monp", "monn"])
+    assert list(data["monp"]) == [2.0, 2.5]
+    assert list(data["monn"]) == [1.0, 1.5]
+
+
 @pytest.mark.parametrize(
-    "text",
+    "text, message",
     [
-        "",
-        " 0.0 1.0 0.0 2.0\n",
-        " 0.0 1.0 0.0 2.0\n 1.0 1.5 1.0\n",
-        " 0.0 1.0 0.0 2.0\n 1.0 1.5 1.0 2.5 3.0\n",
-        " 0.0 1.0 0.0 2.0\n 1.0 1.5 1.0 2.5oops\n",
-        " 0.0 1.0 0.0 2.0\n 1.0 nan 1.0 2.5\n",
-        " 0.0 1.0 0.0 2.0\n 1.0 1.5 1.1 2.5\n",
+        ("", "empty"),
+        (" 0.0 1.0 0.0 2.0\n 1.0 1.5 1.0 2.5\n", "no header"),
+        (" time monp\n 0.0 1.0\n 1.0 1.5\n", "no column for monn"),
+        (" time monp time\n 0.0 1.0 0.0\n 1.0 1.5 1.0\n", "does not pair"),
+        (" time monp frequency monn\n 0.0 1.0 0.0 2.0\n 1.0 1.5 1.0 2.5\n", "more than one scale"),
+        (" time monp time monp\n 0.0 1.0 0.0 2.0\n 1.0 1.5 1.0 2.5\n", "repeats"),
+        (" time monp time monn time out\n 0.0 1.0 0.0 2.0 0.0 3.0\n 1.0 1.5 1.0 2.5 1.0 3.5\n", "unexpected column out"),
+        (HEADER + " 0.0 1.0 0.0 2.0\n", "1 data rows"),
+        (HEADER + " 0.0 1.0 0.0 2.0\n 1.0 1.5 1.0\n", "3 columns"),
+        (HEADER + " 0.0 1.0 0.0 2.0\n 1.0 1.5 1.0 2.5 3.0\n", "5 columns"),
+        (HEADER + " 0.0 1.0 0.0 2.0\n 1.0 1.5 1.0 2.5oops\n", "non-numeric"),
+        (HEADER + " 0.0 1.0 0.0 2.0\n 1.0 nan 1.0 2.5\n", "non-finite"),
+        (HEADER + " 0.0 1.0 0.0 2.0\n 1.0 1.5 1.1 2.5\n", "scale column"),
     ],
-    ids=["empty", "one row", "short row", "long row", "garbled", "nan", "scale mismatch"],
+    ids=[
+        "empty", "no header", "missing column", "odd header", "two scales", "repeated vector", "extra column",
+        "one row", "short row", "long row", "garbled", "nan", "scale mismatch",
+    ],
 )
-def test_read_wrdata_rejects(tmp_path, text):
+def test_read_wrdata_rejects(tmp_path, text, message):
     path = tmp_path / "bad.wrdata"
     path.write_text(text)
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasureError, match=message):
         read_wrdata(path, ["monp", "monn"])
 
 
@@ -52,8 +81,8 @@ def test_read_wrdata_missing_file(tmp_path):
         read_wrdata(tmp_path / "absent.wrdata", ["monp"])
 
 
-def test_read_wrdata_wrong_vector_count():
-    with pytest.raises(MeasureError, match="columns"):
+def test_read_wrdata_missing_vector():
+    with pytest.raises(MeasureError, match="no column for out"):
         read_wrdata(CASES / "tran_monitors.wrdata", ["monp", "monn", "out"])
 
 
@@ -99,6 +128,41 @@ def test_thd_without_tone():
     time = np.linspace(0, 1e-6, 2001)
     with pytest.raises(MeasureError, match="no tone"):
         thd_pct(time, np.full_like(time, 0.6), FREQ, 4)
+
+
+def test_thd_window_ending_early():
+    time = jittered_time(1e-6, 0.5e-9, seed=4)
+    phase = 2 * np.pi * FREQ * time
+    second = np.where(time < 0.5e-6, 0.004, 0.01)
+    signal = 0.2 * np.cos(phase) + second * np.cos(2 * phase)
+    assert thd_pct(time, signal, FREQ, 4, end=0.5e-6) == pytest.approx(2.0, abs=0.05)
+    assert thd_pct(time, signal, FREQ, 4) == pytest.approx(5.0, abs=0.05)
+    with pytest.raises(MeasureError, match="after the record"):
+        thd_pct(time, signal, FREQ, 4, end=1.1e-6)
+    with pytest.raises(MeasureError, match="periods"):
+        thd_pct(time, signal, FREQ, 4, end=0.3e-6)
+
+
+def test_settled_thd():
+    time = jittered_time(2e-6, 0.5e-9, seed=5)
+    phase = 2 * np.pi * FREQ * time
+    steady = 0.2 * np.cos(phase) + 0.006 * np.cos(2 * phase)
+    assert settled_thd_pct(time, steady, FREQ, 5, 0.01) == pytest.approx(3.0, abs=0.05)
+
+    # a harmonic that still grows by a few percent from one window to the next
+    drifting = 0.2 * np.cos(phase) + 0.006 * (1 - 0.5 * np.exp(-time / 0.5e-6)) * np.cos(2 * phase)
+    with pytest.raises(MeasureError, match="not settled"):
+        settled_thd_pct(time, drifting, FREQ, 5, 0.01)
+    assert settled_thd_pct(time, drifting, FREQ, 5, 0.05) == pytest.approx(2.95, abs=0.02)
+
+
+def test_settled_thd_needs_two_windows():
+    time = np.linspace(0, 0.9e-6, 3601)
+    signal = 0.2 * np.sin(2 * np.pi * FREQ * time)
+    with pytest.raises(MeasureError, match="periods"):
+        settled_thd_pct(time, signal, FREQ, 5, 0.01)
+    with pytest.raises(MeasureError, match="tolerance"):
+        settled_thd_pct(time, signal, FREQ, 4, 0.0)
 
 
 @pytest.mark.parametrize("measure", [tone, thd_pct])

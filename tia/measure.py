@@ -71,16 +71,17 @@ def read_wrdata(path, names):
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error}") from None
 
-    columns = 2 * len(names)
+    lines = [(number, line) for number, line in enumerate(text.splitlines(), start=1) if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: empty file")
+    columns = _header(path, *lines[0], names)
+    width = 2 * len(names)
+
     rows = []
-    for number, line in enumerate(text.splitlines(), start=1):
+    for number, line in lines[1:]:
         fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != columns:
-            raise MeasureError(
-                f"{path}:{number}: {len(fields)} columns, expected {columns} for {len(names)} vectors"
-            )
+        if len(fields) != width:
+            raise MeasureError(f"{path}:{number}: {len(fields)} columns, expected {width} for {len(names)} vectors")
         try:
             rows.append([float(field) for field in fields])
         except ValueError:
@@ -95,34 +96,69 @@ def read_wrdata(path, names):
 
     # every vector repeats the scale, so a mismatch means misaligned columns
     scale = data[:, 0]
-    for index, name in enumerate(names[1:], start=1):
-        if not np.array_equal(data[:, 2 * index], scale):
-            raise MeasureError(f"{path}: scale column of {name} differs from that of {names[0]}")
+    for name in names:
+        if not np.array_equal(data[:, columns[name] - 1], scale):
+            raise MeasureError(f"{path}: scale column of {name} differs from the first")
 
     result = {"x": scale}
-    for index, name in enumerate(names):
-        result[name] = data[:, 2 * index + 1]
+    for name in names:
+        result[name] = data[:, columns[name]]
     return result
 
 
-def _window(t, y, freq, periods, per_period):
+def _header(path, number, line, names):
+    # decks write the header with 'set wr_vecnames': a scale name and a vector name per pair
+    fields = line.split()
+    if any(_is_number(field) for field in fields):
+        raise MeasureError(f"{path}:{number}: no header of vector names (the deck needs 'set wr_vecnames')")
+    if len(fields) % 2:
+        raise MeasureError(f"{path}:{number}: header {line.strip()!r} does not pair a scale with each vector")
+    scales, vectors = fields[0::2], fields[1::2]
+    if len(set(scales)) != 1:
+        raise MeasureError(f"{path}:{number}: header names more than one scale: {sorted(set(scales))}")
+    if len(set(vectors)) != len(vectors):
+        raise MeasureError(f"{path}:{number}: header repeats a vector: {vectors}")
+    missing = [name for name in names if name not in vectors]
+    if missing:
+        raise MeasureError(f"{path}:{number}: no column for {', '.join(missing)}; the header has {', '.join(vectors)}")
+    extra = [vector for vector in vectors if vector not in names]
+    if extra:
+        raise MeasureError(f"{path}:{number}: unexpected column {', '.join(extra)}")
+    return {vector: 2 * index + 1 for index, vector in enumerate(vectors)}
+
+
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def _window(t, y, freq, periods, per_period, end=None):
     freq = _positive(freq, "freq")
     periods = _integer(periods, "periods", 1)
     t, y = _series(t, y)
 
     period = 1.0 / freq
     span = periods * period
-    start = t[-1] - span
+    if end is None:
+        end = t[-1]
+    end = _finite(end, "end")
+    if end > t[-1] + 1e-9 * period:
+        raise MeasureError(f"window ends at {end:.6g}, after the record's end at {t[-1]:.6g}")
+    end = min(end, t[-1])
+    start = end - span
     if start < t[0] - 1e-9 * period:
         raise MeasureError(
-            f"record covers {(t[-1] - t[0]) / period:.2f} periods of {freq:.6g} Hz, {periods} requested"
+            f"record covers {(end - t[0]) / period:.2f} periods of {freq:.6g} Hz before {end:.6g}, {periods} requested"
         )
     start = max(start, t[0])
 
-    inside = int(np.count_nonzero(t >= start))
+    inside = int(np.count_nonzero((t >= start) & (t <= end)))
     if inside < per_period * periods:
         raise MeasureError(
-            f"only {inside} samples in the last {periods} periods, at least {per_period} a period are needed"
+            f"only {inside} samples in a window of {periods} periods, at least {per_period} a period are needed"
         )
 
     # resample no coarser than the record itself
@@ -157,7 +193,7 @@ def tone(t, y, freq, periods):
     return amplitude
 
 
-def thd_pct(t, y, freq, periods, harmonics=(2, 3, 4, 5)):
+def thd_pct(t, y, freq, periods, harmonics=(2, 3, 4, 5), end=None):
     harmonics = tuple(harmonics)
     if not harmonics:
         raise MeasureError("no harmonics given")
@@ -166,12 +202,25 @@ def thd_pct(t, y, freq, periods, harmonics=(2, 3, 4, 5)):
     if len(set(harmonics)) != len(harmonics):
         raise MeasureError(f"harmonics repeat: {harmonics}")
 
-    grid, values = _window(t, y, freq, periods, 4 * max(harmonics))
+    grid, values = _window(t, y, freq, periods, 4 * max(harmonics), end)
     amplitudes = _fit(grid, values, freq, (1,) + harmonics)
     fundamental = amplitudes[0]
     if not fundamental > 1e-9 * np.max(np.abs(values)):
         raise MeasureError(f"no tone at {freq:.6g} Hz in the window")
     return float(100.0 * np.sqrt(np.sum(amplitudes[1:] ** 2)) / fundamental)
+
+
+def settled_thd_pct(t, y, freq, periods, tolerance, harmonics=(2, 3, 4, 5)):
+    t, y = _series(t, y)
+    tolerance = _positive(tolerance, "tolerance")
+    last = thd_pct(t, y, freq, periods, harmonics)
+    before = thd_pct(t, y, freq, periods, harmonics, end=t[-1] - periods / freq)
+    if abs(last - before) > tolerance * last:
+        raise MeasureError(
+            f"THD at {freq:.6g} Hz has not settled: {last:.4g} % over the last {periods} periods,"
+            f" {before:.4g} % over the {periods} before"
+        )
+    return last
 
 
 def prbs7(nbits, seed=0x7F):
