@@ -1,13 +1,15 @@
+import argparse
 import math
 import os
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from tia.measure import MeasureError, read_wrdata, thd_pct, tone  # noqa: E402
-from tia.spice import OperatingPointError, SimulationError, run_ngspice  # noqa: E402
+from tia.measure import MeasureError, read_wrdata, settled_thd_pct, tone  # noqa: E402
+from tia.spice import SimulationError, run_ngspice  # noqa: E402
 from tia.trim import TrimError, choose_end_code, imbalance_pct, pick_code  # noqa: E402
 
 DEFAULT_CODE = 8
@@ -22,11 +24,14 @@ TONE_AMPLITUDE = 10e-6
 TONE_PERIODS = 5
 TONE_SKIP = 2
 
+# the high-pass nodes shift their bias under the full-scale tone and follow over some 15 periods
+# (ss_cold), so THD is read after 30 periods, and the last two windows must agree
 THD_HZ = 50e6
 THD_DC = 50e-6
 THD_AMPLITUDE = 50e-6
-THD_PERIODS = 8
-THD_SKIP = 3
+THD_PERIODS = 40
+THD_WINDOW = 5
+THD_AGREEMENT = 0.01
 
 STEPS_PER_PERIOD = 200
 TIMEOUT_S = 600
@@ -38,7 +43,14 @@ class BenchError(RuntimeError):
     pass
 
 
-def environment():
+class Setup(NamedTuple):
+    header: Path
+    netlist: Path
+    workdir: Path
+    scaled_guesses: bool
+
+
+def environment(scaled_guesses):
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
@@ -51,25 +63,29 @@ def environment():
             raise BenchError(f"{path} does not exist")
     if not workdir.is_dir():
         raise BenchError(f"work directory {workdir} does not exist")
-    return header, netlist, workdir
+    return Setup(header, netlist, workdir, scaled_guesses)
 
 
-def write_deck(path, title, header, netlist, code, freq, dc, amplitude, periods, nodes, output, guesses):
+def write_deck(path, title, setup, code, freq, dc, amplitude, periods, vectors, output):
     period = 1.0 / freq
-    vectors = " ".join(f"v({node})" for node in nodes)
+    guesses = core_guesses(dc) if setup.scaled_guesses else ""
+    listed = " ".join(vectors)
     path.write_text(
         f"""{title}
-.include {header}
-.include {netlist}
+.include {setup.header}
+.include {setup.netlist}
 .include {ROOT / "spice" / "tia_top.spice"}
 .include {ROOT / "benches" / "fixture.inc"}
 {guesses}.param code={code}
 ipd 0 in dc {dc:g} sin({dc:g} {amplitude:g} {freq:g})
 
 .control
-save {vectors}
+* a zero step turns off the transient fallback of the operating point, so a failed one stops the run
+optran 1 1 1 0 10u 0
+set wr_vecnames
+save {listed}
 tran {period / STEPS_PER_PERIOD:g} {periods * period:g} 0 {period / STEPS_PER_PERIOD:g}
-wrdata {output} {vectors}
+wrdata {output} {listed}
 .endc
 .end
 """
@@ -88,22 +104,13 @@ def core_guesses(dc):
 
 
 def simulate(name, title, setup, code, freq, dc, amplitude, periods, nodes):
-    header, netlist, workdir = setup
-    deck = workdir / f"{name}.sp"
+    deck = setup.workdir / f"{name}.sp"
     output = f"{name}.wrdata"
-
-    # a guess on the core's nodes, scaled to the photocurrent, serves most decks; where it
-    # sends the solver to a transient operating point, the bias guesses alone are tried
-    # once, and a second failure stands
-    for guesses in (core_guesses(dc), ""):
-        write_deck(deck, title, header, netlist, code, freq, dc, amplitude, periods, nodes, output, guesses)
-        try:
-            run_ngspice(deck, workdir, timeout_s=TIMEOUT_S, outputs=[output])
-            break
-        except OperatingPointError:
-            if not guesses:
-                raise
-    return read_wrdata(workdir / output, nodes)
+    vectors = [f"v({node})" for node in nodes]
+    write_deck(deck, title, setup, code, freq, dc, amplitude, periods, vectors, output)
+    run_ngspice(deck, setup.workdir, timeout_s=TIMEOUT_S, outputs=[output])
+    data = read_wrdata(setup.workdir / output, vectors)
+    return {"x": data["x"]} | {node: data[vector] for node, vector in zip(nodes, vectors)}
 
 
 def ratio(numerator, denominator, what):
@@ -146,7 +153,7 @@ def distortion(setup, code):
         THD_PERIODS,
         THD_NODES,
     )
-    return thd_pct(data["x"], data["outp"] - data["outn"], THD_HZ, THD_PERIODS - THD_SKIP)
+    return settled_thd_pct(data["x"], data["outp"] - data["outn"], THD_HZ, THD_WINDOW, THD_AGREEMENT)
 
 
 def measure(setup):
@@ -166,7 +173,7 @@ def measure(setup):
 
     return {
         "code": code,
-        "r8": ratio_default,
+        "ratio_default_code": ratio_default,
         "end_code": end_code,
         "ratio_end": ratio_end,
         "ratio_trimmed": monitor_ratio(trimmed, code),
@@ -176,9 +183,20 @@ def measure(setup):
     }
 
 
+def arguments():
+    parser = argparse.ArgumentParser(description="trim the macro on its monitors at one corner")
+    parser.add_argument(
+        "--fixture-guesses",
+        action="store_true",
+        help="give the decks only the fixture's bias guesses, not the core guesses scaled to the photocurrent",
+    )
+    return parser.parse_args()
+
+
 def main():
+    options = arguments()
     try:
-        figures = measure(environment())
+        figures = measure(environment(scaled_guesses=not options.fixture_guesses))
     except (BenchError, SimulationError, MeasureError, TrimError) as error:
         print(f"trim bench failed: {error}", file=sys.stderr)
         return 1

@@ -29,18 +29,26 @@ code = int(re.search(r"^\\.param code=(\\d+)", deck, re.M).group(1))
 freq = float(re.search(r"^ipd .*sin\\(\\S+ \\S+ (\\S+)\\)", deck, re.M).group(1))
 step, stop = (float(value) for value in re.search(r"^tran (\\S+) (\\S+)", deck, re.M).groups())
 output, vectors = re.search(r"^wrdata (\\S+) (.*)$", deck, re.M).groups()
+with open("runs.txt", "a") as runs:
+    runs.write(sys.argv[2] + "\\n")
 if mode == "silent":
     sys.exit(0)
-if mode == "retry_fail" or (mode == "retry" and "xdcr.gate" in deck):
+if mode == "no_operating_point":
+    print("Warning: source stepping failed")
+    print("Error: The operating point could not be simulated successfully.")
+    print("tran simulation(s) aborted")
+    sys.exit(1)
+if mode == "fallback":
     print("Warning: source stepping failed")
     print("Note: Transient op started")
-    sys.exit(0)
+    print("Note: Transient op finished successfully")
 
 time = np.arange(0.0, stop + step / 2, step)
 phase = 2 * math.pi * freq * time
 monp = 0.6 + 0.01 * math.exp(0.03 * (code - 8.6)) * np.sin(phase)
 monn = 0.6 + 0.01 * np.sin(phase)
-wave = np.sin(phase) + 0.01 * np.sin(2 * phase)
+second = 0.01 * (1 - np.exp(-time / 200e-9)) if mode == "drifting" else 0.01
+wave = np.sin(phase) + second * np.sin(2 * phase)
 outp = 0.9 + 0.012 * (1 + 0.004 * (8.6 - code)) * wave
 outn = 0.9 - 0.012 * wave
 waves = {{"v(outp)": outp, "v(outn)": outn, "v(monp)": monp, "v(monn)": monn}}
@@ -49,6 +57,8 @@ for vector in vectors.split():
     columns += [time, waves[vector]]
 rows = np.column_stack(columns)
 with open(output, "w") as file:
+    if "set wr_vecnames" in deck:
+        file.write(" " + " ".join(f"time {{vector}}" for vector in vectors.split()) + "\\n")
     for row in rows:
         file.write(" ".join(f"{{value:.9e}}" for value in row) + "\\n")
     if mode == "garbled":
@@ -56,7 +66,7 @@ with open(output, "w") as file:
 """
 
 
-def run_bench(tmp_path, mode="good", drop=()):
+def run_bench(tmp_path, mode="good", drop=(), options=()):
     bin_dir = tmp_path / "bin"
     work_dir = tmp_path / "work"
     bin_dir.mkdir()
@@ -75,7 +85,7 @@ def run_bench(tmp_path, mode="good", drop=()):
     for name in drop:
         environment.pop(name)
     completed = subprocess.run(
-        [sys.executable, str(BENCH)], cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120
+        [sys.executable, str(BENCH), *options], cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120
     )
     return completed, work_dir
 
@@ -94,17 +104,20 @@ def test_trim_sequence(tmp_path):
     printed = figures(completed.stdout)
     assert printed["code"] == 9
     assert printed["end_code"] == 15
-    assert printed["r8"] == pytest.approx(0.98216, rel=1e-3)
+    assert printed["ratio_default_code"] == pytest.approx(0.98216, rel=1e-3)
     assert printed["imbalance_pct"] == pytest.approx(0.16, abs=0.01)
     assert printed["imbalance_untrimmed_pct"] == pytest.approx(0.24, abs=0.01)
     assert printed["thd_pct"] == pytest.approx(1.0, abs=0.05)
 
-    # header first, then the cells, in every deck
+    # header first, then the cells, in every deck; no operating point from a transient
     decks = sorted(work_dir.glob("*.sp"))
     assert [deck.name for deck in decks] == ["thd_code9.sp", "tone_code15.sp", "tone_code8.sp", "tone_code9.sp"]
     for deck in decks:
-        includes = [line.split()[1] for line in deck.read_text().splitlines() if line.startswith(".include")]
+        lines = deck.read_text().splitlines()
+        includes = [line.split()[1] for line in lines if line.startswith(".include")]
         assert includes[:2] == [str(tmp_path / "header.spice"), str(tmp_path / "cells.spice")]
+        assert lines.index("optran 1 1 1 0 10u 0") < next(index for index, line in enumerate(lines) if line.startswith("tran "))
+        assert "v(xtia.xdcr.gate)=" in deck.read_text()
 
 
 @pytest.mark.parametrize("name", ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"])
@@ -126,18 +139,28 @@ def test_simulation_failure(tmp_path, mode, message):
     assert completed.stdout == ""
 
 
-def test_transient_operating_point_retries_with_bias_guesses(tmp_path):
-    completed, work_dir = run_bench(tmp_path, mode="retry")
-    assert completed.returncode == 0, completed.stderr
-    assert "xdcr.gate" not in (work_dir / "tone_code8.sp").read_text()
-    assert figures(completed.stdout)["code"] == 9
-
-
-def test_transient_operating_point_twice_fails(tmp_path):
-    completed, _ = run_bench(tmp_path, mode="retry_fail")
+@pytest.mark.parametrize("mode", ["no_operating_point", "fallback"])
+def test_operating_point_failure_stops_the_bench(tmp_path, mode):
+    completed, work_dir = run_bench(tmp_path, mode=mode)
     assert completed.returncode == 1
-    assert "transient op" in (completed.stdout + completed.stderr).lower()
-    assert "imbalance_pct" not in completed.stdout
+    assert "no operating point for tone_code8.sp" in completed.stderr
+    assert completed.stdout == ""
+    assert len((work_dir / "runs.txt").read_text().splitlines()) == 1
+
+
+def test_fixture_guesses_only(tmp_path):
+    completed, work_dir = run_bench(tmp_path, options=["--fixture-guesses"])
+    assert completed.returncode == 0, completed.stderr
+    assert figures(completed.stdout)["code"] == 9
+    for deck in work_dir.glob("*.sp"):
+        assert ".nodeset" not in deck.read_text()
+
+
+def test_unsettled_distortion_fails(tmp_path):
+    completed, _ = run_bench(tmp_path, mode="drifting")
+    assert completed.returncode == 1
+    assert "has not settled" in completed.stderr
+    assert completed.stdout == ""
 
 
 def nodeset_values(lines):

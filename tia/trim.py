@@ -41,7 +41,7 @@ def choose_end_code(ratio_at_8, slope_sign):
     return 0 if move_down else 15
 
 
-def imbalance_pct(amp_p, amp_n):
-    amp_p = _ratio(amp_p, "amp_p")
-    amp_n = _ratio(amp_n, "amp_n")
-    return 100.0 * abs(amp_p / amp_n - 1.0)
+def imbalance_pct(amplitude_p, amplitude_n):
+    amplitude_p = _ratio(amplitude_p, "amplitude_p")
+    amplitude_n = _ratio(amplitude_n, "amplitude_n")
+    return 100.0 * abs(amplitude_p / amplitude_n - 1.0)
