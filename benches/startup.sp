@@ -6,6 +6,11 @@ tia startup: settling of the core outputs after a supply ramp
 ipd 0 in dc {ipd}
 
 .control
+* a zero step turns off the transient fallback of the operating point, so a failed one stops the
+* deck; the ramp starts from uic, so none is searched today
+optran 1 1 1 0 10u 0
+set wr_vecnames
+
 * supply ramp over 1 us from every node at zero
 let supply = @vsup[dc]
 alter @vsup[pwl] = [ 0 0 1e-6 $&supply ]
@@ -13,6 +18,13 @@ tran 5n 150u 0 5n uic
 
 let split = v(xtia.von) - v(xtia.vop)
 let ramp = v(vsup)
-wrdata startup.wrdata split ramp
+wrdata startup.wrdata split
+
+* supply at 90 % of its final value, the start of the settling time
+let supply_level = 0.9*ramp[length(ramp)-1]
+meas tran supply_time when ramp=$&supply_level rise=1
+let supply_us = 1e6*supply_time
+echo "supply_us = $&supply_us"
+print supply_time > startup_supply.txt
 .endc
 .end
