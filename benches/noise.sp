@@ -6,6 +6,9 @@ tia noise: input-referred noise over 1 MHz to 1 GHz at zero photocurrent
 ipd 0 in dc 0 ac 1
 
 .control
+* a zero step turns off the transient fallback of the operating point, so a failed one stops the deck
+optran 1 1 1 0 10u 0
+
 * the noise analysis returns nothing under klu, so the sparse solver is set here
 option sparse
 

@@ -6,6 +6,9 @@ tia power: supply power at zero photocurrent
 ipd 0 in dc 0
 
 .control
+* a zero step turns off the transient fallback of the operating point, so a failed one stops the deck
+optran 1 1 1 0 10u 0
+
 tran 1n 1u
 meas tran supply_v avg v(vsup) from=0.5u to=1u
 meas tran supply_a avg i(vsup) from=0.5u to=1u

@@ -6,6 +6,9 @@ tia psrr: supply rejection at 100 MHz, single-ended against differential
 ipd 0 in dc 0
 
 .control
+* a zero step turns off the transient fallback of the operating point, so a failed one stops the deck
+optran 1 1 1 0 10u 0
+
 alter vsup ac = 1
 ac lin 1 100e6 100e6
 
