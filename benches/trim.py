@@ -24,8 +24,8 @@ TONE_AMPLITUDE = 10e-6
 TONE_PERIODS = 5
 TONE_SKIP = 2
 
-# the high-pass nodes shift their bias under the full-scale tone and follow over some 15 periods
-# (ss_cold), so THD is read after 30 periods, and the last two windows must agree
+# the high-pass nodes shift their bias under the full-scale tone and follow with some 12 periods
+# (240 ns) at ss_cold, so THD is read over the last 5 of 40 periods and must agree with the 5 before
 THD_HZ = 50e6
 THD_DC = 50e-6
 THD_AMPLITUDE = 50e-6

@@ -57,7 +57,8 @@ covers each finding are in `doc/design_review.rst`.
 corner. A 10 MHz photocurrent tone is applied; the amplitudes at monp and monn are read at code 8 and
 at one end code (0 when the ratio at code 8 is above one, 15 when below), the ratio is interpolated in
 its logarithm, and the nearest code is set. The bench then reads the amplitude imbalance at outp and
-outn at that code and at code 8, and the THD of outp - outn for 100 uA peak-to-peak at 50 MHz.
+outn at that code and at code 8, and the THD of outp - outn for 100 uA peak-to-peak at 50 MHz over
+the last 5 of 40 periods, which must agree within 1 % with the 5 periods before.
 
 ## Results
 
