@@ -18,7 +18,7 @@ let loop = z[count-1]/z - 1
 let gain = mag(loop)
 let phase = 180/pi*cph(loop)
 
-* last fall of the loop gain through one
+* last fall of the loop gain through one; a failed meas keeps the 0 set before it
 let crossover = 0
 meas ac crossover when gain=1 fall=last
 meas ac crossing_phase find phase when gain=1 fall=last
