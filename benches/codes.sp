@@ -2,23 +2,35 @@ tia codes: monitor amplitude ratio at 10 MHz over the 16 trim codes
 .include spice/tia_top.spice
 .include benches/fixture.inc
 .include benches/quiet.inc
-.param code=8
+.param code=0
 ipd 0 in dc 0 ac 1
 
 .control
+* a zero step turns off the transient fallback of the operating point, so a failed one stops the deck
+optran 1 1 1 0 10u 0
+
 setplot new
 set results = $curplot
 let ratio = vector(16)
 
 * ratio at every code
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  alterparam code = $code
-  reset
+* the code pins are stepped with the macro powered, one pin at a time (Gray order), so each
+* operating point starts from a neighbour; a jump of several pins at ss_cold stopped the solver
+foreach code 0 1 3 2 6 7 5 4 12 13 15 14 10 11 9 8
+  let supply = @vsup[dc]
+  let bit0 = supply*($code - 2*floor($code/2))
+  let bit1 = supply*(floor($code/2) - 2*floor($code/4))
+  let bit2 = supply*(floor($code/4) - 2*floor($code/8))
+  let bit3 = supply*floor($code/8)
+  alter @vb0[dc] = $&bit0
+  alter @vb1[dc] = $&bit1
+  alter @vb2[dc] = $&bit2
+  alter @vb3[dc] = $&bit3
   op
   ac lin 1 10e6 10e6
-  let r = abs(v(monp)/v(monn))
-  echo "r_$code = $&r"
-  let {$results}.ratio[$code] = r
+  let ratio_code = abs(v(monp)/v(monn))
+  echo "ratio_code$code = $&ratio_code"
+  let {$results}.ratio[$code] = ratio_code
 end
 
 * step and coverage

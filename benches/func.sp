@@ -2,9 +2,7 @@ tia func: 2 Gb/s PRBS7 photocurrent between 0 and 100 uA
 .include spice/tia_top.spice
 .include benches/fixture.inc
 
-* operating-point guess for the core at the 50 uA mean: the sink carries the pedestal plus 50 uA
-.nodeset v(in)=0.62 v(xtia.von)=0.62 v(xtia.vop)=0.62 v(xtia.inb)=0.58 v(xtia.xdcr.gate)=0.8
-+ v(xtia.v1)=0.25 v(xtia.v5)=0.25 v(xtia.v2)=0.95 v(xtia.v6)=0.95
+.include benches/quiet.inc
 .param code=8
 
 * mean photocurrent

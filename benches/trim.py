@@ -1,4 +1,3 @@
-import argparse
 import math
 import os
 import sys
@@ -47,10 +46,9 @@ class Setup(NamedTuple):
     header: Path
     netlist: Path
     workdir: Path
-    scaled_guesses: bool
 
 
-def environment(scaled_guesses):
+def environment():
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
@@ -63,12 +61,11 @@ def environment(scaled_guesses):
             raise BenchError(f"{path} does not exist")
     if not workdir.is_dir():
         raise BenchError(f"work directory {workdir} does not exist")
-    return Setup(header, netlist, workdir, scaled_guesses)
+    return Setup(header, netlist, workdir)
 
 
 def write_deck(path, title, setup, code, freq, dc, amplitude, periods, vectors, output):
     period = 1.0 / freq
-    guesses = core_guesses(dc) if setup.scaled_guesses else ""
     listed = " ".join(vectors)
     path.write_text(
         f"""{title}
@@ -76,7 +73,8 @@ def write_deck(path, title, setup, code, freq, dc, amplitude, periods, vectors, 
 .include {setup.netlist}
 .include {ROOT / "spice" / "tia_top.spice"}
 .include {ROOT / "benches" / "fixture.inc"}
-{guesses}.param code={code}
+.include {ROOT / "benches" / "quiet.inc"}
+.param code={code}
 ipd 0 in dc {dc:g} sin({dc:g} {amplitude:g} {freq:g})
 
 .control
@@ -89,17 +87,6 @@ wrdata {output} {listed}
 .endc
 .end
 """
-    )
-
-
-def core_guesses(dc):
-    # the sink carries the pedestal plus the DC photocurrent, so its gate sits higher with it
-    gate = 0.65 + 3000.0 * dc
-    level = 0.58 + 800.0 * dc
-    return (
-        f".nodeset v(in)={level:.3f} v(xtia.von)={level:.3f} v(xtia.vop)={level:.3f} v(xtia.inb)=0.58"
-        f" v(xtia.xdcr.gate)={gate:.3f}\n"
-        "+ v(xtia.v1)=0.25 v(xtia.v5)=0.25 v(xtia.v2)=0.95 v(xtia.v6)=0.95\n"
     )
 
 
@@ -183,20 +170,9 @@ def measure(setup):
     }
 
 
-def arguments():
-    parser = argparse.ArgumentParser(description="trim the macro on its monitors at one corner")
-    parser.add_argument(
-        "--fixture-guesses",
-        action="store_true",
-        help="give the decks only the fixture's bias guesses, not the core guesses scaled to the photocurrent",
-    )
-    return parser.parse_args()
-
-
 def main():
-    options = arguments()
     try:
-        figures = measure(environment(scaled_guesses=not options.fixture_guesses))
+        figures = measure(environment())
     except (BenchError, SimulationError, MeasureError, TrimError) as error:
         print(f"trim bench failed: {error}", file=sys.stderr)
         return 1

@@ -1,24 +1,24 @@
 .subckt tia_core in inb von vop v1 v2 v5 v6 vbn vbp vdd vss
 
 * left half, driven by the photodiode
-* eighteen 1u/2.5u units at L = 0.18 um: the threshold is lower than at 0.13 um, so G
-* spreads three times over the corners instead of five, and ss_cold keeps 1 GHz
-xm1 v1 in vss vss sg13_lv_nmos w=18u l=0.18u ng=6
+* 1.5u fingers as in the bleed sense devices, so the sensed share tracks
+xm1 v1 in vss vss sg13_lv_nmos w=18u l=0.18u ng=12
 xm2 v2 in vdd vdd sg13_lv_pmos w=45u l=0.18u ng=12
-* 2.2u: wider cascodes lift the inverting path above 100 MHz and the peaking with it,
-* narrower ones cost bandwidth at ss_cold
-xm3 von g3 v1 vss sg13_lv_nmos w=2.2u l=0.13u ng=1
-xm4 von g4 v2 vdd sg13_lv_pmos w=5.5u l=0.13u ng=2
-* 1.5 kohm
+* a quarter of the stack current (the bleeds take the rest) at low density, saturated at ff_hot
+xm3 von g3 v1 vss sg13_lv_nmos w=10u l=0.13u ng=4
+xm4 von g4 v2 vdd sg13_lv_pmos w=25u l=0.13u ng=8
+* 1.3 kohm at tt
 xrf1 in von vss rsil w=0.5u l=96u
+* damps the loop that the inverting path closes through the cross-coupling
+xcf1 in von cap_cmim w=6.5u l=6.5u
 
-* right half, driven by the follower at inb
-xm5 v5 inb vss vss sg13_lv_nmos w=18u l=0.18u ng=6
+* right half, driven by the follower at inb, equal to the left half
+xm5 v5 inb vss vss sg13_lv_nmos w=18u l=0.18u ng=12
 xm6 v6 inb vdd vdd sg13_lv_pmos w=45u l=0.18u ng=12
-xm7 vop g7 v5 vss sg13_lv_nmos w=2.2u l=0.13u ng=1
-xm8 vop g8 v6 vdd sg13_lv_pmos w=5.5u l=0.13u ng=2
-* 1.46 times rf1: it centres the monitor ratio between the corners
-xrf2 inb vop vss rsil w=0.5u l=140.4u
+xm7 vop g7 v5 vss sg13_lv_nmos w=10u l=0.13u ng=4
+xm8 vop g8 v6 vdd sg13_lv_pmos w=25u l=0.13u ng=8
+xrf2 inb vop vss rsil w=0.5u l=96u
+xcf2 inb vop cap_cmim w=6.5u l=6.5u
 
 * cross-coupling of the cascode gates
 * 1 pF against 250 kohm puts the corner near 0.6 MHz

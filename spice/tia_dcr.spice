@@ -28,10 +28,9 @@ xms in gate sink vss sg13_lv_nmos w=4u l=0.13u ng=2
 xrs sink vss vss rppd w=4u l=2u
 
 * sink guard
-* off in use (the sink gate sits within a threshold of in); once in is pulled far below
-* the trip point it pulls the sink gate down, so the loop cannot latch with the sink at full
-* current, which the core's cascodes cannot source
-xmg vss in gate gate sg13_lv_pmos w=0.5u l=0.5u ng=1
+* off in use (the sink gate sits within a threshold of in); once in is pulled far below the
+* trip point it pulls the sink gate down. 8u, so it overcomes the amplifier's 3 uA at ss_cold
+xmg vss in gate gate sg13_lv_pmos w=8u l=0.5u ng=2
 
 * pedestal gate filter
 * reference-leg noise is filtered here (500 kohm, 4 pF) because it would otherwise reach the input five times larger

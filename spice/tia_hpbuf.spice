@@ -8,11 +8,11 @@ xcc2 v2 g10 cap_cmim w=36u l=36u
 xrbb2 g10 vbsp vss rppd w=0.5u l=190u
 
 * complementary source follower
-* weak inversion near 1 uA/um keeps vgs9 + vsg10 under 0.94 V at ss_cold; a fifth of what
-* alpha alone asks for, because its gate loads v1 and v2 inside the tia loop
-xm9 vdd g9 inb vss sg13_lv_nmos w=40u l=1u ng=5
+* about the stack current, so alpha is near 0.45 against the right half's input at every
+* corner; at ss_cold the gate biases reach the rails and the current falls to about half
+xm9 vdd g9 inb vss sg13_lv_nmos w=45u l=0.3u ng=5
 * own well on inb: no body effect
-xm10 vss g10 inb inb sg13_lv_pmos w=80u l=1u ng=10
+xm10 vss g10 inb inb sg13_lv_pmos w=75u l=0.18u ng=8
 
 * estimated wire loads
 cw1 g9 vss 5f

@@ -1,4 +1,3 @@
-import importlib.util
 import os
 import stat
 import subprocess
@@ -117,7 +116,7 @@ def test_trim_sequence(tmp_path):
         includes = [line.split()[1] for line in lines if line.startswith(".include")]
         assert includes[:2] == [str(tmp_path / "header.spice"), str(tmp_path / "cells.spice")]
         assert lines.index("optran 1 1 1 0 10u 0") < next(index for index, line in enumerate(lines) if line.startswith("tran "))
-        assert "v(xtia.xdcr.gate)=" in deck.read_text()
+        assert str(ROOT / "benches" / "quiet.inc") in includes
 
 
 @pytest.mark.parametrize("name", ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"])
@@ -148,38 +147,8 @@ def test_operating_point_failure_stops_the_bench(tmp_path, mode):
     assert len((work_dir / "runs.txt").read_text().splitlines()) == 1
 
 
-def test_fixture_guesses_only(tmp_path):
-    completed, work_dir = run_bench(tmp_path, options=["--fixture-guesses"])
-    assert completed.returncode == 0, completed.stderr
-    assert figures(completed.stdout)["code"] == 9
-    for deck in work_dir.glob("*.sp"):
-        assert ".nodeset" not in deck.read_text()
-
-
 def test_unsettled_distortion_fails(tmp_path):
     completed, _ = run_bench(tmp_path, mode="drifting")
     assert completed.returncode == 1
     assert "has not settled" in completed.stderr
     assert completed.stdout == ""
-
-
-def nodeset_values(lines):
-    start = next(index for index, line in enumerate(lines) if line.startswith(".nodeset"))
-    block = [lines[start][len(".nodeset"):]]
-    for line in lines[start + 1:]:
-        if not line.startswith("+"):
-            break
-        block.append(line[1:])
-    pairs = (item.split("=") for item in " ".join(block).split())
-    return {node: float(value) for node, value in pairs}
-
-
-def test_core_guesses_match_the_decks():
-    spec = importlib.util.spec_from_file_location("trim_bench", BENCH)
-    bench = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(bench)
-
-    # quiet.inc is the guess at zero photocurrent, func.sp's the one at its 50 uA mean
-    for path, dc in ((ROOT / "benches" / "quiet.inc", 0.0), (ROOT / "benches" / "func.sp", 50e-6)):
-        expected = nodeset_values(bench.core_guesses(dc).splitlines())
-        assert nodeset_values(path.read_text().splitlines()) == pytest.approx(expected, abs=1e-9), path.name
