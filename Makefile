@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test function pytest signoff clean docs
+.PHONY: test function pytest signoff crossings clean docs
 
 function:
 	signoff sim signoff/tia.toml func --corner tt
@@ -20,6 +20,10 @@ pytest:
 
 signoff:
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# crossed corners that the specification's ranges allow, outside CI and the pending list
+crossings:
+	signoff run benches/crossings.toml -j 3
 
 clean:
 	rm -rf build
