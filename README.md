@@ -113,6 +113,7 @@ output, not the 20 dB asked for.
 | main job: 2 Gb/s PRBS7 through the whole macro at the typical corner | `make function` |
 | tests: the Python tests, then `signoff run` on every configuration in `signoff/`, then the pending list | `make test` |
 | the plots and the results table above, from the last `signoff run` | `make docs LABEL="..."` |
+| the ac, codes and pm benches at crossed corners, outside CI (results in `doc/crossings.rst`) | `make crossings` |
 
 Both run on a machine with ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`; `.ci/run` installs
 the rest (make, pytest, numpy). The plots also need matplotlib.
