@@ -3,13 +3,22 @@ tia startup: settling of the core outputs after a supply ramp
 .include benches/fixture.inc
 .param code=8
 .param ipd=0
+.param offset=0
 ipd 0 in dc {ipd}
+
+* offset of the follower servo, read back below; 24 mV moves vop - inb by 50 mV, three sigma
+* of a 20-seed mismatch run at tt
+voffset offset 0 dc {offset}
+roffset offset 0 1meg
 
 .control
 * a zero step turns off the transient fallback of the operating point, so a failed one stops the
 * deck; the ramp starts from uic, so none is searched today
 optran 1 1 1 0 10u 0
 set wr_vecnames
+
+let servo_offset = @voffset[dc]
+alter @n.xtia.xbias.xsv2.nsg13_lv_nmos[delvto] = $&servo_offset
 
 * supply ramp over 1 us from every node at zero
 let supply = @vsup[dc]

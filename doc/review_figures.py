@@ -13,6 +13,11 @@ FIGURES = (
     ("istack_right_ua", "right stack current (uA)", 5),
     ("g_left_ms", "left G (mS)", 5),
     ("g_right_ms", "right G (mS)", 5),
+    ("input_margin_v", "least Vds - Vdsat of M1, M2, M5, M6 (V)", 10),
+    ("cascode_margin_v", "least Vds - Vdsat of M3, M4, M7, M8 (V)", 10),
+    ("inverting_gain", "V(inb)/V(in) at 10 MHz (real part)", 11),
+    ("cascode_current_ua", "M3 current (uA)", 12),
+    ("follower_current_ua", "follower current (uA)", 11),
     ("v1_dc_v", "v1 (V)", 5),
     ("v2_margin_v", "vdd - v2 (V)", 5),
     ("follower_n_margin_v", "M9 Vds - Vdsat (V)", 6),
@@ -23,7 +28,9 @@ FIGURES = (
     ("pair_margin_v", "pair Vds - Vdsat (V)", 1),
     ("tail_margin_v", "tail Vds - Vdsat (V)", 1),
     ("mon_ratio_db", "monitor ratio at code 8 (dB)", 2),
-    ("peak_db", "peaking (dB)", 7),
+    ("peak_db", "peaking (dB)", 16),
+    ("bw_ghz", "bandwidth (GHz)", 16),
+    ("zt_dbohm", "transimpedance (dBOhm)", 16),
 )
 
 
