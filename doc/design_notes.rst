@@ -3,13 +3,154 @@ Design notes
 
 Each entry is a failure met while the circuit was designed, with its cause and the fix.
 Figures come from schematic simulations at the corner named, of the design as it stood at
-that step (between commits 4447140 and e3465ad), with the benches of ``signoff/tia.toml``
-or with private design benches that are not part of the project; they are not figures of
-the final design unless a named run is given. The final design's figures are in the README
-and in ``doc/design_review.rst``, from the signoff run of e3465ad.
+that step, with the benches of ``signoff/tia.toml`` or with private design decks that are not
+part of the project; they are not figures of the final design unless a named run is given.
+The final design's figures are in the README and in ``doc/design_review.rst``. The entries of
+the core repair come first; the entries under "First macro" describe commits 4447140 to
+e3465ad, and several of their fixes were later undone, as noted.
+
+Core repair
+-----------
+
+The follower did not carry the inversion
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first macro's follower carried 39 uA at tt with 1.2 mS of gm9 + gm10, against about 5 mS
+of input conductance of the right half, so V(inb)/V(v1) was 0.077 and V(inb)/V(in) -0.18;
+vop came from M7's gate through the cross-coupling, and rf2 at 1.46 times rf1 hid the loss.
+The follower now carries about the stack current (18 Iu; M9 45u/0.3u, M10 75u/0.18u), and
+V(inb)/V(v1) is 0.43 to 0.47 at every corner, with rf2 equal to rf1. At ss_cold the follower's
+gate biases reach the rails (vbsp 0.05 V, vdd - vbsn 0.12 V) and its current falls to about
+half of 18 Iu.
+
+Input devices in triode at the fast corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+v1 came from a long NMOS diode, whose Vgs falls at the fast corners while M1's Vdsat rises:
+v1 was 0.137 V against 0.294 V of Vdsat at ff_hot. v1 is now a source follower's Vgs (10u/0.3u
+at half an Iu) below the replica's trip point, so it rises with the input devices' overdrive
+(0.19 V at ss_cold to 0.32 V at ff_hot), and vdd - v2 likewise from a PMOS follower. The 2.2u
+cascodes ran at 133 uA/um and needed 0.9 V of Vgs; they are 10u and 25u now, at about 30 %
+of the input current.
+
+The inverting gain stalls below one
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Once the follower drove the right half, v5 moved against v1 and the cross-coupling halved the
+impedance at v1: V(v1)/V(in) fell from 2.56 with a token follower to 1.5, and the inverting
+gain stalled near -0.63 at tt with a monitor ratio of 0.85. The cascode current was lowered
+with larger bleeds (about 70 % of the input current) so that gm3 is near a quarter of gm1.
+The balance of the typical part at code 8 needed the left half's fixed bleed above the
+right half's (8.9 and 8.1 sensed units); with equal fixed parts the ratio at code 8 was 0.92
+at every corner, and balance fell at code 13.
+
+Bleed capacitance on v1 raised the peaking
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+An 80u PMOS mirror and four NMOS switches on v1 raised the peaking at tt from 1.30 dB (with
+ideal bleed sources) to 2.16 dB. Each bleed now reaches v1, v2, v5 or v6 through one small
+cascode (16u PMOS on vbp, 6u NMOS on vbn), with the mirrors and switches behind it. Cascodes
+gated at the rails gave the mirrors more headroom but let the bleed follow in without limit,
+and ss_cold then had a second DC state with in 126 mV above the trip point and M4 off; that
+variant was dropped.
+
+The inverting path closes a loop through the cross-coupling
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the inverting path working, the left half's loop also runs through the follower, the
+right half and CB1 back into M3's gate, and the closed loop peaked by 4.7 dB at tt. A token
+follower brought it back to 0.9 dB, so the extra path is the cause. 53 fF of cap_cmim across
+each feedback resistor damps it: 0.5 to 1.0 dB at four corners.
+
+Peaking at ss_cold
+~~~~~~~~~~~~~~~~~~
+
+At ss_cold gm1 is 1.9 mS and the impedance at v1 about 1 kohm, so the pole at v1 and v2
+(about 0.7 GHz) sits inside the loop; 50 fF more on those nodes raised the peaking from 2.5 to
+4.0 dB. Attempts, each at ss_cold with the other corners checked:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Peaking at ss_cold
+     - Cost elsewhere
+   * - 49 fF, then 73 fF across the feedback resistors
+     - 2.8 dB, 2.5 dB
+     - none
+   * - 96 fF across the feedback resistors
+     - 1.74 dB
+     - 0.87 GHz at ss_hot
+   * - follower at 0.67 to 0.8 of its size
+     - 1.94 to 2.07 dB
+     - ratio 0.90 at tt
+   * - bleed mirrors at half density, cascodes 16u and 6u
+     - 2.14 dB
+     - none
+   * - a third of the sense devices at L = 0.13 um (less bleed at ss_cold)
+     - 1.90 to 1.96 dB
+     - ss_hot bandwidth 1.01 GHz
+   * - input devices at L = 0.22 um
+     - 2.03 dB
+     - none that helps
+
+The peaking row stays listed at ss_cold with the last figure.
+
+Sense devices too small for a 70 % bleed
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 1.5u and 3.75u sense devices the monitor ratio at code 8 had a sigma of 5 % over 20
+seeds at tt and the range missed balance in 2 of them, because the bleed's error is
+multiplied by bleed/(1 - bleed) in the cascode current. The sense devices are a quarter of
+the input devices now, and the range covered every seed at tt (4.1 to 15.3 %).
+
+Trim centre low at ff_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ff_hot the cascodes are in strong inversion, the ratio moved only 1 % a step and sat at 0.94
+at code 8, so 8 of 20 seeds missed balance there. A third of the NMOS sense device is now at
+L = 0.13 um, whose current rises at the fast corners and falls at ss_cold against L = 0.18 um,
+so the share bled into v1 and v5 follows. With the PMOS sense split the same way the two bleeds
+of a half parted by 80 uA at ff_hot and pushed the outputs 60 to 70 mV below the inputs, so the
+PMOS sense stays at L = 0.18 um.
+
+Input devices at the edge of triode after the bleed changes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the bleeds re-centred, M2 and M6 sat 6 and 15 mV inside triode at ff_hot while M4 and M8
+had 130 mV to spare, and M1 and M5 had 6 to 23 mV against 48 mV for the cascodes. The PMOS
+follower that sets vdd - v2 is four times wider (200u) and the NMOS one that sets v1 1.8 times
+(18u), which moved about 45 and 20 mV from the cascodes to the input devices.
+
+Operating points at ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With ``rshunt=1e12`` the operating point at ss_cold failed at most codes and ngspice fell back
+to a transient one, which printed states with in 30 mV above the trip point and one cascode
+starved; a second review found further states with M1 off and in at 0.34 to 0.40 V. Every deck
+now stops on a failed operating point (``optran 1 1 1 0 10u 0``), uses one plain guess taken
+at zero photocurrent, and runs with ``rshunt=1e9``, which converged at every code and corner;
+the codes bench steps the code pins in Gray order with the macro powered. The sink guard was
+widened from 0.5u to 8u, as the weak one could not pull the sink's gate down against the
+amplifier at ss_cold. Still open: under mismatch at ss_cold, 4 of 20 seeds have one code with
+no operating point, where the solver runs toward in 95 mV below the trip point.
+
+Input-driven bleeds instead of mirrored ones
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A PMOS from vdd into v1 and an NMOS from v2 to ground, both gated by in, would bleed a fixed
+share with no mirror and add gm at v1. At 0.9 V of drain voltage their drain-induced barrier
+lowering made the share 0.77 and 0.84 instead of 0.625, and an offset of in moves the two
+cascode currents in opposite directions, so M4 was cut off at ss_cold. The idea was dropped.
+
+First macro
+-----------
+
+The weak follower, rf2 at 1.46 times rf1, the narrow cascodes and the long-diode cascode bias
+of these entries were replaced in the core repair above.
 
 Stack current spreads sixteen times, not three
-----------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A self-biased 1u/2.5u inverter at L = 0.13 um carries 4 uA at ss_cold, 25 uA at tt and
 66 uA at ff_hot, and its G spreads from 0.17 to 0.83 mS. At 1.14 V and -40 C the two
@@ -27,7 +168,7 @@ twelve units at 0.13 um, ss_cold reached 61 dBOhm and 0.54 GHz; eighteen units a
 reach 65 dBOhm and 1.1 GHz there, at 1.4 mW for the core at tt.
 
 Replica inverter without cascodes misplaced the trip point
------------------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A plain diode-connected inverter sets its input devices at 0.6 V of drain voltage, while
 the core's sit at 0.25 V. At L = 0.13 um the difference in drain-induced barrier lowering
@@ -37,7 +178,7 @@ biased from the same cascode gates; its bleeds later gave way to narrower cascod
 Bias replica latched through its own cascode biases).
 
 No PMOS diode drops only 0.2 V
-------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first cascode bias put a long PMOS diode between vdd and the replica cascode to hold
 v2 0.25 V below vdd. Its threshold is 0.57 V even at L = 4 um, so v2 fell to 0.6 V and the
@@ -46,7 +187,7 @@ current density with its source on vdd. The NMOS side keeps a long NMOS diode (t
 about 0.25 V) under a replica at the core's density.
 
 Complementary follower headroom and speed
------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 At L = 0.13 um the follower needs Vgs9 + Vsg10 near 1.2 V. At L = 1 um and about 1 uA/um
 it fits in 0.94 V at ss_cold, but its gate capacitance (330 fF on v1 and 600 fF on v2 for
@@ -56,7 +197,7 @@ injection at rf1 had 50 degrees of margin at tt. Halving the follower raised the
 the final core uses 40u/80u.
 
 Right half input resistance is 1/G, whatever rf2 is
------------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The follower drives the right half's input, whose resistance is RF2/A = 1/G for a
 high-gain cascode, about 200 ohm at tt. With a follower that fits the headroom, alpha is
@@ -66,7 +207,7 @@ works, but the monitor ratio at code 8 came out near 0.75. rf2 is made 1.46 time
 the cascodes are narrow (2.2u and 5.5u), so the ratio sits near balance at mid-code.
 
 Follower bias from diode replicas was 2:1 out of balance
---------------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Diode-connected replicas of M9 and M10 run at 0.2 V less drain voltage than the real
 follower. In weak inversion at L = 1 um that is a factor of two in current, so at ss_cold
@@ -75,7 +216,7 @@ follower bias is now a push-pull replica with its drains on the rails, held on t
 point by a small servo amplifier.
 
 DC loop latches with the sink at full current
----------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 At ss_cold the operating point came out with the sink at full current, ``in`` at 0.09 V
 and M1 off. Once the sink draws more than the pedestal plus what the core's PMOS cascode
@@ -89,7 +230,7 @@ with its gate on ``in``: it is off in use and pulls the sink's gate down once ``
 pulled far below the trip point.
 
 Bias replica latched through its own cascode biases
----------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 vbn was fed by a PMOS gated at vt and vbp by an NMOS gated at vt. A rise of vt then lowered
 vbn and vbp, which weakened the replica's NMOS cascode and strengthened its PMOS one and
@@ -99,7 +240,7 @@ so both loops are negative. The replica's own bleeds, also fed from Iu, were a s
 positive loop; its cascodes are narrowed to the mid-code density instead.
 
 Bleeds outran the input devices
--------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With the bleeds a fixed share of the replica's current, ``in`` 30 mV below the trip point
 at ss_cold left M1 carrying less than the bleed into v1; v1 rose, M3 cut off and the left
@@ -114,7 +255,7 @@ cascode at signal frequency and cut the bandwidth at tt from 1.5 to 1.2 GHz; the
 taken out.
 
 Trim steps of 9 % at the top codes
-----------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With a step of 0.4 Iu the top codes left the cascode with 39 % of the stack current, where
 the ratio moves fastest: the codes bench gave 2 % at code 0 and 8.9 % at code 15 at tt. The
@@ -123,7 +264,7 @@ the ratio centred. The range is then narrower, about +-6 % at tt and +-1.2 % at 
 where the cascodes are in strong inversion.
 
 Trim acted on the wrong half
-----------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 On the final core the left bleed alone moved the monitor ratio by 3 % over the 16 codes at
 tt, although inb followed the code by a third. The cross-coupling drives M7's gate from v1,
@@ -135,7 +276,7 @@ reverses; the ratio at code 8 spreads from 0.78 at ss_cold to 0.98 at ff_hot, so
 centre covers every corner.
 
 Operating point on the wrong branch
------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The loops in the macro (DC loop, follower servo, bias replica) gave ngspice several DC
 solutions, and gmin stepping often found a wrong one at ss_cold. Guesses on the
@@ -153,7 +294,7 @@ long one with a supply ramp (300 us) was tried as the operating point of every d
 the monitors dead at ss_cold.
 
 DC loop saturates at ss_cold
-----------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 At ss_cold the stacks carry 30 to 45 uA and the pedestal 90 uA. Offsets of 5 to 15 mV at
 inb need a correction that the left half, in weak inversion, can take only by moving far
@@ -163,7 +304,7 @@ follower's bias current was tried for alpha at ss_cold and raised the gain there
 but cost ss_hot 4 % of bandwidth; it was not kept.
 
 Peaking near 1.5 dB at tt, and the cascode width
-------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The peaking is in vop, not in von: von stayed within 0.5 dB of its 10 MHz value while vop
 rose by 3.2 dB near 700 MHz. At low frequency the cross-coupled cascodes set the inverting
@@ -179,14 +320,14 @@ follower's gate load was the lever; the gate load at half the follower of the fi
 gave about 59 degrees of margin.
 
 Matched dummies on v5 and v6 raised the peaking
------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 MOS capacitors sized to the follower's input capacitance on v5 and v6 raised the peaking
 at tt from 2.3 to 2.8 dB. The dummy is the high-pass capacitor into its bias resistor, as
 on v1 and v2, without the follower's gate.
 
 Output pair common mode
------------------------
+~~~~~~~~~~~~~~~~~~~~~~~
 
 With the pair's gates near 0.9 V the tail had 0.135 V across it at ss_cold against a
 Vdsat of 0.2 V. The gates are biased from vdd (port vbcm of tia_outbuf is tied to vdd in

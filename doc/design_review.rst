@@ -91,6 +91,105 @@ bench or row of ``signoff/tia.toml`` that now covers it. Rows that are not met y
        worst offset of inb in both polarities is not built yet.
      - row startup at 200 uA; dcr_phase_margin at 200 uA
 
+Review of the first macro
+-------------------------
+
+A reading of the first macro's netlists, operating points and waveforms found that the core did
+not work as the technique states. Each finding was repaired as below; the covering runs are in
+``signoff/tia.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 34 24
+
+   * - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 10: M1 and M2 in triode at tt and the fast corners (M1 0.137 V against 0.294 V of Vdsat
+       at ff_hot); M3 at the edge at ff_hot.
+     - blocks trim range; risks gain and bandwidth
+     - v1 and vdd - v2 set by followers from the replica's trip point, so they follow the
+       input devices' overdrive; cascodes 10u and 25u at about 30 % of the input current.
+     - ac prints input_margin_v and cascode_margin_v at every corner (table below)
+   * - 11: the inverting path is not minus one (V(inb)/V(in) = -0.18 at tt); vop made by M7's
+       gate; rf2 = 1.46 rf1.
+     - the technique
+     - follower at about the stack current (alpha 0.43 to 0.47), rf2 = rf1, bleeds at about
+       70 % so that gm3 is near gm1/4.
+     - row inverting_gain (-1.2 to -0.7 at code 8, every corner)
+   * - 12: the trim loses authority in strong inversion (0.2 % a step at ff_hot); typical part
+       at 0.955, trimmed to code 14.
+     - blocks trim range
+     - steps of an eighth of a sensed unit on a 70 % bleed; a third of the sense devices at
+       L = 0.13 um so the share rises at the fast corners; fixed parts of the two halves set so
+       the typical part balances at code 8.
+     - rows trim_step and trim_range at every corner
+   * - 13: the range does not cover mismatch (cover below zero in 23 of 50 seeds at tt).
+     - blocks the trim's purpose
+     - sense devices a quarter of the input devices.
+     - rows trim_range_mismatch (tt, ss_cold, ff_hot) and imbalance_mismatch_corners
+       (ss_cold, ff_hot); at ss_cold 4 of 20 seeds have one code with no operating point and
+       are listed in ``signoff/pending``
+   * - 14: figures from ngspice's transient fallback; photocurrent-scaled guesses sent the
+       solver to a false state.
+     - a bench can print a false figure
+     - every deck and the trim bench stop on a failed operating point (optran); one plain
+       guess taken at zero photocurrent; rshunt 1e9; codes stepped in Gray order.
+     - every deck; the mismatch runs
+   * - 15: THD 4.57 % at ss_cold with 0.4 point of margin.
+     - risks the THD row
+     - THD read over the last five of 40 periods once two windows agree; the repaired core
+       keeps about one point of margin at ss_cold (see the README).
+     - row thd; the trim bench fails when the windows differ
+   * - 16: little margin for extraction.
+     - risks gain, peaking and bandwidth after layout
+     - not reached: the inverting path costs peaking at ss_cold and bandwidth at ss_hot (see
+       the design notes, "Peaking at ss_cold").
+     - row peaking at ss_cold listed in ``signoff/pending``; margins in the table below
+
+Review of the repair plan
+-------------------------
+
+The plan of the repair was read against the specification by a reviewer who had no part in
+it, working on the exploration netlists with the kit's corner models. Findings and what became
+of them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 34 24
+
+   * - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - Peaking rises about 0.08 dB a code; at the code of balance 2.0 dB at tt, 3.4 dB at
+       ss_cold.
+     - blocks peaking
+     - feedback capacitors raised to 53 fF, bleed capacitance moved behind cascodes; 0.5 to
+       1.0 dB at four corners; ss_cold stays above the limit.
+     - row peaking; ss_cold listed
+   * - PMOS cascode starved at ss_cold (20 uA at 50 uA of photocurrent); THD 5.4 % at code 12;
+       steps up to 12.5 %.
+     - blocks step at ss_cold
+     - bleed mirrors moved behind cascodes and matched in headroom; steps at most 2.1 % on
+       the final netlists.
+     - rows trim_step, thd
+   * - Second DC state at ss_cold with M1 off and in at 0.34 to 0.40 V.
+     - blocks codes and trim at ss_cold
+     - sink guard 8u; decks stop on a failed operating point.
+     - every deck; crossings (``doc/crossings.rst``) still show such a state at ss
+       transistors with bcs passives, listed
+   * - The inverting-gain rule g = alpha r / (1 - k^2 + k alpha r) predicts 0.94 where the
+       simulation gives -0.79 (rds and body terms left out).
+     - blocks the inverting_gain row as planned
+     - the row's window is set by the trim's reach, -1.2 to -0.7, not by the rule.
+     - row inverting_gain
+   * - M3 and M7 at -0.003 and -0.008 V at ff_hot; M2 and M6 at -0.026 V at ff_hot.
+     - blocks saturation
+     - v2 bias from a PMOS follower at a fifth of an Iu; margins in the table below.
+     - ac prints input_margin_v, cascode_margin_v
+
 .. review figures: written by doc/review_figures.py
 
 Operating points printed by the ac bench in the signoff run of commit e3465ad on the development machine, from the schematic.

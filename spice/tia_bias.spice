@@ -15,22 +15,21 @@ xmtp nb pb vdd vdd sg13_lv_pmos w=10u l=1u ng=2
 xmnb nb nb vss vss sg13_lv_nmos w=4u l=1u ng=1
 
 * bleed references
-* a quarter of each half's input devices, sensed at in and inb under cascodes like the core's;
-* a smaller sense device's mismatch moved the monitor ratio by 5 % (one sigma) at tt
+* a quarter of each half's input devices, sensed at in and inb under cascodes like the core's
+* a third of the nmos sense at L = 0.13 um raises the bleed share at the fast corners, where
+* the cascodes in strong inversion need more of it to reach balance
 xsnl sl in vss vss sg13_lv_nmos w=3u l=0.18u ng=2
 xsnls sl in vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 xcnl pl vbn sl vss sg13_lv_nmos w=9u l=0.13u ng=3
 xdpl pl pl vdd vdd sg13_lv_pmos w=60u l=1u ng=12
-xspl tl in vdd vdd sg13_lv_pmos w=7.5u l=0.18u ng=2
-xspls tl in vdd vdd sg13_lv_pmos w=3.75u l=0.13u ng=1
+xspl tl in vdd vdd sg13_lv_pmos w=11.25u l=0.18u ng=3
 xcpl nl vbp tl vdd sg13_lv_pmos w=22.5u l=0.13u ng=3
 xdnl nl nl vss vss sg13_lv_nmos w=24u l=1u ng=6
 xsnr sr inb vss vss sg13_lv_nmos w=3u l=0.18u ng=2
 xsnrs sr inb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 xcnr pr vbn sr vss sg13_lv_nmos w=9u l=0.13u ng=3
 xdpr pr pr vdd vdd sg13_lv_pmos w=60u l=1u ng=12
-xspr tr inb vdd vdd sg13_lv_pmos w=7.5u l=0.18u ng=2
-xsprs tr inb vdd vdd sg13_lv_pmos w=3.75u l=0.13u ng=1
+xspr tr inb vdd vdd sg13_lv_pmos w=11.25u l=0.18u ng=3
 xcpr nr vbp tr vdd sg13_lv_pmos w=22.5u l=0.13u ng=3
 xdnr nr nr vss vss sg13_lv_nmos w=24u l=1u ng=6
 * 1 Mohm and 1 pF keep the signal out of the bleeds
@@ -109,11 +108,11 @@ xip3 tb3 t3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 * a rise of vt raises vbn and vbp, so no loop through the replica is positive
 xmfn vbn pb vdd vdd sg13_lv_pmos w=10u l=1u ng=2
 xm3r vbn vbn xn vss sg13_lv_nmos w=2u l=0.13u ng=1
-xmfv vdd vt xn vss sg13_lv_nmos w=10u l=0.3u ng=2
+xmfv vdd vt xn vss sg13_lv_nmos w=18u l=0.3u ng=3
 xmxn xn nb vss vss sg13_lv_nmos w=6u l=1u ng=1
 xmfp vbp nb vss vss sg13_lv_nmos w=4u l=1u ng=1
 xm4r vbp vbp xp xp sg13_lv_pmos w=5u l=0.13u ng=1
-xmfq vss vt xp xp sg13_lv_pmos w=50u l=0.5u ng=8
+xmfq vss vt xp xp sg13_lv_pmos w=200u l=0.5u ng=32
 xmxp xp pb vdd vdd sg13_lv_pmos w=12u l=1u ng=3
 
 * follower bias
