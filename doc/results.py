@@ -32,10 +32,12 @@ def read_run(run):
 
 
 def row_names():
-    text = (ROOT / "signoff" / "tia.limits.toml").read_text()
-    names = re.findall(r'^\[\[spec\]\]\s*\nname = "([^"]+)"', text, re.MULTILINE)
+    # the locked rows come first in signoff's table, then the configuration's own
+    names = []
+    for path in (ROOT / "signoff" / "tia.limits.toml", ROOT / "signoff" / "tia.toml"):
+        names += re.findall(r'^\[\[spec\]\]\s*\nname = "([^"]+)"', path.read_text(), re.MULTILINE)
     if not names:
-        sys.exit("results: no [[spec]] rows found in signoff/tia.limits.toml")
+        sys.exit("results: no [[spec]] rows found in signoff/tia.limits.toml or signoff/tia.toml")
     return names
 
 

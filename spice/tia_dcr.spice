@@ -29,8 +29,9 @@ xrs sink vss vss rppd w=4u l=2u
 
 * sink guard
 * off in use (the sink gate sits within a threshold of in); once in is pulled far below the
-* trip point it pulls the sink gate down. 8u, so it overcomes the amplifier's 3 uA at ss_cold
-xmg vss in gate gate sg13_lv_pmos w=8u l=0.5u ng=2
+* trip point it pulls the sink gate down. kept small: its leakage at ss_hot with 200 uA of light
+* is a load on the amplifier's output and left the outputs apart
+xmg vss in gate gate sg13_lv_pmos w=0.5u l=0.5u ng=1
 
 * pedestal gate filter
 * reference-leg noise is filtered here (500 kohm, 4 pF) because it would otherwise reach the input five times larger
