@@ -130,10 +130,27 @@ to a transient one, which printed states with in 30 mV above the trip point and 
 starved; a second review found further states with M1 off and in at 0.34 to 0.40 V. Every deck
 now stops on a failed operating point (``optran 1 1 1 0 10u 0``), uses one plain guess taken
 at zero photocurrent, and runs with ``rshunt=1e9``, which converged at every code and corner;
-the codes bench steps the code pins in Gray order with the macro powered. The sink guard was
-widened from 0.5u to 8u, as the weak one could not pull the sink's gate down against the
-amplifier at ss_cold. Still open: under mismatch at ss_cold, 4 of 20 seeds have one code with
-no operating point, where the solver runs toward in 95 mV below the trip point.
+the codes bench steps the code pins in Gray order with the macro powered. Still open: under
+mismatch at ss_cold, 3 or 4 of 20 seeds have one code with no operating point, where the solver
+runs toward in 95 mV below the trip point.
+
+Sink guard leakage at ss_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sink guard was widened from 0.5u to 8u against the state with M1 off. At ss_hot with
+200 uA of light its gate sits only 0.28 V below its source, and its 23 nA of leakage at 0.5u
+grew to about 0.4 uA, a load on the 3 uA amplifier's output: the core outputs stayed 21.7 mV
+apart after start-up (2u: 11.2 mV, 0.5u: 6.6 mV, limit 10 mV). The guard is back at 0.5u; the
+state with M1 off is reached only through a failed operating point, which now stops the deck,
+and at one crossed corner (``doc/crossings.rst``).
+
+Feedback resistor value
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The comment on rf1 gave 1.5 kohm, the value of the plan's budget. The kit's rsil model gives
+1.31 kohm for 0.5u by 96u at tt (1.76 kohm at ss_hot, 0.90 kohm at ff_cold), which agrees with
+V(in) - V(von) over the photocurrent; the comment now gives 1.3 kohm. The plan's 1.5 kohm was
+not adopted, because the bandwidth at ss_hot has no room for it.
 
 Input-driven bleeds instead of mirrored ones
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -380,3 +397,9 @@ These miss the plan's budgets, not the specification's rows, and were left as th
    * - output tail headroom at ss_hot
      - (0.15 V planned for every stack at ss_cold)
      - 0.07 V at ss_hot (tail_margin_v of the ac bench in the signoff run of e42d6bc)
+   * - power at tt
+     - 3 mW
+     - 4.1 mW: the follower at the stack current and the quarter-size sense devices
+   * - margin for extraction: 1 dB of gain, 0.3 dB of peaking, 15 % of bandwidth
+     - every corner
+     - gain 1.7 dB at ff_cold; peaking over the limit at ss_cold; bandwidth 5 % at ss_hot

@@ -190,6 +190,47 @@ of them:
      - v2 bias from a PMOS follower at a fifth of an Iu; margins in the table below.
      - ac prints input_margin_v, cascode_margin_v
 
+Review of the built repair
+--------------------------
+
+A second reviewer with no part in the design read the repaired netlists against the
+specification and simulated them at the five corners. Findings and what became of them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 34 24
+
+   * - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - Peaking 1.96 dB at ss_cold; no size of the feedback capacitors meets ss_cold without
+       losing ss_hot (8u: 1.53 dB at ss_cold, 0.889 GHz at ss_hot).
+     - blocks peaking
+     - not fixed; attempts in the design notes ("Peaking at ss_cold").
+     - row peaking, listed at ss_cold
+   * - Start-up at ss_hot with 200 uA leaves the outputs 21.6 mV apart: the 8u sink guard
+       leaks into the amplifier's output.
+     - blocks startup
+     - guard back to 0.5u: 6.6 mV, and 9.1 mV with the servo offset of three sigma.
+     - rows startup and startup_offset at ss_hot
+   * - The two bleeds of a half differ by 80 uA at ff_hot and push the outputs 60 to 70 mV
+       below the inputs; M6 2 mV inside triode at ff_hot.
+     - risks range at three sigma; saturation
+     - PMOS sense back to L = 0.18 um (offsets 23 and 33 mV at ff_hot), v1 and v2 followers
+       resized: every stack device saturated by 28 mV or more at every corner.
+     - ac prints input_margin_v, cascode_margin_v (table below)
+   * - THD at ss_cold has about one point to spare (4.0 %); M3's current swings from 8 to
+       61 uA around 30 uA.
+     - risks the THD row
+     - not changed; the THD is printed over the mismatch run at ss_cold.
+     - row thd; trim bench under imbalance_mismatch_corners
+   * - The inverting path is -0.78 to -0.83, not -1; the rest of vop comes through M7's gate.
+     - the technique as stated
+     - the monitor ratio is balanced by the trim at code 8 (0.98 to 1.02 at the five
+       corners); the inverting gain is held to a window, not to -1.
+     - row inverting_gain
+
 .. review figures: written by doc/review_figures.py
 
 Operating points printed by the ac bench in the signoff run of commit e3465ad on the development machine, from the schematic.

@@ -62,7 +62,7 @@ def codes(folder, label):
     figure, axes = plt.subplots(figsize=(5.5, 3.4), dpi=90)
     for corner in CORNERS:
         text = (folder / "codes" / corner / "run.log").read_text()
-        ratios = {int(k): float(v) for k, v in re.findall(r"^r_(\d+) = (\S+)", text, re.MULTILINE)}
+        ratios = {int(k): float(v) for k, v in re.findall(r"^ratio_code(\d+) = (\S+)", text, re.MULTILINE)}
         if len(ratios) != 16:
             sys.exit(f"plots: codes at {corner} printed {len(ratios)} ratios, not 16")
         axes.plot(range(16), [ratios[k] for k in range(16)], marker=".", label=corner)

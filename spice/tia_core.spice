@@ -4,7 +4,7 @@
 * 1.5u fingers as in the bleed sense devices, so the sensed share tracks
 xm1 v1 in vss vss sg13_lv_nmos w=18u l=0.18u ng=12
 xm2 v2 in vdd vdd sg13_lv_pmos w=45u l=0.18u ng=12
-* a quarter of the stack current (the bleeds take the rest) at low density, saturated at ff_hot
+* about 30 % of the input current (the bleeds take the rest) at low density, saturated at ff_hot
 xm3 von g3 v1 vss sg13_lv_nmos w=10u l=0.13u ng=4
 xm4 von g4 v2 vdd sg13_lv_pmos w=25u l=0.13u ng=8
 * 1.3 kohm at tt

@@ -29,8 +29,8 @@ xrs sink vss vss rppd w=4u l=2u
 
 * sink guard
 * off in use (the sink gate sits within a threshold of in); once in is pulled far below the
-* trip point it pulls the sink gate down. kept small: its leakage at ss_hot with 200 uA of light
-* is a load on the amplifier's output and left the outputs apart
+* trip point it pulls the sink gate down. kept small, as its leakage at ss_hot with 200 uA of
+* light loads the amplifier's output
 xmg vss in gate gate sg13_lv_pmos w=0.5u l=0.5u ng=1
 
 * pedestal gate filter

@@ -5,14 +5,18 @@ short-reach optical link. It is built from IHP SG13G2 sg13_lv devices on one 1.2
 the current of a single-ended photodiode into a differential voltage of 64 dBOhm or more over 1 GHz.
 
 The core is a cross-coupled cascode inverter TIA. The photodiode drives the left cascode inverter and
-its rsil feedback resistor. The drains of its input devices (v1, v2) reach the right inverter through
-an RC high-pass and a complementary source follower, so the right half produces the inverted output,
-and each cascode's gate is AC coupled to the source of the opposite cascode, which sets the inverting
-path's gain. A 4-bit current trim bleeds current around the cascodes of both halves, the right
-half on the inverted code, to balance the two outputs; it is set once in production by a Python
-procedure that reads two monitor pins. A DC-restoration loop
+its rsil feedback resistor. The drains of its input devices (v1, v2) drive the right half's input
+through an RC high-pass and a complementary source follower that carries about the stack current,
+so the right half, equal to the left one, produces the inverted output; each cascode's gate is AC
+coupled to the source of the opposite cascode. Bleed currents of about 70 % of each input device's
+own current flow into v1 and out of v2 (v5 and v6 on the right), so the cascodes carry the rest and
+their transconductance is near a quarter of the input devices'. A 4-bit binary-weighted part of
+those bleeds, the right half on the inverted code, is the trim that balances the two outputs; it is
+set once in production by a Python procedure that reads two monitor pins. A DC-restoration loop
 removes the photodiode's DC current, and an AC-coupled differential pair buffers the core onto 100 fF
 per side.
+
+The kit is IHP's open SG13G2 PDK, release 0.3.0, as installed under `$PDK_ROOT/ihp-sg13g2`.
 
 ```
                    iref  t3..t0
