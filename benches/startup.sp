@@ -9,7 +9,6 @@ ipd 0 in dc {ipd}
 * offset of the follower servo, read back below; 24 mV moves vop - inb by 50 mV, three sigma
 * of a 20-seed mismatch run at tt
 voffset offset 0 dc {offset}
-roffset offset 0 1meg
 
 .control
 * a zero step turns off the transient fallback of the operating point, so a failed one stops the

@@ -6,7 +6,7 @@ passives together: slow transistors with low supply and worst-case passives, fas
 with high supply and best-case passives. The specification allows any mix within its ranges
 (process tt, ss or ff, 1.14 to 1.26 V, -40 to 85 C, passives wcs or bcs for res, cap and hbt).
 ``benches/crossings.toml`` runs the shortest bench of each block at eight such mixes. It lies
-outside ``signoff/``, so CI does not run it, and its failures are not on the pending list.
+outside ``signoff/``, so CI does not run it; its failing cases are listed in ``signoff/pending``.
 
 Benches and limits
 ------------------
@@ -45,10 +45,11 @@ The margins are the least vds - vdsat of the four input devices and of the four 
 Results
 -------
 
-The figures come from one run of ``make crossings`` (``signoff run benches/crossings.toml -j 3``)
-at commit d0e6192, with ngspice 45 and signoff 1.6c. They are from the schematic, as nothing is
-extracted. signoff reports only the worst value of each row, so each cell below is read from its
-run's log. A missed figure is in bold, and the phase margin is given at 0, 100 and 200 uA.
+The figures come from one run of ``make crossings`` (``signoff run benches/crossings.toml``) with
+the circuits of commit d56039c, ngspice 45 and signoff 1.6c. They are from the schematic, as
+nothing is extracted. signoff reports only the worst value of each row, so each cell below is
+read from its run's log. A missed figure is in bold, and the phase margin is given at 0, 100 and
+200 uA.
 
 .. list-table::
    :header-rows: 1
@@ -68,122 +69,119 @@ run's log. A missed figure is in bold, and the phase margin is given at 0, 100 a
      - Status
    * - ss_cold_high
      - ss, 1.26 V, -40 C, wcs
-     - 68.50
-     - 1.391
-     - 1.214
-     - -0.820
-     - 20.5
-     - 293.7
-     - not measured
-     - not measured
-     - 90.6, 89.1, 88.5
-     - codes did not run (no operating point at code 1), the rest met
+     - 68.64
+     - 1.458
+     - 1.388
+     - -0.850
+     - 46.8
+     - 269.8
+     - 2.00
+     - 13.07
+     - 90.6, no operating point, 88.6
+     - missed: phase margin at 100 uA not measured
    * - ss_hot_high
      - ss, 1.26 V, 85 C, wcs
-     - 71.36
-     - 1.160
-     - 0.479
-     - -0.809
-     - 8.6
-     - 161.4
-     - 1.75
-     - 11.03
-     - 92.8, 92.3, 94.6
+     - 71.47
+     - 1.226
+     - 0.506
+     - -0.846
+     - 44.2
+     - 138.0
+     - 1.97
+     - 13.63
+     - 92.6, 91.9, 91.9
      - met
    * - ff_hot_low
      - ff, 1.14 V, 85 C, bcs
-     - 67.63
-     - 1.531
-     - 0.839
-     - -0.785
-     - **-1.3**
-     - 25.6
-     - 1.50
-     - 6.81
-     - 96.2, 95.3, 98.9
-     - missed input margin
+     - 67.76
+     - 1.616
+     - 0.917
+     - -0.825
+     - 28.1
+     - 34.1
+     - 1.68
+     - 9.06
+     - 95.9, 94.6, 94.9
+     - met
    * - ff_cold_low
      - ff, 1.14 V, -40 C, bcs
-     - 64.97
-     - 1.875
-     - **1.622**
-     - -0.823
-     - 18.8
-     - 151.2
-     - 2.23
-     - 13.83
-     - 95.4, 93.0, 92.6
-     - missed peaking
+     - 65.02
+     - 1.963
+     - **1.715**
+     - -0.834
+     - 37.9
+     - 146.4
+     - 2.16
+     - 14.58
+     - 94.4, 92.6, 91.9
+     - missed: peaking
    * - ss_hot_bcs
      - ss, 1.14 V, 85 C, bcs
-     - 66.08
-     - 1.189
-     - **1.638**
-     - -0.752
-     - 7.6
-     - 151.2
-     - 2.18
-     - 14.27
-     - 100.6, 98.0, 99.5
-     - missed peaking
+     - 66.23
+     - 1.254
+     - **1.903**
+     - -0.786
+     - 44.3
+     - 131.6
+     - 2.45
+     - 16.10
+     - 99.6, 96.6, 95.9
+     - missed: peaking
    * - ss_cold_bcs
      - ss, 1.14 V, -40 C, bcs
-     - **60.97**
-     - **0.270**
-     - 0.003
-     - **-0.683**
-     - **-88.7**
-     - 193.9
-     - **96.4**
-     - 1.45
-     - 123.5, 92.0, not measured
-     - missed gain, bandwidth, inverting gain, input margin and trim step, and no loop
-       crossover at 200 uA
+     - **61.37**
+     - **0.764**
+     - 0.025
+     - -0.730
+     - **-39.2**
+     - 203.0
+     - **36.25**
+     - 0.75
+     - 97.5, 91.4, no operating point
+     - missed: gain, bandwidth, input margin, trim step, phase margin at 200 uA not measured
    * - ff_hot_wcs
      - ff, 1.26 V, 85 C, wcs
-     - 72.19
-     - 1.233
-     - 0.019
-     - -0.874
-     - **-1.9**
-     - **-2.0**
-     - 1.04
-     - 5.08
-     - 93.8, 93.6, 94.5
-     - missed input and cascode margins
+     - 72.32
+     - 1.288
+     - 0.014
+     - -0.909
+     - 27.1
+     - 32.6
+     - 1.14
+     - 7.70
+     - 93.6, 93.7, 93.9
+     - met
    * - ff_cold_wcs
      - ff, 1.26 V, -40 C, wcs
-     - 69.92
-     - 1.726
-     - 0.289
-     - -0.860
-     - 19.8
-     - 132.4
-     - 1.62
-     - 11.41
-     - 91.1, 89.4, 88.6
+     - 69.97
+     - 1.793
+     - 0.249
+     - -0.878
+     - 37.7
+     - 145.2
+     - 1.64
+     - 11.52
+     - 90.4, 89.1, 88.3
      - met
 
-Two crossings meet every limit. The phase margin of the DC-restoration loop holds wherever the
-loop has a crossover, and the trim covers balance at every crossing where the codes bench ran.
+Four of the eight crossings meet every limit. The failing cases are listed in
+``signoff/pending``.
 
 Failures
 --------
 
-At ss_cold_bcs the operating point is lopsided. The left stack carries 7 uA and the right one
-95 uA, and the left input devices sit 89 mV below saturation. The monitor ratio at code 8 is
-1.96 in both the ``ac`` and the ``codes`` bench. Stepping the codes in Gray order, the solver
-lands near balance (ratio 0.99 to 1.07) at codes 7 and 9 to 14 and near 1.8 to 2.1 at the
-others, which gives the 96 % step. The DC-restoration loop crosses over at 489 kHz at zero
-photocurrent, against 30 to 43 kHz elsewhere, and has no crossover between 100 Hz and 10 MHz at
-200 uA. These runs do not show whether the circuit has two stable states at this corner or the
-solver found a spurious one, and neither was checked here.
+At ss_cold_bcs (slow transistors with best-case passives, cold) the operating point at code 8 is
+lopsided: the left stack carries 16 uA and the right one 96 uA, the left input devices sit 39 mV
+below saturation, and the monitor ratio is 2.4 dB. The codes bench, stepping the code pins in
+Gray order from code 0, finds the normal state at codes 0 to 12 but with a jump between codes 8
+and 9 (1.32 to 1.03) and a second one between 12 and 13 (1.10 to 1.50), which gives the 36 %
+step. At 200 uA the DC-restoration loop has no operating point. These runs do not show whether
+the circuit has two stable states at this corner or the solver lands on a spurious one; the
+same family of states (in well below the trip point, the left stack starved) is the one that
+stops the solver at ss_cold under mismatch.
 
-At ss_cold_high the operating point for code 1, the first step from code 0, did not converge
-even with source stepping, so the run gave no trim figure. The other fifteen codes converged,
-with ratios from 0.88 at code 0 to 1.10 at code 15.
+At ss_cold_high the DC-restoration loop's deck has no operating point at 100 uA; at 0 and
+200 uA the margin is 90.6 and 88.6 degrees.
 
-Peaking passes 1.5 dB by 0.12 dB at ff_cold_low and by 0.14 dB at ss_hot_bcs. Both pair a low supply with
-best-case passives. The input devices lose saturation by 1 to 2 mV at ff_hot_low and ff_hot_wcs,
-and the cascodes by 2 mV at ff_hot_wcs. Both are fast and hot, with 580 and 880 uA in each
-stack.
+Peaking passes 1.5 dB at ff_cold_low (1.72 dB) and ss_hot_bcs (1.90 dB), both with best-case
+passives, where the feedback resistor is lowest and the damping of its 53 fF capacitor weakest.

@@ -94,7 +94,7 @@ At ss_cold gm1 is 1.9 mS and the impedance at v1 about 1 kohm, so the pole at v1
      - 2.03 dB
      - none that helps
 
-The peaking row stays listed at ss_cold with the last figure.
+The peaking row stays listed at ss_cold, at 2.31 dB in the final run (see the README).
 
 Sense devices too small for a 70 % bleed
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -131,8 +131,8 @@ starved; a second review found further states with M1 off and in at 0.34 to 0.40
 now stops on a failed operating point (``optran 1 1 1 0 10u 0``), uses one plain guess taken
 at zero photocurrent, and runs with ``rshunt=1e9``, which converged at every code and corner;
 the codes bench steps the code pins in Gray order with the macro powered. Still open: under
-mismatch at ss_cold, 3 or 4 of 20 seeds have one code with no operating point, where the solver
-runs toward in 95 mV below the trip point.
+mismatch at ss_cold, 8 of 20 seeds have one code with no operating point (3 with the 8u sink
+guard of the next entry), where the solver runs toward in 95 mV below the trip point.
 
 Sink guard leakage at ss_hot
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -233,7 +233,7 @@ specification and simulated them at the five corners. Findings and what became o
 
 .. review figures: written by doc/review_figures.py
 
-Operating points printed by the ac bench in the signoff run of commit e3465ad on the development machine, from the schematic.
+Operating points printed by the ac bench in the signoff run of commit d56039c on the development machine, from the schematic.
 The number after each figure is the row of the table above that it measures.
 
 .. list-table::
@@ -246,94 +246,136 @@ The number after each figure is the row of the table above that it measures.
      - ff_hot
      - ff_cold
    * - left stack current (uA) (5)
-     - 375
-     - 214
-     - 106
-     - 713
-     - 646
+     - 396
+     - 211
+     - 99.1
+     - 918
+     - 701
    * - right stack current (uA) (5)
-     - 367
-     - 210
-     - 102
-     - 700
-     - 633
+     - 407
+     - 219
+     - 98.1
+     - 923
+     - 719
    * - left G (mS) (5)
-     - 6.09
-     - 4.06
+     - 7.08
+     - 4.52
      - 3.27
-     - 6.82
-     - 9.06
+     - 10.4
+     - 10.8
    * - right G (mS) (5)
-     - 6.02
-     - 4.02
-     - 3.22
-     - 6.7
-     - 8.95
-   * - v1 (V) (5)
-     - 0.186
-     - 0.191
-     - 0.255
-     - 0.137
-     - 0.171
-   * - vdd - v2 (V) (5)
-     - 0.146
+     - 7.01
+     - 4.48
+     - 3.24
+     - 10.3
+     - 10.7
+   * - least Vds - Vdsat of M1, M2, M5, M6 (V) (10)
+     - 0.0394
+     - 0.0433
+     - 0.0466
+     - 0.0282
+     - 0.0396
+   * - least Vds - Vdsat of M3, M4, M7, M8 (V) (10)
      - 0.141
-     - 0.104
-     - 0.172
-     - 0.167
+     - 0.133
+     - 0.26
+     - 0.0296
+     - 0.136
+   * - V(inb)/V(in) at 10 MHz (real part) (11)
+     - -0.838
+     - -0.82
+     - -0.82
+     - -0.849
+     - -0.845
+   * - M3 current (uA) (12)
+     - 114
+     - 58.8
+     - 27.3
+     - 276
+     - 212
+   * - follower current (uA) (11)
+     - 259
+     - 126
+     - 52.7
+     - 599
+     - 511
+   * - v1 (V) (5)
+     - 0.282
+     - 0.277
+     - 0.209
+     - 0.343
+     - 0.288
+   * - vdd - v2 (V) (5)
+     - 0.27
+     - 0.261
+     - 0.182
+     - 0.349
+     - 0.282
    * - M9 Vds - Vdsat (V) (6)
-     - 0.499
-     - 0.453
-     - 0.501
-     - 0.461
-     - 0.537
+     - 0.468
+     - 0.435
+     - 0.48
+     - 0.439
+     - 0.495
    * - M10 Vsd - Vsdsat (V) (6)
-     - 0.438
-     - 0.407
-     - 0.465
-     - 0.427
-     - 0.475
+     - 0.423
+     - 0.396
+     - 0.461
+     - 0.393
+     - 0.452
    * - vdd - vbsn (V) (6)
-     - 0.297
-     - 0.296
-     - 0.251
-     - 0.308
-     - 0.293
+     - 0.174
+     - 0.175
+     - 0.129
+     - 0.202
+     - 0.169
    * - vbsp (V) (6)
-     - 0.147
-     - 0.152
-     - 0.13
-     - 0.192
-     - 0.159
+     - 0.0826
+     - 0.0796
+     - 0.0543
+     - 0.124
+     - 0.0889
    * - pair overdrive (V) (1)
      - 0.298
      - 0.3
-     - 0.29
+     - 0.289
      - 0.313
      - 0.308
    * - pair Vds - Vdsat (V) (1)
-     - 0.301
-     - 0.312
-     - 0.378
-     - 0.228
-     - 0.296
+     - 0.302
+     - 0.314
+     - 0.379
+     - 0.229
+     - 0.297
    * - tail Vds - Vdsat (V) (1)
-     - 0.188
-     - 0.0705
-     - 0.122
-     - 0.258
-     - 0.3
+     - 0.187
+     - 0.0692
+     - 0.121
+     - 0.256
+     - 0.298
    * - monitor ratio at code 8 (dB) (2)
-     - -0.402
-     - -0.994
-     - -0.706
-     - 0.0712
-     - 0.103
-   * - peaking (dB) (7)
-     - 1.19
-     - 1.38
-     - 1.3
-     - 0.0906
-     - 0.87
+     - -0.0334
+     - -0.0591
+     - 0.176
+     - -0.203
+     - -0.05
+   * - peaking (dB) (16)
+     - 1.06
+     - 1.12
+     - 2.31
+     - 0.519
+     - 1.11
+   * - bandwidth (GHz) (16)
+     - 1.54
+     - 1.07
+     - 1.1
+     - 1.73
+     - 2.25
+   * - transimpedance (dBOhm) (16)
+     - 68.8
+     - 70.8
+     - 66.9
+     - 68.2
+     - 65.7
 
 .. end of review figures

@@ -70,39 +70,51 @@ The table below lists every row of the specification at each corner: tt (1.2 V, 
 (1.14 V, 85 C) and ss_cold (1.14 V, -40 C) with worst-case passives, ff_hot (1.26 V, 85 C) and
 ff_cold (1.26 V, -40 C) with best-case passives. Every figure comes from the schematic: the core and
 the high-pass are not drawn yet, so nothing is extracted, and the Python model is not built. Rows that
-are not met stand, with their reasons, in `signoff/pending`. The mismatch row runs 20 fixed seeds at
-tt; where one run of a row fails, signoff reports the row as not measured.
+are not met stand, with their reasons, in `signoff/pending`. The locked mismatch row runs 20 fixed
+seeds at tt; the project's own rows repeat the trim range at tt, ss_cold and ff_hot and the trimmed
+imbalance at ss_cold and ff_hot over 20 seeds each. Where one run of a row fails, signoff reports the
+row as not measured. The last four rows are the project's own.
 
 <!-- results: written by doc/results.py -->
-Figures from signoff run of commit e3465ad on the development machine. Each cell is the value at that corner (a range where the row runs at
+Figures from signoff run of commit d56039c on the development machine. Each cell is the value at that corner (a range where the row runs at
 several photocurrents); an empty cell was not measured or is not required there.
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|---|---|
-| gain | at least 64 | dBOhm | 67.54 | 69.27 | 65.24 | 65.54 | 64.51 | met on the schematic |
-| bandwidth | at least 1 | GHz | 1.633 | 1.253 | 1.131 | 1.12 | 2.115 | met on the schematic |
-| peaking | at most 1.5 | dB | 1.186 | 1.382 | 1.297 | 0.09059 | 0.8702 | met on the schematic |
-| noise | at most 400 | nA | 307.6 | 326.7 | 315.4 | 336.8 | 301.9 | met on the schematic |
-| thd | at most 5 | % | 0.6045 | 0.9873 | 4.567 | 0.3666 | 0.6901 | met on the schematic |
-| imbalance | at most 3 | % | 0.2229 | 0.549 | 0.2755 | 0.2065 | 0.2196 | met on the schematic |
-| imbalance_mismatch | at most 3 | % | 0.02074 to 0.6895 |  |  |  |  | met on the schematic |
-| dcr_phase_margin | at least 50 | deg | 89.44 to 91.57 | 88.35 to 89.58 | 82.77 to 86.77 | 94.75 to 96.16 | 91.57 to 93.95 | met on the schematic |
-| power | at most 8 | mW | 3.015 |  |  |  |  | met on the schematic |
-| trim_step | at most 3 | % | 0.8544 | 1.201 | 2.067 | 0.1998 | 0.5722 | met on the schematic |
-| trim_range | at least 0 | % | 0.5171 | -4.203 | 1.828 | -0.2276 | 0.198 | missed on the schematic |
-| function_typical | at least 40 | mV | 113 |  |  |  |  | met on the schematic |
-| function | at least 40 | mV | 113 | 137.2 | 79.87 | 87.64 | 80.15 | met on the schematic |
-| startup | at most 100 | us | 24.94 to 31.53 | 39.93 to 44.08 | 37.54 to 49.86 | 19.77 to 20.99 | 16.78 to 22.19 | met on the schematic |
+| gain | at least 64 | dBOhm | 68.83 | 70.79 | 66.92 | 68.16 | 65.7 | met on the schematic |
+| bandwidth | at least 1 | GHz | 1.539 | 1.07 | 1.097 | 1.726 | 2.252 | met on the schematic |
+| peaking | at most 1.5 | dB | 1.061 | 1.124 | 2.308 | 0.5193 | 1.109 | missed on the schematic |
+| noise | at most 400 | nA | 284.6 | 297 | 320 | 295.9 | 272.6 | met on the schematic |
+| thd | at most 5 | % | 0.7353 | 0.971 | 3.556 | 0.8092 | 0.3514 | met on the schematic |
+| imbalance | at most 3 | % | 0.1387 | 0.1684 | 0.1274 | 0.1153 | 0.1703 | met on the schematic |
+| imbalance_mismatch | at most 3 | % | 0.02017 to 0.6716 |  |  |  |  | met on the schematic |
+| dcr_phase_margin | at least 50 | deg | 91.64 to 93.16 | 91.95 to 93.19 | 88.2 to 90.37 | 94.5 to 95.32 | 91.85 to 93.95 | met on the schematic |
+| power | at most 8 | mW | 4.164 |  |  |  |  | met on the schematic |
+| trim_step | at most 3 | % | 1.998 | 2.36 | 2.192 | 1.271 | 1.787 | met on the schematic |
+| trim_range | at least 0 | % | 14.09 | 16.11 | 12.85 | 6.427 | 11.97 | met on the schematic |
+| function_typical | at least 40 | mV | 128 |  |  |  |  | met on the schematic |
+| function | at least 40 | mV | 128 | 158.7 | 102.8 | 118.2 | 92.92 | met on the schematic |
+| startup | at most 100 | us | 25.07 to 30.66 | 44.07 to 44.81 | 44.27 to 54.4 | 19.48 to 21.7 | 17.22 to 23.87 | met on the schematic |
 | model_bandwidth | at most 10 | % |  |  |  |  |  | not measured |
-| imbalance_untrimmed | no limit | % | 0.4302 | 0.991 | 0.76 | 0.188 | 0.1588 | measured on the schematic (stretch) |
+| imbalance_untrimmed | no limit | % | 0.1387 | 0.1684 | 0.01412 | 0.2166 | 0.1703 | measured on the schematic (stretch) |
 | dynamic_range | at least 46 | dB |  |  |  |  |  | not measured (stretch) |
-| supply_rejection | at least 20 | dB | 10.48 | 8.57 | 11.38 | 11.24 | 8.558 | missed on the schematic (stretch) |
+| supply_rejection | at least 20 | dB | 7.667 | 8.942 | 8.67 | 12.51 | 5.246 | missed on the schematic (stretch) |
+| inverting_gain | at least -1.2, at most -0.7 |  | -0.8384 | -0.8204 | -0.8202 | -0.8494 | -0.845 | met on the schematic |
+| trim_range_mismatch | at least 0 | % |  |  |  |  |  | not measured |
+| imbalance_mismatch_corners | at most 3 | % |  |  | 0.002858 to 0.6857 | 0.01899 to 0.6147 |  | met on the schematic |
+| startup_offset | at most 100 | us | 24.29 to 26.63 | 43.39 to 55.25 | 44.36 to 45.21 | 17.81 to 21.91 | 16.07 to 19.21 | met on the schematic |
 <!-- end of results -->
 
-Two rows are not met. The trim range misses at ss_hot and ff_hot: the monitor ratio at code 8
-spreads from 0.89 to 1.01 over the corners, while the trim spans 2 % at ff_hot. The model row
-waits for the model. Supply rejection, a stretch row, is about 10 dB better at the differential
-output, not the 20 dB asked for.
+Three rows are not met, and `signoff/pending` lists them. Peaking is 2.3 dB at ss_cold, where the
+loop that the inverting path closes through the cross-coupling meets the slow pole at v1 and v2;
+the attempts are recorded in `doc/design_notes.rst`. The trim range over mismatch has no value,
+because at ss_cold 8 of 20 seeds have one code with no operating point; of the seeds that ran,
+the range reaches past balance by 6.9 to 14.9 % at tt, 3.1 to 9.0 % at ff_hot and -0.9 to 14.7 %
+at ss_cold. The model row waits for the model. Supply rejection, a stretch row, is 5 to 13 dB
+better at the differential output, not the 20 dB asked for. The typical part balances at code 8
+(monitor ratio 0.995), every stack device of the core is saturated at every corner (least margin
+28 mV, at ff_hot), and V(inb)/V(in) is -0.82 to -0.85. The schematic keeps 1.7 dB of gain to spare
+at ff_cold but only 7 % of bandwidth at ss_hot, short of the margin wanted for extraction.
 
 ![Differential transimpedance at each corner](doc/transimpedance.png)
 
