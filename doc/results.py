@@ -27,7 +27,8 @@ def read_run(run):
         cells = [cell.strip() for cell in line.strip("|").split("|")]
         if len(cells) != 8:
             sys.exit(f"results: cannot read this line of {table_path}: {line!r}")
-        status.append({"about": cells[0], "limit": cells[1], "unit": cells[3], "status": cells[7]})
+        status.append({"about": cells[0], "limit": cells[1], "worst": cells[2], "where": cells[4],
+                       "unit": cells[3], "status": cells[7]})
     return values, status
 
 
@@ -50,6 +51,18 @@ def cell(entries, corner):
     return f"{min(found):.4g} to {max(found):.4g}"
 
 
+def margin(limit, worst, where):
+    # distance from the worst value to the nearer bound; negative where the row is missed
+    if not worst:
+        return ""
+    value = float(worst)
+    bounds = re.findall(r"at (least|most) (-?[0-9.eE+-]+)", limit)
+    if not bounds:
+        return ""
+    distances = [value - float(bound) if kind == "least" else float(bound) - value for kind, bound in bounds]
+    return f"{min(distances):.3g} at {where}"
+
+
 def table(run, label):
     values, status = read_run(run)
     names = row_names()
@@ -61,13 +74,16 @@ def table(run, label):
         f"Figures from {label}. Each cell is the value at that corner (a range where the row runs at",
         "several photocurrents); an empty cell was not measured or is not required there.",
         "",
-        "| Row | Limit | Unit | " + " | ".join(CORNERS) + " | Status |",
-        "|---|---|---|" + "---|" * len(CORNERS) + "---|",
+        "| Row | Limit | Unit | " + " | ".join(CORNERS) + " | Margin at the worst corner | Status |",
+        "|---|---|---|" + "---|" * len(CORNERS) + "---|---|",
     ]
     for name, entry in zip(names, status):
         entries = values.get(name, [])
         cells = [cell(entries, corner) for corner in CORNERS]
-        lines.append(f"| {name} | {entry['limit']} | {entry['unit']} | " + " | ".join(cells) + f" | {entry['status']} |")
+        spare = margin(entry["limit"], entry["worst"], entry["where"])
+        lines.append(
+            f"| {name} | {entry['limit']} | {entry['unit']} | " + " | ".join(cells) + f" | {spare} | {entry['status']} |"
+        )
     lines.append(END)
     return lines
 

@@ -79,30 +79,30 @@ row as not measured. The last four rows are the project's own.
 Figures from signoff run of commit d56039c on the development machine. Each cell is the value at that corner (a range where the row runs at
 several photocurrents); an empty cell was not measured or is not required there.
 
-| Row | Limit | Unit | tt | ss_hot | ss_cold | ff_hot | ff_cold | Status |
-|---|---|---|---|---|---|---|---|---|
-| gain | at least 64 | dBOhm | 68.83 | 70.79 | 66.92 | 68.16 | 65.7 | met on the schematic |
-| bandwidth | at least 1 | GHz | 1.539 | 1.07 | 1.097 | 1.726 | 2.252 | met on the schematic |
-| peaking | at most 1.5 | dB | 1.061 | 1.124 | 2.308 | 0.5193 | 1.109 | missed on the schematic |
-| noise | at most 400 | nA | 284.6 | 297 | 320 | 295.9 | 272.6 | met on the schematic |
-| thd | at most 5 | % | 0.7353 | 0.971 | 3.556 | 0.8092 | 0.3514 | met on the schematic |
-| imbalance | at most 3 | % | 0.1387 | 0.1684 | 0.1274 | 0.1153 | 0.1703 | met on the schematic |
-| imbalance_mismatch | at most 3 | % | 0.02017 to 0.6716 |  |  |  |  | met on the schematic |
-| dcr_phase_margin | at least 50 | deg | 91.64 to 93.16 | 91.95 to 93.19 | 88.2 to 90.37 | 94.5 to 95.32 | 91.85 to 93.95 | met on the schematic |
-| power | at most 8 | mW | 4.164 |  |  |  |  | met on the schematic |
-| trim_step | at most 3 | % | 1.998 | 2.36 | 2.192 | 1.271 | 1.787 | met on the schematic |
-| trim_range | at least 0 | % | 14.09 | 16.11 | 12.85 | 6.427 | 11.97 | met on the schematic |
-| function_typical | at least 40 | mV | 128 |  |  |  |  | met on the schematic |
-| function | at least 40 | mV | 128 | 158.7 | 102.8 | 118.2 | 92.92 | met on the schematic |
-| startup | at most 100 | us | 25.07 to 30.66 | 44.07 to 44.81 | 44.27 to 54.4 | 19.48 to 21.7 | 17.22 to 23.87 | met on the schematic |
-| model_bandwidth | at most 10 | % |  |  |  |  |  | not measured |
-| imbalance_untrimmed | no limit | % | 0.1387 | 0.1684 | 0.01412 | 0.2166 | 0.1703 | measured on the schematic (stretch) |
-| dynamic_range | at least 46 | dB |  |  |  |  |  | not measured (stretch) |
-| supply_rejection | at least 20 | dB | 7.667 | 8.942 | 8.67 | 12.51 | 5.246 | missed on the schematic (stretch) |
-| inverting_gain | at least -1.2, at most -0.7 |  | -0.8384 | -0.8204 | -0.8202 | -0.8494 | -0.845 | met on the schematic |
-| trim_range_mismatch | at least 0 | % |  |  |  |  |  | not measured |
-| imbalance_mismatch_corners | at most 3 | % |  |  | 0.002858 to 0.6857 | 0.01899 to 0.6147 |  | met on the schematic |
-| startup_offset | at most 100 | us | 24.29 to 26.63 | 43.39 to 55.25 | 44.36 to 45.21 | 17.81 to 21.91 | 16.07 to 19.21 | met on the schematic |
+| Row | Limit | Unit | tt | ss_hot | ss_cold | ff_hot | ff_cold | Margin at the worst corner | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| gain | at least 64 | dBOhm | 68.83 | 70.79 | 66.92 | 68.16 | 65.7 | 1.7 at ff_cold | met on the schematic |
+| bandwidth | at least 1 | GHz | 1.539 | 1.07 | 1.097 | 1.726 | 2.252 | 0.0697 at ss_hot | met on the schematic |
+| peaking | at most 1.5 | dB | 1.061 | 1.124 | 2.308 | 0.5193 | 1.109 | -0.808 at ss_cold | missed on the schematic |
+| noise | at most 400 | nA | 284.6 | 297 | 320 | 295.9 | 272.6 | 80 at ss_cold | met on the schematic |
+| thd | at most 5 | % | 0.7353 | 0.971 | 3.556 | 0.8092 | 0.3514 | 1.44 at ss_cold | met on the schematic |
+| imbalance | at most 3 | % | 0.1387 | 0.1684 | 0.1274 | 0.1153 | 0.1703 | 2.83 at ff_cold | met on the schematic |
+| imbalance_mismatch | at most 3 | % | 0.02017 to 0.6716 |  |  |  |  | 2.33 at tt sample 10 | met on the schematic |
+| dcr_phase_margin | at least 50 | deg | 91.64 to 93.16 | 91.95 to 93.19 | 88.2 to 90.37 | 94.5 to 95.32 | 91.85 to 93.95 | 38.2 at ss_cold ipd=0.0002 | met on the schematic |
+| power | at most 8 | mW | 4.164 |  |  |  |  | 3.84 at tt | met on the schematic |
+| trim_step | at most 3 | % | 1.998 | 2.36 | 2.192 | 1.271 | 1.787 | 0.64 at ss_hot | met on the schematic |
+| trim_range | at least 0 | % | 14.09 | 16.11 | 12.85 | 6.427 | 11.97 | 6.43 at ff_hot | met on the schematic |
+| function_typical | at least 40 | mV | 128 |  |  |  |  | 88 at tt | met on the schematic |
+| function | at least 40 | mV | 128 | 158.7 | 102.8 | 118.2 | 92.92 | 52.9 at ff_cold | met on the schematic |
+| startup | at most 100 | us | 25.07 to 30.66 | 44.07 to 44.81 | 44.27 to 54.4 | 19.48 to 21.7 | 17.22 to 23.87 | 45.6 at ss_cold ipd=0.0 | met on the schematic |
+| model_bandwidth | at most 10 | % |  |  |  |  |  |  | not measured |
+| imbalance_untrimmed | no limit | % | 0.1387 | 0.1684 | 0.01412 | 0.2166 | 0.1703 |  | measured on the schematic (stretch) |
+| dynamic_range | at least 46 | dB |  |  |  |  |  |  | not measured (stretch) |
+| supply_rejection | at least 20 | dB | 7.667 | 8.942 | 8.67 | 12.51 | 5.246 | -14.8 at ff_cold | missed on the schematic (stretch) |
+| inverting_gain | at least -1.2, at most -0.7 |  | -0.8384 | -0.8204 | -0.8202 | -0.8494 | -0.845 | 0.12 at ss_cold | met on the schematic |
+| trim_range_mismatch | at least 0 | % |  |  |  |  |  |  | not measured |
+| imbalance_mismatch_corners | at most 3 | % |  |  | 0.002858 to 0.6857 | 0.01899 to 0.6147 |  | 2.31 at ss_cold sample 20 | met on the schematic |
+| startup_offset | at most 100 | us | 24.29 to 26.63 | 43.39 to 55.25 | 44.36 to 45.21 | 17.81 to 21.91 | 16.07 to 19.21 | 44.8 at ss_hot ipd=0.0002 offset=-0.024 | met on the schematic |
 <!-- end of results -->
 
 Three rows are not met, and `signoff/pending` lists them. Peaking is 2.3 dB at ss_cold, where the
