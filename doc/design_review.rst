@@ -5,7 +5,9 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
 hand from the requirements, the plan and the kit's model cards; nothing was simulated in
 that round. A second reading of the plan later added the last two rows. Each row names the
 bench or row of ``signoff/tia.toml`` that now covers it. Rows that are not met yet stand in
-``signoff/pending``.
+``signoff/pending``. Three later rounds follow the first table: a reading of the first macro
+(findings 10 to 16), and two reviews of the core repair, one of its plan on exploration
+netlists and one of the built netlists.
 
 .. list-table::
    :header-rows: 1
@@ -234,7 +236,7 @@ specification and simulated them at the five corners. Findings and what became o
 .. review figures: written by doc/review_figures.py
 
 Operating points printed by the ac bench in the signoff run of commit d56039c on the development machine, from the schematic.
-The number after each figure is the row of the table above that it measures.
+The number after each figure is the finding that it measures: 1 to 9 in the order of the first table, 10 to 16 as numbered in the second.
 
 .. list-table::
    :header-rows: 1

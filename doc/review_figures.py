@@ -45,7 +45,7 @@ def main():
         values[corner] = parse_figures(log.read_text())
 
     lines = [BEGIN, "", f"Operating points printed by the ac bench in the {sys.argv[1]}, from the schematic.",
-             "The number after each figure is the row of the table above that it measures.", ""]
+             "The number after each figure is the finding that it measures: 1 to 9 in the order of the first table, 10 to 16 as numbered in the second.", ""]
     lines += [".. list-table::", "   :header-rows: 1", ""]
     lines.append("   * - Figure (finding)")
     lines += [f"     - {corner}" for corner in CORNERS]
