@@ -306,9 +306,10 @@ bench's tone and THD decks) set them scaled to the DC photocurrent, with the sin
 transient fallback at ss_hot and ss_cold, and one or two seeds of the mismatch run were
 voided. ``rshunt=1e12`` in the simulator options gives the
 floating nodes of the 1 Mohm filters a DC path, so that source stepping completes where gmin
-stepping fails. A transient operating point is treated as a failure by the trim bench: a
-long one with a supply ramp (300 us) was tried as the operating point of every deck and left
-the monitors dead at ss_cold.
+stepping fails. A long transient operating point with a supply ramp (300 us) was tried as the
+operating point of every deck and left the monitors dead at ss_cold. The scaled guesses, the
+retry without them and ``rshunt=1e12`` were all replaced in the core repair (see "Operating
+points at ss_cold"): every deck now stops on a failed operating point.
 
 DC loop saturates at ss_cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
