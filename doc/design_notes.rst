@@ -41,7 +41,7 @@ impedance at v1: V(v1)/V(in) fell from 2.56 with a token follower to 1.5, and th
 gain stalled near -0.63 at tt with a monitor ratio of 0.85. The cascode current was lowered
 with larger bleeds (about 70 % of the input current) so that gm3 is near a quarter of gm1.
 The balance of the typical part at code 8 needed the left half's fixed bleed above the
-right half's (8.9 and 8.1 sensed units); with equal fixed parts the ratio at code 8 was 0.92
+right half's (2.96 and 2.64 times the sensed current); with equal fixed parts the ratio at code 8 was 0.92
 at every corner, and balance fell at code 13.
 
 Bleed capacitance on v1 raised the peaking

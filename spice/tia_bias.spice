@@ -43,9 +43,9 @@ xrgr nr nrf vss rhigh w=0.5u l=335u
 xfnr nrf vss cap_cmim w=26u l=26u
 
 * trim bleed into v1
-* 8.7 sensed units fixed and an eighth of a unit a step: about 70 % of the input current at
-* code 8, so gm3 is near a quarter of gm1. the right half's fixed part is 8.1 units, which
-* puts the balance of the typical part at code 8
+* 2.96 sensed currents fixed and 1/24 of one a step (about 1 % of the input current); about
+* 70 % of the input current is bled at code 8, so gm3 is near a quarter of gm1. the right
+* half's fixed part is 2.64 sensed currents, which puts the typical part's balance at code 8
 xmi0 sl1 plf vdd vdd sg13_lv_pmos w=177.4u l=1u ng=32
 xmia0 na0 plf vdd vdd sg13_lv_pmos w=2.5u l=1u ng=2
 xmia1 na1 plf vdd vdd sg13_lv_pmos w=5u l=1u ng=4
