@@ -65,7 +65,7 @@ with open(output, "w") as file:
 """
 
 
-def run_bench(tmp_path, mode="good", drop=(), options=()):
+def run_bench(tmp_path, mode="good", drop=()):
     bin_dir = tmp_path / "bin"
     work_dir = tmp_path / "work"
     bin_dir.mkdir()
@@ -84,7 +84,7 @@ def run_bench(tmp_path, mode="good", drop=(), options=()):
     for name in drop:
         environment.pop(name)
     completed = subprocess.run(
-        [sys.executable, str(BENCH), *options], cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120
+        [sys.executable, str(BENCH)], cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120
     )
     return completed, work_dir
 
