@@ -1,13 +1,15 @@
 PYTHON ?= python3
+export PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: test function pytest signoff crossings clean docs
+.PHONY: test function pytest layout layout-png signoff crossings clean docs
 
 function:
 	signoff sim signoff/tia.toml func --corner tt
 
 # every configuration runs even when one fails, and the pending list is always printed
-test: pytest
+test: pytest layout
 	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \
@@ -18,11 +20,19 @@ test: pytest
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# the drawn cells tia_core and tia_hpbuf
+layout:
+	$(KLAYOUT) -r layout/tia_layout.py -rd out=build/layout
+
+# the layout pictures in doc/, drawn from that GDS
+layout-png: layout
+	$(KLAYOUT) -r layout/png.py -rd gds=build/layout -rd png=doc
+
+signoff: layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # crossed corners that the specification's ranges allow, outside CI and the pending list
-crossings:
+crossings: layout
 	signoff run benches/crossings.toml -j 3
 
 clean:

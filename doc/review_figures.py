@@ -39,12 +39,16 @@ def main():
         sys.exit("usage: review_figures.py LABEL   (the run, named in the text)")
     values = {}
     for corner in CORNERS:
-        log = ROOT / "build" / "signoff" / "tia" / "spec" / "ac" / corner / "run.log"
-        if not log.is_file():
-            sys.exit(f"review_figures: {log} does not exist; run signoff first")
-        values[corner] = parse_figures(log.read_text())
+        values[corner] = {}
+        for config, bench in (("op", "op"), ("tia", "ac")):
+            log = ROOT / "build" / "signoff" / config / "spec" / bench / corner / "run.log"
+            if not log.is_file():
+                sys.exit(f"review_figures: {log} does not exist; run signoff first")
+            values[corner].update(parse_figures(log.read_text()))
 
-    lines = [BEGIN, "", f"Operating points printed by the ac bench in the {sys.argv[1]}, from the schematic.",
+    lines = [BEGIN, "", f"Figures of the {sys.argv[1]}: operating points from the op bench (signoff/op.toml, on the",
+             "schematic, whose DC point the capacitance-only extraction keeps) and the last five rows from",
+             "the ac bench (signoff/tia.toml, with tia_core and tia_hpbuf extracted).",
              "The number after each figure is the finding that it measures: 1 to 9 in the order of the first table, 10 to 16 as numbered in the second.", ""]
     lines += [".. list-table::", "   :header-rows: 1", ""]
     lines.append("   * - Figure (finding)")
@@ -53,7 +57,7 @@ def main():
         lines.append(f"   * - {label} ({finding})")
         for corner in CORNERS:
             if name not in values[corner]:
-                sys.exit(f"review_figures: the ac bench printed no {name} at {corner}")
+                sys.exit(f"review_figures: the op and ac benches printed no {name} at {corner}")
             lines.append(f"     - {values[corner][name]:.3g}")
     lines += ["", END]
 

@@ -7,18 +7,34 @@ xm2 v2 in vdd vdd sg13_lv_pmos w=45u l=0.18u ng=12
 * about 30 % of the input current (the bleeds take the rest) at low density, saturated at ff_hot
 xm3 von g3 v1 vss sg13_lv_nmos w=10u l=0.13u ng=4
 xm4 von g4 v2 vdd sg13_lv_pmos w=25u l=0.13u ng=8
-* 1.3 kohm at tt
-xrf1 in von vss rsil w=0.5u l=96u
-* damps the loop that the inverting path closes through the cross-coupling
-xcf1 in von cap_cmim w=6.5u l=6.5u
+* 1.2 kohm at tt: eight segments as drawn, each end's contact adding 9 ohm
+xrf11 in rf1_1 vss rsil w=0.5u l=10.0u
+xrf12 rf1_1 rf1_2 vss rsil w=0.5u l=10.0u
+xrf13 rf1_2 rf1_3 vss rsil w=0.5u l=10.0u
+xrf14 rf1_3 rf1_4 vss rsil w=0.5u l=10.0u
+xrf15 rf1_4 rf1_5 vss rsil w=0.5u l=10.0u
+xrf16 rf1_5 rf1_6 vss rsil w=0.5u l=10.0u
+xrf17 rf1_6 rf1_7 vss rsil w=0.5u l=10.0u
+xrf18 rf1_7 von vss rsil w=0.5u l=10.0u
+* with the pole at vop, damps the loop that the inverting path closes through the cross-coupling
+xcf1 in von cap_cmim w=4.25u l=4.25u
 
 * right half, driven by the follower at inb, equal to the left half
 xm5 v5 inb vss vss sg13_lv_nmos w=18u l=0.18u ng=12
 xm6 v6 inb vdd vdd sg13_lv_pmos w=45u l=0.18u ng=12
 xm7 vop g7 v5 vss sg13_lv_nmos w=10u l=0.13u ng=4
 xm8 vop g8 v6 vdd sg13_lv_pmos w=25u l=0.13u ng=8
-xrf2 inb vop vss rsil w=0.5u l=96u
-xcf2 inb vop cap_cmim w=6.5u l=6.5u
+xrf21 inb rf2_1 vss rsil w=0.5u l=10.0u
+xrf22 rf2_1 rf2_2 vss rsil w=0.5u l=10.0u
+xrf23 rf2_2 rf2_3 vss rsil w=0.5u l=10.0u
+xrf24 rf2_3 rf2_4 vss rsil w=0.5u l=10.0u
+xrf25 rf2_4 rf2_5 vss rsil w=0.5u l=10.0u
+xrf26 rf2_5 rf2_6 vss rsil w=0.5u l=10.0u
+xrf27 rf2_6 rf2_7 vss rsil w=0.5u l=10.0u
+xrf28 rf2_7 vop vss rsil w=0.5u l=10.0u
+xcf2 inb vop cap_cmim w=4.25u l=4.25u
+* 0.6 pF: a pole in the inverting half's output, which damps its peak at ss_cold
+xcvop vop vss cap_cmim w=20u l=20u
 
 * cross-coupling of the cascode gates
 * 1 pF against 250 kohm puts the corner near 0.6 MHz
@@ -31,15 +47,16 @@ xrb3 g4 vbp vss rhigh w=0.5u l=84u
 xcb4 v2 g8 cap_cmim w=26u l=26u
 xrb4 g8 vbp vss rhigh w=0.5u l=84u
 
+* antenna diodes on the cascode gates, whose capacitor plates collect charge in processing
+xda3 vss g3 dantenna w=0.78u l=0.78u
+xda7 vss g7 dantenna w=0.78u l=0.78u
+xda4 vss g4 dantenna w=0.78u l=0.78u
+xda8 vss g8 dantenna w=0.78u l=0.78u
+
 * dummy load on v5 and v6: the high-pass capacitor into its bias resistor
 xccd5 v5 d5 cap_cmim w=36u l=36u
 xrbd5 d5 vss vss rppd w=0.5u l=190u
 xccd6 v6 d6 cap_cmim w=36u l=36u
 xrbd6 d6 vdd vss rppd w=0.5u l=190u
 
-* estimated wire loads
-cw1 in vss 20f
-cw2 inb vss 20f
-cw3 von vss 15f
-cw4 vop vss 15f
 .ends tia_core

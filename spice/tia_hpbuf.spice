@@ -14,7 +14,4 @@ xm9 vdd g9 inb vss sg13_lv_nmos w=45u l=0.3u ng=5
 * own well on inb: no body effect
 xm10 vss g10 inb inb sg13_lv_pmos w=75u l=0.18u ng=8
 
-* estimated wire loads
-cw1 g9 vss 5f
-cw2 g10 vss 5f
 .ends tia_hpbuf
