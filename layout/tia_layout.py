@@ -196,9 +196,27 @@ def join(d, a, b, y, neighbours):
     if neighbours:
         d.box("Metal1", min(a, b) - 0.23, y - 0.13, max(a, b) + 0.23, y + 0.13)
     else:
-        d.via(a, y, 1, 2, cuts=2)
-        d.via(b, y, 1, 2, cuts=2)
+        d.via(a, y, 1, 2, cuts=3)
+        d.via(b, y, 1, 2, cuts=3)
         d.hwire(2, min(a, b), max(a, b), y, w=0.4)
+
+
+def antenna_tie(d, x, y):
+    """An off NMOS whose drain strip, at x with the active from y, gives a gate net a diode.
+
+    Its source and gate go to a substrate tap below.
+    """
+    cell = d.ly.create_cell("nmos", "SG13_dev", {"w": "1u", "l": "0.5u", "ng": 1})
+    sx, gates, aw = strips(cell, d.ly)
+    x0 = x - sx[1]
+    d.pcell("nmos", x0, y, w="1u", l="0.5u", ng=1)
+    g0, g1 = gates[0]
+    gc = x0 + (g0 + g1) / 2
+    d.box("GatPoly", x0 + g0, y - 0.62, x0 + g1, y - 0.17)
+    d.box("Cont", gc - 0.08, y - 0.55, gc + 0.08, y - 0.39)
+    d.box("Metal1", x0 + sx[0] - 0.08, y - 0.9, x0 + sx[0] + 0.08, y)
+    d.box("Metal1", x0 + sx[0] - 0.08, y - 0.9, gc + 0.13, y - 0.33)
+    d.pcell("ptap1", x0 + sx[0] - 0.5, y - 1.85, w="1u", l="1u")
 
 
 def mim(d, x, y, size):
@@ -247,15 +265,15 @@ def draw_core(ly):
         d.box("Metal1", x - 0.23, yt - 0.13, x + out, yt + 0.13)
         d.vwire(1, x + out, yb - 0.13, yt + 0.13, w=0.26)
         d.vwire(1, x, yt, -1.5, w=0.26)
-    # leads of the chains to the risers, with two cuts in every via
+    # leads of the chains to the risers: three cuts a via at the heads, two on the risers
     for x, net, y in ((xin, "in", -16.4), (xinb, "inb", -16.4)):
         d.vwire(1, x, yb, y, w=0.26)
-        d.via(x, y, 1, 2, cuts=2)
+        d.via(x, y, 1, 2, cuts=3)
         d.hwire(2, x, xr[net], y, w=0.4)
         d.via(xr[net], y, 2, 3, cuts=2, along="y")
         ys[net].append(y)
     for x, net, y in ((xvon, "von", -17.3), (xvop, "vop", -18.2)):
-        d.via(x, yb, 1, 3, cuts=2)
+        d.via(x, yb, 1, 3, cuts=3)
         d.vwire(3, x, yb, y)
         d.via(x, y, 2, 3, cuts=2, along="y")
         d.hwire(2, x, xr[net], y, w=0.4)
@@ -304,11 +322,8 @@ def draw_core(ly):
         (xg, yh), (xb_, _) = resistor(d, "rhigh", 0.5, 21.0, xs, y + 2.5)
         d.via(xg, yh, 1, 5)
         d.hwire(5, xg, x + (26.0 if sign > 0 else 0.0) - sign * 26.3, yh, w=0.4)
-        # antenna diode: the plate on the gate collects charge in processing
-        d.pcell("dantenna", xg - 0.39, yh - 2.2, w="0.78u", l="0.78u")
-        d.box("Metal1", xg - 0.3, yh - 2.11, xg + 0.3, yh - 1.51)
-        d.vwire(1, xg, yh - 1.6, yh, w=0.26)
-        d.pcell("ptap1", xg - 0.5, yh - 3.7, w="1u", l="1u")
+        antenna_tie(d, xg, yh - 2.2)
+        d.vwire(1, xg, yh - 1.3, yh, w=0.26)
         ybias = -17.9 if bias == "vbn" else 39.0
         d.via(xb_, yh, 1, 3)
         d.vwire(3, xb_, yh, ybias)

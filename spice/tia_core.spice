@@ -47,11 +47,12 @@ xrb3 g4 vbp vss rhigh w=0.5u l=84u
 xcb4 v2 g8 cap_cmim w=26u l=26u
 xrb4 g8 vbp vss rhigh w=0.5u l=84u
 
-* antenna diodes on the cascode gates, whose capacitor plates collect charge in processing
-xda3 vss g3 dantenna w=0.78u l=0.78u
-xda7 vss g7 dantenna w=0.78u l=0.78u
-xda4 vss g4 dantenna w=0.78u l=0.78u
-xda8 vss g8 dantenna w=0.78u l=0.78u
+* antenna ties on the cascode gates, whose capacitor plates collect charge in processing: the
+* drain of an off NMOS is the diode (the kit's dantenna stalls the start-up transient)
+xta3 g3 vss vss vss sg13_lv_nmos w=1u l=0.5u
+xta7 g7 vss vss vss sg13_lv_nmos w=1u l=0.5u
+xta4 g4 vss vss vss sg13_lv_nmos w=1u l=0.5u
+xta8 g8 vss vss vss sg13_lv_nmos w=1u l=0.5u
 
 * dummy load on v5 and v6: the high-pass capacitor into its bias resistor
 xccd5 v5 d5 cap_cmim w=36u l=36u
