@@ -3,13 +3,13 @@ export PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: test function pytest layout layout-png signoff crossings clean docs
+.PHONY: test function pytest layout layout-png antenna signoff crossings clean docs
 
 function:
 	signoff sim signoff/tia.toml func --corner tt
 
 # every configuration runs even when one fails, and the pending list is always printed
-test: pytest layout
+test: pytest layout antenna
 	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \
@@ -23,6 +23,15 @@ pytest:
 # the drawn cells tia_core and tia_hpbuf
 layout:
 	$(KLAYOUT) -r layout/tia_layout.py -rd out=build/layout
+
+# the kit's antenna rules, which signoff does not run
+antenna: layout
+	@for cell in tia_core tia_hpbuf; do \
+		$(PYTHON) $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=build/layout/$$cell.gds \
+			--topcell=$$cell --antenna_only --run_dir=build/antenna/$$cell > build/antenna-$$cell.log 2>&1 \
+			|| { echo "antenna: $$cell fails, see build/antenna-$$cell.log"; exit 1; }; \
+		echo "antenna: $$cell passes"; \
+	done
 
 # the layout pictures in doc/, drawn from that GDS
 layout-png: layout

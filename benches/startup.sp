@@ -19,9 +19,9 @@ set wr_vecnames
 let servo_offset = @voffset[dc]
 alter @n.xtia.xbias.xsv2.nsg13_lv_nmos[delvto] = $&servo_offset
 
-* supply ramp over 1 us from every node at zero
+* supply ramp over 2 us from every node at zero
 let supply = @vsup[dc]
-alter @vsup[pwl] = [ 0 0 1e-6 $&supply ]
+alter @vsup[pwl] = [ 0 0 2e-6 $&supply ]
 tran 5n 150u 0 5n uic
 
 let split = v(xtia.von) - v(xtia.vop)

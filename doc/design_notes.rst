@@ -2,12 +2,120 @@ Design notes
 ============
 
 Each entry is a failure met while the circuit was designed, with its cause and the fix.
-Figures come from schematic simulations at the corner named, of the design as it stood at
-that step, with the benches of ``signoff/tia.toml`` or with private design decks that are not
-part of the project; they are not figures of the final design unless a named run is given.
-The final design's figures are in the README and in ``doc/design_review.rst``. The entries of
-the core repair come first; the entries under "First macro" describe commits 4447140 to
-e3465ad, and several of their fixes were later undone, as noted.
+Figures come from simulations at the corner named, of the design as it stood at that step,
+with the benches of ``signoff/tia.toml`` or with private design decks that are not part of
+the project; they are not figures of the final design unless a named run is given. Entries
+under "Drawn core and high-pass" simulate tia_core and tia_hpbuf as extracted from the layout,
+the others the schematic. The final design's figures are in the README and in
+``doc/design_review.rst``. The entries of the layout come first, then those of the core
+repair; the entries under "First macro" describe commits 4447140 to e3465ad, and several of
+their fixes were later undone, as noted.
+
+Drawn core and high-pass
+------------------------
+
+``layout/tia_layout.py`` draws tia_core and tia_hpbuf from the kit's PCells. Each device pair
+is one row of two-finger units in ABBA order with a dummy unit at each end (M1/M5 and M2/M6 in
+six units each, M4/M8 in four, M3/M7 in two). Source and drain strips drop onto Metal2 tracks
+over the active area and the gates onto two Metal2 tracks above it, 0.8 um apart because in and
+inb run there. The left half's nets leave each row for a channel of Metal3 risers on the left,
+the right half's for the mirror channel. rf1 and rf2 are eight 10 um rsil segments each in ABBA
+order between two dummy segments on vss. The cross-coupling capacitors and their rhigh
+resistors stand in mirrored columns, and the dummy load on v5 and v6 stands on the right as the
+mirror image of tia_hpbuf, which abuts the core's left edge in the lane. The core's bounding box
+is 17,300 um^2 and tia_hpbuf's 4,680 um^2, mostly capacitors.
+
+Labels at the origin
+~~~~~~~~~~~~~~~~~~~~
+
+The first LVS run found no port on any net: the labels were inserted as ``pya.Text`` with a
+micrometre transformation, which KLayout reads in database units, so every label sat within a
+nanometre of the origin. They are ``DText`` now.
+
+A dummy-load feed shorted v6 to g8
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+LVS found v6 joined to g8 through the Metal4 landing pad of rb4's via stack, which the v6 feed
+to the dummy load crossed. The feeds were moved, and later taken round the cross-coupling
+capacitors (below), since under the capacitors' plates they coupled 2.7 and 2.8 fF to g7 and g8.
+
+Contacts of the segmented feedback resistor
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Eight 12 um segments measured 1436 ohm at tt against 1310 ohm for one 96 um resistor, because
+each segment's two contacts add 9 ohm in the rsil model. The extracted core then had 0.9 dB more
+gain and more peaking than the schematic. The schematic now holds the eight segments as drawn.
+The Metal2 jumps and leads of the chains add resistance that the capacitance-only extraction
+leaves out (Magic's resistance extraction of tia_core crashes, see below); with two cuts in
+every via it was about 75 ohm in rf1 and 65 ohm in rf2 by hand, and adding those to the
+extracted chains at ss_cold moved the bandwidth from 1.022 to 1.007 GHz and the peaking from
+1.18 to 1.16 dB. The vias at the resistor heads now have three cuts, which leaves about 60 and
+50 ohm.
+
+Extraction raised the peaking
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 12 um segments and 6.5 um capacitors across the feedback resistors, extraction took the
+peaking from 0.81 to 1.61 dB at tt, 0.91 to 1.79 dB at ss_hot, 2.17 to 3.13 dB at ss_cold and
+0.82 to 1.57 dB at ff_cold. The extracted devices alone (wiring capacitors removed) peak less
+than the schematic's (1.68 against 2.17 dB at ss_cold), and the wiring adds the rest, about
+0.35 dB each from v1/v5, v2/v6, the four cascode gates and the follower gates. At ss_cold, 10 fF
+more on v1, v2, g7, g8, g9, g10 or von adds 0.10 to 0.15 dB; on v5, v6, g3 or g4 it does nothing,
+and on in or vop it takes 0.08 to 0.09 dB off. Attempts, on the extracted core (private decks
+from the ac bench's run folders):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Peaking at ss_cold
+     - Cost elsewhere
+   * - 7.5 and 8.5 um across the feedback resistors
+     - 2.83 and 2.46 dB
+     - 1.006 and 0.932 GHz at ss_hot
+   * - feedback resistor 12 % lower, 7.5 um capacitors
+     - 3.13 dB
+     - gain 64.7 dBOhm at ff_cold
+   * - 10 and 13 um across rf2 only
+     - 2.66 and 1.87 dB
+     - 0.985 and 0.911 GHz at ss_hot
+   * - 150 to 600 fF from vop to vss, 3.5 to 6.5 um across the feedback resistors
+     - 1.1 to 2.3 dB
+     - bandwidth at ss_cold falls toward 1.0 GHz as either grows
+
+A capacitor on vop alone damps the peak at the least cost in bandwidth, since it puts a pole in
+the inverting half's output, where the peak of the loop through the cross-coupling appears. The
+core now has 0.6 pF on vop, 4.25 um capacitors across the feedback resistors and segments of
+10 um (1.2 kohm at tt). The peaking row is met at every corner on the extracted core; ss_cold
+keeps 0.3 dB of peaking and 2 % of bandwidth.
+
+Operating points on the extracted netlist
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the extracted core the codes bench at ss_cold had no operating point at code 6, and the pm
+bench none at 200 uA, where the schematic converged. Each ``op`` starts afresh from the
+guesses, and the follower's bias guesses (vbsn 0.95 V, vbsp 0.2 V) were far from ss_cold's
+1.01 and 0.05 V; with the schematic's solution as a full guess the extracted deck converged at
+once, and with only vbsn and vbsp set it did too. The guesses are now 1.0 and 0.1 V. Under
+mismatch at ss_cold, 3 of 20 seeds still have a code with no operating point.
+
+Antenna ratio of the cascode gates
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The kit's antenna deck (``run_drc.py --antenna_only``, which signoff does not run) failed Ant.b
+on every cascode gate finger: the Metal5 plate of a 26 um capacitor on 1.3 um^2 of gate gives a
+ratio of 574 on g3 and g7, and 230 on g4 and g8. The kit's dantenna on each gate cleared it,
+but the start-up transient then stopped at 2 ns with its timestep too small at the diode's
+internal node, at every corner with the servo offset. Each gate now has the drain of an off
+NMOS (1u/0.5u, gate and source on a substrate tap beside it), whose junction the deck counts as
+the diode and whose model carries the start-up.
+
+Magic's resistance extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``parasitics = "rc"`` on tia_core ends with Magic exiting on signal 11, so both cells are
+extracted for capacitance only, and the wiring resistance of the feedback resistors is the hand
+estimate above.
 
 Core repair
 -----------
@@ -60,7 +168,8 @@ The inverting path closes a loop through the cross-coupling
 With the inverting path working, the left half's loop also runs through the follower, the
 right half and CB1 back into M3's gate, and the closed loop peaked by 4.7 dB at tt. A token
 follower brought it back to 0.9 dB, so the extra path is the cause. 53 fF of cap_cmim across
-each feedback resistor damps it: 0.5 to 1.0 dB at four corners.
+each feedback resistor damps it: 0.5 to 1.0 dB at four corners. On the extracted core this
+became 4.25 um capacitors with a 0.6 pF pole at vop (see "Extraction raised the peaking").
 
 Peaking at ss_cold
 ~~~~~~~~~~~~~~~~~~
@@ -94,7 +203,8 @@ At ss_cold gm1 is 1.9 mS and the impedance at v1 about 1 kohm, so the pole at v1
      - 2.03 dB
      - none that helps
 
-The peaking row stays listed at ss_cold, at 2.31 dB in the final run (see the README).
+The peaking row stayed listed at ss_cold, at 2.31 dB on the schematic. It is met on the
+extracted core since the pole at vop (see "Extraction raised the peaking").
 
 Sense devices too small for a 70 % bleed
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -403,4 +513,4 @@ These miss the plan's budgets, not the specification's rows, and were left as th
      - 4.1 mW: the follower at the stack current and the quarter-size sense devices
    * - margin for extraction: 1 dB of gain, 0.3 dB of peaking, 15 % of bandwidth
      - every corner
-     - gain 1.7 dB at ff_cold; peaking over the limit at ss_cold; bandwidth 5 % at ss_hot
+     - extracted: gain 1.1 dB at ff_cold, peaking 0.3 dB and bandwidth 2 % at ss_cold

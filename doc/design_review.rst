@@ -22,7 +22,7 @@ netlists and one of the built netlists.
      - blocks THD, gain, bandwidth
      - Pair AC coupled (cap_cmim, rppd to its gate bias). The gate bias is vdd, not 0.9 V:
        at 0.9 V the tail had 0.135 V against 0.2 V of Vdsat at ss_cold.
-     - rows thd, gain, bandwidth at every corner; ac prints pair_vov_v, pair_margin_v,
+     - rows thd, gain, bandwidth at every corner; op prints pair_vov_v, pair_margin_v,
        tail_margin_v
    * - Copy stage not unity (alpha 0.74 to 0.81), so the monitor ratio is 1.23 to 1.36 at
        code 8, and a trim on the cascode gate voltage moves G only through DIBL.
@@ -51,14 +51,14 @@ netlists and one of the built netlists.
      - likely misses bandwidth and noise
      - Input devices at L = 0.18 um (the plan's limit is 0.2 um), where the threshold is
        lower and G spreads three times over the corners instead of five.
-     - row bandwidth at ss_cold; row noise at ss_hot; ac prints istack_left_ua, g_left_ms
+     - row bandwidth at ss_cold; row noise at ss_hot; op prints istack_left_ua, g_left_ms
        and the right half's pair
    * - The complementary follower needs 1.21 V of Vgs9 + Vsg10 at L = 0.13 um and ss_cold,
        more than its biases can span in 1.14 V.
      - blocks the inverting path at ss_cold
      - Follower at L = 1 um in weak inversion, PMOS in its own well on inb; its gate load is
        kept to half of what alpha alone asks for, since it sits inside the TIA loop.
-     - rows function and thd at ss_cold; ac prints follower_n_margin_v,
+     - rows function and thd at ss_cold; op prints follower_n_margin_v,
        follower_p_margin_v and both bias headrooms
    * - Peaking grows with A = G RF, and G is 1.3 times higher at ff_hot.
      - likely misses peaking at ff_hot
@@ -113,7 +113,8 @@ not work as the technique states. Each finding was repaired as below; the coveri
      - blocks trim range; risks gain and bandwidth
      - v1 and vdd - v2 set by followers from the replica's trip point, so they follow the
        input devices' overdrive; cascodes 10u and 25u at about 30 % of the input current.
-     - ac prints input_margin_v and cascode_margin_v at every corner (table below)
+     - op prints input_margin_v and cascode_margin_v at every corner, and
+       ``signoff/op.toml`` holds them above zero (table below)
    * - 11: the inverting path is not minus one (V(inb)/V(in) = -0.18 at tt); vop made by M7's
        gate; rf2 = 1.46 rf1.
      - the technique
@@ -146,9 +147,10 @@ not work as the technique states. Each finding was repaired as below; the coveri
      - row thd; the trim bench fails when the windows differ
    * - 16: little margin for extraction.
      - risks gain, peaking and bandwidth after layout
-     - not reached: the inverting path costs peaking at ss_cold and bandwidth at ss_hot (see
-       the design notes, "Peaking at ss_cold").
-     - row peaking at ss_cold listed in ``signoff/pending``; margins in the table below
+     - not reached on the schematic; since the core is drawn every row runs on its
+       extraction, where a 0.6 pF pole at vop meets peaking at ss_cold (see the design notes,
+       "Extraction raised the peaking").
+     - rows gain, bandwidth and peaking at five corners, extracted
 
 Review of the repair plan
 -------------------------
@@ -190,7 +192,7 @@ of them:
    * - M3 and M7 at -0.003 and -0.008 V at ff_hot; M2 and M6 at -0.026 V at ff_hot.
      - blocks saturation
      - v2 bias from a PMOS follower at a fifth of an Iu; margins in the table below.
-     - ac prints input_margin_v, cascode_margin_v
+     - op prints input_margin_v, cascode_margin_v
 
 Review of the built repair
 --------------------------
@@ -221,7 +223,7 @@ specification and simulated them at the five corners. Findings and what became o
      - risks range at three sigma; saturation
      - PMOS sense back to L = 0.18 um (offsets 23 and 33 mV at ff_hot), v1 and v2 followers
        resized: every stack device saturated by 28 mV or more at every corner.
-     - ac prints input_margin_v, cascode_margin_v (table below)
+     - op prints input_margin_v, cascode_margin_v (table below)
    * - THD at ss_cold has about one point to spare (4.0 %); M3's current swings from 8 to
        61 uA around 30 uA.
      - risks the THD row
@@ -232,6 +234,65 @@ specification and simulated them at the five corners. Findings and what became o
      - the monitor ratio is balanced by the trim at code 8 (0.98 to 1.02 at the five
        corners); the inverting gain is held to a window, not to -1.
      - row inverting_gain
+
+Review of the drawn core
+------------------------
+
+Every row of ``signoff/tia.toml`` now simulates tia_core and tia_hpbuf as Magic extracts them
+(capacitance only), with tia_bias, tia_dcr and tia_outbuf on the schematic; the bandwidth row
+of ``signoff/core.toml`` runs the same way beside DRC and LVS of the two cells. The operating
+points of the devices are read on the schematic by ``signoff/op.toml``, because the extracted
+netlist numbers its devices afresh and the extraction adds no resistance.
+
+A reviewer with no part in the layout read ``layout/tia_layout.py``, the GDS and the extracted
+netlists, ran the kit's antenna deck, and reran the ac bench from copies of its run folders.
+Findings and what became of them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 34 24
+
+   * - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - The feedback resistors' Metal2 jumps and leads ran through single cuts and 0.2 um
+       Metal2, about 150 ohm in rf1 and 130 ohm in rf2 by hand; added to the extracted chains
+       they took the ss_cold bandwidth to 0.994 GHz.
+     - blocks bandwidth
+     - three cuts in every via at the resistor heads and two on the risers, jumps and leads
+       0.4 um wide: about 60 and 50 ohm by hand. The extraction still leaves them out, since
+       Magic's resistance extraction of tia_core crashes.
+     - row bandwidth at ss_cold; the added-resistance run in the design notes
+   * - Ant.b fails on every cascode gate finger: ratio 574 on g3 and g7, 230 on g4 and g8,
+       from the 26 um capacitor plates.
+     - blocks fabrication
+     - the drain of an off NMOS on each of g3, g4, g7 and g8, in the schematic too, with a
+       substrate tap beside it (the kit's dantenna stalled the start-up transient); the kit's
+       antenna deck passes on both cells.
+     - LVS (the ties); antennas are not a signoff check, so listed as
+       ``review-antenna-check``
+   * - Wiring capacitance takes most of the margin at ss_cold: 20 % more fails bandwidth and
+       peaking, and the wiring between the blocks of a lane is not drawn.
+     - risks bandwidth and peaking
+     - not changed beyond the feeds below; the lane's routing is left to the level above.
+     - rows bandwidth and peaking at ss_cold; listed as ``review-lane-wiring``
+   * - M10's own well on inb has no capacitance in the extraction, about 19 fF by the kit's
+       well diode; with it ss_cold is at 1.022 GHz and 1.43 dB.
+     - risks peaking
+     - not changed.
+     - listed as ``review-well-capacitance``
+   * - The comment said in and inb enter the resistor array at mirrored places; they do not,
+       and the von and vop leads cross the array side by side (2.1 fF).
+     - wrong comment; small coupling
+     - comment corrected. Removing all four anti-phase couplings moves ss_cold by
+       0.15 dB and 1.7 % of bandwidth, not one-signed, so the chains were left.
+     - listed as ``review-rf-lead-crossing``
+   * - The feeds of the dummy load ran 41.5 um under the plates of xcb2 and xcb4: 2.7 and
+       2.8 fF from v5 to g7 and from v6 to g8, worth 0.15 dB of peaking at ss_cold.
+     - risks peaking
+     - feeds taken below xcb2 and above xcb4: 0.13 and 0.39 fF.
+     - row peaking at ss_cold
 
 .. review figures: written by doc/review_figures.py
 
