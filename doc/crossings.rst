@@ -27,10 +27,6 @@ Benches and limits
      - ``ac``
      - inverting_gain
      - between -1.2 and -0.7
-   * -
-     - ``ac``
-     - input_margin_v, cascode_margin_v
-     - above 0
    * - bias generator and trim
      - ``codes``
      - step_pct, cover_pct
@@ -40,20 +36,22 @@ Benches and limits
      - pm_deg at 0, 100 and 200 uA
      - at least 50 deg
 
-The margins are the least vds - vdsat of the four input devices and of the four cascodes.
+The DC margins of the stack devices are not part of this run: the extracted netlist numbers
+its devices afresh, and ``signoff/op.toml`` reads them on the schematic at the five locked
+corners only.
 
 Results
 -------
 
 The figures come from one run of ``make crossings`` (``signoff run benches/crossings.toml``) with
-the circuits of commit d56039c, ngspice 45 and signoff 1.6c. They are from the schematic, as
-nothing is extracted. signoff reports only the worst value of each row, so each cell below is
-read from its run's log. A missed figure is in bold, and the phase margin is given at 0, 100 and
-200 uA.
+the circuits of commit 38aca4d, ngspice 45 and signoff 1.6c. tia_core and tia_hpbuf are
+simulated as extracted from the layout (capacitance only), the other blocks from the schematic.
+signoff reports only the worst value of each row, so each cell below is read from its run's
+values. A missed figure is in bold, and the phase margin is given at 0, 100 and 200 uA.
 
 .. list-table::
    :header-rows: 1
-   :widths: 11 13 7 7 7 8 7 7 7 7 10 19
+   :widths: 12 15 8 7 7 8 7 7 12 17
 
    * - Crossing
      - Conditions
@@ -61,127 +59,107 @@ read from its run's log. A missed figure is in bold, and the phase margin is giv
      - BW (GHz)
      - Peak (dB)
      - Inverting gain
-     - Input margin (mV)
-     - Cascode margin (mV)
      - Trim step (%)
      - Trim cover (%)
      - Phase margin (deg)
      - Status
    * - ss_cold_high
      - ss, 1.26 V, -40 C, wcs
-     - 68.64
-     - 1.458
-     - 1.388
-     - -0.850
-     - 46.8
-     - 269.8
-     - 2.00
-     - 13.07
-     - 90.6, no operating point, 88.6
-     - missed: phase margin at 100 uA not measured
+     - 67.71
+     - 1.508
+     - 0.427
+     - -0.838
+     - 2.03
+     - 13.49
+     - 91.2, 89.8, no operating point
+     - missed: phase margin at 200 uA not measured
    * - ss_hot_high
      - ss, 1.26 V, 85 C, wcs
-     - 71.47
-     - 1.226
-     - 0.506
-     - -0.846
-     - 44.2
-     - 138.0
-     - 1.97
-     - 13.63
-     - 92.6, 91.9, 91.9
+     - 70.60
+     - 1.383
+     - 0.002
+     - -0.832
+     - 2.02
+     - 12.69
+     - 93.2, 92.4, 92.4
      - met
    * - ff_hot_low
      - ff, 1.14 V, 85 C, bcs
-     - 67.76
-     - 1.616
-     - 0.917
-     - -0.825
-     - 28.1
-     - 34.1
-     - 1.68
-     - 9.06
-     - 95.9, 94.6, 94.9
+     - 67.18
+     - 1.719
+     - 0.025
+     - -0.812
+     - 1.70
+     - 8.06
+     - 96.3, 95.0, 95.3
      - met
    * - ff_cold_low
      - ff, 1.14 V, -40 C, bcs
-     - 65.02
-     - 1.963
-     - **1.715**
-     - -0.834
-     - 37.9
-     - 146.4
-     - 2.16
-     - 14.58
-     - 94.4, 92.6, 91.9
-     - missed: peaking
+     - 64.41
+     - 2.007
+     - 0.348
+     - -0.824
+     - 2.19
+     - 14.28
+     - 94.9, 93.0, 92.3
+     - met
    * - ss_hot_bcs
      - ss, 1.14 V, 85 C, bcs
-     - 66.23
-     - 1.254
-     - **1.903**
-     - -0.786
-     - 44.3
-     - 131.6
-     - 2.45
-     - 16.10
-     - 99.6, 96.6, 95.9
-     - missed: peaking
+     - 65.59
+     - 1.229
+     - 0.754
+     - -0.773
+     - 2.46
+     - 14.85
+     - 100.3, 97.3, 96.5
+     - met
    * - ss_cold_bcs
      - ss, 1.14 V, -40 C, bcs
-     - **61.37**
-     - **0.764**
-     - 0.025
-     - -0.730
-     - **-39.2**
-     - 203.0
-     - **36.25**
-     - 0.75
-     - 97.5, 91.4, no operating point
-     - missed: gain, bandwidth, input margin, trim step, phase margin at 200 uA not measured
+     - **60.81**
+     - 1.121
+     - **1.779**
+     - -0.781
+     - **32.47**
+     - **-2.25**
+     - 86.4, 96.9, no operating point
+     - missed: gain, peaking, trim step, trim range, phase margin at 200 uA not measured
    * - ff_hot_wcs
      - ff, 1.26 V, 85 C, wcs
-     - 72.32
-     - 1.288
-     - 0.014
-     - -0.909
-     - 27.1
-     - 32.6
-     - 1.14
-     - 7.70
-     - 93.6, 93.7, 93.9
+     - 71.49
+     - 1.356
+     - 0.003
+     - -0.886
+     - 1.18
+     - 6.79
+     - 93.7, 93.5, 93.7
      - met
    * - ff_cold_wcs
      - ff, 1.26 V, -40 C, wcs
-     - 69.97
-     - 1.793
-     - 0.249
-     - -0.878
-     - 37.7
-     - 145.2
-     - 1.64
-     - 11.52
-     - 90.4, 89.1, 88.3
+     - 69.13
+     - 2.074
+     - 0.005
+     - -0.865
+     - 1.69
+     - 11.15
+     - 90.7, 89.5, 88.7
      - met
 
-Four of the eight crossings meet every limit. The failing cases are listed in
+Six of the eight crossings meet every limit. The failing cases are listed in
 ``signoff/pending``.
 
 Failures
 --------
 
-At ss_cold_bcs (slow transistors with best-case passives, cold) the operating point at code 8 is
-lopsided: the left stack carries 16 uA and the right one 96 uA, the left input devices sit 39 mV
-below saturation, and the monitor ratio is 2.4 dB. The codes bench, stepping the code pins in
-Gray order from code 0, finds the normal state at codes 0 to 12 but with a jump between codes 8
-and 9 (1.32 to 1.03) and a second one between 12 and 13 (1.10 to 1.50), which gives the 36 %
-step. At 200 uA the DC-restoration loop has no operating point. These runs do not show whether
-the circuit has two stable states at this corner or the solver lands on a spurious one; the
-same family of states (in well below the trip point, the left stack starved) is the one that
-stops the solver at ss_cold under mismatch.
+At ss_cold_bcs (slow transistors with best-case passives, cold) the gain is 60.8 dBOhm, the
+trim step 32 % and the range misses balance by 2.3 %, and at 200 uA the DC-restoration loop
+has no operating point. This run prints no operating points; the figures match the lopsided
+state that the schematic run of commit d56039c showed there (the left stack at 16 uA and the
+right at 96 uA, in well below the trip point). These runs do not show whether the
+circuit has two stable states at this corner or the solver lands on a spurious one; the same
+family of states is the one that stops the solver at ss_cold under mismatch.
 
-At ss_cold_high the DC-restoration loop's deck has no operating point at 100 uA; at 0 and
-200 uA the margin is 90.6 and 88.6 degrees.
+At ss_cold_high the DC-restoration loop's deck has no operating point at 200 uA; at 0 and
+100 uA the margin is 91.2 and 89.8 degrees.
 
-Peaking passes 1.5 dB at ff_cold_low (1.72 dB) and ss_hot_bcs (1.90 dB), both with best-case
-passives, where the feedback resistor is lowest and the damping of its 53 fF capacitor weakest.
+The peaking that failed at ff_cold_low and ss_hot_bcs on the schematic (1.72 and 1.90 dB) is
+0.35 and 0.75 dB on the extracted core with the pole at vop.

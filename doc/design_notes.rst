@@ -99,6 +99,15 @@ guesses, and the follower's bias guesses (vbsn 0.95 V, vbsp 0.2 V) were far from
 once, and with only vbsn and vbsp set it did too. The guesses are now 1.0 and 0.1 V. Under
 mismatch at ss_cold, 3 of 20 seeds still have a code with no operating point.
 
+Start-up transient at ss_cold with the servo offset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the extracted core the start-up bench at ss_cold, 200 uA and +24 mV of servo offset stopped
+at 1.6 us with its timestep too small at vdd, just after the 1 us supply ramp. With a 2.5 ns
+step limit the same deck ran (three times slower) and settled in 53.8 us, and with a 2 us ramp
+it ran at the old speed and settled in 53.8 us too, so the failure was numerical. The bench
+now ramps the supply over 2 us.
+
 Antenna ratio of the cascode gates
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

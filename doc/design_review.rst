@@ -263,7 +263,8 @@ Findings and what became of them:
      - three cuts in every via at the resistor heads and two on the risers, jumps and leads
        0.4 um wide: about 60 and 50 ohm by hand. The extraction still leaves them out, since
        Magic's resistance extraction of tia_core crashes.
-     - row bandwidth at ss_cold; the added-resistance run in the design notes
+     - row bandwidth at ss_cold; listed as ``rf-wiring-resistance`` with the
+       added-resistance run of the design notes
    * - Ant.b fails on every cascode gate finger: ratio 574 on g3 and g7, 230 on g4 and g8,
        from the 26 um capacitor plates.
      - blocks fabrication
@@ -271,14 +272,15 @@ Findings and what became of them:
        substrate tap beside it (the kit's dantenna stalled the start-up transient); the kit's
        antenna deck passes on both cells.
      - LVS (the ties); antennas are not a signoff check, so listed as
-       ``review-antenna-check``
+       ``antenna-check``
    * - Wiring capacitance takes most of the margin at ss_cold: 20 % more fails bandwidth and
        peaking, and the wiring between the blocks of a lane is not drawn.
      - risks bandwidth and peaking
      - not changed beyond the feeds below; the lane's routing is left to the level above.
      - rows bandwidth and peaking at ss_cold; listed as ``review-lane-wiring``
    * - M10's own well on inb has no capacitance in the extraction, about 19 fF by the kit's
-       well diode; with it ss_cold is at 1.022 GHz and 1.43 dB.
+       well diode; with it ss_cold was at 1.022 GHz and 1.43 dB (1.020 GHz and 1.39 dB on
+       the final layout).
      - risks peaking
      - not changed.
      - listed as ``review-well-capacitance``
@@ -296,7 +298,9 @@ Findings and what became of them:
 
 .. review figures: written by doc/review_figures.py
 
-Operating points printed by the ac bench in the signoff run of commit d56039c on the development machine, from the schematic.
+Figures of the signoff run of commit 38aca4d on the development machine: operating points from the op bench (signoff/op.toml, on the
+schematic, whose DC point the capacitance-only extraction keeps) and the last five rows from
+the ac bench (signoff/tia.toml, with tia_core and tia_hpbuf extracted).
 The number after each figure is the finding that it measures: 1 to 9 in the order of the first table, 10 to 16 as numbered in the second.
 
 .. list-table::
@@ -309,21 +313,21 @@ The number after each figure is the finding that it measures: 1 to 9 in the orde
      - ff_hot
      - ff_cold
    * - left stack current (uA) (5)
-     - 396
+     - 395
      - 211
-     - 99.1
+     - 100
      - 918
-     - 701
+     - 700
    * - right stack current (uA) (5)
      - 407
      - 219
      - 98.1
-     - 923
+     - 922
      - 719
    * - left G (mS) (5)
      - 7.08
      - 4.52
-     - 3.27
+     - 3.28
      - 10.4
      - 10.8
    * - right G (mS) (5)
@@ -333,29 +337,29 @@ The number after each figure is the finding that it measures: 1 to 9 in the orde
      - 10.3
      - 10.7
    * - least Vds - Vdsat of M1, M2, M5, M6 (V) (10)
-     - 0.0394
-     - 0.0433
+     - 0.0395
+     - 0.0434
      - 0.0466
-     - 0.0282
-     - 0.0396
+     - 0.029
+     - 0.0395
    * - least Vds - Vdsat of M3, M4, M7, M8 (V) (10)
      - 0.141
-     - 0.133
-     - 0.26
-     - 0.0296
+     - 0.134
+     - 0.259
+     - 0.0335
      - 0.136
    * - V(inb)/V(in) at 10 MHz (real part) (11)
-     - -0.838
-     - -0.82
-     - -0.82
-     - -0.849
-     - -0.845
+     - -0.826
+     - -0.807
+     - -0.807
+     - -0.833
+     - -0.834
    * - M3 current (uA) (12)
      - 114
-     - 58.8
-     - 27.3
-     - 276
-     - 212
+     - 58.6
+     - 27.7
+     - 275
+     - 211
    * - follower current (uA) (11)
      - 259
      - 126
@@ -366,13 +370,13 @@ The number after each figure is the finding that it measures: 1 to 9 in the orde
      - 0.282
      - 0.277
      - 0.209
-     - 0.343
+     - 0.342
      - 0.288
    * - vdd - v2 (V) (5)
      - 0.27
      - 0.261
-     - 0.182
-     - 0.349
+     - 0.183
+     - 0.35
      - 0.282
    * - M9 Vds - Vdsat (V) (6)
      - 0.468
@@ -417,28 +421,28 @@ The number after each figure is the finding that it measures: 1 to 9 in the orde
      - 0.256
      - 0.298
    * - monitor ratio at code 8 (dB) (2)
-     - -0.0334
-     - -0.0591
-     - 0.176
-     - -0.203
-     - -0.05
+     - -0.121
+     - -0.157
+     - 0.124
+     - -0.294
+     - -0.131
    * - peaking (dB) (16)
-     - 1.06
-     - 1.12
-     - 2.31
-     - 0.519
-     - 1.11
+     - 0.011
+     - 0.257
+     - 1.22
+     - 0.023
+     - 0.0276
    * - bandwidth (GHz) (16)
-     - 1.54
-     - 1.07
-     - 1.1
-     - 1.73
-     - 2.25
+     - 1.65
+     - 1.13
+     - 1.02
+     - 1.85
+     - 2.41
    * - transimpedance (dBOhm) (16)
-     - 68.8
-     - 70.8
-     - 66.9
-     - 68.2
-     - 65.7
+     - 68.1
+     - 69.9
+     - 65.8
+     - 67.6
+     - 65.1
 
 .. end of review figures

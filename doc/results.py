@@ -63,9 +63,18 @@ def margin(limit, worst, where):
     return f"{min(distances):.3g} at {where}"
 
 
+def drawn_cells():
+    # cells that signoff/tia.toml simulates from their layout's extraction
+    text = (ROOT / "signoff" / "tia.toml").read_text()
+    return re.findall(r'^\[\[cell\]\]\s*\nname = "([^"]+)"\s*\nlayout = "[^"]+"', text, re.MULTILINE)
+
+
 def table(run, label):
     values, status = read_run(run)
     names = row_names()
+    drawn = drawn_cells()
+    # signoff calls a mix of extracted and schematic cells "on the schematic"
+    where = f"with {' and '.join(drawn)} extracted" if drawn else "on the schematic"
     if len(names) != len(status):
         sys.exit(f"results: {len(names)} rows in the limits, {len(status)} in the run's table")
 
@@ -81,8 +90,9 @@ def table(run, label):
         entries = values.get(name, [])
         cells = [cell(entries, corner) for corner in CORNERS]
         spare = margin(entry["limit"], entry["worst"], entry["where"])
+        state = entry["status"].replace("on the schematic", where)
         lines.append(
-            f"| {name} | {entry['limit']} | {entry['unit']} | " + " | ".join(cells) + f" | {spare} | {entry['status']} |"
+            f"| {name} | {entry['limit']} | {entry['unit']} | " + " | ".join(cells) + f" | {spare} | {state} |"
         )
     lines.append(END)
     return lines

@@ -64,57 +64,87 @@ its logarithm, and the nearest code is set. The bench then reads the amplitude i
 outn at that code and at code 8, and the THD of outp - outn for 100 uA peak-to-peak at 50 MHz over
 the last 5 of 40 periods, which must agree within 1 % with the 5 periods before.
 
+## Layout
+
+tia_core and tia_hpbuf are drawn by one KLayout script, `layout/tia_layout.py`, from the kit's
+PCells placed by coordinates; `make layout` writes their GDS into `build/layout`. Each device pair
+of the core is a row of two-finger units in ABBA order with a dummy unit at each end. rf1 and
+rf2 are eight rsil segments each, interdigitated between two dummy segments. The cross-coupling
+capacitors and their resistors stand in mirrored columns, and the dummy load on v5 and v6 is
+drawn as the mirror image of tia_hpbuf, which abuts the core's left edge in the lane. The
+bounding boxes are 17,329 um^2 for tia_core and 4,676 um^2 for tia_hpbuf, most of it capacitors.
+Both cells are clean in the kit's KLayout DRC deck and match their schematics in LVS (Magic and
+Netgen, through `signoff run signoff/core.toml`); the kit's antenna deck, which signoff does not
+run, passes through `make antenna`. The bias generator, the DC-restoration loop and the output
+buffer are not drawn.
+
+![Layout of tia_core](doc/layout_tia_core.png)
+
+![Layout of tia_hpbuf](doc/layout_tia_hpbuf.png)
+
+The pictures are drawn from the GDS by `layout/png.py` (`make layout-png`).
+
 ## Results
 
 The table below lists every row of the specification at each corner: tt (1.2 V, 27 C), ss_hot
 (1.14 V, 85 C) and ss_cold (1.14 V, -40 C) with worst-case passives, ff_hot (1.26 V, 85 C) and
-ff_cold (1.26 V, -40 C) with best-case passives. Every figure comes from the schematic: the core and
-the high-pass are not drawn yet, so nothing is extracted, and the Python model is not built. Rows that
-are not met stand, with their reasons, in `signoff/pending`. The locked mismatch row runs 20 fixed
-seeds at tt; the project's own rows repeat the trim range at tt, ss_cold and ff_hot and the trimmed
-imbalance at ss_cold and ff_hot over 20 seeds each. Where one run of a row fails, signoff reports the
-row as not measured. The last four rows are the project's own.
+ff_cold (1.26 V, -40 C) with best-case passives. Every figure simulates tia_core and tia_hpbuf as
+Magic extracts them from the layout (capacitance only) and tia_bias, tia_dcr and tia_outbuf from
+their schematics; the status column says so. The Python model is not built. Rows that are not met stand, with their reasons, in `signoff/pending`. The locked
+mismatch row runs 20 fixed seeds at tt; the project's own rows repeat the trim range at tt,
+ss_cold and ff_hot and the trimmed imbalance at ss_cold and ff_hot over 20 seeds each. Where one
+run of a row fails, signoff reports the row as not measured. The last four rows are the
+project's own.
 
 <!-- results: written by doc/results.py -->
-Figures from signoff run of commit d56039c on the development machine. Each cell is the value at that corner (a range where the row runs at
+Figures from signoff run of commit 38aca4d on the development machine. Each cell is the value at that corner (a range where the row runs at
 several photocurrents); an empty cell was not measured or is not required there.
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_hot | ff_cold | Margin at the worst corner | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| gain | at least 64 | dBOhm | 68.83 | 70.79 | 66.92 | 68.16 | 65.7 | 1.7 at ff_cold | met on the schematic |
-| bandwidth | at least 1 | GHz | 1.539 | 1.07 | 1.097 | 1.726 | 2.252 | 0.0697 at ss_hot | met on the schematic |
-| peaking | at most 1.5 | dB | 1.061 | 1.124 | 2.308 | 0.5193 | 1.109 | -0.808 at ss_cold | missed on the schematic |
-| noise | at most 400 | nA | 284.6 | 297 | 320 | 295.9 | 272.6 | 80 at ss_cold | met on the schematic |
-| thd | at most 5 | % | 0.7353 | 0.971 | 3.556 | 0.8092 | 0.3514 | 1.44 at ss_cold | met on the schematic |
-| imbalance | at most 3 | % | 0.1387 | 0.1684 | 0.1274 | 0.1153 | 0.1703 | 2.83 at ff_cold | met on the schematic |
-| imbalance_mismatch | at most 3 | % | 0.02017 to 0.6716 |  |  |  |  | 2.33 at tt sample 10 | met on the schematic |
-| dcr_phase_margin | at least 50 | deg | 91.64 to 93.16 | 91.95 to 93.19 | 88.2 to 90.37 | 94.5 to 95.32 | 91.85 to 93.95 | 38.2 at ss_cold ipd=0.0002 | met on the schematic |
-| power | at most 8 | mW | 4.164 |  |  |  |  | 3.84 at tt | met on the schematic |
-| trim_step | at most 3 | % | 1.998 | 2.36 | 2.192 | 1.271 | 1.787 | 0.64 at ss_hot | met on the schematic |
-| trim_range | at least 0 | % | 14.09 | 16.11 | 12.85 | 6.427 | 11.97 | 6.43 at ff_hot | met on the schematic |
-| function_typical | at least 40 | mV | 128 |  |  |  |  | 88 at tt | met on the schematic |
-| function | at least 40 | mV | 128 | 158.7 | 102.8 | 118.2 | 92.92 | 52.9 at ff_cold | met on the schematic |
-| startup | at most 100 | us | 25.07 to 30.66 | 44.07 to 44.81 | 44.27 to 54.4 | 19.48 to 21.7 | 17.22 to 23.87 | 45.6 at ss_cold ipd=0.0 | met on the schematic |
+| gain | at least 64 | dBOhm | 68.07 | 69.88 | 65.82 | 67.6 | 65.12 | 1.12 at ff_cold | met with tia_core and tia_hpbuf extracted |
+| bandwidth | at least 1 | GHz | 1.653 | 1.128 | 1.021 | 1.854 | 2.412 | 0.0213 at ss_cold | met with tia_core and tia_hpbuf extracted |
+| peaking | at most 1.5 | dB | 0.011 | 0.2572 | 1.217 | 0.02297 | 0.02756 | 0.283 at ss_cold | met with tia_core and tia_hpbuf extracted |
+| noise | at most 400 | nA | 225.3 | 266.5 | 296.2 | 245.9 | 231.1 | 104 at ss_cold | met with tia_core and tia_hpbuf extracted |
+| thd | at most 5 | % | 0.6841 | 0.8503 | 3.239 | 0.5034 | 0.35 | 1.76 at ss_cold | met with tia_core and tia_hpbuf extracted |
+| imbalance | at most 3 | % | 0.04645 | 0.01161 | 0.1036 | 0.07108 | 0.1079 | 2.89 at ff_cold | met with tia_core and tia_hpbuf extracted |
+| imbalance_mismatch | at most 3 | % | 0.01701 to 0.4979 |  |  |  |  | 2.5 at tt sample 12 | met with tia_core and tia_hpbuf extracted |
+| dcr_phase_margin | at least 50 | deg | 92.04 to 93.75 | 92.65 to 94.1 | 88.59 to 90.41 | 94.67 to 95.6 | 92.13 to 94.3 | 38.6 at ss_cold ipd=0.0002 | met with tia_core and tia_hpbuf extracted |
+| power | at most 8 | mW | 4.159 |  |  |  |  | 3.84 at tt | met with tia_core and tia_hpbuf extracted |
+| trim_step | at most 3 | % | 2.037 | 2.405 | 2.198 | 1.289 | 1.816 | 0.595 at ss_hot | met with tia_core and tia_hpbuf extracted |
+| trim_range | at least 0 | % | 13.22 | 15.1 | 12.06 | 5.457 | 11.14 | 5.46 at ff_hot | met with tia_core and tia_hpbuf extracted |
+| function_typical | at least 40 | mV | 101.5 |  |  |  |  | 61.5 at tt | met with tia_core and tia_hpbuf extracted |
+| function | at least 40 | mV | 101.5 | 92.08 | 58.57 | 94.04 | 76.44 | 18.6 at ss_cold | met with tia_core and tia_hpbuf extracted |
+| startup | at most 100 | us | 26.18 to 31.67 | 47.09 to 47.75 | 52 to 60.6 | 19.64 to 21.52 | 17.94 to 23.95 | 39.4 at ss_cold ipd=0.0 | met with tia_core and tia_hpbuf extracted |
 | model_bandwidth | at most 10 | % |  |  |  |  |  |  | not measured |
-| imbalance_untrimmed | no limit | % | 0.1387 | 0.1684 | 0.01412 | 0.2166 | 0.1703 |  | measured on the schematic (stretch) |
+| imbalance_untrimmed | no limit | % | 0.1386 | 0.1437 | 0.004286 | 0.2264 | 0.1856 |  | measured with tia_core and tia_hpbuf extracted (stretch) |
 | dynamic_range | at least 46 | dB |  |  |  |  |  |  | not measured (stretch) |
-| supply_rejection | at least 20 | dB | 7.667 | 8.942 | 8.67 | 12.51 | 5.246 | -14.8 at ff_cold | missed on the schematic (stretch) |
-| inverting_gain | at least -1.2, at most -0.7 |  | -0.8384 | -0.8204 | -0.8202 | -0.8494 | -0.845 | 0.12 at ss_cold | met on the schematic |
-| trim_range_mismatch | at least 0 | % |  |  |  |  |  |  | not measured |
-| imbalance_mismatch_corners | at most 3 | % |  |  | 0.002858 to 0.6857 | 0.01899 to 0.6147 |  | 2.31 at ss_cold sample 20 | met on the schematic |
-| startup_offset | at most 100 | us | 24.29 to 26.63 | 43.39 to 55.25 | 44.36 to 45.21 | 17.81 to 21.91 | 16.07 to 19.21 | 44.8 at ss_hot ipd=0.0002 offset=-0.024 | met on the schematic |
+| supply_rejection | at least 20 | dB | 5.321 | 3.736 | 4.337 | 8.422 | 4.756 | -16.3 at ss_hot | missed with tia_core and tia_hpbuf extracted (stretch) |
+| inverting_gain | at least -1.2, at most -0.7 |  | -0.8259 | -0.8067 | -0.8067 | -0.8335 | -0.8343 | 0.107 at ss_hot | met with tia_core and tia_hpbuf extracted |
+| trim_range_mismatch | at least 0 | % | 3.782 to 15.62 |  | -6.951 to 17.39 | 1.562 to 8.533 |  | -6.95 at ss_cold sample 7 | missed with tia_core and tia_hpbuf extracted |
+| imbalance_mismatch_corners | at most 3 | % |  |  | 0.0009726 to 0.4771 | 0.02936 to 0.5147 |  | 2.49 at ff_hot sample 12 | met with tia_core and tia_hpbuf extracted |
+| startup_offset | at most 100 | us | 25.55 to 27.61 | 45.76 to 60.88 | 51 to 53.88 | 18.1 to 21.95 | 16.79 to 19.98 | 39.1 at ss_hot ipd=0.0002 offset=-0.024 | met with tia_core and tia_hpbuf extracted |
 <!-- end of results -->
 
-Three rows are not met, and `signoff/pending` lists them. Peaking is 2.3 dB at ss_cold, where the
-loop that the inverting path closes through the cross-coupling meets the slow pole at v1 and v2;
-the attempts are recorded in `doc/design_notes.rst`. The trim range over mismatch has no value,
-because at ss_cold 8 of 20 seeds have one code with no operating point; of the seeds that ran,
-the range reaches past balance by 6.9 to 14.9 % at tt, 3.1 to 9.0 % at ff_hot and -0.9 to 14.7 %
-at ss_cold. The model row waits for the model. Supply rejection, a stretch row, is 5 to 13 dB
-better at the differential output, not the 20 dB asked for. The typical part balances at code 8
-(monitor ratio 0.995), every stack device of the core is saturated at every corner (least margin
-28 mV, at ff_hot), and V(inb)/V(in) is -0.82 to -0.85. The schematic keeps 1.7 dB of gain to spare
-at ff_cold but only 7 % of bandwidth at ss_hot, short of the margin wanted for extraction.
+Two rows are not met, and `signoff/pending` lists them. The trim range over mismatch misses
+balance in 2 of 20 seeds at ss_cold (by 6.95 and 0.92 %), while every seed is covered at tt
+(3.8 to 15.6 %) and ff_hot (1.6 to 8.5 %). The model row waits for the model. Supply rejection,
+a stretch row, is 4 to 8 dB better at the differential output, not the 20 dB asked for. On the
+extracted core, ss_cold keeps 2 % of bandwidth and 0.28 dB of peaking. The extraction holds
+capacitance only, and the wiring resistance in the feedback resistors that it leaves out (about
+60 and 50 ohm by hand) takes ss_cold to 1.010 GHz in a run with it added. The typical part
+balances at code 8 (monitor ratio 0.986), and V(inb)/V(in) is -0.81 to -0.83.
+
+On commit 38aca4d, `signoff run signoff/core.toml` passes: DRC and LVS of both cells, the bandwidth at the output
+buffer at the five corners (1.021 to 2.412 GHz, the same runs as above), and the planted layout
+fault, the NMOS cross-coupling wires swapped, which LVS catches. `signoff run signoff/op.toml`
+passes too. It reads the stack devices on the schematic, because the capacitance-only
+extraction keeps the DC point and numbers the devices afresh (figures from that run):
+
+| Least vds - vdsat (mV) | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| input devices M1, M2, M5, M6 | 39.5 | 43.4 | 46.6 | 29.0 | 39.5 |
+| cascodes M3, M4, M7, M8 | 140.7 | 134.2 | 259.1 | 33.5 | 136.5 |
 
 ![Differential transimpedance at each corner](doc/transimpedance.png)
 
@@ -127,12 +157,20 @@ at ff_cold but only 7 % of bandwidth at ss_hot, short of the margin wanted for e
 | What | Command |
 |---|---|
 | main job: 2 Gb/s PRBS7 through the whole macro at the typical corner | `make function` |
-| tests: the Python tests, then `signoff run` on every configuration in `signoff/`, then the pending list | `make test` |
+| tests: the Python tests, the layout and its antenna check, then `signoff run` on every configuration in `signoff/`, then the pending list | `make test` |
+| the GDS of tia_core and tia_hpbuf in `build/layout` | `make layout` |
+| the kit's antenna rules on both cells | `make antenna` |
+| the layout pictures in `doc/` | `make layout-png` |
 | the plots and the results table above, from the last `signoff run` | `make docs LABEL="..."` |
 | the ac, codes and pm benches at crossed corners, outside CI (results in `doc/crossings.rst`) | `make crossings` |
 
-Both run on a machine with ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`; `.ci/run` installs
-the rest (make, pytest, numpy). The plots also need matplotlib.
+They run on a machine with ngspice 45, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`;
+`.ci/run` installs the rest (make, pytest, numpy, and KLayout where it is missing). The plots
+also need matplotlib.
+
+`signoff/tia.toml` holds every row of the specification, `signoff/core.toml` holds the drawn
+cells to DRC, LVS and the bandwidth row, and `signoff/op.toml` holds the stack devices'
+saturation margins on the schematic.
 
 `signoff` is a tool that this project needs: it judges every row at every corner and is installed on
 the project's machines, not in this repository. Only a last line of `SIGNOFF PASS` is signed off; a
