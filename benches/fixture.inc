@@ -27,5 +27,6 @@ con outn 0 100f
 xtia in outp outn monp monn iref t0 t1 t2 t3 vdd 0 tia_top
 
 * operating point guess for the bias loops (replica, follower servo); guesses on the core
-* and DC-loop nodes made the solver fail once photocurrent flowed
+* and DC-loop nodes made the solver fail once photocurrent flowed, and the follower's guesses
+* sit near the rails, where ss_cold puts them, since mid-rail ones stopped the extracted core
 .nodeset v(xtia.xbias.vt)=0.6 v(xtia.vbsn)=1.0 v(xtia.vbsp)=0.1 v(xtia.xbias.fx)=0.6 v(xtia.vbn)=0.9 v(xtia.vbp)=0.3

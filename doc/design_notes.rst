@@ -22,8 +22,69 @@ inb run there. The left half's nets leave each row for a channel of Metal3 riser
 the right half's for the mirror channel. rf1 and rf2 are eight 10 um rsil segments each in ABBA
 order between two dummy segments on vss. The cross-coupling capacitors and their rhigh
 resistors stand in mirrored columns, and the dummy load on v5 and v6 stands on the right as the
-mirror image of tia_hpbuf, which abuts the core's left edge in the lane. The core's bounding box
-is 17,300 um^2 and tia_hpbuf's 4,680 um^2, mostly capacitors.
+mirror image of tia_hpbuf, which abuts the core's left edge in the lane. The capacitors across
+the feedback resistors kept their left edges when they shrank from 6.5 to 4.25 um, so the
+right one sits 2.25 um off the mirror of the left. The core's bounding box is 17,300 um^2 and
+tia_hpbuf's 4,680 um^2, mostly capacitors.
+
+What extraction moved
+~~~~~~~~~~~~~~~~~~~~~
+
+The final design on its schematic (no wire loads in the drawn cells) against the same design
+with tia_core and tia_hpbuf extracted. The extracted figures are those of the signoff run of
+commit 38aca4d; the schematic ones come from ``signoff sim signoff/tia.toml ac --schematic``
+and ``noise --schematic`` on the same commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - gain, schematic / extracted (dBOhm)
+     - 68.12 / 68.07
+     - 69.93 / 69.88
+     - 65.88 / 65.82
+     - 67.63 / 67.60
+     - 65.16 / 65.12
+   * - bandwidth (GHz)
+     - 1.718 / 1.653
+     - 1.214 / 1.128
+     - 1.169 / 1.021
+     - 1.668 / 1.854
+     - 2.418 / 2.412
+   * - peaking (dB)
+     - 0.01 / 0.01
+     - 0.00 / 0.26
+     - 0.01 / 1.22
+     - 0.02 / 0.02
+     - 0.03 / 0.03
+   * - noise (nA)
+     - 215 / 225
+     - 233 / 267
+     - 271 / 296
+     - 241 / 246
+     - 228 / 231
+   * - monitor ratio at code 8 (dB)
+     - -0.04 / -0.12
+     - -0.07 / -0.16
+     - +0.22 / +0.12
+     - -0.23 / -0.29
+     - -0.05 / -0.13
+
+The gain moves by less than 0.1 dB, because the feedback resistors are drawn as simulated and
+the wiring's resistance is not extracted. The 409 fF of wiring in the core lowers the poles at
+v1, v2, the cascode gates and the follower gates, which costs 4 to 13 % of bandwidth at tt and
+the slow corners and brings back peaking at ss_cold, where the loop through the
+cross-coupling is least damped. At ff_hot the extracted response stays flat further (1.854
+against 1.668 GHz) with its peaking still at 0.02 dB; the cause was not traced. Noise rises where the bandwidth and peaking grow, by 10 to 14 % at the slow
+corners. The trim's centre moves by about -0.08 dB (1 %) at every corner, because the feeds of
+the dummy load and the longer risers put about 40 fF on v5 and v6 against 23 and 28 fF on v1
+and v2 in the core; tia_hpbuf adds 9 fF to each of v1 and v2, and the lane's route between
+the two cells is not drawn.
 
 Labels at the origin
 ~~~~~~~~~~~~~~~~~~~~

@@ -254,7 +254,8 @@ def draw_core(ly):
     A = [0, 3, 4, 7, 8, 11, 12, 15]
     B = [14, 13, 10, 9, 6, 5, 2, 1]
     xa, xb = [pos[p] for p in A], [pos[p] for p in B]
-    # each chain enters at its own end of the array, so von and vop leave across it
+    # rf1 starts at the left end and rf2 next to the right end, so von and vop cross the array
+    # to their risers
     (xin, yb), (xvon, _) = resistor(d, "rsil", 0.5, RF_SEGMENT, xa, -15.5)
     (xinb, _), (xvop, _) = resistor(d, "rsil", 0.5, RF_SEGMENT, xb, -15.5)
     yt = -15.5 + RF_SEGMENT + 0.2

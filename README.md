@@ -170,7 +170,9 @@ also need matplotlib.
 
 `signoff/tia.toml` holds every row of the specification, `signoff/core.toml` holds the drawn
 cells to DRC, LVS and the bandwidth row, and `signoff/op.toml` holds the stack devices'
-saturation margins on the schematic.
+saturation margins on the schematic. `.ci/run` on a clean clone of commit 54bcd7b, with an
+empty HOME, took 18 minutes on this machine's 8 cores and ended with exit status 0
+(`SIGNOFF PASS` for core and op, `SIGNOFF OPEN` for tia).
 
 `signoff` is a tool that this project needs: it judges every row at every corner and is installed on
 the project's machines, not in this repository. Only a last line of `SIGNOFF PASS` is signed off; a
