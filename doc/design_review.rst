@@ -244,7 +244,7 @@ of ``signoff/core.toml`` runs the same way beside DRC and LVS of the two cells. 
 points of the devices are read on the schematic by ``signoff/op.toml``, because the extracted
 netlist numbers its devices afresh and the extraction adds no resistance.
 
-A reviewer with no part in the layout read ``layout/tia_layout.py``, the GDS and the extracted
+A fresh review with no part in the layout read ``layout/tia_layout.py``, the GDS and the extracted
 netlists, ran the kit's antenna deck, and reran the ac bench from copies of its run folders.
 Findings and what became of them:
 
