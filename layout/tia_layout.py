@@ -157,7 +157,7 @@ def mos_row(d, kind, l, wf, pattern, nets, y0, s, rail, risers):
         xr = risers[net]
         d.hwire(2, min(lo, xr) - 0.145, max(hi, xr) + 0.145, ty[net], local=True)
         d.via(xr, ty[net], 2, 3, local=True)
-    return x0, ty
+    return ty
 
 
 def heads(cell, layout):
@@ -168,12 +168,12 @@ def heads(cell, layout):
     return boxes[0], boxes[-1]
 
 
-def resistor(d, kind, w, l, xs, y, order=None):
+def resistor(d, kind, w, l, xs, y):
     """Straight segments of one PCell resistor at x centres xs, body from y to y + l.
 
-    Segments in order (default: as placed) are joined in series, alternately at the top and
-    the bottom ends; Metal1 joins neighbours, a Metal2 jump joins the rest. Returns the
-    (x, y) of the chain's two free heads.
+    Segments are joined in series in the order of xs, alternately at the top and the bottom
+    ends; Metal1 joins neighbours, a Metal2 jump joins the rest. Returns the (x, y) of the
+    chain's two free heads.
     """
     params = {"w": f"{w}u", "l": f"{l:.3f}u"}
     if kind != "rsil":
@@ -182,14 +182,9 @@ def resistor(d, kind, w, l, xs, y, order=None):
     (_, yb), (_, yt) = heads(seg, d.ly)
     for x in xs:
         d.pcell(kind, x - w / 2, y, **params)
-    order = order or list(range(len(xs)))
-    for k in range(len(order) - 1):
-        ya = y + (yt if k % 2 == 0 else yb)
-        a, b = xs[order[k]], xs[order[k + 1]]
-        join(d, a, b, ya, abs(a - b) < 2.0)
-    first = (xs[order[0]], y + yb)
-    last = (xs[order[-1]], y + (yt if len(order) % 2 else yb))
-    return first, last
+    for k, (a, b) in enumerate(zip(xs, xs[1:])):
+        join(d, a, b, y + (yt if k % 2 == 0 else yb), abs(a - b) < 2.0)
+    return (xs[0], y + yb), (xs[-1], y + (yt if len(xs) % 2 else yb))
 
 
 def join(d, a, b, y, neighbours):
@@ -242,7 +237,7 @@ def draw_core(ly):
     ]
     ys = {net: [] for net in xr}            # where each riser is reached
     for kind, l, wf, pattern, a, b, y0, s, rail in rows:
-        x0, ty = mos_row(d, kind, l, wf, pattern, {"A": a, "B": b}, y0, s, rail, xr)
+        ty = mos_row(d, kind, l, wf, pattern, {"A": a, "B": b}, y0, s, rail, xr)
         for net, y in ty.items():
             ys[net].append(y0 + s * y)
     d.y0, d.s = 0.0, 1
