@@ -86,6 +86,17 @@ the dummy load and the longer risers put about 40 fF on v5 and v6 against 23 and
 and v2 in the core; tia_hpbuf adds 9 fF to each of v1 and v2, and the lane's route between
 the two cells is not drawn.
 
+First DRC runs
+~~~~~~~~~~~~~~
+
+The first runs of the kit's deck found coordinates off the 5 nm grid (track positions divided
+from the finger width), pSD notches between the PMOS units, nBuLay spacing between the small
+ntaps of the vdd rail, and TopMetal1 leads of the cross-coupling capacitors that stopped 0.4 um
+short of the plate, a sign slip. Every coordinate is now snapped to the grid, each PMOS row has
+one pSD box and each rail one long tap, and the leads start inside the plate. Later runs found
+Metal2 leads of the feedback resistors 0.15 um apart, which were spread to 0.9 um pitch, and
+latch-up spacing around the antenna ties, which got a substrate tap each.
+
 Labels at the origin
 ~~~~~~~~~~~~~~~~~~~~
 
@@ -103,7 +114,8 @@ capacitors (below), since under the capacitors' plates they coupled 2.7 and 2.8 
 Contacts of the segmented feedback resistor
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Eight 12 um segments measured 1436 ohm at tt against 1310 ohm for one 96 um resistor, because
+Eight 12 um segments measured 1436 ohm at tt against 1310 ohm for one 96 um resistor (a
+private operating-point deck), because
 each segment's two contacts add 9 ohm in the rsil model. The extracted core then had 0.9 dB more
 gain and more peaking than the schematic. The schematic now holds the eight segments as drawn.
 The Metal2 jumps and leads of the chains add resistance that the capacitance-only extraction
