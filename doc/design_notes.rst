@@ -95,7 +95,7 @@ ntaps of the vdd rail, and TopMetal1 leads of the cross-coupling capacitors that
 short of the plate, a sign slip. Every coordinate is now snapped to the grid, each PMOS row has
 one pSD box and each rail one long tap, and the leads start inside the plate. Later runs found
 Metal2 leads of the feedback resistors 0.15 um apart, which were spread to 0.9 um pitch, and
-latch-up spacing around the antenna ties, which got a substrate tap each.
+latch-up spacing around the antenna diodes, which got a substrate tap each.
 
 Labels at the origin
 ~~~~~~~~~~~~~~~~~~~~
