@@ -3,7 +3,7 @@ export PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: test function pytest layout layout-png antenna signoff crossings clean docs
+.PHONY: test function pytest layout layout-png antenna signoff crossings records clean docs
 
 function:
 	signoff sim signoff/tia.toml func --corner tt
@@ -44,6 +44,11 @@ signoff: layout
 crossings: layout
 	signoff run benches/crossings.toml -j 3
 
+# the model's long records (THD against amplitude, trim curve, noise) into doc/records.rst; LABEL names the commit
+records: layout
+	@test -n "$(LABEL)" || { echo 'make records LABEL="..." names the commit'; exit 1; }
+	$(PYTHON) benches/records.py "$(LABEL)"
+
 clean:
 	rm -rf build
 
@@ -53,3 +58,4 @@ docs:
 	$(PYTHON) doc/plots.py "$(LABEL)"
 	$(PYTHON) doc/results.py tia "$(LABEL)"
 	$(PYTHON) doc/review_figures.py "$(LABEL)"
+	$(PYTHON) doc/datasheet.py tia "$(LABEL)"

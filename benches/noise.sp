@@ -21,6 +21,7 @@ echo "zt_dbohm = $&zt_db"
 
 * output noise, integrated over 1 MHz to 1 GHz
 noise v(outp,outn) ipd dec 20 1e6 1e9
+wrdata noise_density.txt noise1.onoise_spectrum
 let onoise_uv = 1e6*onoise_total
 let irn = 1e9*onoise_total/$zt_ohm
 echo "onoise_uv = $&onoise_uv"

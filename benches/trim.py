@@ -13,8 +13,7 @@ from tia.trim import TrimError, choose_end_code, imbalance_pct, pick_code  # noq
 
 DEFAULT_CODE = 8
 
-# monp/monn rises with the code (at tt about 0.92 at code 0 and 1.00 at code 15); at
-# ff_hot it falls by 2 % over the codes, which signoff/pending lists
+# monp/monn rises with the code: 0.85 at code 0 and 1.13 at code 15 at tt in the codes bench
 SLOPE_SIGN = 1
 
 TONE_HZ = 10e6

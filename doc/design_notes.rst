@@ -1,31 +1,840 @@
 Design notes
 ============
 
-Each entry is a failure met while the circuit was designed, with its cause and the fix.
+The macro is five SPICE subcircuits, each described below with its function, its devices and
+the reason for each size, its hazards, and the failures met while it was designed, each with its
+cause and its fix. The layout of the two drawn cells and the benches follow.
+
 Figures come from simulations at the corner named, of the design as it stood at that step,
 with the benches of ``signoff/tia.toml`` or with private design decks that are not part of
 the project; they are not figures of the final design unless a named run is given. Entries
-under "Drawn core and high-pass" simulate tia_core and tia_hpbuf as extracted from the layout,
-the others the schematic. The final design's figures are in the README and in
-``doc/design_review.rst``. The entries of the layout come first, then those of the core
-repair; the entries under "First macro" describe commits 4447140 to e3465ad, and several of
-their fixes were later undone, as noted.
+under "Drawn core and high-pass", and the bench entries that say they ran on the extracted core,
+simulate tia_core and tia_hpbuf as extracted from the layout, the others the schematic. The
+final design's figures are in the results of the README and in the design review. Each block's
+failures are listed in the order they were met. Those that begin "In the first macro" describe
+commits 4447140 to e3465ad; the weak follower, rf2 at 1.46 times rf1, the narrow cascodes and
+the long-diode cascode bias that they describe were replaced in the core repair, and the
+entries that describe them say what replaced them.
+
+tia_core
+--------
+
+tia_core holds the two cascode inverter halves. The photodiode drives the left half (M1 to M4)
+at ``in``, and rf1 feeds von back to it. The right half (M5 to M8) is equal to the left one. It
+is driven at ``inb`` by the follower of tia_hpbuf and produces vop, the inverted output, through
+rf2. Each cascode's gate is AC coupled to the source of the opposite cascode (CB1 from v5 to g3,
+CB2 from v1 to g7, CB3 from v6 to g4, CB4 from v2 to g8) and biased from vbn or vbp through RB1
+to RB4. The bleeds of tia_bias take about 70 % of each input device's current at v1, v2, v5 and
+v6, so the cascodes carry the rest and their transconductance is near a quarter of the input
+devices'. The stack current is set by the inverter's trip point, not by a reference. The nodes
+v1, v2, v5 and v6 are ports, so that the bleeds and the high-pass reach them. A dummy load on
+v5 and v6 matches the high-pass that tia_hpbuf puts on v1 and v2.
+
+Devices
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 25 55
+
+   * - Instance
+     - Size
+     - Reason
+   * - xm1 (M1)
+     - NMOS 18u/0.18u, 12 fingers
+     - Left input device. Its 1.5u fingers are those of the bleed sense devices, so the sensed
+       share tracks. At L = 0.18 um the threshold is lower than at 0.13 um and G spreads three
+       times over the corners instead of five (see "Stack current spreads sixteen times, not
+       three").
+   * - xm2 (M2)
+     - PMOS 45u/0.18u, 12 fingers
+     - Left input device, as M1.
+   * - xm3 (M3)
+     - NMOS 10u/0.13u, 4 fingers
+     - Cascode at about 30 % of the input current (the bleeds take the rest), at low density
+       and saturated at ff_hot.
+   * - xm4 (M4)
+     - PMOS 25u/0.13u, 8 fingers
+     - Cascode, as M3.
+   * - xm5 to xm8 (M5 to M8)
+     - as M1 to M4
+     - The right half is equal to the left one.
+   * - xrf11 to xrf18 (rf1), xrf21 to xrf28 (rf2)
+     - rsil 0.5u x 10u, eight in series
+     - 1.2 kohm at tt. The eight segments are simulated as drawn, each end's contact adding
+       9 ohm. rf2 equals rf1 since the follower carries the inversion.
+   * - xcf1, xcf2
+     - cap_cmim 4.25u x 4.25u
+     - With the pole at vop, damps the loop that the inverting path closes through the
+       cross-coupling.
+   * - xcvop
+     - cap_cmim 20u x 20u (0.6 pF)
+     - A pole in the inverting half's output, which damps its peak at ss_cold.
+   * - xcb1 to xcb4 (CB1 to CB4)
+     - cap_cmim 26u x 26u (1 pF)
+     - Cross-coupling. 1 pF against 250 kohm puts the corner near 0.6 MHz.
+   * - xrb1 to xrb4 (RB1 to RB4)
+     - rhigh 0.5u x 84u (250 kohm)
+     - Bias of the cascode gates, with CB1 to CB4.
+   * - xta3, xta4, xta7, xta8
+     - NMOS 1u/0.5u, off
+     - Antenna ties. The cascode gates' capacitor plates collect charge in processing, and the
+       drain of an off NMOS is the diode, because the kit's dantenna stalls the start-up
+       transient.
+   * - xccd5, xccd6
+     - cap_cmim 36u x 36u
+     - Dummy load on v5 and v6: the high-pass capacitor into its bias resistor, as on v1 and
+       v2, without the follower's gate.
+   * - xrbd5, xrbd6
+     - rppd 0.5u x 190u
+     - Bias resistor of the dummy load, as RBB1 and RBB2 of tia_hpbuf.
+
+Hazards
+~~~~~~~
+
+The stack current follows the trip point and spreads over the corners. In the op bench of the
+signoff run of commit 38aca4d (schematic) the left half carries 100 uA at ss_cold and 918 uA at
+ff_hot, so every current that must scale with the stack is mirrored from it in tia_bias.
+
+The inverting path closes a second loop through the follower, the right half and the
+cross-coupling, and it is least damped at ss_cold. There, on the extracted core before the
+pole at vop was added, 10 fF more on v1, v2, g7, g8, g9, g10 or von added 0.10 to 0.15 dB of
+peaking (see "Extraction raised the peaking"). In the signoff run of commit 38aca4d with
+tia_core and tia_hpbuf extracted, ss_cold keeps 0.28 dB of margin in peaking and 2 % in
+bandwidth, and the wiring between the blocks of a lane is not drawn.
+
+The input devices have the least saturation margin of the stacks, 29.0 mV at ff_hot in the op
+bench of the signoff run of commit 38aca4d (schematic).
+
+The inverting gain V(inb)/V(in) is -0.81 to -0.83, not -1, in the signoff run of commit 38aca4d
+with tia_core and tia_hpbuf extracted. The rest of vop comes through M7's gate, and the trim
+balances the monitor ratio at code 8.
+
+The wiring resistance of rf1 and rf2 is not in the extraction (see "Contacts of the segmented
+feedback resistor").
+
+Failures and fixes
+~~~~~~~~~~~~~~~~~~
+
+Stack current spreads sixteen times, not three
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+In the first macro, a self-biased 1u/2.5u inverter at L = 0.13 um carried 4 uA at ss_cold,
+25 uA at tt and 66 uA at ff_hot, and its G spread from 0.17 to 0.83 mS. At 1.14 V and -40 C the
+two thresholds nearly fill the supply, so the inverter sits in weak inversion. Any current that
+is a fixed fraction of the reference current is wrong by a large factor at some corner: a fixed
+90 uA trim bleed took all of the cascode current at ss_cold and left v1 at 1.1 V. Every current
+that must scale with the stack now follows it. The bleeds are mirrored from sense devices at
+each half's input, and the cascode and follower biases from Iu, the current of one 1u/2.5u unit
+at the trip point of a replica of the right half.
+
+The spread itself was cut by the length of the input devices. At L = 0.18 um the threshold is
+lower than at 0.13 um, and a 1u/2.5u unit's G goes from 0.22 mS at ss_cold to 0.66 mS at
+ff_hot, three times rather than five; its gate capacitance rises from 1.3 to 2.9 fF. With
+twelve units at 0.13 um, ss_cold reached 61 dBOhm and 0.54 GHz; eighteen units at 0.18 um
+reached 65 dBOhm and 1.1 GHz there, at 1.4 mW for the core at tt.
+
+Right half input resistance is 1/G, whatever rf2 is
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+In the first macro, the follower drove the right half's input, whose resistance is RF2/A = 1/G
+for a high-gain cascode, about 200 ohm at tt. With a follower that fit the headroom, alpha was
+0.3 to 0.5, not the 0.75 to 0.8 of the plan. At low frequency the cross-coupled cascodes set
+the inverting gain (the common mode of v1 and v5 carries the error), so the core still worked,
+but the monitor ratio at code 8 came out near 0.75. rf2 was made 1.46 times rf1 and the
+cascodes narrow (2.2u and 5.5u), so that the ratio sat near balance at mid-code. The core
+repair replaced both: the follower now carries about the stack current, rf2 equals rf1 and the
+cascodes are 10u and 25u (see "The follower did not carry the inversion" and "Input devices in
+triode at the fast corners").
+
+Peaking near 1.5 dB at tt, and the cascode width
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+In the first macro, the peaking was in vop, not in von: von stayed within 0.5 dB of its 10 MHz
+value while vop rose by 3.2 dB near 700 MHz. At low frequency the cross-coupled cascodes set the
+inverting gain; above about 100 MHz the direct path through v1 and the follower takes over, and
+its gain grows as the cascodes widen. Cascodes of 2u, 2.2u, 2.5u and 3u at fifteen units gave
+1.17, 1.30, 1.63 and 1.83 dB of peaking at tt and 0.90 to 1.08 GHz at ss_cold; 2.2u at eighteen
+units met both with about 0.15 dB and 12 % to spare. The core repair widened the cascodes to
+10u and 25u.
+
+Feedback capacitors of 15 and 40 fF across the feedback resistors lowered the peaking at ff_hot
+but not at tt, where it stayed at 1.5 dB, and cost bandwidth at ss_hot. The loop gain of the
+left half, measured by double injection at rf1 in a private bench, showed that the follower's
+gate load was the lever; the gate load at half the follower of the first cut gave about
+59 degrees of margin.
+
+Matched dummies on v5 and v6 raised the peaking
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+In the first macro, MOS capacitors sized to the follower's input capacitance on v5 and v6
+raised the peaking at tt from 2.3 to 2.8 dB. The dummy is the high-pass capacitor into its bias
+resistor, as on v1 and v2, without the follower's gate.
+
+The inverting gain stalls below one
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Once the follower drove the right half, v5 moved against v1 and the cross-coupling halved the
+impedance at v1: V(v1)/V(in) fell from 2.56 with a token follower to 1.5, and the inverting gain
+stalled near -0.63 at tt with a monitor ratio of 0.85. The cascode current was lowered with
+larger bleeds (about 70 % of the input current), so that gm3 is near a quarter of gm1. The
+balance of the typical part at code 8 needed the left half's fixed bleed above the right half's
+(2.96 and 2.64 times the sensed current). With equal fixed parts the ratio at code 8 was 0.92
+at every corner, and balance fell at code 13.
+
+The inverting path closes a loop through the cross-coupling
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+With the inverting path working, the left half's loop also runs through the follower, the right
+half and CB1 back into M3's gate, and the closed loop peaked by 4.7 dB at tt. A token follower
+brought it back to 0.9 dB, so the extra path is the cause. 53 fF of cap_cmim across each
+feedback resistor damped it to 0.5 to 1.0 dB at four corners. On the extracted core this became
+4.25 um capacitors with a 0.6 pF pole at vop (see "Extraction raised the peaking").
+
+Peaking at ss_cold
+^^^^^^^^^^^^^^^^^^
+
+At ss_cold gm1 is 1.9 mS and the impedance at v1 about 1 kohm, so the pole at v1 and v2 (about
+0.7 GHz) sits inside the loop; 50 fF more on those nodes raised the peaking from 2.5 to 4.0 dB.
+Attempts, each at ss_cold with the other corners checked:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Peaking at ss_cold
+     - Cost elsewhere
+   * - 49 fF, then 73 fF across the feedback resistors
+     - 2.8 dB, 2.5 dB
+     - none
+   * - 96 fF across the feedback resistors
+     - 1.74 dB
+     - 0.87 GHz at ss_hot
+   * - follower at 0.67 to 0.8 of its size
+     - 1.94 to 2.07 dB
+     - ratio 0.90 at tt
+   * - bleed mirrors at half density, cascodes 16u and 6u
+     - 2.14 dB
+     - none
+   * - a third of the sense devices at L = 0.13 um (less bleed at ss_cold)
+     - 1.90 to 1.96 dB
+     - ss_hot bandwidth 1.01 GHz
+   * - input devices at L = 0.22 um
+     - 2.03 dB
+     - none that helps
+
+The peaking row stayed listed at ss_cold, at 2.31 dB on the schematic. It is met on the
+extracted core since the pole at vop (see "Extraction raised the peaking").
+
+Feedback resistor value
+^^^^^^^^^^^^^^^^^^^^^^^
+
+The comment on rf1 gave 1.5 kohm, the value of the plan's budget. The kit's rsil model gives
+1.31 kohm for 0.5u by 96u at tt (1.76 kohm at ss_hot, 0.90 kohm at ff_cold), which agrees with
+V(in) - V(von) over the photocurrent, and the comment was changed to 1.3 kohm. The plan's
+1.5 kohm was not adopted, because the bandwidth at ss_hot has no room for it. The segments of
+10 um on the extracted core give 1.2 kohm at tt.
+
+tia_hpbuf
+---------
+
+tia_hpbuf copies the left half's drain nodes v1 and v2 onto the right half's input ``inb``.
+CC1 and CC2 couple v1 and v2 to the follower gates g9 and g10, which RBB1 and RBB2 bias at vbsn
+and vbsp, with a corner near 0.8 MHz. M9 (NMOS from vdd) and M10 (PMOS to vss, in its own well
+on inb) form a complementary source follower that carries about the stack current, so its gain
+alpha into the right half's input resistance of about 1/G is near 0.45 at every corner. tia_bias
+holds the follower's bias on the right half's trip point through a replica and a servo.
+
+Devices
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 25 55
+
+   * - Instance
+     - Size
+     - Reason
+   * - xcc1, xcc2 (CC1, CC2)
+     - cap_cmim 36u x 36u (2 pF)
+     - High-pass from v1 and v2. 2 pF against 100 kohm gives a 0.8 MHz corner.
+   * - xrbb1, xrbb2 (RBB1, RBB2)
+     - rppd 0.5u x 190u (100 kohm)
+     - Bias of the follower gates, with CC1 and CC2.
+   * - xm9 (M9)
+     - NMOS 45u/0.3u, 5 fingers
+     - About the stack current (18 Iu), so alpha is near 0.45 against the right half's input
+       at every corner.
+   * - xm10 (M10)
+     - PMOS 75u/0.18u, 8 fingers
+     - As M9. Its own well on inb removes the body effect.
+
+Hazards
+~~~~~~~
+
+At ss_cold the follower's gate biases reach the rails and its current falls to about half of
+18 Iu. In the op bench of the signoff run of commit 38aca4d (schematic) vbsp is 0.054 V and
+vdd - vbsn 0.129 V there.
+
+The follower's gates and inb sit inside the TIA loop, so capacitance there raises the peaking
+at ss_cold (see "What extraction moved"). M10's own well on inb carries about 19 fF by the kit's
+well diode, which the extraction leaves out. With it ss_cold was at 1.022 GHz and 1.43 dB, and
+at 1.020 GHz and 1.39 dB on the final layout (design review, "Review of the drawn core").
+
+Under the full-scale THD tone the high-pass nodes shift their bias and follow with some
+12 periods (240 ns) at ss_cold, so the trim bench reads THD over the last 5 of 40 periods and
+requires them to agree with the 5 before.
+
+Failures and fixes
+~~~~~~~~~~~~~~~~~~
+
+Complementary follower headroom and speed
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+In the first macro, at L = 0.13 um the follower needed Vgs9 + Vsg10 near 1.2 V. At L = 1 um and
+about 1 uA/um it fit in 0.94 V at ss_cold, but its gate capacitance (330 fF on v1 and 600 fF on
+v2 for 100u/200u) put poles near 1 GHz inside the TIA loop; the loop gain measured by double
+injection at rf1 had 50 degrees of margin at tt. Halving the follower raised the margin to
+59 degrees at tt and 61 degrees at ss_hot, and the peaking fell from 1.9 to 1.4 dB at tt; the
+first macro's final core used 40u/80u. The core repair replaced it with M9 at 45u/0.3u and M10
+at 75u/0.18u (see "The follower did not carry the inversion").
+
+The follower did not carry the inversion
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The first macro's follower carried 39 uA at tt with 1.2 mS of gm9 + gm10, against about 5 mS of
+input conductance of the right half, so V(inb)/V(v1) was 0.077 and V(inb)/V(in) -0.18; vop came
+from M7's gate through the cross-coupling, and rf2 at 1.46 times rf1 hid the loss. The follower
+now carries about the stack current (18 Iu; M9 45u/0.3u, M10 75u/0.18u), and V(inb)/V(v1) is
+0.43 to 0.47 at every corner, with rf2 equal to rf1. At ss_cold the follower's gate biases reach
+the rails (vbsp 0.05 V, vdd - vbsn 0.12 V) and its current falls to about half of 18 Iu.
+
+tia_bias
+--------
+
+tia_bias derives every bias of the macro from the trip point of a replica and from the
+reference current. It contains five parts.
+
+The replica is a copy of the right half at one ninth of its input devices, on the core's cascode
+gate biases. Its output vt is the trip point. One 1u/2.5u unit at vt gives Iu, which a PMOS
+diode (pb) and an NMOS copy (nb) distribute to every bias that must follow the stack.
+
+The trim bleeds follow each half's own input devices. Sense devices a quarter of the input
+devices' size read ``in`` and ``inb`` under cascodes like the core's and feed diodes. Mirrors of
+those diodes, behind filters of 1 Mohm and 1 pF, bleed a fixed part (2.96 sensed
+currents into v1 and out of v2, 2.64 into v5 and out of v6) and four binary-weighted steps of
+1/24 of a sensed current, switched by t0 to t3. About 70 % of the input current is bled at
+code 8. The right half's steps run on the inverted code from four static inverters, because the
+cross-coupling lets the right cascode set the inverting gain as much as the left one. Each bleed
+reaches its core node through one cascode on vbp or vbn.
+
+The cascode-gate bias sets vbn so that v1 sits a follower's Vgs below vt, and vbp so that v2
+sits a PMOS follower's Vsg above it, so v1 and vdd - v2 rise with the input devices' overdrive. A
+rise of vt raises vbn and vbp, so no loop through the replica is positive.
+
+The follower bias holds the follower of tia_hpbuf on the right half's trip point. A push-pull
+replica of M9 and M10 at one tenth has its drains on the rails, as in the real follower. vbsp
+comes from a PMOS diode at 0.45 Iu, and a servo amplifier drives vbsn until the replica's
+output equals vt.
+
+The reference lines take the 20 uA reference current into a long NMOS diode. PMOS copies of
+20 uA into 2u/1u diodes give vbtail for the output buffer's tail, vbmon for the monitor sinks
+and vbota for the DC loop's amplifier, and a copy of the DC loop's pedestal at one fifth gives
+vbped.
+
+Devices
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 25 53
+
+   * - Instance
+     - Size
+     - Reason
+   * - xmr5, xmr6
+     - NMOS 2u/0.18u; PMOS 5u/0.18u, 2 fingers
+     - Replica input devices, one ninth of the core's.
+   * - xmr7, xmr8
+     - NMOS 4u/0.13u; PMOS 10u/0.13u
+     - Replica cascodes at the core's cascode density without bleeds, since the replica's own
+       bleeds made a positive loop.
+   * - xmtn
+     - NMOS 1u/0.18u
+     - The NMOS side of one 1u/2.5u unit at the trip point. Its current is Iu.
+   * - xmpb, xmtp
+     - PMOS 10u/1u, 2 fingers
+     - PMOS mirror of Iu (pb), which copies it to the NMOS side.
+   * - xmnb
+     - NMOS 4u/1u
+     - Diode of the NMOS copy of Iu (nb).
+   * - xsnl with xsnls, xsnr with xsnrs
+     - NMOS 3u/0.18u, 2 fingers, with 1.5u/0.13u
+     - A quarter of each half's NMOS input device, sensed at in and inb. A third of the sense
+       at L = 0.13 um raises the bleed share at the fast corners, where the cascodes in strong
+       inversion need more of it to reach balance.
+   * - xspl, xspr
+     - PMOS 11.25u/0.18u, 3 fingers
+     - A quarter of the PMOS input device, all at L = 0.18 um (see "Trim centre low at
+       ff_hot").
+   * - xcnl, xcnr; xcpl, xcpr
+     - NMOS 9u/0.13u; PMOS 22.5u/0.13u; 3 fingers
+     - Cascodes like the core's, so that the sense devices sit at the core's drain voltage.
+   * - xdpl, xdpr; xdnl, xdnr
+     - PMOS 60u/1u, 12 fingers; NMOS 24u/1u, 6 fingers
+     - Diodes of the sensed currents, which the bleed mirrors copy.
+   * - xrfl, xrgl, xrfr, xrgr
+     - rhigh 0.5u x 335u (1 Mohm)
+     - With xfpl, xfnl, xfpr and xfnr, keep the signal out of the bleeds.
+   * - xfpl, xfnl, xfpr, xfnr
+     - cap_cmim 26u x 26u (1 pF)
+     - As above.
+   * - xmi0; xmo0
+     - PMOS 177.4u/1u, 32 fingers; NMOS 70.96u/1u, 16 fingers
+     - Fixed part of the left bleeds, 2.96 sensed currents. With the steps about 70 % of the
+       input current is bled at code 8, so gm3 is near a quarter of gm1.
+   * - xm5n; xm5p
+     - PMOS 158.6u/1u, 32 fingers; NMOS 63.44u/1u, 16 fingers
+     - Fixed part of the right bleeds, 2.64 sensed currents, which puts the typical part's
+       balance at code 8.
+   * - xmia0 to xmia3, xmra0 to xmra3; xmob0 to xmob3, xmrb0 to xmrb3
+     - PMOS 2.5u to 20u/1u; NMOS 1u to 8u/1u; binary-weighted
+     - Trim steps, 1/24 of a sensed current for t0 (about 1 % of the input current).
+   * - xsa0 to xsa3, xsc0 to xsc3; xsb0 to xsb3, xsd0 to xsd3
+     - PMOS and NMOS 1u to 8u/0.13u, binary-weighted
+     - Switches of the steps, scaled with them. The left half's close on t0 to t3, the right
+       half's on the inverted code.
+   * - xca1, xca5
+     - PMOS 16u/0.13u, 4 fingers, gate on vbp
+     - One cascode keeps the mirror and switch capacitance off v1 and v5.
+   * - xco1, xco5
+     - NMOS 6u/0.13u, 2 fingers, gate on vbn
+     - The same for v2 and v6.
+   * - xin0 to xin3, xip0 to xip3
+     - NMOS 0.5u/0.13u, PMOS 1u/0.13u
+     - Static inverters that give the right half the inverted code.
+   * - xmfv
+     - NMOS 18u/0.3u, 3 fingers
+     - Source follower from vt at half an Iu that sets v1 a Vgs below the trip point. 1.8 times
+       its first width, which moved about 20 mV from the cascodes to the input devices.
+   * - xmxn
+     - NMOS 6u/1u
+     - 1.5 Iu from nb, of which xmfn supplies one, so the follower carries half an Iu.
+   * - xm3r
+     - NMOS 2u/0.13u, diode
+     - Cascode replica on the follower's source, which sets vbn.
+   * - xmfn
+     - PMOS 10u/1u, 2 fingers
+     - Feeds vbn with Iu from pb, so that a rise of vt raises vbn.
+   * - xmfq
+     - PMOS 200u/0.5u, 32 fingers
+     - PMOS follower from vt that sets vdd - v2. Four times its first width, which moved about
+       45 mV from the cascodes to the input devices.
+   * - xmxp
+     - PMOS 12u/1u, 3 fingers
+     - 1.2 Iu from pb, of which xmfp takes one, so the PMOS follower carries a fifth of an Iu.
+   * - xm4r
+     - PMOS 5u/0.13u, diode
+     - Cascode replica on the PMOS follower's source, which sets vbp.
+   * - xmfp
+     - NMOS 4u/1u
+     - Draws Iu from vbp, copied from nb.
+   * - xm9r, xm10r
+     - NMOS 4.5u/0.3u; PMOS 7.5u/0.18u
+     - Push-pull replica of M9 and M10 at one tenth, with its drains on the rails as in the
+       real follower.
+   * - xm10d
+     - PMOS 1.9u/0.18u, diode
+     - Sets vbsp from 0.45 Iu, which is 18 Iu in the follower.
+   * - xmfb
+     - NMOS 1.8u/1u
+     - The diode's 0.45 Iu, from nb.
+   * - xmfr
+     - PMOS 4.5u/1u
+     - Returns the diode's current to vt, from pb.
+   * - xsv1 to xsv4
+     - NMOS and PMOS 4u/8u
+     - Servo amplifier. Long devices for gain, as its offset reaches vop times the core's gain.
+   * - xsv5
+     - NMOS 1u/4u, gate on iref
+     - Tail of the servo amplifier, 2.5 uA.
+   * - xcsv
+     - cap_cmim 26u x 26u (1 pF)
+     - Capacitance on the servo's output vbsn.
+   * - xmir
+     - NMOS 8u/4u, 2 fingers, diode
+     - Takes the reference current. The long device keeps the mirrors saturated down to
+       0.15 V.
+   * - xmp0, xmpr
+     - NMOS 8u/4u, 2 fingers; PMOS 8u/2u, 2 fingers, diode
+     - Copy of the reference current into the PMOS reference pref.
+   * - xmt1, xmm1, xmo1
+     - PMOS 8u/2u, 2 fingers
+     - 20 uA each from pref.
+   * - xmtd, xmmd, xmod
+     - NMOS 2u/1u, diode
+     - The 20 uA diodes of vbtail, vbmon and vbota.
+   * - xmpd
+     - NMOS 8u/4u, 2 fingers
+     - 20 uA from iref into the pedestal's reference leg.
+   * - xmpe, xrpe
+     - PMOS 5u/0.3u, 2 fingers; rppd 1u x 54u
+     - A copy of the DC loop's pedestal at one fifth, which gives vbped.
+
+Hazards
+~~~~~~~
+
+The replica's output vt feeds the biases of its own cascodes. Every loop through it must be
+negative; a positive one latched at ss_cold (see "Bias replica latched through its own cascode
+biases"). The macro's loops also give ngspice several DC solutions (see "Operating point
+on the wrong branch").
+
+The bleeds take about 70 % of the input current, so an error of a bleed is multiplied by
+bleed/(1 - bleed) in the cascode current. Over the fixed-seed mismatch run of the signoff run of
+commit 38aca4d, with tia_core and tia_hpbuf extracted, the trim range misses balance in 2 of
+20 seeds at ss_cold (sample 7 by 6.95 %, sample 1 by 0.92 %); tt (3.8 to 15.6 %) and ff_hot
+(1.6 to 8.5 %) are met over all 20 seeds.
+
+The trim's reach is least at ff_hot, where the cascodes are in strong inversion: 5.46 % past
+balance in the same run.
+
+The servo's offset reaches vop multiplied by the core's gain. 24 mV of offset moves vop - inb
+by 50 mV, three sigma of a 20-seed mismatch run at tt, and the startup_offset row holds
+start-up at 200 uA with that offset in both polarities.
+
+Failures and fixes
+~~~~~~~~~~~~~~~~~~
+
+Replica inverter without cascodes misplaced the trip point
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+In the first macro, a plain diode-connected inverter set its input devices at 0.6 V of drain
+voltage, while the core's sat at 0.25 V. At L = 0.13 um the difference in drain-induced barrier
+lowering moved the trip point enough to drive 53 uA through rf2 at tt, and the DC loop copied
+the offset to the left half. The replica is now a copy of the cascode inverter (one ninth of
+the final core) biased from the same cascode gates; its bleeds later gave way to narrower
+cascodes (see "Bias replica latched through its own cascode biases").
+
+No PMOS diode drops only 0.2 V
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+In the first macro, the cascode bias put a long PMOS diode between vdd and the replica cascode
+to hold v2 0.25 V below vdd. Its threshold is 0.57 V even at L = 4 um, so v2 fell to 0.6 V and
+the feeding NMOS went into triode. vbp then came from a PMOS replica at four times the core's
+current density with its source on vdd, and the NMOS side kept a long NMOS diode (threshold
+about 0.25 V) under a replica at the core's density. The core repair replaced the long diode
+with followers from the trip point (see "Input devices in triode at the fast corners").
+
+Follower bias from diode replicas was 2:1 out of balance
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+In the first macro, diode-connected replicas of M9 and M10 ran at 0.2 V less drain voltage than
+the real follower. In weak inversion at L = 1 um that is a factor of two in current, so at
+ss_cold the follower's two halves carried 43 and 16 uA and the difference flowed through rf2.
+The follower bias is now a push-pull replica with its drains on the rails, held on the trip
+point by a small servo amplifier.
+
+Bias replica latched through its own cascode biases
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+In the first macro, vbn was fed by a PMOS gated at vt and vbp by an NMOS gated at vt. A rise of
+vt then lowered vbn and vbp, which weakened the replica's NMOS cascode, strengthened its PMOS
+one and raised vt further: at ss_cold the solver settled with vt at 0.74 V and the core's v6 at
+0.02 V. vbn is now fed from the Iu mirror and vbp pulled by a current from a PMOS at vt, so both
+loops are negative. The replica's own bleeds, also fed from Iu, were a second positive loop; its
+cascodes are narrowed to the mid-code density instead.
+
+Bleeds outran the input devices
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+In the first macro, with the bleeds a fixed share of the replica's current, ``in`` 30 mV below
+the trip point at ss_cold left M1 carrying less than the bleed into v1. v1 rose, M3 cut off and
+the left half ran on its PMOS side alone, a DC state that the loop accepted. Each half's bleeds
+now follow its own input devices, sensed at ``in`` and ``inb``. Three details mattered. The
+sense mirrors' pole was near 70 MHz, not the 100 kHz first assumed, and the bleeds carried the
+signal (peaking 2.5 dB); an RC of 1 Mohm and 1 pF now filters each mirror. The sense devices at
+0.6 to 0.8 V of drain voltage carried far more than a twelfth of the core's devices at 0.2 V;
+each now sits under a cascode like the core's. Series limiters on the bleeds, biased like the
+core's cascodes, removed the dead state but looked like a second cascode at signal frequency and
+cut the bandwidth at tt from 1.5 to 1.2 GHz; they were taken out.
+
+Trim steps of 9 % at the top codes
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+In the first macro, with a step of 0.4 Iu the top codes left the cascode with 39 % of the stack
+current, where the ratio moves fastest: the codes bench gave 2 % at code 0 and 8.9 % at code 15
+at tt. The step became a quarter Iu over 1.25 Iu fixed, and rf2 rose from 1.2 to 1.4 times rf1
+to keep the ratio centred. The range was then narrower, about +-6 % at tt and +-1.2 % at
+ff_hot, where the cascodes are in strong inversion. Since the core repair a step is 1/24 of a
+sensed current on a bleed of about 70 %, and rf2 equals rf1.
+
+Trim acted on the wrong half
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+In the first macro's final core, the left bleed alone moved the monitor ratio by 3 % over the
+16 codes at tt, although inb followed the code by a third. The cross-coupling drives M7's gate
+from v1, so M7 passes the inverting signal straight into vop and the right cascode sets the
+inverting gain as much as the left one. The right half's bleed now runs on the inverted code
+(four static inverters on the trim pins), which gave about 10 % of range at tt and 14 % at
+ss_hot. At ff_hot, where the cascodes are in strong inversion, the range stayed near 2 % and its
+sign reversed; the ratio at code 8 spread from 0.78 at ss_cold to 0.98 at ff_hot, so no single
+centre covered every corner.
+
+Input devices in triode at the fast corners
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+v1 came from a long NMOS diode, whose Vgs falls at the fast corners while M1's Vdsat rises: v1
+was 0.137 V against 0.294 V of Vdsat at ff_hot. v1 is now a source follower's Vgs (10u/0.3u at
+half an Iu) below the replica's trip point, so it rises with the input devices' overdrive
+(0.19 V at ss_cold to 0.32 V at ff_hot), and vdd - v2 likewise from a PMOS follower. The 2.2u
+cascodes ran at 133 uA/um and needed 0.9 V of Vgs; they are 10u and 25u now, at about 30 % of
+the input current.
+
+Bleed capacitance on v1 raised the peaking
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+An 80u PMOS mirror and four NMOS switches on v1 raised the peaking at tt from 1.30 dB (with ideal
+bleed sources) to 2.16 dB. Each bleed now reaches v1, v2, v5 or v6 through one small cascode
+(16u PMOS on vbp, 6u NMOS on vbn), with the mirrors and switches behind it. Cascodes gated at
+the rails gave the mirrors more headroom but let the bleed follow ``in`` without limit, and
+ss_cold then had a second DC state with ``in`` 126 mV above the trip point and M4 off; that
+variant was dropped.
+
+Sense devices too small for a 70 % bleed
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+With 1.5u and 3.75u sense devices the monitor ratio at code 8 had a sigma of 5 % over 20 seeds
+at tt, and the range missed balance in 2 of them, because the bleed's error is multiplied by
+bleed/(1 - bleed) in the cascode current. The sense devices are a quarter of the input devices
+now, and the range covered every seed at tt (4.1 to 15.3 %).
+
+Trim centre low at ff_hot
+^^^^^^^^^^^^^^^^^^^^^^^^^
+
+At ff_hot the cascodes are in strong inversion, the ratio moved only 1 % a step and sat at 0.94
+at code 8, so 8 of 20 seeds missed balance there. A third of the NMOS sense device is now at
+L = 0.13 um, whose current rises at the fast corners and falls at ss_cold against L = 0.18 um,
+so the share bled into v1 and v5 follows. With the PMOS sense split the same way, the two bleeds
+of a half parted by 80 uA at ff_hot and pushed the outputs 60 to 70 mV below the inputs, so the
+PMOS sense stays at L = 0.18 um.
+
+Input devices at the edge of triode after the bleed changes
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+With the bleeds re-centred, M2 and M6 sat 6 and 15 mV inside triode at ff_hot while M4 and M8
+had 130 mV to spare, and M1 and M5 had 6 to 23 mV against 48 mV for the cascodes. The PMOS
+follower that sets vdd - v2 is four times wider (200u) and the NMOS one that sets v1 1.8 times
+(18u), which moved about 45 and 20 mV from the cascodes to the input devices.
+
+Input-driven bleeds instead of mirrored ones
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+A PMOS from vdd into v1 and an NMOS from v2 to ground, both gated by ``in``, would bleed a fixed
+share with no mirror and add gm at v1. At 0.9 V of drain voltage their drain-induced barrier
+lowering made the share 0.77 and 0.84 instead of 0.625, and an offset of ``in`` moves the two
+cascode currents in opposite directions, so M4 was cut off at ss_cold. The idea was dropped.
+
+tia_dcr
+-------
+
+tia_dcr removes the photodiode's DC current. Low-pass filters of 200 kohm and 0.94 pF take the
+DC of vop and von to a five-transistor amplifier with long NMOS inputs and a tail of about
+3 uA. Its output, the sink's gate, carries the loop capacitor. The NMOS sink at ``in`` draws
+current until the DC difference of vop and von is zero, and a PMOS pedestal of 100 uA into
+``in`` keeps the sink conducting, so the loop corrects in both directions at zero photocurrent.
+The pedestal's gate is filtered from vbped. A small PMOS guard from the sink's gate to ground,
+gated by ``in``, is off in use and pulls the sink's gate down once ``in`` is pulled far below the
+trip point. The pm bench takes the loop's phase margin on the real tia_top by closed-loop
+inversion, at 0, 100 and 200 uA of photocurrent.
+
+Devices
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 25 55
+
+   * - Instance
+     - Size
+     - Reason
+   * - xrfp, xrfn
+     - rhigh 0.5u x 68u (200 kohm)
+     - Output low-pass. 200 kohm and 0.94 pF put the pole near 0.85 MHz.
+   * - xcfp, xcfn
+     - cap_cmim 25u x 25u (0.94 pF)
+     - As above.
+   * - xm1, xm2
+     - NMOS 4u/16u, 2 fingers
+     - Amplifier inputs, long and narrow for gain, while the tail keeps 0.15 V at ss_cold.
+   * - xm3, xm4
+     - PMOS 8u/4u, 2 fingers
+     - Mirror load of the amplifier.
+   * - xm5
+     - NMOS 0.4u/1u, gate on vbota
+     - Tail, about 3 uA from the 20 uA reference.
+   * - xcl1 to xcl4
+     - cap_cmim 100u x 100u each
+     - Loop capacitor on the sink's gate, which sets the loop's dominant pole.
+   * - xms
+     - NMOS 4u/0.13u, 2 fingers
+     - Sink at ``in``. Minimum L for the highest threshold, so that the gate range reaches the
+       pedestal at ff_hot.
+   * - xrs
+     - rppd 4u x 2u
+     - Degeneration of the sink.
+   * - xmg
+     - PMOS 0.5u/0.5u
+     - Sink guard. Kept small, as its leakage at ss_hot with 200 uA of light loads the
+       amplifier's output.
+   * - xrpg
+     - rhigh 0.5u x 170u (500 kohm)
+     - Pedestal gate filter with xcpg. The reference leg's noise is filtered here because it
+       would otherwise reach the input five times larger.
+   * - xcpg
+     - cap_cmim 52u x 52u (4 pF)
+     - As above.
+   * - xmp
+     - PMOS 25u/0.3u, 10 fingers
+     - Pedestal, five times the reference leg, 100 uA.
+   * - xrp
+     - rppd 5u x 54u
+     - Degeneration of the pedestal, five times the width of the reference leg's.
+
+Hazards
+~~~~~~~
+
+Once the sink draws more than the pedestal plus what the core's PMOS cascode can source (about
+140 uA at ss_cold), pulling ``in`` down pulls von down too and the loop's sign reverses. A step
+of photocurrent from 200 uA to zero reaches that state, because the sink is still set for
+200 uA. The guard pulls the loop out of it, and its leakage must stay small.
+
+At two crossed corners the pm deck has no operating point at 200 uA: ss at 1.14 V and -40 C
+with bcs passives, and ss at 1.26 V and -40 C with wcs passives (Crossed corners, "Results").
+
+The sink and pedestal put 118 to 148 nA of noise at ``in`` on a stand-in core, against 60 nA
+in the plan's budget (see "Budgets of the plan not met").
+
+Failures and fixes
+~~~~~~~~~~~~~~~~~~
+
+DC loop latches with the sink at full current
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+In the first macro, at ss_cold the operating point came out with the sink at full current,
+``in`` at 0.09 V and M1 off. Once the sink draws more than the pedestal plus what the core's PMOS
+cascode can source (about 140 uA at ss_cold), pulling ``in`` down pulls von down too, and the
+loop's sign reverses. The same state follows a photocurrent step from 200 uA to zero, because
+the sink is still set for 200 uA. Two first attempts failed. A short NMOS clamp at ``in`` on a
+trip-point replica needed 20u to hold ``in`` and put its junction on the input, and a 360 uA
+series limiter in the sink left too little headroom, so at 200 uA the sink's gate ran to the
+rail at tt. The fix is a small PMOS guard from the sink's gate to ground with its gate on
+``in``. It is off in use and pulls the sink's gate down once ``in`` is pulled far below the trip
+point.
+
+DC loop saturates at ss_cold
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+In the first macro, at ss_cold the stacks carried 30 to 45 uA and the pedestal 90 uA. Offsets
+of 5 to 15 mV at inb needed a correction that the left half, in weak inversion, could take only
+by moving far from its trip point, and the loop could end with the sink off. This was not
+fixed; a pedestal that follows the stack current is the likely cure. A constant floor under the
+follower's bias current was tried for alpha at ss_cold and raised the gain there by 1.7 dB but
+cost ss_hot 4 % of bandwidth; it was not kept.
+
+Sink guard leakage at ss_hot
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The sink guard was widened from 0.5u to 8u against the state with M1 off. At ss_hot with 200 uA
+of light its gate sits only 0.28 V below its source, and its 23 nA of leakage at 0.5u grew to
+about 0.4 uA, a load on the 3 uA amplifier's output: the core outputs stayed 21.7 mV apart after
+start-up (2u: 11.2 mV, 0.5u: 6.6 mV, limit 10 mV). The guard is back at 0.5u. The state with M1
+off is reached only through a failed operating point, which now stops the deck, and at one
+crossed corner (Crossed corners).
+
+tia_outbuf
+----------
+
+tia_outbuf drives the two 100 fF loads. vop and von are AC coupled to the gates of an NMOS pair,
+which are biased from vbcm through 104 kohm; vbcm is tied to vdd in tia_top. The pair has rppd
+loads and a tail that copies vbtail. Because the coupling passes only the signal, the DC loop
+settles the core and the pair's own offset stays at the outputs. Two NMOS followers on the
+biased gates drive monp and monn, the single-ended monitors that the production trim reads. The
+trim reads them rather than outp and outn, where the pair's common-mode rejection hides the
+core's imbalance. The block is not drawn, so its wire loads are estimates.
+
+Devices
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 25 55
+
+   * - Instance
+     - Size
+     - Reason
+   * - xcp, xcn
+     - cap_cmim 36.5u x 36.5u
+     - Input coupling. The bottom plate faces vop and von, so its substrate capacitance stays
+       off the high-impedance gates.
+   * - xrbp1 to xrbp4, xrbn1 to xrbn4
+     - rppd 0.5u x 52u, four in series
+     - 104 kohm gate bias from vbcm. Each leg is drawn as four strips, which also keeps its
+       distributed capacitance visible in simulation.
+   * - xm1, xm2
+     - NMOS 7u/0.13u, 2 fingers
+     - Input pair. With the loads it sets the buffer's gain.
+   * - xrlp, xrln
+     - rppd 6u x 10u
+     - Loads, 60 um^2 each for matching.
+   * - xmt
+     - NMOS 96u/1u, 48 fingers
+     - Tail. Its 2u fingers are those of the vbtail reference diode.
+   * - xmfp, xmfn
+     - NMOS 1u/0.15u
+     - Monitor followers. They read the biased gates because a sink has no room under vop at
+       0.55 V.
+   * - xmsp, xmsn
+     - NMOS 4u/1u, 2 fingers, gate on vbmon
+     - Monitor sinks, twice the vbmon diode.
+   * - cwvop to cwmn
+     - 2 to 5 fF
+     - Wire load estimates.
+
+Hazards
+~~~~~~~
+
+The tail has the least headroom at ss_hot: 0.07 V (tail_margin_v of the ac bench in the signoff
+run of e42d6bc), and 0.069 V in the op bench of the signoff run of commit 38aca4d (schematic).
+
+The buffer loads vop and von with about 26 fF, more once the coupling capacitor's bottom plate
+is drawn (see "Budgets of the plan not met").
+
+Failures and fixes
+~~~~~~~~~~~~~~~~~~
+
+Output pair common mode
+^^^^^^^^^^^^^^^^^^^^^^^
+
+In the first macro, with the pair's gates near 0.9 V the tail had 0.135 V across it at ss_cold
+against a Vdsat of 0.2 V. The gates are biased from vdd (port vbcm of tia_outbuf is tied to vdd
+in tia_top, and tia_bias no longer drives it), and the monitor followers sit on the biased
+gates, because on vop and von their sinks had no headroom.
 
 Drawn core and high-pass
 ------------------------
 
-``layout/tia_layout.py`` draws tia_core and tia_hpbuf from the kit's PCells. Each device pair
-is one row of two-finger units in ABBA order with a dummy unit at each end (M1/M5 and M2/M6 in
-six units each, M4/M8 in four, M3/M7 in two). Source and drain strips drop onto Metal2 tracks
-over the active area and the gates onto two Metal2 tracks above it, 0.8 um apart because in and
-inb run there. The left half's nets leave each row for a channel of Metal3 risers on the left,
-the right half's for the mirror channel. rf1 and rf2 are eight 10 um rsil segments each in ABBA
-order between two dummy segments on vss. The cross-coupling capacitors and their rhigh
-resistors stand in mirrored columns, and the dummy load on v5 and v6 stands on the right as the
-mirror image of tia_hpbuf, which abuts the core's left edge in the lane. The capacitors across
-the feedback resistors kept their left edges when they shrank from 6.5 to 4.25 um, so the
-right one sits 2.25 um off the mirror of the left. The core's bounding box is 17,300 um^2 and
-tia_hpbuf's 4,680 um^2, mostly capacitors.
+``layout/tia_layout.py`` draws tia_core and tia_hpbuf from the kit's PCells. Each device pair is
+one row of two-finger units in ABBA order with a dummy unit at each end (M1/M5 and M2/M6 in six
+units each, M4/M8 in four, M3/M7 in two). Source and drain strips drop onto Metal2 tracks over
+the active area and the gates onto two Metal2 tracks above it, 0.8 um apart because in and inb
+run there. The left half's nets leave each row for a channel of Metal3 risers on the left, the
+right half's for the mirror channel. rf1 and rf2 are eight 10 um rsil segments each in ABBA
+order between two dummy segments on vss. The cross-coupling capacitors and their rhigh resistors
+stand in mirrored columns, and the dummy load on v5 and v6 stands on the right as the mirror
+image of tia_hpbuf, which abuts the core's left edge in the lane. The capacitors across the
+feedback resistors kept their left edges when they shrank from 6.5 to 4.25 um, so the right one
+sits 2.25 um off the mirror of the left. The core's bounding box is 17,300 um^2 and tia_hpbuf's
+4,680 um^2, mostly capacitors. Both cells are extracted for capacitance only.
 
 What extraction moved
 ~~~~~~~~~~~~~~~~~~~~~
@@ -78,16 +887,19 @@ and ``noise --schematic`` on the same commit.
 The gain moves by less than 0.1 dB, because the feedback resistors are drawn as simulated and
 the wiring's resistance is not extracted. The 409 fF of wiring in the core lowers the poles at
 v1, v2, the cascode gates and the follower gates, which costs 4 to 13 % of bandwidth at tt and
-the slow corners and brings back peaking at ss_cold, where the loop through the
-cross-coupling is least damped. At ff_hot the extracted response stays flat further (1.854
-against 1.668 GHz) with its peaking still at 0.02 dB; the cause was not traced. Noise rises where the bandwidth and peaking grow, by 10 to 14 % at the slow
-corners. The trim's centre moves by about -0.08 dB (1 %) at every corner, because the feeds of
-the dummy load and the longer risers put about 40 fF on v5 and v6 against 23 and 28 fF on v1
-and v2 in the core; tia_hpbuf adds 9 fF to each of v1 and v2, and the lane's route between
-the two cells is not drawn.
+the slow corners and brings back peaking at ss_cold, where the loop through the cross-coupling
+is least damped. At ff_hot the extracted response stays flat further (1.854 against 1.668 GHz)
+with its peaking still at 0.02 dB; the cause was not traced. Noise rises where the bandwidth
+and peaking grow, by 10 to 14 % at the slow corners. The trim's centre moves by about -0.08 dB
+(1 %) at every corner, because the feeds of the dummy load and the longer risers put about
+40 fF on v5 and v6 against 23 and 28 fF on v1 and v2 in the core; tia_hpbuf adds 9 fF to each
+of v1 and v2, and the lane's route between the two cells is not drawn.
+
+Failures and fixes
+~~~~~~~~~~~~~~~~~~
 
 First DRC runs
-~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^
 
 The first runs of the kit's deck found coordinates off the 5 nm grid (track positions divided
 from the finger width), pSD notches between the PMOS units, nBuLay spacing between the small
@@ -98,44 +910,43 @@ Metal2 leads of the feedback resistors 0.15 um apart, which were spread to 0.9 u
 latch-up spacing around the antenna diodes, which got a substrate tap each.
 
 Labels at the origin
-~~~~~~~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^^^^^^^
 
-The first LVS run found no port on any net: the labels were inserted as ``pya.Text`` with a
+The first LVS run found no port on any net. The labels were inserted as ``pya.Text`` with a
 micrometre transformation, which KLayout reads in database units, so every label sat within a
 nanometre of the origin. They are ``DText`` now.
 
 A dummy-load feed shorted v6 to g8
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 LVS found v6 joined to g8 through the Metal4 landing pad of rb4's via stack, which the v6 feed
 to the dummy load crossed. The feeds were moved, and later taken round the cross-coupling
-capacitors (below), since under the capacitors' plates they coupled 2.7 and 2.8 fF to g7 and g8.
+capacitors, since under the capacitors' plates they coupled 2.7 and 2.8 fF to g7 and g8.
 
 Contacts of the segmented feedback resistor
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-Eight 12 um segments measured 1436 ohm at tt against 1310 ohm for one 96 um resistor (a
-private operating-point deck), because
-each segment's two contacts add 9 ohm in the rsil model. The extracted core then had 0.9 dB more
-gain and more peaking than the schematic. The schematic now holds the eight segments as drawn.
-The Metal2 jumps and leads of the chains add resistance that the capacitance-only extraction
-leaves out (Magic's resistance extraction of tia_core crashes, see below); with two cuts in
-every via it was about 75 ohm in rf1 and 65 ohm in rf2 by hand, and adding those to the
+Eight 12 um segments measured 1436 ohm at tt against 1310 ohm for one 96 um resistor (a private
+operating-point deck), because each segment's two contacts add 9 ohm in the rsil model. The
+extracted core then had 0.9 dB more gain and more peaking than the schematic. The schematic now
+holds the eight segments as drawn. The Metal2 jumps and leads of the chains add resistance that
+the capacitance-only extraction leaves out (see "Magic's resistance extraction"). With two cuts
+in every via it was about 75 ohm in rf1 and 65 ohm in rf2 by hand, and adding those to the
 extracted chains at ss_cold moved the bandwidth from 1.022 to 1.007 GHz and the peaking from
 1.18 to 1.16 dB. The vias at the resistor heads now have three cuts, which leaves about 60 and
 50 ohm.
 
 Extraction raised the peaking
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 With 12 um segments and 6.5 um capacitors across the feedback resistors, extraction took the
 peaking from 0.81 to 1.61 dB at tt, 0.91 to 1.79 dB at ss_hot, 2.17 to 3.13 dB at ss_cold and
 0.82 to 1.57 dB at ff_cold. The extracted devices alone (wiring capacitors removed) peak less
 than the schematic's (1.68 against 2.17 dB at ss_cold), and the wiring adds the rest, about
-0.35 dB each from v1/v5, v2/v6, the four cascode gates and the follower gates. At ss_cold, 10 fF
-more on v1, v2, g7, g8, g9, g10 or von adds 0.10 to 0.15 dB; on v5, v6, g3 or g4 it does nothing,
-and on in or vop it takes 0.08 to 0.09 dB off. Attempts, on the extracted core (private decks
-from the ac bench's run folders):
+0.35 dB each from v1/v5, v2/v6, the four cascode gates and the follower gates. At ss_cold,
+10 fF more on v1, v2, g7, g8, g9, g10 or von adds 0.10 to 0.15 dB; on v5, v6, g3 or g4 it does
+nothing, and on in or vop it takes 0.08 to 0.09 dB off. Attempts, on the extracted core
+(private decks from the ac bench's run folders):
 
 .. list-table::
    :header-rows: 1
@@ -162,387 +973,91 @@ core now has 0.6 pF on vop, 4.25 um capacitors across the feedback resistors and
 10 um (1.2 kohm at tt). The peaking row is met at every corner on the extracted core; ss_cold
 keeps 0.3 dB of peaking and 2 % of bandwidth.
 
+Antenna ratio of the cascode gates
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The kit's antenna deck (``run_drc.py --antenna_only``, which signoff does not run) failed Ant.b
+on every cascode gate finger: the Metal5 plate of a 26 um capacitor on 1.3 um^2 of gate gives a
+ratio of 574 on g3 and g7, and 230 on g4 and g8. The kit's dantenna on each gate cleared it, but
+the start-up transient then stopped at 2 ns with its timestep too small at the diode's internal
+node, at every corner with the servo offset. Each gate now has the drain of an off NMOS (1u/0.5u,
+gate and source on a substrate tap beside it), whose junction the deck counts as the diode and
+whose model carries the start-up.
+
+Magic's resistance extraction
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+``parasitics = "rc"`` on tia_core ends with Magic exiting on signal 11, so both cells are
+extracted for capacitance only, and the wiring resistance of the feedback resistors is the hand
+estimate of "Contacts of the segmented feedback resistor".
+
+Benches
+-------
+
+Every deck includes ``spice/tia_top.spice`` and the shared fixture: a supply with 0.5 ohm of
+source resistance, the 20 uA reference current from a Norton source with 10 Mohm, the trim code
+through 1 kohm per pin, 250 fF at ``in`` and 100 fF on each output. Every deck stops on a failed
+operating point (``optran 1 1 1 0 10u 0``) instead of falling back to a transient one. The
+operating point starts from one guess for the bias loops and, in the decks that include
+``benches/quiet.inc``, one for the core and the DC loop taken at zero photocurrent; decks with
+photocurrent use it too, since the loop moves only the sink's gate. ``rshunt=1e9`` is set in
+every simulation. The codes bench steps the code pins in Gray order with the macro powered, and
+every transient starts from an operating point at its signal mean. The noise bench also writes
+the output noise density, from which the plots take the input-referred density.
+
+Failures and fixes
+~~~~~~~~~~~~~~~~~~
+
+Operating point on the wrong branch
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+In the first macro, the loops (DC loop, follower servo, bias replica) gave ngspice several DC
+solutions, and gmin stepping often found a wrong one at ss_cold. Guesses on the bias
+loops' nodes helped everywhere; guesses on ``in``, von and the sink's gate helped at zero
+photocurrent but made the solver fail once photocurrent flowed, because those nodes move with
+it. The fixture therefore set only the bias guesses; the decks at zero photocurrent added the
+core's from ``benches/quiet.inc``, and the decks with photocurrent (func, and the trim bench's
+tone and THD decks) set them scaled to the DC photocurrent, with the sink's gate 3 mV higher per
+uA. Before that, the func deck took its operating point from ngspice's transient fallback at
+ss_hot and ss_cold, and one or two seeds of the mismatch run were voided. ``rshunt=1e12`` in the
+simulator options gave the floating nodes of the 1 Mohm filters a DC path, so that source
+stepping completed where gmin stepping failed. A long transient operating point with a supply
+ramp (300 us) was tried as the operating point of every deck and left the monitors dead at
+ss_cold. The core repair replaced the scaled guesses, the retry without them and
+``rshunt=1e12`` (see "Operating points at ss_cold"), and every deck now stops on a failed
+operating point.
+
+Operating points at ss_cold
+^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+With ``rshunt=1e12`` the operating point at ss_cold failed at most codes and ngspice fell back
+to a transient one, which printed states with ``in`` 30 mV above the trip point and one cascode
+starved; a second review found further states with M1 off and ``in`` at 0.34 to 0.40 V. Every
+deck now stops on a failed operating point (``optran 1 1 1 0 10u 0``), uses one plain guess
+taken at zero photocurrent, and runs with ``rshunt=1e9``, which converged at every code and
+corner; the codes bench steps the code pins in Gray order with the macro powered. Still open:
+under mismatch at ss_cold, 8 of 20 seeds have one code with no operating point (3 with the 8u
+sink guard of "Sink guard leakage at ss_hot"), where the solver runs toward ``in`` 95 mV below
+the trip point.
+
 Operating points on the extracted netlist
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 On the extracted core the codes bench at ss_cold had no operating point at code 6, and the pm
-bench none at 200 uA, where the schematic converged. Each ``op`` starts afresh from the
-guesses, and the follower's bias guesses (vbsn 0.95 V, vbsp 0.2 V) were far from ss_cold's
-1.01 and 0.05 V; with the schematic's solution as a full guess the extracted deck converged at
-once, and with only vbsn and vbsp set it did too. The guesses are now 1.0 and 0.1 V. Under
-mismatch at ss_cold, 3 of 20 seeds still have a code with no operating point.
+bench none at 200 uA, where the schematic converged. Each ``op`` starts afresh from the guesses,
+and the follower's bias guesses (vbsn 0.95 V, vbsp 0.2 V) were far from ss_cold's 1.01 and
+0.05 V. With the schematic's solution as a full guess the extracted deck converged at once, and
+with only vbsn and vbsp set it did too. The guesses are now 1.0 and 0.1 V. Under mismatch at
+ss_cold, 3 of 20 seeds still have a code with no operating point.
 
 Start-up transient at ss_cold with the servo offset
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 On the extracted core the start-up bench at ss_cold, 200 uA and +24 mV of servo offset stopped
 at 1.6 us with its timestep too small at vdd, just after the 1 us supply ramp. With a 2.5 ns
 step limit the same deck ran (three times slower) and settled in 53.8 us, and with a 2 us ramp
-it ran at the old speed and settled in 53.8 us too, so the failure was numerical. The bench
-now ramps the supply over 2 us.
-
-Antenna ratio of the cascode gates
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The kit's antenna deck (``run_drc.py --antenna_only``, which signoff does not run) failed Ant.b
-on every cascode gate finger: the Metal5 plate of a 26 um capacitor on 1.3 um^2 of gate gives a
-ratio of 574 on g3 and g7, and 230 on g4 and g8. The kit's dantenna on each gate cleared it,
-but the start-up transient then stopped at 2 ns with its timestep too small at the diode's
-internal node, at every corner with the servo offset. Each gate now has the drain of an off
-NMOS (1u/0.5u, gate and source on a substrate tap beside it), whose junction the deck counts as
-the diode and whose model carries the start-up.
-
-Magic's resistance extraction
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-``parasitics = "rc"`` on tia_core ends with Magic exiting on signal 11, so both cells are
-extracted for capacitance only, and the wiring resistance of the feedback resistors is the hand
-estimate above.
-
-Core repair
------------
-
-The follower did not carry the inversion
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The first macro's follower carried 39 uA at tt with 1.2 mS of gm9 + gm10, against about 5 mS
-of input conductance of the right half, so V(inb)/V(v1) was 0.077 and V(inb)/V(in) -0.18;
-vop came from M7's gate through the cross-coupling, and rf2 at 1.46 times rf1 hid the loss.
-The follower now carries about the stack current (18 Iu; M9 45u/0.3u, M10 75u/0.18u), and
-V(inb)/V(v1) is 0.43 to 0.47 at every corner, with rf2 equal to rf1. At ss_cold the follower's
-gate biases reach the rails (vbsp 0.05 V, vdd - vbsn 0.12 V) and its current falls to about
-half of 18 Iu.
-
-Input devices in triode at the fast corners
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-v1 came from a long NMOS diode, whose Vgs falls at the fast corners while M1's Vdsat rises:
-v1 was 0.137 V against 0.294 V of Vdsat at ff_hot. v1 is now a source follower's Vgs (10u/0.3u
-at half an Iu) below the replica's trip point, so it rises with the input devices' overdrive
-(0.19 V at ss_cold to 0.32 V at ff_hot), and vdd - v2 likewise from a PMOS follower. The 2.2u
-cascodes ran at 133 uA/um and needed 0.9 V of Vgs; they are 10u and 25u now, at about 30 %
-of the input current.
-
-The inverting gain stalls below one
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-Once the follower drove the right half, v5 moved against v1 and the cross-coupling halved the
-impedance at v1: V(v1)/V(in) fell from 2.56 with a token follower to 1.5, and the inverting
-gain stalled near -0.63 at tt with a monitor ratio of 0.85. The cascode current was lowered
-with larger bleeds (about 70 % of the input current) so that gm3 is near a quarter of gm1.
-The balance of the typical part at code 8 needed the left half's fixed bleed above the
-right half's (2.96 and 2.64 times the sensed current); with equal fixed parts the ratio at code 8 was 0.92
-at every corner, and balance fell at code 13.
-
-Bleed capacitance on v1 raised the peaking
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-An 80u PMOS mirror and four NMOS switches on v1 raised the peaking at tt from 1.30 dB (with
-ideal bleed sources) to 2.16 dB. Each bleed now reaches v1, v2, v5 or v6 through one small
-cascode (16u PMOS on vbp, 6u NMOS on vbn), with the mirrors and switches behind it. Cascodes
-gated at the rails gave the mirrors more headroom but let the bleed follow in without limit,
-and ss_cold then had a second DC state with in 126 mV above the trip point and M4 off; that
-variant was dropped.
-
-The inverting path closes a loop through the cross-coupling
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-With the inverting path working, the left half's loop also runs through the follower, the
-right half and CB1 back into M3's gate, and the closed loop peaked by 4.7 dB at tt. A token
-follower brought it back to 0.9 dB, so the extra path is the cause. 53 fF of cap_cmim across
-each feedback resistor damps it: 0.5 to 1.0 dB at four corners. On the extracted core this
-became 4.25 um capacitors with a 0.6 pF pole at vop (see "Extraction raised the peaking").
-
-Peaking at ss_cold
-~~~~~~~~~~~~~~~~~~
-
-At ss_cold gm1 is 1.9 mS and the impedance at v1 about 1 kohm, so the pole at v1 and v2
-(about 0.7 GHz) sits inside the loop; 50 fF more on those nodes raised the peaking from 2.5 to
-4.0 dB. Attempts, each at ss_cold with the other corners checked:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Attempt
-     - Peaking at ss_cold
-     - Cost elsewhere
-   * - 49 fF, then 73 fF across the feedback resistors
-     - 2.8 dB, 2.5 dB
-     - none
-   * - 96 fF across the feedback resistors
-     - 1.74 dB
-     - 0.87 GHz at ss_hot
-   * - follower at 0.67 to 0.8 of its size
-     - 1.94 to 2.07 dB
-     - ratio 0.90 at tt
-   * - bleed mirrors at half density, cascodes 16u and 6u
-     - 2.14 dB
-     - none
-   * - a third of the sense devices at L = 0.13 um (less bleed at ss_cold)
-     - 1.90 to 1.96 dB
-     - ss_hot bandwidth 1.01 GHz
-   * - input devices at L = 0.22 um
-     - 2.03 dB
-     - none that helps
-
-The peaking row stayed listed at ss_cold, at 2.31 dB on the schematic. It is met on the
-extracted core since the pole at vop (see "Extraction raised the peaking").
-
-Sense devices too small for a 70 % bleed
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-With 1.5u and 3.75u sense devices the monitor ratio at code 8 had a sigma of 5 % over 20
-seeds at tt and the range missed balance in 2 of them, because the bleed's error is
-multiplied by bleed/(1 - bleed) in the cascode current. The sense devices are a quarter of
-the input devices now, and the range covered every seed at tt (4.1 to 15.3 %).
-
-Trim centre low at ff_hot
-~~~~~~~~~~~~~~~~~~~~~~~~~
-
-At ff_hot the cascodes are in strong inversion, the ratio moved only 1 % a step and sat at 0.94
-at code 8, so 8 of 20 seeds missed balance there. A third of the NMOS sense device is now at
-L = 0.13 um, whose current rises at the fast corners and falls at ss_cold against L = 0.18 um,
-so the share bled into v1 and v5 follows. With the PMOS sense split the same way the two bleeds
-of a half parted by 80 uA at ff_hot and pushed the outputs 60 to 70 mV below the inputs, so the
-PMOS sense stays at L = 0.18 um.
-
-Input devices at the edge of triode after the bleed changes
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-With the bleeds re-centred, M2 and M6 sat 6 and 15 mV inside triode at ff_hot while M4 and M8
-had 130 mV to spare, and M1 and M5 had 6 to 23 mV against 48 mV for the cascodes. The PMOS
-follower that sets vdd - v2 is four times wider (200u) and the NMOS one that sets v1 1.8 times
-(18u), which moved about 45 and 20 mV from the cascodes to the input devices.
-
-Operating points at ss_cold
-~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-With ``rshunt=1e12`` the operating point at ss_cold failed at most codes and ngspice fell back
-to a transient one, which printed states with in 30 mV above the trip point and one cascode
-starved; a second review found further states with M1 off and in at 0.34 to 0.40 V. Every deck
-now stops on a failed operating point (``optran 1 1 1 0 10u 0``), uses one plain guess taken
-at zero photocurrent, and runs with ``rshunt=1e9``, which converged at every code and corner;
-the codes bench steps the code pins in Gray order with the macro powered. Still open: under
-mismatch at ss_cold, 8 of 20 seeds have one code with no operating point (3 with the 8u sink
-guard of the next entry), where the solver runs toward in 95 mV below the trip point.
-
-Sink guard leakage at ss_hot
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The sink guard was widened from 0.5u to 8u against the state with M1 off. At ss_hot with
-200 uA of light its gate sits only 0.28 V below its source, and its 23 nA of leakage at 0.5u
-grew to about 0.4 uA, a load on the 3 uA amplifier's output: the core outputs stayed 21.7 mV
-apart after start-up (2u: 11.2 mV, 0.5u: 6.6 mV, limit 10 mV). The guard is back at 0.5u; the
-state with M1 off is reached only through a failed operating point, which now stops the deck,
-and at one crossed corner (``doc/crossings.rst``).
-
-Feedback resistor value
-~~~~~~~~~~~~~~~~~~~~~~~
-
-The comment on rf1 gave 1.5 kohm, the value of the plan's budget. The kit's rsil model gives
-1.31 kohm for 0.5u by 96u at tt (1.76 kohm at ss_hot, 0.90 kohm at ff_cold), which agrees with
-V(in) - V(von) over the photocurrent; the comment now gives 1.3 kohm. The plan's 1.5 kohm was
-not adopted, because the bandwidth at ss_hot has no room for it.
-
-Input-driven bleeds instead of mirrored ones
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-A PMOS from vdd into v1 and an NMOS from v2 to ground, both gated by in, would bleed a fixed
-share with no mirror and add gm at v1. At 0.9 V of drain voltage their drain-induced barrier
-lowering made the share 0.77 and 0.84 instead of 0.625, and an offset of in moves the two
-cascode currents in opposite directions, so M4 was cut off at ss_cold. The idea was dropped.
-
-First macro
------------
-
-The weak follower, rf2 at 1.46 times rf1, the narrow cascodes and the long-diode cascode bias
-of these entries were replaced in the core repair above.
-
-Stack current spreads sixteen times, not three
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-A self-biased 1u/2.5u inverter at L = 0.13 um carries 4 uA at ss_cold, 25 uA at tt and
-66 uA at ff_hot, and its G spreads from 0.17 to 0.83 mS. At 1.14 V and -40 C the two
-thresholds nearly fill the supply, so the inverter sits in weak inversion. Any current
-that is a fixed fraction of the reference current is therefore wrong by a large factor at
-some corner: a fixed 90 uA trim bleed took all of the cascode current at ss_cold and left
-v1 at 1.1 V. Every current that must scale with the stack now follows it: the bleeds are mirrored
-from sense devices at each half's input, and the cascode and follower biases from ``Iu``,
-the current of one 1u/2.5u unit at the trip point of a replica of the right half.
-
-The spread itself was cut by the length of the input devices. At L = 0.18 um the threshold
-is lower than at 0.13 um, and a 1u/2.5u unit's G goes from 0.22 mS at ss_cold to 0.66 mS at
-ff_hot, three times rather than five; its gate capacitance rises from 1.3 to 2.9 fF. With
-twelve units at 0.13 um, ss_cold reached 61 dBOhm and 0.54 GHz; eighteen units at 0.18 um
-reach 65 dBOhm and 1.1 GHz there, at 1.4 mW for the core at tt.
-
-Replica inverter without cascodes misplaced the trip point
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-A plain diode-connected inverter sets its input devices at 0.6 V of drain voltage, while
-the core's sit at 0.25 V. At L = 0.13 um the difference in drain-induced barrier lowering
-moved the trip point enough to drive 53 uA through rf2 at tt, and the DC loop copied the
-offset to the left half. The replica is now a copy of the cascode inverter (one ninth of the final core)
-biased from the same cascode gates; its bleeds later gave way to narrower cascodes (see
-Bias replica latched through its own cascode biases).
-
-No PMOS diode drops only 0.2 V
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The first cascode bias put a long PMOS diode between vdd and the replica cascode to hold
-v2 0.25 V below vdd. Its threshold is 0.57 V even at L = 4 um, so v2 fell to 0.6 V and the
-feeding NMOS went into triode. vbp now comes from a PMOS replica at four times the core's
-current density with its source on vdd. The NMOS side keeps a long NMOS diode (threshold
-about 0.25 V) under a replica at the core's density.
-
-Complementary follower headroom and speed
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-At L = 0.13 um the follower needs Vgs9 + Vsg10 near 1.2 V. At L = 1 um and about 1 uA/um
-it fits in 0.94 V at ss_cold, but its gate capacitance (330 fF on v1 and 600 fF on v2 for
-100u/200u) put poles near 1 GHz inside the TIA loop; the loop gain measured by double
-injection at rf1 had 50 degrees of margin at tt. Halving the follower raised the margin to
-59 degrees at tt and 61 degrees at ss_hot, and the peaking fell from 1.9 to 1.4 dB at tt;
-the final core uses 40u/80u.
-
-Right half input resistance is 1/G, whatever rf2 is
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The follower drives the right half's input, whose resistance is RF2/A = 1/G for a
-high-gain cascode, about 200 ohm at tt. With a follower that fits the headroom, alpha is
-0.3 to 0.5, not the 0.75 to 0.8 of the plan. At low frequency the cross-coupled cascodes
-set the inverting gain (the common mode of v1 and v5 carries the error), so the core still
-works, but the monitor ratio at code 8 came out near 0.75. rf2 is made 1.46 times rf1 and
-the cascodes are narrow (2.2u and 5.5u), so the ratio sits near balance at mid-code.
-
-Follower bias from diode replicas was 2:1 out of balance
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-Diode-connected replicas of M9 and M10 run at 0.2 V less drain voltage than the real
-follower. In weak inversion at L = 1 um that is a factor of two in current, so at ss_cold
-the follower's two halves carried 43 and 16 uA and the difference flowed through rf2. The
-follower bias is now a push-pull replica with its drains on the rails, held on the trip
-point by a small servo amplifier.
-
-DC loop latches with the sink at full current
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-At ss_cold the operating point came out with the sink at full current, ``in`` at 0.09 V
-and M1 off. Once the sink draws more than the pedestal plus what the core's PMOS cascode
-can source (about 140 uA at ss_cold), pulling ``in`` down pulls von down too, and the
-loop's sign reverses. The same state follows a photocurrent step from 200 uA to zero,
-because the sink is still set for 200 uA. Two first attempts failed: a short NMOS clamp at
-``in`` on a trip-point replica needed 20u to hold ``in`` and put its junction on the input,
-and a 360 uA series limiter in the sink left too little headroom, so at 200 uA the sink's
-gate ran to the rail at tt. The fix is a small PMOS guard from the sink's gate to ground
-with its gate on ``in``: it is off in use and pulls the sink's gate down once ``in`` is
-pulled far below the trip point.
-
-Bias replica latched through its own cascode biases
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-vbn was fed by a PMOS gated at vt and vbp by an NMOS gated at vt. A rise of vt then lowered
-vbn and vbp, which weakened the replica's NMOS cascode and strengthened its PMOS one and
-raised vt further: at ss_cold the solver settled with vt at 0.74 V and the core's v6 at
-0.02 V. vbn is now fed from the Iu mirror and vbp pulled by a current from a PMOS at vt,
-so both loops are negative. The replica's own bleeds, also fed from Iu, were a second
-positive loop; its cascodes are narrowed to the mid-code density instead.
-
-Bleeds outran the input devices
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-With the bleeds a fixed share of the replica's current, ``in`` 30 mV below the trip point
-at ss_cold left M1 carrying less than the bleed into v1; v1 rose, M3 cut off and the left
-half ran on its PMOS side alone, a DC state that the loop accepted. Each half's bleeds now
-follow its own input devices, sensed at ``in`` and ``inb``. Three details mattered. The
-sense mirrors' pole was near 70 MHz, not the 100 kHz first assumed, and the bleeds carried
-the signal (peaking 2.5 dB); an RC of 1 Mohm and 1 pF now filters each mirror. The sense
-devices at 0.6 to 0.8 V of drain voltage carried far more than a twelfth of the core's
-devices at 0.2 V; each now sits under a cascode like the core's. Series limiters on the
-bleeds, biased like the core's cascodes, removed the dead state but looked like a second
-cascode at signal frequency and cut the bandwidth at tt from 1.5 to 1.2 GHz; they were
-taken out.
-
-Trim steps of 9 % at the top codes
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-With a step of 0.4 Iu the top codes left the cascode with 39 % of the stack current, where
-the ratio moves fastest: the codes bench gave 2 % at code 0 and 8.9 % at code 15 at tt. The
-step is now a quarter Iu over 1.25 Iu fixed, and rf2 rose from 1.2 to 1.4 times rf1 to keep
-the ratio centred. The range is then narrower, about +-6 % at tt and +-1.2 % at ff_hot,
-where the cascodes are in strong inversion.
-
-Trim acted on the wrong half
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-On the final core the left bleed alone moved the monitor ratio by 3 % over the 16 codes at
-tt, although inb followed the code by a third. The cross-coupling drives M7's gate from v1,
-so M7 passes the inverting signal straight into vop and the right cascode sets the inverting
-gain as much as the left one. The right half's bleed now runs on the inverted code (four
-static inverters on the trim pins), which gives about 10 % of range at tt and 14 % at ss_hot.
-At ff_hot, where the cascodes are in strong inversion, the range stays near 2 % and its sign
-reverses; the ratio at code 8 spreads from 0.78 at ss_cold to 0.98 at ff_hot, so no single
-centre covers every corner.
-
-Operating point on the wrong branch
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The loops in the macro (DC loop, follower servo, bias replica) gave ngspice several DC
-solutions, and gmin stepping often found a wrong one at ss_cold. Guesses on the
-bias loops' nodes help everywhere; guesses on ``in``, von and the sink's gate helped at zero
-photocurrent but made the solver fail once photocurrent flowed, because those nodes move with
-it. The fixture therefore sets only the bias guesses; the decks at zero photocurrent add
-the core's from ``benches/quiet.inc``, and the decks with photocurrent (func, and the trim
-bench's tone and THD decks) set them scaled to the DC photocurrent, with the sink's gate
-3 mV higher per uA. Before that, the func deck took its operating point from ngspice's
-transient fallback at ss_hot and ss_cold, and one or two seeds of the mismatch run were
-voided. ``rshunt=1e12`` in the simulator options gives the
-floating nodes of the 1 Mohm filters a DC path, so that source stepping completes where gmin
-stepping fails. A long transient operating point with a supply ramp (300 us) was tried as the
-operating point of every deck and left the monitors dead at ss_cold. The scaled guesses, the
-retry without them and ``rshunt=1e12`` were all replaced in the core repair (see "Operating
-points at ss_cold"): every deck now stops on a failed operating point.
-
-DC loop saturates at ss_cold
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-At ss_cold the stacks carry 30 to 45 uA and the pedestal 90 uA. Offsets of 5 to 15 mV at
-inb need a correction that the left half, in weak inversion, can take only by moving far
-from its trip point, and the loop can end with the sink off. This is not fixed; a
-pedestal that follows the stack current is the likely cure. A constant floor under the
-follower's bias current was tried for alpha at ss_cold and raised the gain there by 1.7 dB
-but cost ss_hot 4 % of bandwidth; it was not kept.
-
-Peaking near 1.5 dB at tt, and the cascode width
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The peaking is in vop, not in von: von stayed within 0.5 dB of its 10 MHz value while vop
-rose by 3.2 dB near 700 MHz. At low frequency the cross-coupled cascodes set the inverting
-gain; above about 100 MHz the direct path through v1 and the follower takes over, and its
-gain grows as the cascodes widen. Cascodes of 2u, 2.2u, 2.5u and 3u at fifteen units gave
-1.17, 1.30, 1.63 and 1.83 dB of peaking at tt and 0.90 to 1.08 GHz at ss_cold; 2.2u at
-eighteen units meets both with about 0.15 dB and 12 % to spare.
-
-Feedback capacitors of 15 and 40 fF across the feedback resistors lowered the peaking at
-ff_hot but not at tt, where it stayed at 1.5 dB, and cost bandwidth at ss_hot. The loop gain
-of the left half, measured by double injection at rf1 in a private bench, showed that the
-follower's gate load was the lever; the gate load at half the follower of the first cut
-gave about 59 degrees of margin.
-
-Matched dummies on v5 and v6 raised the peaking
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-MOS capacitors sized to the follower's input capacitance on v5 and v6 raised the peaking
-at tt from 2.3 to 2.8 dB. The dummy is the high-pass capacitor into its bias resistor, as
-on v1 and v2, without the follower's gate.
-
-Output pair common mode
-~~~~~~~~~~~~~~~~~~~~~~~
-
-With the pair's gates near 0.9 V the tail had 0.135 V across it at ss_cold against a
-Vdsat of 0.2 V. The gates are biased from vdd (port vbcm of tia_outbuf is tied to vdd in
-tia_top, and tia_bias no longer drives it), and the monitor followers sit on the biased
-gates, because on vop and von their sinks had no headroom.
+it ran at the old speed and settled in 53.8 us too, so the failure was numerical. The bench now
+ramps the supply over 2 us.
 
 Ports that differ from the plan
 -------------------------------
@@ -558,7 +1073,7 @@ Ports that differ from the plan
      - the bleeds follow the current of each half's own input devices, sensed at its input
    * - tia_bias
      - no ``vbcm`` output
-     - the output pair's gates are biased from vdd (see Output pair common mode)
+     - the output pair's gates are biased from vdd (see "Output pair common mode")
    * - tia_bias, tia_core
      - the bleed outputs ``i1n``, ``i1p``, ``i5n``, ``i5p`` are wired to the core's nodes
        ``v1``, ``v2``, ``v5``, ``v6``, which tia_core brings out as ports

@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 import matplotlib
+import matplotlib.ticker
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -10,6 +11,8 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "doc"))
+from results import drawn_cells  # noqa: E402
 from tia.measure import read_wrdata  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
@@ -21,6 +24,11 @@ def spec_folder(run):
     if not folder.is_dir():
         sys.exit(f"plots: {folder} does not exist; run signoff first")
     return folder
+
+
+def netlist():
+    drawn = drawn_cells()
+    return f"{' and '.join(drawn)} extracted" if drawn else "schematic"
 
 
 def transimpedance(folder, label):
@@ -35,7 +43,7 @@ def transimpedance(folder, label):
     axes.axhline(64, color="grey", linewidth=0.8, linestyle="--")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7)
-    axes.set_title(f"Differential transimpedance, schematic\n{label}", fontsize=8)
+    axes.set_title(f"Differential transimpedance, {netlist()}\n{label}", fontsize=8)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "transimpedance.png")
 
@@ -53,7 +61,7 @@ def eye(folder, label):
     axes.axvline(1e12 * 1.5 * BIT_PERIOD, color="grey", linewidth=0.8, linestyle="--")
     axes.set_xlabel("time in two bits (ps)")
     axes.set_ylabel("outp - outn (mV)")
-    axes.set_title(f"2 Gb/s PRBS7, 0 to 100 uA, tt, schematic\n{label}", fontsize=8)
+    axes.set_title(f"2 Gb/s PRBS7, 0 to 100 uA, tt, {netlist()}\n{label}", fontsize=8)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "eye_tt.png")
 
@@ -71,9 +79,46 @@ def codes(folder, label):
     axes.set_ylabel("|monp / monn| at 10 MHz")
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=7)
-    axes.set_title(f"Monitor ratio against trim code, schematic\n{label}", fontsize=8)
+    axes.set_title(f"Monitor ratio against trim code, {netlist()}\n{label}", fontsize=8)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "trim_codes.png")
+
+
+def noise_spectrum(corner_folder):
+    # the noise bench writes the spectrum without a header, as frequency and V/sqrt(Hz)
+    path = corner_folder / "noise_density.txt"
+    if not path.is_file():
+        sys.exit(f"plots: {path} does not exist; the noise bench writes it")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        sys.exit(f"plots: cannot read {path}: {error}")
+    if data.shape[1] != 2 or data.shape[0] < 2 or not np.all(np.isfinite(data)) or np.any(data[:, 1] <= 0):
+        sys.exit(f"plots: {path} does not hold a positive noise spectrum in two columns")
+
+    log = corner_folder / "run.log"
+    found = re.search(r"^zt_dbohm = (\S+)", log.read_text(), re.MULTILINE) if log.is_file() else None
+    if not found:
+        sys.exit(f"plots: {log} gives no zt_dbohm")
+    return data[:, 0], data[:, 1] / 10 ** (float(found.group(1)) / 20)
+
+
+def noise_density(folder, label):
+    figure, axes = plt.subplots(figsize=(6, 3.5), dpi=100)
+    for corner in CORNERS:
+        frequency, density = noise_spectrum(folder / "noise" / corner)
+        axes.loglog(frequency, 1e12 * density, label=corner)
+    axes.set_xlim(1e6, 1e9)
+    axes.yaxis.set_major_locator(matplotlib.ticker.LogLocator(subs=(1, 2, 5)))
+    axes.yaxis.set_major_formatter(matplotlib.ticker.FormatStrFormatter("%g"))
+    axes.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("output noise / Z(10 MHz) (pA/sqrt(Hz))")
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=7)
+    axes.set_title(f"Input-referred noise density at zero photocurrent, {netlist()}\n{label}", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "noise_density.png", pil_kwargs={"optimize": True})
 
 
 def main():
@@ -84,6 +129,7 @@ def main():
     transimpedance(folder, label)
     eye(folder, label)
     codes(folder, label)
+    noise_density(folder, label)
 
 
 if __name__ == "__main__":

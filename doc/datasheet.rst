@@ -1,0 +1,231 @@
+tia_top datasheet
+=================
+
+tia_top is the differential transimpedance front end of one receive lane of a short-reach optical
+link, a hard macro on IHP SG13G2 sg13_lv devices with one 1.2 V supply. It turns the current of a
+single-ended photodiode into a differential voltage with at least 64 dBOhm of transimpedance over
+1 GHz. The core is a cross-coupled cascode inverter TIA. The photodiode drives the left cascode
+inverter, and a high-pass and a complementary source follower drive the equal right one, which
+produces the inverted output. Bleed currents into the cascode inverters' drain nodes set the
+inverting path's gain, and a 4-bit part of them, set once in production, balances the two
+outputs. A DC-restoration loop removes the photodiode's DC current, and an AC-coupled differential
+pair drives the outputs. The macro has no logic. The trim code arrives on static pins and the
+trim procedure is Python, so no logic bench, reset test, flow or logic fault applies.
+
+Block diagram
+-------------
+
+::
+
+                       iref  t3..t0
+                         |     |
+                 +-------v-----v-------+  vbn vbp vbsn vbsp vbtail vbmon vbota vbped
+                 |      tia_bias       |  replica of the right half, trim bleeds, follower servo
+                 +--+----------------+-+
+       bleeds i1n i1p|                |i5n i5p
+                     |                |
+     photodiode  +---v----------------v--+ von, vop  +------------------------+ outp --> 100 fF
+     --->--+---->|        tia_core       |---+------>|       tia_outbuf       | outn --> 100 fF
+           | in  | cascode inverters,    |   |       | AC coupling, NMOS pair,| monp, monn (trim)
+           |     | rf1, rf2, cross-coupl.|   |       | rppd loads, monitors   |
+           |     +---^---------------+---+   |       +------------------------+
+           |     inb |               | v1 v2 |       +------------------------+
+           |     +---+---------------v---+   +------>|        tia_dcr         |
+           |     |       tia_hpbuf       |           | RC low-pass, 5T OTA,   |
+           |     | high-pass, follower   |           | sink, pedestal, guard  |
+           |     +-----------------------+           +-----------+------------+
+           +-----------------------------------------------------+  sink at in
+
+Each block is one SPICE subcircuit. Its function, its devices and the reason for each size are
+given in the design notes.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Port
+     - Direction
+     - Function
+   * - in
+     - input
+     - Photodiode anode. Photocurrent flows into the pin.
+   * - outp, outn
+     - output
+     - Differential output, for a load of 100 fF on each pin.
+   * - monp, monn
+     - output
+     - Single-ended monitors of vop and von, read by the production trim.
+   * - iref
+     - input
+     - Reference current of 20 uA into the pin.
+   * - t3, t2, t1, t0
+     - input
+     - Static trim code, t3 the MSB. Code 8 is the untrimmed default.
+   * - vdd
+     - supply
+     - 1.2 V (1.14 to 1.26 V).
+   * - vss
+     - supply
+     - Ground.
+
+Operating conditions
+--------------------
+
+Every figure is simulated at five corners, which move process, supply, temperature and the
+passives together. The specification allows any mix within these ranges, and some crossed
+corners fail (see Crossed corners).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - vdd (V)
+     - Temperature (C)
+     - Passives (res, cap, hbt)
+   * - tt
+     - tt
+     - 1.2
+     - 27
+     - typical
+   * - ss_hot
+     - ss
+     - 1.14
+     - 85
+     - wcs
+   * - ss_cold
+     - ss
+     - 1.14
+     - -40
+     - wcs
+   * - ff_hot
+     - ff
+     - 1.26
+     - 85
+     - bcs
+   * - ff_cold
+     - ff
+     - 1.26
+     - -40
+     - bcs
+
+Electrical characteristics
+--------------------------
+
+The table is written by ``doc/datasheet.py`` from the values of one signoff run of
+``signoff/tia.toml`` (``python3 doc/datasheet.py tia "LABEL"``, where LABEL names the run). The
+script stops with an error when a file of the run or any row is missing, so the table is either
+whole or left as it was. The drawn cells are extracted for capacitance only. Each row runs
+under the conditions of its bench, and the rows measured after trim use the tones of the
+production trim.
+
+.. characteristics: written by doc/datasheet.py
+
+No signoff run of the present design has been read into this table yet.
+
+.. end of characteristics
+
+Typical curves
+~~~~~~~~~~~~~~
+
+Each plot names the run that made it.
+
+.. image:: transimpedance.png
+
+.. image:: noise_density.png
+
+The input-referred density is the differential output noise density divided by the
+transimpedance at 10 MHz, as in the noise row.
+
+.. image:: trim_codes.png
+
+.. image:: eye_tt.png
+
+Production trim
+---------------
+
+The trim balances the amplitudes of the two halves at the monitors, where the output pair's
+common-mode rejection does not hide the core's imbalance. It runs once per part at the tester,
+with the part powered and the DC-restoration loop settled.
+
+#. Set code 8 on t3 to t0 and apply a 10 MHz photocurrent tone of 10 uA mean and 10 uA amplitude
+   (0 to 20 uA) at ``in``.
+#. Read the 10 MHz amplitudes at monp and monn and take their ratio.
+#. Set the end code, 0 when the ratio at code 8 is above one and 15 when it is below, and read
+   the ratio again. The procedure takes the ratio to rise with the code.
+#. Interpolate the logarithm of the ratio linearly between the two codes to the code where it is
+   one, round to the nearest code and clamp it to 0 to 15.
+#. Set that code on t3 to t0 for the life of the part.
+
+In production the procedure takes two 10 MHz tone reads. Each read applies the tone for
+5 periods (500 ns), skips the first 2 and fits the amplitude over the last 3 (300 ns), so the
+tone is applied for 1 us in all, beside the time to set the code and let the DC-restoration
+loop settle. Whether the 3-period window has settled is not checked, and the settling after a
+change of code on a powered part is not simulated, because every simulated read starts from its
+own operating point at the tone's mean.
+
+The trim bench runs the same procedure against the transistors at each corner and seed. It
+simulates two or three tones (code 8, the end code, and the chosen code when it is neither) and
+one distortion run. At the chosen code it reads the amplitude imbalance at outp and outn, and the
+THD of outp - outn for 100 uA peak-to-peak at 50 MHz over the last 5 of 40 periods, which must
+agree within 1 % with the 5 periods before.
+
+Application notes
+-----------------
+
+**Reference current.** iref takes 20 uA into the pin, where a long NMOS diode to vss receives
+it. The benches feed it from a Norton source with 10 Mohm from vdd. Every bias line of the
+macro except those that follow the stack current is a copy of it.
+
+**Trim pins.** t3 to t0 drive CMOS gates with no pull-up or pull-down inside the macro, so they
+must be driven to vdd or vss. The benches drive them through 1 kohm. Code 8 (t3 high) is the
+untrimmed default.
+
+**Photodiode.** The benches model the photodiode as a current source with 250 fF at ``in``. The
+DC-restoration loop is shown stable at 0, 100 and 200 uA of DC photocurrent, and start-up is
+shown at 0 and 200 uA. The main function is shown with a 2 Gb/s PRBS7 photocurrent between 0 and
+100 uA.
+
+**Outputs.** outp and outn are loaded with 100 fF each, the next stage's input, in every bench.
+The pair is AC coupled to the core, so the outputs carry the pair's own offset.
+
+**Monitors.** monp and monn serve only the production trim. The benches load them with nothing
+beyond the block's 3 fF wire estimates.
+
+**Supply.** The benches feed vdd through 0.5 ohm of source resistance.
+
+Layout
+------
+
+tia_core and tia_hpbuf are drawn from the kit's PCells by one KLayout script. Each device pair
+of the core is a row of two-finger units in ABBA order with a dummy unit at each end, and rf1
+and rf2 are eight rsil segments each, interdigitated between two dummy segments. tia_hpbuf abuts
+the core's left edge in the lane. Both cells are clean in the kit's KLayout DRC deck, match their
+schematics in LVS, and pass the kit's antenna deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Bounding box (um^2)
+   * - tia_core
+     - 17,329
+   * - tia_hpbuf
+     - 4,676
+
+The bias generator, the DC-restoration loop and the output buffer are not drawn, so the macro
+has no area of its own yet, and the wiring between the blocks of a lane is not drawn either.
+
+.. image:: layout_tia_core.png
+
+.. image:: layout_tia_hpbuf.png
+
+Model
+-----
+
+*Placeholder.* The Python model of gain, poles, imbalance against trim code, harmonics and
+noise, its fit from the block simulations and its agreement with the transistors are not
+described here yet.

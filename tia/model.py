@@ -1,0 +1,470 @@
+import math
+from dataclasses import dataclass, field
+from typing import NamedTuple
+
+import numpy as np
+
+PHOTODIODE_C = 250e-15
+NETS = ("in", "v1", "v2", "von", "inb", "v5", "v6", "vop")
+
+
+class ModelError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Admittance:
+    g: float
+    c: float = 0.0
+
+    def __call__(self, s):
+        return self.g + s * self.c
+
+
+def high_pass(s, tau):
+    return s * tau / (1 + s * tau)
+
+
+def low_pass(s, tau):
+    return 1 / (1 + s * tau)
+
+
+@dataclass(frozen=True)
+class Half:
+    """One cascode inverter with its feedback resistor, as seen at the core's ports."""
+
+    c_in: float          # input node to ground: gates of the input devices and wiring
+    feedback: Admittance  # RF with CF
+    c_gdn: float         # input to v1 (M1's gate-drain)
+    c_gdp: float         # input to v2
+    input_n: Admittance  # current into v1 per input volt (gm1)
+    input_p: Admittance  # current into v2 per input volt (gm2)
+    source_n: Admittance  # v1 to ground: gm3 + gds1 + gds3 and the plates on v1
+    source_p: Admittance
+    return_n: Admittance  # output back into v1 (gds3)
+    return_p: Admittance
+    cascode_n: Admittance  # output current per v1 volt (gm3)
+    cascode_p: Admittance
+    output: Admittance   # output node to ground, without RF
+    cross_n: Admittance  # output current per opposite v5 volt, through CB onto M3's gate
+    cross_p: Admittance
+    cross_source_n: Admittance  # the same drive into v1
+    cross_source_p: Admittance
+    gate_return_n: float  # output onto the opposite v5 through M3's gate-drain and CB
+    gate_return_p: float
+    tau_cross: float     # CB against RB
+
+    @property
+    def rf(self):
+        return 1 / self.feedback.g
+
+    @property
+    def gm_input(self):
+        return self.input_n.g + self.input_p.g
+
+    @property
+    def gm_cascode(self):
+        return self.cascode_n.g + self.cascode_p.g
+
+    @property
+    def cross_ratio(self):
+        # gate drive that the cross-coupling adds, against the source drive
+        return (self.cross_n.g + self.cross_p.g) / self.gm_cascode
+
+
+@dataclass(frozen=True)
+class Follower:
+    """High-pass and complementary source follower from v1 and v2 onto inb."""
+
+    transfer_n: Admittance  # inb current per v1 volt in the pass band (gm9)
+    transfer_p: Admittance  # per v2 volt (gm10)
+    tau: float           # CC against RBB
+    output: Admittance   # inb to ground: gm9 + gm10 and the source plates
+    load_n: float        # capacitance that it puts on v1
+    load_p: float
+    feedthrough_n: float  # inb back onto v1 through M9's gate-source capacitance
+    feedthrough_p: float
+
+    @property
+    def gain(self):
+        return (self.transfer_n.g + self.transfer_p.g) / self.output.g
+
+
+@dataclass(frozen=True)
+class Bleed:
+    """Trim bleeds, sensed at a half's input through their 1 Mohm, 1 pF filter."""
+
+    sense_n: float       # current into v1 per input volt, below the filter corner
+    sense_p: float
+    tau: float
+
+
+@dataclass(frozen=True)
+class Buffer:
+    """Differential pair from vop and von to outp - outn, with its monitors."""
+
+    gain_p: float        # outp - outn per vop volt in the pass band
+    gain_n: float        # per von volt (negative)
+    pole_1: float        # Hz
+    pole_2: float        # Hz
+    monitor_p: float     # monp per vop volt at 10 MHz
+    monitor_n: float     # monn per von volt
+
+    def differential(self, s):
+        poles = (1 + s / (2 * math.pi * self.pole_1)) * (1 + s / (2 * math.pi * self.pole_2))
+        return self.gain_p / poles, self.gain_n / poles
+
+
+@dataclass(frozen=True)
+class Loop:
+    """DC restoration: sink current out of the input per volt of vop - von."""
+
+    gain: float          # A/V at DC: the OTA's gain times the sink's transconductance
+    pole_amplifier: float  # Hz, the OTA's output resistance against the loop capacitor
+    pole_filter: float   # Hz, the output low-pass
+
+    def transfer(self, s):
+        amplifier = 1 + s / (2 * math.pi * self.pole_amplifier)
+        return self.gain / (amplifier * (1 + s / (2 * math.pi * self.pole_filter)))
+
+    @property
+    def unity_gain_transconductance(self):
+        # gm_ota gm_sink / C_loop, the integrator's gain in A/V/s
+        return self.gain * 2 * math.pi * self.pole_amplifier
+
+
+@dataclass(frozen=True)
+class NoiseSource:
+    """A noise current from net to net (None: ground), white plus 1/f, in A^2/Hz."""
+
+    net: str
+    other: str
+    white: float
+    flicker: float       # A^2 at 1 Hz
+
+    def density(self, frequency):
+        return self.white + self.flicker / frequency
+
+
+@dataclass(frozen=True)
+class Lane:
+    left: Half
+    right: Half
+    follower: Follower
+    bleed_left: Bleed
+    bleed_right: Bleed
+    buffer: Buffer
+    loads: dict          # (into, driven) -> Admittance of the bias, DC loop and buffer blocks
+    couplings: dict = field(default_factory=dict)  # (net, net) -> wiring capacitance in the core
+    noise: tuple = ()    # NoiseSource of every block
+    buffer_noise: tuple = (0.0, 0.0)  # the pair's own output noise, V^2/Hz white and at 1 Hz
+
+
+# nodal equations
+
+def _half(y, s, half, ports, opposite, bleed):
+    inp, sn, sp, out = (NETS.index(net) for net in ports)
+    xn, xp = (NETS.index(net) for net in opposite)
+    feedback = half.feedback(s)
+    cross = high_pass(s, half.tau_cross)
+    sense = low_pass(s, bleed.tau)
+
+    # input node
+    y[inp, inp] += s * half.c_in + feedback + s * half.c_gdn + s * half.c_gdp
+    y[inp, out] -= feedback
+    y[inp, sn] -= s * half.c_gdn
+    y[inp, sp] -= s * half.c_gdp
+
+    # cascode sources
+    y[sn, inp] += half.input_n(s) + bleed.sense_n * sense
+    y[sn, sn] += half.source_n(s)
+    y[sn, out] -= half.return_n(s)
+    y[sn, xn] += half.cross_source_n(s) * cross
+    y[sp, inp] += half.input_p(s) + bleed.sense_p * sense
+    y[sp, sp] += half.source_p(s)
+    y[sp, out] -= half.return_p(s)
+    y[sp, xp] += half.cross_source_p(s) * cross
+
+    # output
+    y[out, inp] -= feedback
+    y[out, sn] -= half.cascode_n(s)
+    y[out, sp] -= half.cascode_p(s)
+    y[out, out] += feedback + half.output(s)
+    y[out, xn] += half.cross_n(s) * cross
+    y[out, xp] += half.cross_p(s) * cross
+    y[xn, out] -= s * half.gate_return_n
+    y[xp, out] -= s * half.gate_return_p
+
+
+def _follower(y, s, follower):
+    v1, v2, inb = (NETS.index(net) for net in ("v1", "v2", "inb"))
+    passed = high_pass(s, follower.tau)
+    y[inb, inb] += follower.output(s)
+    y[inb, v1] -= follower.transfer_n(s) * passed
+    y[inb, v2] -= follower.transfer_p(s) * passed
+    y[v1, v1] += s * follower.load_n
+    y[v2, v2] += s * follower.load_p
+    y[v1, inb] -= s * follower.feedthrough_n
+    y[v2, inb] -= s * follower.feedthrough_p
+
+
+def admittance_matrix(lane, frequency):
+    s = 2j * math.pi * frequency
+    y = np.zeros((len(NETS), len(NETS)), dtype=complex)
+    _half(y, s, lane.left, ("in", "v1", "v2", "von"), ("v5", "v6"), lane.bleed_left)
+    _half(y, s, lane.right, ("inb", "v5", "v6", "vop"), ("v1", "v2"), lane.bleed_right)
+    _follower(y, s, lane.follower)
+    for (into, driven), load in lane.loads.items():
+        y[NETS.index(into), NETS.index(driven)] += load(s)
+    # the blocks' own entries on each net already hold these capacitances to ground
+    for (first, second), capacitance in lane.couplings.items():
+        a, b = NETS.index(first), NETS.index(second)
+        y[a, b] -= s * capacitance
+        y[b, a] -= s * capacitance
+    index = NETS.index("in")
+    y[index, index] += s * PHOTODIODE_C
+    return y
+
+
+def core_response(lane, frequencies):
+    """Net voltages per ampere of photocurrent, one row per frequency."""
+    frequencies = np.atleast_1d(np.asarray(frequencies, dtype=float))
+    if frequencies.size == 0 or not np.all(np.isfinite(frequencies)) or np.any(frequencies <= 0):
+        raise ModelError("frequencies must be positive and finite")
+    source = np.zeros(len(NETS), dtype=complex)
+    source[NETS.index("in")] = 1.0
+    return np.array([np.linalg.solve(admittance_matrix(lane, f), source) for f in frequencies])
+
+
+def transimpedance(lane, frequencies):
+    """(outp - outn) per ampere of photocurrent."""
+    frequencies = np.atleast_1d(np.asarray(frequencies, dtype=float))
+    nets = core_response(lane, frequencies)
+    gain_p, gain_n = lane.buffer.differential(2j * math.pi * frequencies)
+    return gain_p * nets[:, NETS.index("vop")] + gain_n * nets[:, NETS.index("von")]
+
+
+def bandwidth(lane, reference=10e6, start=1e8, stop=2e10, points_per_decade=200):
+    """Last frequency at which the transimpedance falls 3 dB below its value at the reference."""
+    level = 20 * math.log10(abs(transimpedance(lane, reference)[0])) - 3
+    count = int(points_per_decade * math.log10(stop / start)) + 1
+    frequencies = np.logspace(math.log10(start), math.log10(stop), count)
+    magnitude = 20 * np.log10(abs(transimpedance(lane, frequencies)))
+    above = magnitude >= level
+    if not above[0]:
+        raise ModelError(f"the transimpedance is already 3 dB down at {start:g} Hz")
+    if above[-1]:
+        raise ModelError(f"the transimpedance is not 3 dB down by {stop:g} Hz")
+    last = int(np.nonzero(above)[0][-1])
+    # interpolate in log frequency between the two points around the crossing
+    f0, f1 = math.log10(frequencies[last]), math.log10(frequencies[last + 1])
+    m0, m1 = magnitude[last], magnitude[last + 1]
+    return 10 ** (f0 + (level - m0) * (f1 - f0) / (m1 - m0))
+
+
+def peaking_db(lane, reference=10e6, stop=2e10):
+    frequencies = np.logspace(math.log10(reference), math.log10(stop), 600)
+    magnitude = 20 * np.log10(abs(transimpedance(lane, frequencies)))
+    return float(magnitude.max() - magnitude[0])
+
+
+def poles(lane):
+    """Poles of the core (Hz, complex), from the nodal capacitance and conductance matrices."""
+    # admittance_matrix is affine in s above the high-pass corners, so two evaluations give G and C
+    high = 1e8
+    y_low = admittance_matrix(lane, high)
+    y_high = admittance_matrix(lane, 2 * high)
+    capacitance = (y_high - y_low) / (2j * math.pi * high)
+    conductance = y_low - 2j * math.pi * high * capacitance
+    # G v = -s C v: the eigenvalues of G^-1 C are -1/s, and a net without capacitance gives none
+    values = np.linalg.eigvals(np.linalg.solve(conductance, capacitance))
+    values = values[abs(values) > 1e-9 * abs(values).max()]
+    return sorted(-1 / values / (2 * math.pi), key=lambda pole: abs(pole))
+
+
+def monitor_ratio(lane, frequency=10e6):
+    nets = core_response(lane, [frequency])[0]
+    return abs(lane.buffer.monitor_p * nets[NETS.index("vop")]) / abs(lane.buffer.monitor_n * nets[NETS.index("von")])
+
+
+def inverting_gain(lane, frequency=10e6):
+    nets = core_response(lane, [frequency])[0]
+    return (nets[NETS.index("inb")] / nets[NETS.index("in")]).real
+
+
+def loop_gain(lane, loop, frequencies):
+    """Return ratio of the DC loop, broken at the sink: the sink's current per ampere that it draws."""
+    nets = core_response(lane, frequencies)
+    s = 2j * math.pi * np.atleast_1d(np.asarray(frequencies, dtype=float))
+    return loop.transfer(s) * (nets[:, NETS.index("vop")] - nets[:, NETS.index("von")])
+
+
+def phase_margin(lane, loop, start=100.0, stop=1e7, points_per_decade=100):
+    count = int(points_per_decade * math.log10(stop / start)) + 1
+    frequencies = np.logspace(math.log10(start), math.log10(stop), count)
+    gain = loop_gain(lane, loop, frequencies)
+    magnitude = abs(gain)
+    above = magnitude >= 1
+    if not above[0] or above[-1]:
+        raise ModelError(f"the loop gain does not fall through one between {start:g} and {stop:g} Hz")
+    last = int(np.nonzero(above)[0][-1])
+    f0, f1 = math.log10(frequencies[last]), math.log10(frequencies[last + 1])
+    m0, m1 = math.log10(magnitude[last]), math.log10(magnitude[last + 1])
+    crossover = 10 ** (f0 - m0 * (f1 - f0) / (m1 - m0))
+    phase = math.degrees(np.angle(loop_gain(lane, loop, [crossover])[0]))
+    # into (-180, 180], so that a loop of the wrong sign shows a negative margin
+    margin = 180 + phase
+    return crossover, margin - 360 * math.ceil((margin - 180) / 360)
+
+
+# noise
+
+def output_noise_density(lane, frequencies):
+    """Noise density of outp - outn in V^2/Hz."""
+    frequencies = np.atleast_1d(np.asarray(frequencies, dtype=float))
+    density = np.zeros(frequencies.size)
+    for index, frequency in enumerate(frequencies):
+        impedance = np.linalg.inv(admittance_matrix(lane, frequency))
+        gain_p, gain_n = lane.buffer.differential(2j * math.pi * frequency)
+        # output per ampere pushed into each net
+        reach = gain_p * impedance[NETS.index("vop"), :] + gain_n * impedance[NETS.index("von"), :]
+        for source in lane.noise:
+            transfer = reach[NETS.index(source.net)]
+            if source.other is not None:
+                transfer = transfer - reach[NETS.index(source.other)]
+            density[index] += abs(transfer) ** 2 * source.density(frequency)
+        white, flicker = lane.buffer_noise
+        density[index] += white + flicker / frequency
+    return density
+
+
+def input_noise_density(lane, frequencies):
+    """Input-referred noise density in A/sqrt(Hz)."""
+    return np.sqrt(output_noise_density(lane, frequencies)) / abs(transimpedance(lane, frequencies))
+
+
+def input_noise_rms(lane, start=1e6, stop=1e9, points_per_decade=50):
+    """Output noise over start to stop, divided by the transimpedance at 10 MHz, in A rms."""
+    count = int(points_per_decade * math.log10(stop / start)) + 1
+    frequencies = np.logspace(math.log10(start), math.log10(stop), count)
+    density = output_noise_density(lane, frequencies)
+    total = float(np.sum(0.5 * (density[1:] + density[:-1]) * np.diff(frequencies)))
+    return math.sqrt(total) / abs(transimpedance(lane, 10e6)[0])
+
+
+# harmonics of the large-signal transfer
+
+HARMONICS = (2, 3, 4, 5)
+SAMPLES_PER_PERIOD = 256
+DEGREE = 7
+
+
+class HarmonicsError(ModelError):
+    pass
+
+
+class Polynomial(NamedTuple):
+    # y = sum of coefficients[k - 1] * x**k, deviations from the operating point
+    coefficients: tuple
+    span: float
+
+    def __call__(self, x):
+        x = np.asarray(x, dtype=float)
+
+        # the fit holds only inside the swept range, and a polynomial diverges outside it
+        if np.max(np.abs(x)) > self.span * (1 + 1e-9):
+            raise HarmonicsError(f"input {np.max(np.abs(x)):.4g} is outside the fitted span of {self.span:.4g}")
+
+        y = np.zeros_like(x)
+        for coefficient in reversed(self.coefficients):
+            y = (y + coefficient) * x
+        return y
+
+
+class Sampled(NamedTuple):
+    # piecewise-linear transfer through swept points
+    x: np.ndarray
+    y: np.ndarray
+
+    def __call__(self, x):
+        x = np.asarray(x, dtype=float)
+        if np.min(x) < self.x[0] or np.max(x) > self.x[-1]:
+            raise HarmonicsError(
+                f"input {np.min(x):.4g} to {np.max(x):.4g} is outside the swept {self.x[0]:.4g} to {self.x[-1]:.4g}"
+            )
+        return np.interp(x, self.x, self.y)
+
+
+def fit_polynomial(x, y, span, degree=DEGREE):
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    inside = np.abs(x) <= span
+    if np.count_nonzero(inside) < 4 * degree:
+        raise HarmonicsError(f"{np.count_nonzero(inside)} points within {span:.4g}, too few for degree {degree}")
+
+    # no constant term, as the operating point is the origin; x is scaled to the span so that
+    # the powers stay comparable and the least-squares matrix well conditioned
+    scaled = x[inside] / span
+    powers = np.column_stack([scaled**k for k in range(1, degree + 1)])
+    solution = np.linalg.lstsq(powers, y[inside], rcond=None)[0]
+    residual = float(np.sqrt(np.mean((powers @ solution - y[inside]) ** 2)))
+    coefficients = tuple(float(value / span**k) for k, value in enumerate(solution, start=1))
+    return Polynomial(coefficients, float(span)), residual
+
+
+def lane_output(front, buffer, amplitude, samples=SAMPLES_PER_PERIOD):
+    phase = 2 * np.pi * np.arange(samples) / samples
+    core = front(amplitude * np.sin(phase))
+
+    # the buffer's inputs are AC coupled, so its input has no mean
+    return buffer(core - np.mean(core))
+
+
+def thd_pct(wave, harmonics=HARMONICS):
+    wave = np.asarray(wave, dtype=float)
+    if wave.ndim != 1 or wave.size <= 2 * max(harmonics):
+        raise HarmonicsError(f"one period of {wave.size} samples cannot resolve harmonic {max(harmonics)}")
+    if not np.all(np.isfinite(wave)):
+        raise HarmonicsError("waveform is not finite")
+
+    spectrum = np.abs(np.fft.rfft(wave))
+    fundamental = spectrum[1]
+    if not fundamental > 0:
+        raise HarmonicsError("waveform has no fundamental")
+    return float(100 * math.sqrt(sum(spectrum[harmonic] ** 2 for harmonic in harmonics)) / fundamental)
+
+
+def lane_thd_pct(front, buffer, pkpk):
+    if not (math.isfinite(pkpk) and pkpk > 0):
+        raise HarmonicsError(f"peak-to-peak amplitude must be positive, got {pkpk}")
+    return thd_pct(lane_output(front, buffer, pkpk / 2))
+
+
+def pkpk_at_thd(front, buffer, target_pct, low, high, tolerance=1e-3):
+    low_thd = lane_thd_pct(front, buffer, low)
+    high_thd = lane_thd_pct(front, buffer, high)
+    if not low_thd < target_pct:
+        raise HarmonicsError(f"THD is {low_thd:.4g} % already at {low:.4g} pk-pk, above {target_pct} %")
+    if not high_thd >= target_pct:
+        raise HarmonicsError(f"THD reaches only {high_thd:.4g} % at {high:.4g} pk-pk, below {target_pct} %")
+
+    # bisection, since THD need not be smooth in the amplitude where a stage clips
+    while high - low > tolerance * high:
+        middle = 0.5 * (low + high)
+        if lane_thd_pct(front, buffer, middle) < target_pct:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def stages(fitted):
+    front = Polynomial(
+        tuple(fitted[f"front_c{k}"] for k in range(1, DEGREE + 1)),
+        fitted["front_span_a"],
+    )
+    buffer = Polynomial(
+        tuple(fitted[f"buffer_c{k}"] for k in range(1, DEGREE + 1)),
+        fitted["buffer_span_v"],
+    )
+    return front, buffer
