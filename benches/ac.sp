@@ -21,7 +21,7 @@ let zdiff = db(v(outp)-v(outn))
 meas ac zt_dbohm find zdiff at=10e6
 meas ac zmax max zdiff from=10e6 to=2e10
 let z3 = zt_dbohm - 3
-meas ac bw when zdiff=z3 cross=last
+meas ac bw when zdiff=z3 fall=1 from=10e6
 let monitor_ratio = vdb(monp) - vdb(monn)
 meas ac mon_ratio_db find monitor_ratio at=10e6
 let inversion = real(v(xtia.inb)/v(in))

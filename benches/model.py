@@ -2,6 +2,7 @@ import dataclasses
 import json
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -9,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from tia import fit, fit_harmonics, model  # noqa: E402
+from tia.measure import MeasureError, read_wrdata  # noqa: E402
 from tia.spice import SimulationError, run_ngspice  # noqa: E402
 
 DEFAULT_CODE = 8
@@ -17,18 +19,7 @@ LOOP_PHOTOCURRENTS = (0.0, 100e-6, 200e-6)
 THD_LIMIT_PCT = 5.0
 
 
-def lane_at(setup, code):
-    point = fit.lane_operating_point(setup, code, 0.0)
-    return point, fit.assemble(
-        fit.core_ports(setup, point),
-        fit.hpbuf_ports(setup, point),
-        fit.bias_ports(setup, point, code),
-        fit.dcr_ports(setup, point, f"code{code}"),
-        fit.outbuf_ports(setup, point),
-    )
-
-
-def transistor_bandwidth(setup):
+def transistor_response(setup):
     text = f"""tia model: transimpedance of the whole lane on transistors
 .include {setup.header}
 .include {setup.netlist}
@@ -40,26 +31,55 @@ ipd 0 in dc 0 ac 1
 
 .control
 optran 1 1 1 0 10u 0
-ac dec 40 1e5 2e10
+ac dec 40 1e7 2e10
 let zdiff = db(v(outp)-v(outn))
 meas ac zt_dbohm find zdiff at=10e6
 let z3 = zt_dbohm - 3
-meas ac bw when zdiff=z3 cross=last
+meas ac bw when zdiff=z3 fall=1 from=10e6
 echo "lane_bw = $&bw"
 echo "lane_zt = $&zt_dbohm"
+wrdata lane_ac.txt zdiff
 .endc
 .end
 """
     deck = setup.workdir / "lane_ac.sp"
     deck.write_text(text)
-    return fit.read_figures(run_ngspice(deck, setup.workdir, timeout_s=fit.TIMEOUT_S), ["lane_bw", "lane_zt"])
+    figures = fit.read_figures(run_ngspice(deck, setup.workdir, timeout_s=fit.TIMEOUT_S, outputs=["lane_ac.txt"]),
+                               ["lane_bw", "lane_zt"])
+    data = read_wrdata(setup.workdir / "lane_ac.txt", ["zdiff"])
+    inside = data["x"] <= figures["lane_bw"]
+    figures["lane_dip"] = model.dip(data["zdiff"][inside])
+    return figures
+
+
+def mismatch_header(header, seed, path):
+    # the kit's mismatch sections (the diodes have none), and another seed
+    text = re.sub(r"^(\.lib \S+/corner(MOSlv|MOShv|RES|CAP|HBT)\.lib \w+?)(_mismatch)?$", r"\1_mismatch",
+                  header.read_text(), flags=re.MULTILINE)
+    text, count = re.subn(r"seed=\d+", f"seed={seed}", text)
+    if count != 1:
+        raise fit.FitError(f"{header} holds {count} seed options, not one")
+    path.write_text(text)
+    return path
+
+
+def mismatch_record(setup, samples):
+    """Monitor ratios at the fitted codes over a fixed-seed mismatch run, for make records."""
+    record = {}
+    for seed in range(1, samples + 1):
+        folder = setup.workdir / f"sample_{seed}"
+        folder.mkdir(exist_ok=True)
+        header = mismatch_header(setup.header, seed, folder / "header.spice")
+        sample = fit.Setup(header, setup.netlist, folder, framed=True)
+        record[seed] = {code: model.monitor_ratio(fit.fit_lane(sample, code)[1]) for code in (0, DEFAULT_CODE, 15)}
+    (setup.workdir / "model_mismatch.json").write_text(json.dumps(record, indent=1))
 
 
 def measure(setup):
     figures = {}
 
     # small-signal model at the default code
-    point, lane = lane_at(setup, DEFAULT_CODE)
+    point, lane = fit.fit_lane(setup, DEFAULT_CODE)
     noise = fit.assemble_noise(
         fit.core_noise(setup, point), fit.hpbuf_noise(setup, point),
         fit.bias_noise(setup, point, DEFAULT_CODE), fit.dcr_noise(setup, point),
@@ -68,18 +88,22 @@ def measure(setup):
     figures["zt_dbohm"] = 20 * math.log10(abs(model.transimpedance(lane, 10e6)[0]))
     figures["bw_ghz"] = model.bandwidth(lane) / 1e9
     figures["peak_db"] = model.peaking_db(lane)
+    figures["dip_db"] = model.dip_db(lane)
     figures["inverting_gain"] = model.inverting_gain(lane)
     figures["irn_na"] = model.input_noise_rms(lane) * 1e9
+    figures.update(model.technique(lane))
+    figures.update(model.pole_summary(lane, 4))
 
     # against the transistors
-    lane_figures = transistor_bandwidth(setup)
+    lane_figures = transistor_response(setup)
     figures["lane_bw_ghz"] = lane_figures["lane_bw"] / 1e9
+    figures["lane_dip_db"] = lane_figures["lane_dip"]
     figures["bw_err_pct"] = 100 * abs(figures["bw_ghz"] / figures["lane_bw_ghz"] - 1)
 
     # monitor ratio at the default and the end codes
     lanes = {DEFAULT_CODE: lane}
     for code in END_CODES:
-        lanes[code] = lane_at(setup, code)[1]
+        lanes[code] = fit.fit_lane(setup, code)[1]
     for code, coded in sorted(lanes.items()):
         figures[f"monitor_ratio_code{code}"] = model.monitor_ratio(coded)
 
@@ -105,6 +129,11 @@ def measure(setup):
 
     fit.save(setup.workdir / "model_fit.json", {str(code): coded for code, coded in lanes.items()})
     (setup.workdir / "model_harmonics.json").write_text(json.dumps(fitted, indent=1))
+
+    # the long record of the trim curve over mismatch runs only when make records asks for it
+    samples = os.environ.get("MODEL_MISMATCH_SAMPLES")
+    if samples:
+        mismatch_record(setup, int(samples))
     return figures
 
 
@@ -112,7 +141,7 @@ def main():
     os.environ["OMP_NUM_THREADS"] = "1"
     try:
         figures = measure(fit.setup_from_environment())
-    except (fit.FitError, fit_harmonics.FitError, model.ModelError, SimulationError) as error:
+    except (fit.FitError, fit_harmonics.FitError, model.ModelError, SimulationError, MeasureError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
 

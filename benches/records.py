@@ -1,5 +1,6 @@
 import json
 import math
+import os
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -13,6 +14,9 @@ sys.path.insert(0, str(ROOT))
 from tia import fit, model  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
+# the corners and seeds of the trim range row over mismatch
+MISMATCH_CORNERS = ("tt", "ss_cold", "ff_hot")
+MISMATCH_SAMPLES = 20
 OUT = ROOT / "build" / "records"
 BEGIN = ".. records: written by benches/records.py"
 
@@ -20,14 +24,47 @@ BEGIN = ".. records: written by benches/records.py"
 def run_model(corner):
     folder = OUT / corner
     command = ["signoff", "sim", "signoff/tia.toml", "model", "--corner", corner, "--out", str(folder)]
-    completed = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    environment = dict(os.environ)
+    if corner in MISMATCH_CORNERS:
+        environment["MODEL_MISMATCH_SAMPLES"] = str(MISMATCH_SAMPLES)
+    completed = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=environment)
     log = completed.stdout + completed.stderr
     (OUT / f"{corner}.log").write_text(log)
     run = folder / "spec" / "model" / corner
     fitted, harmonics = run / "model_fit.json", run / "model_harmonics.json"
     if completed.returncode != 0 or not fitted.is_file() or not harmonics.is_file():
         return corner, None, log
-    return corner, (fit.load(fitted), json.loads(harmonics.read_text())), log
+    mismatch = run / "model_mismatch.json"
+    if corner in MISMATCH_CORNERS and not mismatch.is_file():
+        return corner, None, log + "\nno model_mismatch.json was written"
+    record = json.loads(mismatch.read_text()) if corner in MISMATCH_CORNERS else None
+    return corner, (fit.load(fitted), json.loads(harmonics.read_text()), record), log
+
+
+SUMMARY = (
+    ("zt_dbohm", "Zt, dBOhm"),
+    ("bw_ghz", "BW, GHz"),
+    ("lane_bw_ghz", "lane BW, GHz"),
+    ("bw_err_pct", "error, %"),
+    ("peak_db", "peaking, dB"),
+    ("irn_na", "noise, nA"),
+    ("pm_deg", "pm, deg"),
+    ("thd_pct_100ua", "THD, %"),
+    ("dr_db", "DR, dB"),
+)
+
+
+def figures_of(corner, log):
+    # the summary line that signoff sim prints: "model CORNER: name=value, ..."
+    for line in log.splitlines():
+        if line.startswith(f"model {corner}: "):
+            pairs = [item.split("=") for item in line.split(": ", 1)[1].split(", ")]
+            try:
+                found = {name.strip(): float(value) for name, value in pairs}
+            except ValueError:
+                return None
+            return found if all(name in found for name, _ in SUMMARY) else None
+    return None
 
 
 def thd_curve(harmonics, amplitudes):
@@ -42,13 +79,6 @@ def thd_curve(harmonics, amplitudes):
     return np.array(curve)
 
 
-def trim_curve(lanes):
-    # the log of the monitor ratio is taken as linear in the code between the fitted codes
-    codes = sorted(int(code) for code in lanes)
-    logs = [math.log(model.monitor_ratio(lanes[str(code)])) for code in codes]
-    return np.exp(np.interp(np.arange(16), codes, logs)), {code: math.exp(value) for code, value in zip(codes, logs)}
-
-
 def plots(results, amplitudes, frequencies, label):
     import matplotlib
 
@@ -56,7 +86,7 @@ def plots(results, amplitudes, frequencies, label):
     import matplotlib.pyplot as plt
 
     figure, axis = plt.subplots(figsize=(6, 3.5), dpi=100)
-    for corner, (_, harmonics) in results.items():
+    for corner, (_, harmonics, _) in results.items():
         axis.plot(amplitudes * 1e6, thd_curve(harmonics, amplitudes), label=corner)
     axis.axhline(5.0, color="gray", linewidth=0.8)
     axis.set_xlabel("photocurrent, uA peak-to-peak (50 MHz)")
@@ -69,7 +99,7 @@ def plots(results, amplitudes, frequencies, label):
     plt.close(figure)
 
     figure, axis = plt.subplots(figsize=(6, 3.5), dpi=100)
-    for corner, (lanes, _) in results.items():
+    for corner, (lanes, _, _) in results.items():
         density = model.input_noise_density(lanes["8"], frequencies)
         axis.loglog(frequencies, density * 1e12, label=corner)
     axis.set_xlabel("frequency, Hz")
@@ -109,10 +139,22 @@ def main():
         lines += [f"The model bench failed at {', '.join(failed)}; see build/records/CORNER.log. "
                   "Those corners have no record below.", ""]
 
+    # the bench's own figures
+    rows = []
+    for corner, _, log in runs:
+        printed = figures_of(corner, log)
+        if printed is None:
+            continue
+        rows.append([corner] + [f"{printed[name]:.4g}" for name, _ in SUMMARY])
+    lines += ["The model bench's figures: the model's transimpedance, bandwidth and peaking, the ac run of the "
+              "whole lane on transistors, the model's noise, the least phase margin of the DC loop over 0 to "
+              "200 uA, the THD at 100 uA peak-to-peak and the dynamic range.", ""]
+    lines += table(["corner"] + [heading for _, heading in SUMMARY], rows) + [""]
+
     # THD against amplitude
     marks = np.array([50e-6, 100e-6, 200e-6, 300e-6, 400e-6])
     rows = []
-    for corner, (_, harmonics) in results.items():
+    for corner, (_, harmonics, _) in results.items():
         front, buffer = model.stages(harmonics)
         try:
             at_limit = f"{model.pkpk_at_thd(front, buffer, 5.0, 1e-6, 2 * front.span) * 1e6:.0f}"
@@ -126,18 +168,33 @@ def main():
 
     # trim curve
     rows = []
-    for corner, (lanes, _) in results.items():
-        curve, fitted = trim_curve(lanes)
-        rows.append([corner] + [f"{fitted[code]:.4f}" for code in sorted(fitted)]
-                    + [f"{100 * max(curve[1:] / curve[:-1] - 1):.2f}"])
-    lines += ["Monitor ratio abs(monp/monn) at 10 MHz from the model at the fitted codes, and the largest step "
-              "between neighbouring codes with the log of the ratio interpolated between them. "
-              "The mismatch run of this curve was not made.", ""]
-    lines += table(["corner", "code 0", "code 8", "code 15", "largest step, %"], rows) + [""]
+    for corner, (lanes, _, _) in results.items():
+        ratios = {int(code): model.monitor_ratio(lane) for code, lane in lanes.items()}
+        rows.append([corner] + [f"{ratios[code]:.4f}" for code in sorted(ratios)])
+    lines += ["Monitor ratio abs(monp/monn) at 10 MHz from the model at the fitted codes.", ""]
+    lines += table(["corner", "code 0", "code 8", "code 15"], rows) + [""]
+
+    # trim range over mismatch
+    rows = []
+    for corner, (_, _, record) in results.items():
+        if record is None:
+            continue
+        covers = {}
+        for seed, ratios in record.items():
+            values = list(ratios.values())
+            covers[int(seed)] = 100 * min(max(values) - 1, 1 - min(values))
+        misses = sorted(seed for seed, cover in covers.items() if cover < 0)
+        worst = min(covers, key=covers.get)
+        rows.append([corner, str(len(covers)), f"{min(covers.values()):.2f} (sample {worst})",
+                     f"{max(covers.values()):.2f}", ", ".join(str(seed) for seed in misses) or "none"])
+    lines += [f"Trim range past balance over the mismatch run (seeds 1 to {MISMATCH_SAMPLES}, the seeds of the "
+              "trim range row), 100 min(rmax - 1, 1 - rmin) of the model's ratios at codes 0, 8 and 15. "
+              "A negative range is a sample that the trim cannot balance.", ""]
+    lines += table(["corner", "samples", "least range, %", "largest, %", "samples that miss"], rows) + [""]
 
     # noise
     rows = []
-    for corner, (lanes, _) in results.items():
+    for corner, (lanes, _, _) in results.items():
         density = model.input_noise_density(lanes["8"], [1e6, 1e7, 1e8, 1e9])
         rows.append([corner] + [f"{value * 1e12:.2f}" for value in density]
                     + [f"{model.input_noise_rms(lanes['8']) * 1e9:.1f}"])

@@ -226,6 +226,38 @@ has no area of its own yet, and the wiring between the blocks of a lane is not d
 Model
 -----
 
-*Placeholder.* The Python model of gain, poles, imbalance against trim code, harmonics and
-noise, its fit from the block simulations and its agreement with the transistors are not
-described here yet.
+``tia/model.py`` is a small-signal and large-signal model of the lane, fitted at each corner from
+simulations of the single blocks that the model bench (``benches/model.py``) makes through the
+same netlists as every other bench, so tia_core and tia_hpbuf are their extraction.
+
+* **Small signal.** Each block is simulated alone with its ports held at the lane's operating
+  point and driven one at a time. Each half of the core is described by its feedback (RF with
+  CF), the input devices' transconductance into v1 and v2, the cascodes' source and output
+  nodes, the cascodes' transconductance and the cross-coupled drive from the opposite half with
+  its high-pass corner. The follower is its transconductance from v1 and v2 through the high-pass,
+  and the bias, DC-loop and buffer blocks add their port loads. The eight nets in, v1, v2, von,
+  inb, v5, v6 and vop are solved at each frequency, and the output pair adds its gain and two
+  poles. The transimpedance, its poles, the inverting gain and the monitor ratio follow.
+* **Trim.** The monitor ratio is computed at codes 0, 8 and 15, each from its own fit.
+* **DC loop.** The sink's current per volt of vop - von is fitted with its DC gain and two poles
+  at 0, 100 and 200 uA, and the return ratio through the model of the core gives the phase
+  margin.
+* **Noise.** Each block's port noise currents are read at 10 and 200 MHz and split into white
+  and 1/f parts. The feedback resistor, input devices and cascodes of each half, the follower,
+  the bleeds and the sink each become a noise current between two nets, and the pair adds its own
+  output noise.
+* **Harmonics.** One DC sweep of the photocurrent, with every coupling capacitor and slow bias
+  node held at its operating-point voltage as it is at 50 MHz, gives the transfer from
+  photocurrent to vop - von and from vop - von to outp - outn. Each is fitted with a polynomial
+  of degree 7, and THD is taken from one period through both.
+
+The model's -3 dB bandwidth is held within 10 % of an ac run of the whole lane at the same corner
+(the model_bandwidth row), and its dynamic range (rms input at 5 % THD over the input-referred
+noise) is printed. The long records that use it (THD against amplitude, the trim curve and the
+noise density at each corner) are written by ``make records LABEL=...`` into ``doc/records.rst``.
+
+The model's figures at each corner beside those of the transistors are in ``doc/records.rst``.
+
+.. image:: model_thd_amplitude.png
+
+.. image:: model_noise_density.png

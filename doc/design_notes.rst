@@ -991,6 +991,195 @@ Magic's resistance extraction
 extracted for capacitance only, and the wiring resistance of the feedback resistors is the hand
 estimate of "Contacts of the segmented feedback resistor".
 
+Model
+-----
+
+``tia/model.py`` holds the lane's small-signal model, its DC loop, its noise and its harmonics;
+``tia/fit.py`` and ``tia/fit_harmonics.py`` fit it from block simulations, and the model bench
+(``benches/model.py``) runs those at the corner that signoff gives it. Every block deck includes
+the same header and netlist as the other benches, so tia_core and tia_hpbuf are their
+extraction, and no number that a simulation gives is written in the model.
+
+The lane's operating point is taken first, at code 8 and zero photocurrent. Each block is then
+simulated alone with its ports held by voltage sources at that point and driven one at a time
+from 1 kHz to 10 GHz, which gives its port admittances. Each model element is read from one
+entry: a conductance at 100 MHz, above the high-pass corners and below the poles, and a
+capacitance at 1 GHz, near the bandwidth. The high-pass corners come from the entries at
+10 kHz. The loading blocks (bias, DC loop, output buffer) add their entries read the same way,
+except the follower's bias lines vbsn and vbsp, whose servo and diode matter only below the
+high-pass corner and are read at 10 kHz. The ten nets in, v1, v2, von, inb, v5, v6, vop, vbsn
+and vbsp are solved at each frequency. The bandwidth is the first frequency above 10 MHz at
+which the transimpedance is 3 dB below its 10 MHz value, as in the ac bench, and the bench
+also prints the deepest dip below the last maximum before it, for the model and for the lane.
+
+Under mismatch the kit draws each device's variation in netlist order, so a block alone in its
+deck would get another sample than in the lane. For the mismatch record each block deck first
+places the blocks that precede it in tia_top, with every pin held at the lane's operating point.
+At tt, seed 7 and code 8 the model's monitor ratio is then 1.0205 against 1.0208 in the codes
+bench (1.0219 without them).
+
+Elements
+~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 20 55
+
+   * - Element
+     - Read from
+     - Meaning
+   * - feedback
+     - core, in per von
+     - RF with CF across it
+   * - c_in
+     - core, in per in
+     - input node to ground, without CF and the gate-drain capacitances
+   * - c_gdn, c_gdp
+     - core, in per v1 and v2
+     - gate-drain capacitances of M1 and M2
+   * - input_n, input_p
+     - core, v1 and v2 per in
+     - gm1 and gm2 with their transcapacitance
+   * - source_n, source_p
+     - core, v1 per v1
+     - the cascode's source node: gm3 + gds1 + gds3, the plates and wiring on v1
+   * - return_n, return_p
+     - core, v1 per von
+     - gds3 from the output back to v1
+   * - cascode_n, cascode_p
+     - core, von per v1
+     - gm3 as seen from its source
+   * - output
+     - core, von per von
+     - the output node without RF
+   * - cross_n, cross_source_n
+     - core, von and v1 per v5
+     - M3 driven at its gate from v5 through CB1, into von and out of v1, with the CB-RB corner
+   * - gate_return_n
+     - core, v5 per von
+     - von onto v5 through M3's gate-drain capacitance and CB1
+   * - couplings
+     - core, the other entries
+     - wiring capacitance between nets that no element above joins
+   * - follower
+     - tia_hpbuf
+     - gm9 and gm10 from their gates, which follow v1 and v2 above the CC-RBB corner and vbsn
+       and vbsp below it, and the follower's output conductance at inb
+   * - bleeds
+     - tia_bias, v1 per in
+     - the bleed currents' response to in through their 1 Mohm, 1 pF filter
+   * - buffer
+     - tia_outbuf, outp - outn per vop and von
+     - the pair's gain with its input high-pass and two real poles fitted from 10 MHz to 5 GHz,
+       and the monitors' gain
+   * - loop
+     - tia_dcr, in per vop - von
+     - the sink's current per volt: DC gain with the OTA's output pole against the loop
+       capacitor, the output low-pass and the OTA's mirror, fitted up to 3.2 MHz
+
+The right half has the same elements on inb, v5, v6 and vop. ``model.technique`` reads the
+relations of the technique from the solved model: RF, G = gm1 + gm2, CT, the poles at v1 and v2,
+the source gain abs(v1/in) (gm1·Zeq), the follower's gain abs(inb/v1) (alpha) and the
+cross-coupling's drive against the cascode's own. At tt the model gives a source gain of 1.92
+and a follower gain of 0.43, so the inverting gain is -0.82, and 448 fF at the input, of which
+198 fF are the devices, CF and wiring (model bench, tt, on the commit that added the bias lines).
+
+Noise and harmonics
+~~~~~~~~~~~~~~~~~~~
+
+Each block's ports are terminated by 1 ohm without noise and the noise voltage at each port, and
+across von and v1 and across von and v2, is simulated at three points a decade from 1 MHz to
+1 GHz. The noise of the feedback resistor is the current at ``in``; the cascode's, half the excess
+of the noise across von and v1 over the two single ones; the input device's, what is left at
+v1. The follower's, the bleeds' and the sink's noise are their port currents, and the pair's own
+output noise is added at the output. Each density is interpolated in log-log between its points
+and held at the end values outside them. The input-referred density is the output density over
+the transimpedance at 10 MHz, as in the noise row.
+
+The harmonics come from one DC sweep of the photocurrent over 50 uA ± 400 uA on the whole lane,
+with every coupling capacitor (CC, CB, the dummy load's and the buffer's input capacitors) held
+at its operating-point voltage by a source across it and the slow bias nodes (vbn, vbp, vbsn,
+vbsp, the sink's gate, the bleed filters) held at theirs, as they stay at 50 MHz. The transfer
+from photocurrent to vop - von and from vop - von to outp - outn are each fitted with a
+polynomial of degree 7 over 1.25 times the amplitude at which the swept transfer reaches 5 %
+THD, and the model refuses an amplitude beyond that span. The fit fails unless the polynomials
+give the swept transfer's own THD within 10 % (or 0.05 points) at 100 uA and at the 5 % point.
+
+Agreement
+~~~~~~~~~
+
+The model's bandwidth is within 2.3 to 3.3 % of the ac run of the whole lane at every corner
+(model bench, ``make records`` on the working tree before the bias lines were added; the
+signoff run is in the README). Its noise is within 2 % of the noise bench (220.7 against 225.3
+nA at tt, 295.3 against 296.2 nA at ss_cold). Its THD is high: 0.75 against 0.68 % at tt and 3.41
+against 3.17 % at ss_cold for 100 uA peak-to-peak (transient of the whole lane at code 8,
+private deck), because the ss_cold harmonics show a phase that a static transfer cannot have.
+The dynamic range is therefore about 0.3 to 0.5 dB pessimistic. The monitor ratios at codes 0, 8
+and 15 are within 0.6 % of the codes bench at tt.
+
+The model computes the DC loop's return ratio, broken at the sink. The pm deck inverts the
+closed-loop response at von against its value at 10 MHz, which also counts the front's own
+variation below 1 MHz as loop gain. Computed that way from the model, the crossover at tt and
+zero photocurrent is 41.7 kHz with 92.5 deg, against 41.9 kHz and 93.8 deg from the deck, while
+the return ratio crosses at 34 kHz with 97.7 deg.
+
+Failures and fixes
+~~~~~~~~~~~~~~~~~~
+
+Peaking the transistors do not have
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The first fit gave 2.7 dB of peaking at tt, where the lane has none, with the bandwidth within
+3 %. Replacing one block's model by its measured port admittances in turn showed the follower as
+the cause: its transconductance had been fitted as gm alone behind the high-pass, and the
+capacitance that v1 and v2 couple onto inb through M9's and M10's gate-source capacitance
+damps the loop through the cross-coupling. The follower's transfer is now an admittance with
+its capacitance, read at 1 GHz with the high-pass divided out. The one-way entries from each
+output onto the opposite source (about 5 to 10 fF through the cascode's gate-drain and CB) were
+added at the same time, and the wiring couplings, which had been added to the nets'
+capacitance to ground a second time, are now off-diagonal only.
+
+The inverting half at low frequency
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Below 1 MHz the model's vop was about 30 % below the lane's (149 against 202 at 100 kHz, per
+ampere at tt), which set the DC loop's phase margin too high. The follower's block deck held
+vbsn and vbsp with ideal sources, but in the lane RBB ends on the servo's output, which has
+about 1 pF and 8 uS, so below the corner the gate follows v1 through CC against that
+capacitance. Holding vbsn and vbsp with sources in the lane gave the model's response, which
+confirmed it. vbsn and vbsp are now nets of the model, the follower's gates follow them below the
+corner, and tia_bias gives their load.
+
+Loads read at 1 GHz
+^^^^^^^^^^^^^^^^^^^
+
+The loading blocks' conductances were first read at 1 GHz, where the bias block's entries are
+ten times their value at 10 MHz (v1 per v1: 44.8 against 3.6 uS at ss_cold). That damped the
+model near the bandwidth but moved the monitor ratio at ss_cold to 1.0412 against 1.0144 on
+the lane, two to three trim steps. Reading them at 100 MHz, as the core's, gives 1.0129, and the
+bandwidth error at tt rises from 2.6 to 2.8 %.
+
+Noise below 10 MHz
+^^^^^^^^^^^^^^^^^^
+
+The noise densities were first fitted as white plus 1/f through 10 and 200 MHz. At 1 MHz that
+gave 0.2 to 0.5 times the simulated port densities and 72 against 126 nV/sqrt(Hz) at the output,
+although the integrated figure agreed within 2 %, since 1 to 10 MHz carries 7 % of it. The
+densities are now simulated at ten frequencies and interpolated, and the buffer's input
+high-pass, which the model lacked below 10 MHz, was added.
+
+The loop capacitor a tenth of its size
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The planted fault for the model was first to be the loop capacitor at a tenth (100 um by 10 um
+plates). The pm deck at tt and 200 uA then gives 50.4 deg at 642 kHz, so the row still holds.
+The model with its loop fitted by two poles gave 62 deg at tt, because it left out the OTA's
+mirror pole near 7 MHz; with three poles and the bias lines it gives 50.5 deg at 639 kHz. As
+a tenth does not fail the limit on the transistors or on the model, the planted fault draws the
+plates 10 um by 10 um, a hundredth, for which the model gives 1.7 deg at 2.3 MHz at tt and
+200 uA (``tests/faults/loop_capacitor_hundredth.patch``). The figures of this entry come from
+the model's functions run on a copy of the tt netlist with the capacitor changed.
+
 Benches
 -------
 

@@ -296,6 +296,70 @@ Findings and what became of them:
      - feeds taken below xcb2 and above xcb4: 0.13 and 0.39 fF.
      - row peaking at ss_cold
 
+Review of the model
+-------------------
+
+The model of the lane (``tia/model.py``, fitted by ``tia/fit.py`` and ``tia/fit_harmonics.py``
+in the model bench) got the same kind of review: a fresh reviewer with no part in it read the
+code and the blocks, ran the model bench at tt and ss_cold, the noise bench at tt, the ac bench
+at every corner and the block decks by hand, and rebuilt the lane from the blocks' measured
+port admittances, which matched the lane on transistors within 0.1 dB from 1 kHz to 10 GHz.
+The harmonics fit and the trim bench were read but not run. Findings and what became of them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 34 24
+
+   * - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - The loading blocks' conductances were read at 1 GHz and used at every frequency. At
+       ss_cold the bias block's v1 per v1 was 44.8 uS against 3.6 uS at 10 MHz, and the
+       model's monitor ratio at code 8 was 1.0412 against 1.0144 on the lane.
+     - wrong figure
+     - conductances read at 100 MHz and capacitances at 1 GHz, as for the core: 1.0129.
+     - model bench, monitor_ratio_code8; ``doc/records.rst``
+   * - The noise densities were white plus 1/f through 10 and 200 MHz: at 1 MHz the model's
+       output density was 72 against 126 nV/sqrt(Hz), the integrated figure agreeing only
+       because 1 to 10 MHz is 7 % of it. The buffer had no input high-pass, and the two
+       density plots divided by different transimpedances.
+     - wrong figure below 10 MHz
+     - densities at ten frequencies, interpolated; the buffer's high-pass fitted; both plots
+       refer the output density by the 10 MHz transimpedance, as the noise row does.
+     - model bench, irn_na; ``doc/records.rst``
+   * - The bandwidth was the last -3 dB crossing, in the model and in the ac bench. The lane
+       dips by 2.5 to 2.6 dB in band at tt, ff_hot and ff_cold, so a response with an in-band
+       hole below -3 dB would read as a pass.
+     - misleading
+     - the first falling crossing above 10 MHz in both (the same figures today); the model
+       bench prints the dip of the model and of the lane.
+     - rows bandwidth and model_bandwidth; dip_db and lane_dip_db
+   * - In the mismatch record each block drew another sample than in the lane, since the kit
+       draws in netlist order (xsnl's threshold differs between the decks at seed 3).
+     - misleading
+     - each block deck of the record first places the blocks that precede it in tia_top,
+       held at the operating point: at tt, seed 7, code 8 the ratio is 1.0205 against 1.0208.
+     - ``make records``
+   * - The harmonics fit stored its residual and never checked it: a transfer linear to
+       100 uA and flat beyond gave 1.45 % THD at 100 uA where the sweep gives none.
+     - fragile
+     - the fit fails unless the polynomials give the swept transfer's THD within 10 % (or
+       0.05 points) at 100 uA and at the 5 % point.
+     - ``tests/test_harmonics.py``, the kinked sweep
+   * - The poles came from a conductance matrix with the high-pass corners in it, so they were
+       not conjugate pairs, and no pole was reported.
+     - cosmetic
+     - poles from the pass-band matrices, which are real; the bench prints the lowest four and
+       the largest Q.
+     - model bench, pole1_ghz to pole4_ghz and pole_q; ``tests/test_model.py``
+   * - doc/records.rst held a column and a sentence that the committed script does not write,
+       and the column was an average over codes, not a step.
+     - misleading
+     - records.rst is rewritten by the committed script; the column is gone, since a step
+       needs all 16 codes.
+     - ``make records``
+
 .. review figures: written by doc/review_figures.py
 
 Figures of the signoff run of commit 38aca4d on the development machine: operating points from the op bench (signoff/op.toml, on the

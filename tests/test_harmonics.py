@@ -96,6 +96,10 @@ if sweep and mode != "missing":
     deviation = current - {dc}
     core = 2000 * deviation - 5e5 * deviation**2
     output_value = 1.25 * core - 2 * core**3
+    if mode == "kinked":
+        # linear to 100 uA, then nearly flat: no polynomial of degree 7 follows the corner
+        core = 2000 * np.clip(deviation, -1e-4, 1e-4) + 20 * deviation
+        output_value = 1.25 * core
     waves = {{
         "v(xtia.vop)": 0.6 + core / 2,
         "v(xtia.von)": 0.6 - core / 2,
@@ -149,6 +153,11 @@ def test_fit_recovers_known_stages(tmp_path, monkeypatch):
     # THD reaches 5 % inside the fitted span, and the model agrees with the swept transfer there
     front, buffer = stages(fitted)
     assert lane_thd_pct(front, buffer, fitted["swept_pkpk_at_thd_a"]) == pytest.approx(5.0, rel=2e-3)
+
+
+def test_fit_fails_where_the_polynomials_miss_the_sweep(tmp_path, monkeypatch):
+    with pytest.raises(FitError, match="fitted stages give"):
+        fit(fake_setup(tmp_path, monkeypatch, "kinked"))
 
 
 def test_fit_fails_on_missing_sweep(tmp_path, monkeypatch):

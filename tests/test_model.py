@@ -17,6 +17,13 @@ def toy_half(**elements):
     return model.Half(**values)
 
 
+def toy_follower(**elements):
+    values = dict(transfer_n=ZERO, transfer_p=ZERO, tau=1.0, coupling_n=0.0, coupling_p=0.0, output=ZERO,
+                  load_n=0.0, load_p=0.0, feedthrough_n=0.0, feedthrough_p=0.0)
+    values.update(elements)
+    return model.Follower(**values)
+
+
 def toy_lane(left=None, follower=None, loads=None, noise=()):
     # every net has 1 mS to ground, so the matrix is never singular
     everywhere = {(net, net): model.Admittance(1e-3) for net in model.NETS}
@@ -24,10 +31,10 @@ def toy_lane(left=None, follower=None, loads=None, noise=()):
     return model.Lane(
         left=left or toy_half(),
         right=toy_half(),
-        follower=follower or model.Follower(ZERO, ZERO, 1.0, ZERO, 0.0, 0.0, 0.0, 0.0),
+        follower=follower or toy_follower(),
         bleed_left=model.Bleed(0.0, 0.0, 1.0),
         bleed_right=model.Bleed(0.0, 0.0, 1.0),
-        buffer=model.Buffer(1.0, -1.0, FAR, FAR, 1.0, 1.0),
+        buffer=model.Buffer(1.0, -1.0, 1.0, FAR, FAR, 1.0, 1.0),
         loads=everywhere,
         noise=tuple(noise),
     )
@@ -61,10 +68,34 @@ def test_poles_of_rc_lane():
 def test_inverting_gain_sign_and_size():
     # v1 = -gm vin / gs with gm = gs; inb = gm9 v1 / g_out with gm9 = g_out / 2, far above the high-pass
     left = toy_half(input_n=model.Admittance(5e-3))
-    follower = model.Follower(model.Admittance(2e-3), ZERO, 1.0, model.Admittance(3e-3), 0.0, 0.0, 0.0, 0.0)
+    follower = toy_follower(transfer_n=model.Admittance(2e-3), output=model.Admittance(3e-3))
     lane = toy_lane(left=left, follower=follower, loads={("v1", "v1"): model.Admittance(5e-3)})
     # v1 has 5 mS to ground, inb 3 mS and the 1 mS that every net has
     assert model.inverting_gain(lane) == pytest.approx(-(5e-3 / 5e-3) * (2e-3 / 4e-3), rel=1e-6)
+
+
+def white_source(net, density):
+    return model.NoiseSource(net, None, (1e6, 1e9), (density, density))
+
+
+def test_noise_density_interpolates_in_log_log():
+    source = model.NoiseSource("in", None, (1e6, 1e8), (1e-20, 1e-24))
+    assert source.density(1e7) == pytest.approx(1e-22, rel=1e-9)
+    # held at the end values outside the simulated points
+    assert source.density(1e3) == pytest.approx(1e-20, rel=1e-9)
+    assert source.density(1e10) == pytest.approx(1e-24, rel=1e-9)
+
+
+def test_cascode_noise_is_split_from_the_port_noise():
+    # feedback 1, input device 2, cascode 3: von sees 1 + 3, v1 sees 2 + 3, von - v1 sees 1 + 2 + 4 * 3
+    frequency = np.array([1e6, 1e9])
+    s = {"in": 1.0, "v1": 5.0, "v2": 0.0, "von": 4.0, "von_v1": 15.0, "von_v2": 4.0}
+    measured = (frequency, {key: np.full(2, value) for key, value in s.items()})
+    sources = {(source.net, source.other): source.densities[0]
+               for source in fit.fit_half_noise(measured, ("in", "v1", "v2", "von"))}
+    assert sources[("in", "von")] == pytest.approx(1.0)
+    assert sources[("von", "v1")] == pytest.approx(3.0)
+    assert sources[("v1", None)] == pytest.approx(2.0)
 
 
 def test_input_noise_of_a_source_at_the_input():
@@ -73,15 +104,16 @@ def test_input_noise_of_a_source_at_the_input():
     white = 4e-24
     lane = rc_lane(resistance, capacitance)
     lane = toy_lane(left=lane.left, loads={("in", "in"): ZERO, ("von", "von"): model.Admittance(1e-3)},
-                    noise=[model.NoiseSource("in", None, white, 0.0)])
-    assert model.input_noise_density(lane, 1e6)[0] == pytest.approx(math.sqrt(white), rel=1e-6)
+                    noise=[white_source("in", white)])
+    # referred by the transimpedance at 10 MHz, as the noise row does
+    assert model.input_noise_density(lane, 10e6)[0] == pytest.approx(math.sqrt(white), rel=1e-6)
 
 
 def test_input_noise_rms_of_a_flat_lane():
     # vop copies vin one to one, with the pole far beyond 1 GHz
     white = 1e-22
     lane = toy_lane(loads={("in", "in"): model.Admittance(1.0), ("vop", "in"): model.Admittance(-1e-3)},
-                    noise=[model.NoiseSource("in", None, white, 0.0)])
+                    noise=[white_source("in", white)])
     expected = math.sqrt(white * (1e9 - 1e6))
     assert model.input_noise_rms(lane) == pytest.approx(expected, rel=1e-3)
 
@@ -94,7 +126,7 @@ def flat_loop_lane():
 def test_phase_margin_of_a_two_pole_loop():
     lane = flat_loop_lane()
     gain, amplifier, filter_pole = 1000.0, 100.0, 1e6
-    loop = model.Loop(gain, amplifier, filter_pole)
+    loop = model.Loop(gain, amplifier, filter_pole, FAR)
     crossover, margin = model.phase_margin(lane, loop)
 
     # |T| = 1 where gain = sqrt(1 + (f/fa)^2) sqrt(1 + (f/ff)^2)
@@ -111,14 +143,14 @@ def test_phase_margin_of_a_two_pole_loop():
 
 
 def test_phase_margin_of_a_positive_loop_is_not_a_pass():
-    loop = model.Loop(-1000.0, 100.0, 1e6)
+    loop = model.Loop(-1000.0, 100.0, 1e6, FAR)
     _, margin = model.phase_margin(flat_loop_lane(), loop)
     assert margin < 0
 
 
 def test_phase_margin_without_crossover_fails():
     with pytest.raises(model.ModelError):
-        model.phase_margin(flat_loop_lane(), model.Loop(0.5, 100.0, 1e6))
+        model.phase_margin(flat_loop_lane(), model.Loop(0.5, 100.0, 1e6, FAR))
 
 
 # fitting from port data
@@ -148,10 +180,11 @@ def test_high_pass_time_constant():
 
 
 def test_loop_fit_recovers_its_poles():
-    gain, amplifier, filter_pole = 0.04, 900.0, 5e5
+    gain, amplifier, filter_pole, mirror = 0.04, 900.0, 5e5, 7e6
 
     def transfer(s):
-        return gain / ((1 + s / (2 * math.pi * amplifier)) * (1 + s / (2 * math.pi * filter_pole)))
+        poles = [(1 + s / (2 * math.pi * pole)) for pole in (amplifier, filter_pole, mirror)]
+        return gain / (poles[0] * poles[1] * poles[2])
 
     ports = synthetic_ports({("in", "vop"): transfer, ("in", "von"): lambda s: -transfer(s),
                              ("vop", "in"): lambda s: 0 * s})
@@ -159,11 +192,12 @@ def test_loop_fit_recovers_its_poles():
     assert loop.gain == pytest.approx(gain, rel=1e-6)
     assert loop.pole_amplifier == pytest.approx(amplifier, rel=1e-4)
     assert loop.pole_filter == pytest.approx(filter_pole, rel=1e-4)
+    assert loop.pole_mirror == pytest.approx(mirror, rel=1e-4)
 
 
 def test_loop_fit_rejects_a_right_half_plane_pole():
     def transfer(s):
-        return 0.04 / ((1 - s / (2 * math.pi * 900.0)) * (1 + s / (2 * math.pi * 5e5)))
+        return 0.04 / ((1 - s / (2 * math.pi * 900.0)) * (1 + s / (2 * math.pi * 5e5)) * (1 + s / (2 * math.pi * 7e6)))
 
     ports = synthetic_ports({("in", "vop"): transfer, ("in", "von"): lambda s: -transfer(s),
                              ("vop", "in"): lambda s: 0 * s})

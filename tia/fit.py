@@ -35,6 +35,15 @@ LANE_NODES = {
     "vbota": "xtia.vbota",
     "vbped": "xtia.vbped",
     "vdd": "vdd",
+    "iref": "iref",
+    "t0": "t0",
+    "t1": "t1",
+    "t2": "t2",
+    "t3": "t3",
+    "outp": "outp",
+    "outn": "outn",
+    "monp": "monp",
+    "monn": "monn",
 }
 
 _NAME = re.compile(r"^[a-z][a-z0-9_]*$")
@@ -49,6 +58,8 @@ class Setup(NamedTuple):
     header: Path
     netlist: Path
     workdir: Path
+    # under mismatch each block must draw the lane's sample, so the blocks before it are placed too
+    framed: bool = False
 
 
 class Ports(NamedTuple):
@@ -182,11 +193,12 @@ def port_admittances(setup, name, instance, driven, held, extra="", observe=()):
         previous = port
     outputs = [f"{name}_{port}.txt" for port in driven]
 
+    # extra comes first, since it may hold the blocks drawn before this one
     text = f"""tia model: port admittances of {name}
 {_includes(setup)}
+{extra}
 {instance}
 {chr(10).join(sources)}
-{extra}
 
 .control
 optran 1 1 1 0 10u 0
@@ -216,22 +228,48 @@ set wr_singlescale
     return Ports(frequency, tuple(driven), admittance, observed)
 
 
+def _frame(setup, point, block):
+    """The blocks that come before this one in tia_top, each pin held at the lane's operating point.
+
+    The kit draws each device's mismatch in netlist order, so a block alone in its deck would draw
+    another sample than in the lane. The parked blocks take the draws that precede it there.
+    """
+    if not setup.framed:
+        return ""
+    instances = [line.split() for line in (ROOT / "spice" / "tia_top.spice").read_text().splitlines()
+                 if line.startswith("x")]
+    order = [fields[-1] for fields in instances]
+    if block not in order:
+        raise FitError(f"{block} is not placed in spice/tia_top.spice")
+    lines, nets = ["* blocks drawn before the one under test"], set()
+    for fields in instances[: order.index(block)]:
+        parked = ["0" if net == "vss" else f"park_{net}" for net in fields[1:-1]]
+        lines.append(f"xpark_{fields[0]} {' '.join(parked)} {fields[-1]}")
+        nets |= {net for net in fields[1:-1] if net != "vss"}
+    missing = sorted(net for net in nets if net not in point)
+    if missing:
+        raise FitError(f"no operating point for {', '.join(missing)}")
+    lines += [f"vpark_{net} park_{net} 0 dc {point[net]:.9g}" for net in sorted(nets)]
+    return "\n".join(lines)
+
+
 def _pick(point, names):
     return {name: point[name] for name in names}
 
 
-def core_ports(setup, point):
+def core_ports(setup, point, tag):
     signals = ("in", "inb", "von", "vop", "v1", "v2", "v5", "v6")
     return port_admittances(
-        setup, "core", "xdut in inb von vop v1 v2 v5 v6 vbn vbp vdd 0 tia_core",
+        setup, f"core_{tag}", "xdut in inb von vop v1 v2 v5 v6 vbn vbp vdd 0 tia_core",
         _pick(point, signals), _pick(point, ("vbn", "vbp", "vdd")),
     )
 
 
-def hpbuf_ports(setup, point):
+def hpbuf_ports(setup, point, tag):
     return port_admittances(
-        setup, "hpbuf", "xdut v1 v2 inb vbsn vbsp vdd 0 tia_hpbuf",
-        _pick(point, ("v1", "v2", "inb")), _pick(point, ("vbsn", "vbsp", "vdd")),
+        setup, f"hpbuf_{tag}", "xdut v1 v2 inb vbsn vbsp vdd 0 tia_hpbuf",
+        _pick(point, ("v1", "v2", "inb", "vbsn", "vbsp")), _pick(point, ("vdd",)),
+        _frame(setup, point, "tia_hpbuf"),
     )
 
 
@@ -240,10 +278,11 @@ def bias_ports(setup, point, code):
         f"vb{bit} b{bit} 0 {{vdd*{(code >> bit) & 1}}}\nrb{bit} b{bit} t{bit} 1k" for bit in range(4)
     )
     extra = f"* reference and code as the fixture feeds them\niref vdd iref dc 20u\nrref vdd iref 10meg\n{bits}"
+    extra = _frame(setup, point, "tia_bias") + "\n" + extra
     return port_admittances(
         setup, f"bias_code{code}",
         "xdut in inb iref t0 t1 t2 t3 vbn vbp vbsn vbsp v1 v2 v5 v6 vbtail vbmon vbota vbped vdd 0 tia_bias",
-        _pick(point, ("in", "inb", "v1", "v2", "v5", "v6")), _pick(point, ("vdd",)), extra,
+        _pick(point, ("in", "inb", "v1", "v2", "v5", "v6", "vbsn", "vbsp")), _pick(point, ("vdd",)), extra,
     )
 
 
@@ -251,13 +290,14 @@ def dcr_ports(setup, point, tag):
     return port_admittances(
         setup, f"dcr_{tag}", "xdut vop von in vbota vbped vdd 0 tia_dcr",
         _pick(point, ("vop", "von", "in")), _pick(point, ("vbota", "vbped", "vdd")),
+        _frame(setup, point, "tia_dcr"),
     )
 
 
-def outbuf_ports(setup, point):
-    extra = "* the next stage\ncop outp 0 100f\ncon outn 0 100f"
+def outbuf_ports(setup, point, tag):
+    extra = _frame(setup, point, "tia_outbuf") + "\n* the next stage\ncop outp 0 100f\ncon outn 0 100f"
     return port_admittances(
-        setup, "outbuf", "xdut vop von outp outn monp monn vdd vbtail vbmon vdd 0 tia_outbuf",
+        setup, f"outbuf_{tag}", "xdut vop von outp outn monp monn vdd vbtail vbmon vdd 0 tia_outbuf",
         _pick(point, ("vop", "von")), _pick(point, ("vbtail", "vbmon", "vdd")), extra,
         observe=("outp", "outn", "monp", "monn"),
     )
@@ -368,6 +408,11 @@ def _passed(ports, into, driven, tau):
     return model.Admittance(float(result[0]), float(result[1]))
 
 
+def _low_capacitance(ports, into, driven):
+    # well below the corner the series CC and RBB is the capacitor alone
+    return float(-ports.y(into, driven)[ports.at(F_CORNER)].imag / (2 * math.pi * F_CORNER))
+
+
 def fit_follower(ports):
     gm_n = -ports.y("inb", "v1")[ports.at(F_CONDUCTANCE)].real
     tau = _high_pass_tau(ports, "inb", "v1", -gm_n)
@@ -375,6 +420,8 @@ def fit_follower(ports):
         transfer_n=_passed(ports, "inb", "v1", tau),
         transfer_p=_passed(ports, "inb", "v2", tau),
         tau=tau,
+        coupling_n=_low_capacitance(ports, "v1", "vbsn"),
+        coupling_p=_low_capacitance(ports, "v2", "vbsp"),
         output=_entry(ports, "inb", "inb"),
         load_n=_capacitance(ports, "v1", "v1"),
         load_p=_capacitance(ports, "v2", "v2"),
@@ -401,17 +448,20 @@ def fit_bleed(ports, inp, sn, sp):
     return model.Bleed(sense_n=sense_n, sense_p=sense_p, tau=tau)
 
 
-def fit_loads(ports, skip=()):
-    # a loading block matters only near the bandwidth, so both parts are read there
-    index = ports.at(F_CAPACITANCE)
-    omega = 2 * math.pi * F_CAPACITANCE
+def fit_loads(ports, skip=(), nets=None, low=False):
+    """Entries of a loading block as g + s c, as _entry reads them, or both at F_CORNER when low."""
+    nets = nets or ports.names
+    omega = 2 * math.pi * F_CORNER
     loads = {}
-    for into in ports.names:
-        for driven in ports.names:
+    for into in nets:
+        for driven in nets:
             if (into, driven) in skip:
                 continue
-            value = ports.y(into, driven)[index]
-            loads[(into, driven)] = model.Admittance(float(value.real), float(value.imag / omega))
+            if low:
+                value = ports.y(into, driven)[ports.at(F_CORNER)]
+                loads[(into, driven)] = model.Admittance(float(value.real), float(value.imag / omega))
+            else:
+                loads[(into, driven)] = _entry(ports, into, driven)
     return loads
 
 
@@ -447,14 +497,33 @@ def fit_buffer(ports):
         measured = ports.observed["outp"][index, column[port]] - ports.observed["outn"][index, column[port]]
         gain[port] = float((measured * poles).real)
     tone = ports.at(1e7)
+    low = ports.observed["outp"][:, column["vop"]] - ports.observed["outn"][:, column["vop"]]
+    tau_input = (low[ports.at(F_CORNER)] / low[index]).imag / (2 * math.pi * F_CORNER)
+    if not tau_input > 0:
+        raise FitError("the buffer shows no input high-pass")
     return model.Buffer(
         gain_p=gain["vop"],
         gain_n=gain["von"],
+        tau_input=float(tau_input),
         pole_1=float(pole_1),
         pole_2=float(pole_2),
         monitor_p=float(abs(ports.observed["monp"][tone, column["vop"]])),
         monitor_n=float(abs(ports.observed["monn"][tone, column["von"]])),
     )
+
+
+def fit_lane(setup, code):
+    """The small-signal model at one trim code and zero photocurrent, with its operating point."""
+    point = lane_operating_point(setup, code, 0.0)
+    tag = f"code{code}"
+    lane = assemble(
+        core_ports(setup, point, tag),
+        hpbuf_ports(setup, point, tag),
+        bias_ports(setup, point, code),
+        dcr_ports(setup, point, tag),
+        outbuf_ports(setup, point, tag),
+    )
+    return point, lane
 
 
 def assemble(core, hpbuf, bias, dcr, outbuf):
@@ -464,8 +533,12 @@ def assemble(core, hpbuf, bias, dcr, outbuf):
     # the bleeds' sense and the DC loop are modelled on their own
     sensed = {(net, source) for source, nets in (("in", ("v1", "v2")), ("inb", ("v5", "v6"))) for net in nets}
     looped = {("in", "vop"), ("in", "von")}
-    followed = {("inb", "v1"), ("inb", "v2"), ("inb", "inb"), ("v1", "v1"), ("v2", "v2"), ("v1", "inb"), ("v2", "inb")}
-    for part in (fit_loads(bias, sensed), fit_loads(dcr, looped), fit_loads(outbuf), fit_loads(hpbuf, followed)):
+    followed = {(into, driven) for into in hpbuf.names for driven in hpbuf.names} - {("v1", "v2"), ("v2", "v1")}
+    signals = ("in", "inb", "v1", "v2", "v5", "v6")
+    # the follower's bias lines matter only below its corner, so the servo's output is read there
+    lines = fit_loads(bias, nets=("vbsn", "vbsp"), low=True)
+    for part in (fit_loads(bias, sensed, signals), lines, fit_loads(dcr, looped), fit_loads(outbuf),
+                 fit_loads(hpbuf, followed)):
         for key, load in part.items():
             previous = loads.get(key, model.Admittance(0.0, 0.0))
             loads[key] = model.Admittance(previous.g + load.g, previous.c + load.c)
@@ -482,37 +555,52 @@ def assemble(core, hpbuf, bias, dcr, outbuf):
 
 
 def fit_loop(ports):
-    # gain and two real poles from 1/T = c0 + c1 s + c2 s^2 over the loop's band
+    # gain and three real poles from 1/T = c0 + c1 s + c2 s^2 + c3 s^3 over the loop's band
     frequency = ports.frequency
-    band = frequency <= 1e6
-    if band.sum() < 5:
-        raise FitError("the DC loop's sweep holds too few points below 1 MHz")
+    band = frequency <= 3.2e6
+    if band.sum() < 8:
+        raise FitError("the DC loop's sweep holds too few points below 3.2 MHz")
     scale = 2 * math.pi * 1e5
     s = 2j * math.pi * frequency[band] / scale
     transfer = 0.5 * (ports.y("in", "vop") - ports.y("in", "von"))[band]
-    inverse = 1 / transfer
     # relative error, so that the low frequencies count as much as the crossover
     weight = abs(transfer)
-    matrix = np.stack([np.ones_like(s), s, s * s], axis=1) * weight[:, None]
-    target = inverse * weight
+    matrix = np.stack([s ** power for power in range(4)], axis=1) * weight[:, None]
+    target = weight / transfer
     stacked = np.concatenate([matrix.real, matrix.imag])
-    (c0, c1, c2), *_ = np.linalg.lstsq(stacked, np.concatenate([target.real, target.imag]), rcond=None)
-    roots = np.roots([c2, c1, c0])
+    coefficients, *_ = np.linalg.lstsq(stacked, np.concatenate([target.real, target.imag]), rcond=None)
+    roots = np.roots(coefficients[::-1])
     if np.any(abs(roots.imag) > 1e-6 * abs(roots)) or np.any(roots.real >= 0):
-        raise FitError(f"the DC loop's fit gives poles {roots}, not two real left-half-plane ones")
-    pole_amplifier, pole_filter = sorted(-roots.real * scale / (2 * math.pi))
-    return model.Loop(gain=float(1 / c0), pole_amplifier=float(pole_amplifier), pole_filter=float(pole_filter))
+        raise FitError(f"the DC loop's fit gives poles {roots}, not three real left-half-plane ones")
+    amplifier, low_pass, mirror = sorted(-roots.real * scale / (2 * math.pi))
+    return model.Loop(gain=float(1 / coefficients[0]), pole_amplifier=float(amplifier),
+                      pole_filter=float(low_pass), pole_mirror=float(mirror))
 
 
 # noise densities
 
-NOISE_LOW = 1e7
-NOISE_HIGH = 2e8
+NOISE_SWEEP = "dec 3 1e6 1e9"
 TERMINATION = 1.0
 
 
+def read_spectrum(path):
+    try:
+        lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise FitError(f"cannot read {path}: {error}") from None
+    if len(lines) < 3 or lines[0] != ["frequency", "onoise_spectrum"]:
+        raise FitError(f"{path}: not a noise spectrum")
+    try:
+        data = np.array([[float(value) for value in line] for line in lines[1:]])
+    except ValueError:
+        raise FitError(f"{path}: a line is not numeric") from None
+    if data.ndim != 2 or data.shape[1] != 2 or not np.all(np.isfinite(data)):
+        raise FitError(f"{path}: rows of two finite numbers expected")
+    return data[:, 0], data[:, 1]
+
+
 def port_noise(setup, name, instance, terminated, held, probes, extra=""):
-    """Current noise densities at ports held through a noiseless 1 ohm each, as (white, flicker)."""
+    """Noise densities at ports held through a noiseless 1 ohm each: frequencies and A^2/Hz per probe."""
     lines = []
     first = next(iter(terminated))
     for port, value in terminated.items():
@@ -521,14 +609,14 @@ def port_noise(setup, name, instance, terminated, held, probes, extra=""):
         lines.append(f"vh_{port} h_{port} 0 dc {value:.9g}{drive}")
     lines += [f"vh_{port} {port} 0 dc {value:.9g}" for port, value in held.items()]
 
-    runs, echoes = [], []
-    for index, (a, b) in enumerate(probes):
+    labels = [a if b is None else f"{a}_{b}" for a, b in probes]
+    runs, writes = [], []
+    for index, ((a, b), label) in enumerate(zip(probes, labels)):
         output = f"v({a})" if b is None else f"v({a},{b})"
-        runs.append(f"noise {output} vh_{first} lin 2 {NOISE_LOW:g} {NOISE_HIGH:g}")
-        label = a if b is None else f"{a}_{b}"
-        for end, point in (("low", 0), ("high", 1)):
-            echoes.append(f"let probe_{label}_{end} = noise{2 * index + 1}.onoise_spectrum[{point}]")
-            echoes.append(f'echo "{label}_{end} = $&probe_{label}_{end}"')
+        runs.append(f"noise {output} vh_{first} {NOISE_SWEEP}")
+        writes.append(f"setplot noise{2 * index + 1}")
+        writes.append(f"wrdata noise_{name}_{label}.txt onoise_spectrum")
+    outputs = [f"noise_{name}_{label}.txt" for label in labels]
     text = f"""tia model: noise at the ports of {name}
 {_includes(setup)}
 {instance}
@@ -539,22 +627,22 @@ def port_noise(setup, name, instance, terminated, held, probes, extra=""):
 optran 1 1 1 0 10u 0
 * the noise analysis returns nothing under klu
 option sparse
+set wr_vecnames
 {chr(10).join(runs)}
-{chr(10).join(echoes)}
+{chr(10).join(writes)}
 .endc
 .end
 """
-    labels = [a if b is None else f"{a}_{b}" for a, b in probes]
-    names = [f"{label}_{end}" for label in labels for end in ("low", "high")]
-    figures = read_figures(_run(setup, f"noise_{name}", text), names)
+    _run(setup, f"noise_{name}", text, outputs=outputs)
     densities = {}
-    for label in labels:
-        low = (figures[f"{label}_low"] / TERMINATION) ** 2
-        high = (figures[f"{label}_high"] / TERMINATION) ** 2
-        # white plus a 1/f part through the two frequencies
-        flicker = max((low - high) / (1 / NOISE_LOW - 1 / NOISE_HIGH), 0.0)
-        densities[label] = (high - flicker / NOISE_HIGH, flicker)
-    return densities
+    frequency = None
+    for label, output in zip(labels, outputs):
+        frequencies, spectrum = read_spectrum(setup.workdir / output)
+        if frequency is not None and (frequencies.shape != frequency.shape or not np.allclose(frequencies, frequency)):
+            raise FitError(f"{output}: its frequencies differ from the other probes'")
+        frequency = frequencies
+        densities[label] = (spectrum / TERMINATION) ** 2
+    return frequency, densities
 
 
 def core_noise(setup, point):
@@ -593,15 +681,15 @@ def dcr_noise(setup, point):
 def outbuf_noise(setup, point):
     # the pair's own noise at its output, inputs held: a voltage density, not a current
     extra = "cop outp 0 100f\ncon outn 0 100f"
-    densities = port_noise(setup, "outbuf", "xdut vop von outp outn monp monn vdd vbtail vbmon vdd 0 tia_outbuf",
-                           _pick(point, ("vop", "von")), _pick(point, ("vbtail", "vbmon", "vdd")),
-                           [("outp", "outn")], extra)
-    white, flicker = densities["outp_outn"]
-    return white * TERMINATION ** 2, flicker * TERMINATION ** 2
+    frequency, densities = port_noise(
+        setup, "outbuf", "xdut vop von outp outn monp monn vdd vbtail vbmon vdd 0 tia_outbuf",
+        _pick(point, ("vop", "von")), _pick(point, ("vbtail", "vbmon", "vdd")), [("outp", "outn")], extra)
+    return model.NoiseSource("outp", "outn", tuple(frequency), tuple(densities["outp_outn"] * TERMINATION ** 2))
 
 
-def _sources(densities, nets):
-    return [model.NoiseSource(net, None, float(densities[net][0]), float(densities[net][1])) for net in nets]
+def _sources(measured, nets):
+    frequency, densities = measured
+    return [model.NoiseSource(net, None, tuple(frequency), tuple(densities[net])) for net in nets]
 
 
 def assemble_noise(core, hpbuf, bias, dcr):
@@ -612,24 +700,21 @@ def assemble_noise(core, hpbuf, bias, dcr):
     return tuple(sources)
 
 
-def fit_half_noise(densities, nets):
+def fit_half_noise(measured, nets):
+    """Split one half's port noise into its feedback resistor, input devices and cascodes."""
+    frequency, s = measured
     inp, sn, sp, out = nets
-    white = {}
-    sources = []
-    for part in (0, 1):
-        s = {label: value[part] for label, value in densities.items()}
-        cascode_n = 0.5 * (s[f"{out}_{sn}"] - s[out] - s[sn])
-        cascode_p = 0.5 * (s[f"{out}_{sp}"] - s[out] - s[sp])
-        white[part] = {
-            (inp, out): s[inp],
-            (sn, None): s[sn] - cascode_n,
-            (sp, None): s[sp] - cascode_p,
-            (out, sn): cascode_n,
-            (out, sp): cascode_p,
-        }
-    for key in white[0]:
-        sources.append(model.NoiseSource(key[0], key[1], float(white[0][key]), float(white[1][key])))
-    return sources
+    # a cascode's noise enters its output and leaves its source, so it shows across the two
+    cascode_n = np.maximum(0.5 * (s[f"{out}_{sn}"] - s[out] - s[sn]), 0.0)
+    cascode_p = np.maximum(0.5 * (s[f"{out}_{sp}"] - s[out] - s[sp]), 0.0)
+    parts = {
+        (inp, out): s[inp],
+        (sn, None): np.maximum(s[sn] - cascode_n, 0.0),
+        (sp, None): np.maximum(s[sp] - cascode_p, 0.0),
+        (out, sn): cascode_n,
+        (out, sp): cascode_p,
+    }
+    return [model.NoiseSource(net, other, tuple(frequency), tuple(values)) for (net, other), values in parts.items()]
 
 
 # the fitted model, kept in the bench's own folder for the long records
@@ -673,12 +758,13 @@ def load(path):
     lanes = {}
     try:
         for key, entry in data.items():
-            lane = _build(model.Lane, {**entry, "loads": {}, "couplings": {}, "noise": ()})
+            lane = _build(model.Lane, {**entry, "loads": {}, "couplings": {}, "noise": (), "buffer_noise": None})
             loads = {tuple(name.split(",")): model.Admittance(**value) for name, value in entry["loads"].items()}
             couplings = {tuple(name.split(",")): value for name, value in entry["couplings"].items()}
             noise = tuple(model.NoiseSource(**source) for source in entry["noise"])
+            buffer_noise = entry["buffer_noise"] and model.NoiseSource(**entry["buffer_noise"])
             lanes[key] = dataclasses.replace(lane, loads=loads, couplings=couplings, noise=noise,
-                                             buffer_noise=tuple(entry["buffer_noise"]))
+                                             buffer_noise=buffer_noise)
     except (KeyError, TypeError) as error:
         raise FitError(f"the fitted model {path} is incomplete: {error}") from None
     return lanes

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tia.model import DEGREE, HarmonicsError, Sampled, fit_polynomial, lane_output, pkpk_at_thd
+from tia.model import DEGREE, HarmonicsError, Sampled, fit_polynomial, lane_output, lane_thd_pct, pkpk_at_thd
 from tia.measure import read_wrdata
 from tia.spice import SimulationError, parse_figures, run_ngspice
 
@@ -21,6 +21,9 @@ THD_PCT = 5.0
 SPAN_MARGIN = 1.25
 BUFFER_MARGIN = 1.05
 SEARCH_LOW = 1e-6
+CHECK_PKPK = 100e-6
+THD_AGREEMENT = 0.1
+THD_AGREEMENT_PCT = 0.05
 
 # coupling capacitors (node, the node across the capacitor) and slow bias nodes
 COUPLED = (
@@ -212,6 +215,14 @@ def fit(setup):
 
     front, front_residual = fit_polynomial(current, core, front_span)
     buffer, buffer_residual = fit_polynomial(core, output, buffer_span)
+
+    # the polynomials must give the swept transfer's own THD where the model is read
+    for amplitude in (CHECK_PKPK, pkpk):
+        fitted_thd = lane_thd_pct(front, buffer, amplitude)
+        swept_thd = lane_thd_pct(front_sampled, buffer_sampled, amplitude)
+        if abs(fitted_thd - swept_thd) > max(THD_AGREEMENT_PCT, THD_AGREEMENT * swept_thd):
+            raise FitError(f"at {amplitude * 1e6:.0f} uA pk-pk the fitted stages give {fitted_thd:.3f} % THD, "
+                           f"the swept transfer {swept_thd:.3f} %")
 
     fitted = {f"front_c{k}": front.coefficients[k - 1] for k in range(1, DEGREE + 1)}
     fitted |= {f"buffer_c{k}": buffer.coefficients[k - 1] for k in range(1, DEGREE + 1)}

@@ -5,7 +5,7 @@ from typing import NamedTuple
 import numpy as np
 
 PHOTODIODE_C = 250e-15
-NETS = ("in", "v1", "v2", "von", "inb", "v5", "v6", "vop")
+NETS = ("in", "v1", "v2", "von", "inb", "v5", "v6", "vop", "vbsn", "vbsp")
 
 
 class ModelError(ValueError):
@@ -74,20 +74,21 @@ class Half:
 
 @dataclass(frozen=True)
 class Follower:
-    """High-pass and complementary source follower from v1 and v2 onto inb."""
+    """High-pass and complementary source follower from v1 and v2 onto inb.
 
-    transfer_n: Admittance  # inb current per v1 volt in the pass band (gm9)
-    transfer_p: Admittance  # per v2 volt (gm10)
+    Each gate follows v1 (v2) above the high-pass corner and its bias line vbsn (vbsp) below it.
+    """
+
+    transfer_n: Admittance  # inb current per gate volt (gm9)
+    transfer_p: Admittance  # per gate volt (gm10)
     tau: float           # CC against RBB
+    coupling_n: float    # CC, from v1 to the bias line below the corner
+    coupling_p: float
     output: Admittance   # inb to ground: gm9 + gm10 and the source plates
     load_n: float        # capacitance that it puts on v1
     load_p: float
     feedthrough_n: float  # inb back onto v1 through M9's gate-source capacitance
     feedthrough_p: float
-
-    @property
-    def gain(self):
-        return (self.transfer_n.g + self.transfer_p.g) / self.output.g
 
 
 @dataclass(frozen=True)
@@ -105,6 +106,7 @@ class Buffer:
 
     gain_p: float        # outp - outn per vop volt in the pass band
     gain_n: float        # per von volt (negative)
+    tau_input: float     # the input capacitors against the gate bias resistors
     pole_1: float        # Hz
     pole_2: float        # Hz
     monitor_p: float     # monp per vop volt at 10 MHz
@@ -112,7 +114,8 @@ class Buffer:
 
     def differential(self, s):
         poles = (1 + s / (2 * math.pi * self.pole_1)) * (1 + s / (2 * math.pi * self.pole_2))
-        return self.gain_p / poles, self.gain_n / poles
+        coupled = high_pass(s, self.tau_input)
+        return self.gain_p * coupled / poles, self.gain_n * coupled / poles
 
 
 @dataclass(frozen=True)
@@ -122,28 +125,26 @@ class Loop:
     gain: float          # A/V at DC: the OTA's gain times the sink's transconductance
     pole_amplifier: float  # Hz, the OTA's output resistance against the loop capacitor
     pole_filter: float   # Hz, the output low-pass
+    pole_mirror: float   # Hz, the OTA's mirror
 
     def transfer(self, s):
-        amplifier = 1 + s / (2 * math.pi * self.pole_amplifier)
-        return self.gain / (amplifier * (1 + s / (2 * math.pi * self.pole_filter)))
-
-    @property
-    def unity_gain_transconductance(self):
-        # gm_ota gm_sink / C_loop, the integrator's gain in A/V/s
-        return self.gain * 2 * math.pi * self.pole_amplifier
+        poles = (self.pole_amplifier, self.pole_filter, self.pole_mirror)
+        return self.gain / np.prod([1 + s / (2 * math.pi * pole) for pole in poles], axis=0)
 
 
 @dataclass(frozen=True)
 class NoiseSource:
-    """A noise current from net to net (None: ground), white plus 1/f, in A^2/Hz."""
+    """A noise current from net to net (None: ground), in A^2/Hz at the frequencies given."""
 
     net: str
     other: str
-    white: float
-    flicker: float       # A^2 at 1 Hz
+    frequencies: tuple
+    densities: tuple
 
     def density(self, frequency):
-        return self.white + self.flicker / frequency
+        # log-log between the simulated points, held at the end values outside them
+        logs = np.log(np.maximum(self.densities, 1e-60))
+        return float(np.exp(np.interp(math.log(frequency), np.log(self.frequencies), logs)))
 
 
 @dataclass(frozen=True)
@@ -157,17 +158,17 @@ class Lane:
     loads: dict          # (into, driven) -> Admittance of the bias, DC loop and buffer blocks
     couplings: dict = field(default_factory=dict)  # (net, net) -> wiring capacitance in the core
     noise: tuple = ()    # NoiseSource of every block
-    buffer_noise: tuple = (0.0, 0.0)  # the pair's own output noise, V^2/Hz white and at 1 Hz
+    buffer_noise: NoiseSource = None  # the pair's own output noise, V^2/Hz
 
 
 # nodal equations
 
-def _half(y, s, half, ports, opposite, bleed):
+def _half(y, s, half, ports, opposite, bleed, passband):
     inp, sn, sp, out = (NETS.index(net) for net in ports)
     xn, xp = (NETS.index(net) for net in opposite)
     feedback = half.feedback(s)
-    cross = high_pass(s, half.tau_cross)
-    sense = low_pass(s, bleed.tau)
+    cross = 1.0 if passband else high_pass(s, half.tau_cross)
+    sense = 0.0 if passband else low_pass(s, bleed.tau)
 
     # input node
     y[inp, inp] += s * half.c_in + feedback + s * half.c_gdn + s * half.c_gdp
@@ -196,24 +197,34 @@ def _half(y, s, half, ports, opposite, bleed):
     y[xp, out] -= s * half.gate_return_p
 
 
-def _follower(y, s, follower):
-    v1, v2, inb = (NETS.index(net) for net in ("v1", "v2", "inb"))
-    passed = high_pass(s, follower.tau)
+def _follower(y, s, follower, passband):
+    v1, v2, inb, bsn, bsp = (NETS.index(net) for net in ("v1", "v2", "inb", "vbsn", "vbsp"))
+    passed = 1.0 if passband else high_pass(s, follower.tau)
+    held = 0.0 if passband else low_pass(s, follower.tau)
     y[inb, inb] += follower.output(s)
-    y[inb, v1] -= follower.transfer_n(s) * passed
-    y[inb, v2] -= follower.transfer_p(s) * passed
     y[v1, v1] += s * follower.load_n
     y[v2, v2] += s * follower.load_p
     y[v1, inb] -= s * follower.feedthrough_n
     y[v2, inb] -= s * follower.feedthrough_p
+    for gate_net, bias, transfer, coupling in ((v1, bsn, follower.transfer_n, follower.coupling_n),
+                                               (v2, bsp, follower.transfer_p, follower.coupling_p)):
+        y[inb, gate_net] -= transfer(s) * passed
+        y[inb, bias] -= transfer(s) * held
+        # CC in series with RBB between the source node and its bias line
+        series = s * coupling * held
+        y[gate_net, gate_net] += series
+        y[bias, bias] += series
+        y[gate_net, bias] -= series
+        y[bias, gate_net] -= series
 
 
-def admittance_matrix(lane, frequency):
+def admittance_matrix(lane, frequency, passband=False):
+    """Nodal matrix at one frequency; passband drops the high-pass and low-pass corners."""
     s = 2j * math.pi * frequency
     y = np.zeros((len(NETS), len(NETS)), dtype=complex)
-    _half(y, s, lane.left, ("in", "v1", "v2", "von"), ("v5", "v6"), lane.bleed_left)
-    _half(y, s, lane.right, ("inb", "v5", "v6", "vop"), ("v1", "v2"), lane.bleed_right)
-    _follower(y, s, lane.follower)
+    _half(y, s, lane.left, ("in", "v1", "v2", "von"), ("v5", "v6"), lane.bleed_left, passband)
+    _half(y, s, lane.right, ("inb", "v5", "v6", "vop"), ("v1", "v2"), lane.bleed_right, passband)
+    _follower(y, s, lane.follower, passband)
     for (into, driven), load in lane.loads.items():
         y[NETS.index(into), NETS.index(driven)] += load(s)
     # the blocks' own entries on each net already hold these capacitances to ground
@@ -244,22 +255,39 @@ def transimpedance(lane, frequencies):
     return gain_p * nets[:, NETS.index("vop")] + gain_n * nets[:, NETS.index("von")]
 
 
-def bandwidth(lane, reference=10e6, start=1e8, stop=2e10, points_per_decade=200):
-    """Last frequency at which the transimpedance falls 3 dB below its value at the reference."""
+def bandwidth(lane, reference=10e6, start=None, stop=2e10, points_per_decade=200):
+    """First frequency above the reference at which the transimpedance falls 3 dB below its value there."""
+    start = start or reference
     level = 20 * math.log10(abs(transimpedance(lane, reference)[0])) - 3
     count = int(points_per_decade * math.log10(stop / start)) + 1
     frequencies = np.logspace(math.log10(start), math.log10(stop), count)
     magnitude = 20 * np.log10(abs(transimpedance(lane, frequencies)))
-    above = magnitude >= level
-    if not above[0]:
+    below = magnitude < level
+    if below[0]:
         raise ModelError(f"the transimpedance is already 3 dB down at {start:g} Hz")
-    if above[-1]:
+    if not below.any():
         raise ModelError(f"the transimpedance is not 3 dB down by {stop:g} Hz")
-    last = int(np.nonzero(above)[0][-1])
+    first = int(np.argmax(below))
     # interpolate in log frequency between the two points around the crossing
-    f0, f1 = math.log10(frequencies[last]), math.log10(frequencies[last + 1])
-    m0, m1 = magnitude[last], magnitude[last + 1]
+    f0, f1 = math.log10(frequencies[first - 1]), math.log10(frequencies[first])
+    m0, m1 = magnitude[first - 1], magnitude[first]
     return 10 ** (f0 + (level - m0) * (f1 - f0) / (m1 - m0))
+
+
+def dip(magnitude_db):
+    """Lowest point before the last local maximum of a response that starts at its reference, in dB."""
+    magnitude_db = np.asarray(magnitude_db, dtype=float)
+    rising = np.nonzero((magnitude_db[1:-1] >= magnitude_db[:-2]) & (magnitude_db[1:-1] >= magnitude_db[2:]))[0]
+    if rising.size == 0:
+        return 0.0
+    last = int(rising[-1]) + 1
+    return float(magnitude_db[: last + 1].min() - magnitude_db[0])
+
+
+def dip_db(lane, reference=10e6):
+    top = bandwidth(lane, reference)
+    frequencies = np.logspace(math.log10(reference), math.log10(top), 400)
+    return dip(20 * np.log10(abs(transimpedance(lane, frequencies))))
 
 
 def peaking_db(lane, reference=10e6, stop=2e10):
@@ -269,22 +297,58 @@ def peaking_db(lane, reference=10e6, stop=2e10):
 
 
 def poles(lane):
-    """Poles of the core (Hz, complex), from the nodal capacitance and conductance matrices."""
-    # admittance_matrix is affine in s above the high-pass corners, so two evaluations give G and C
-    high = 1e8
-    y_low = admittance_matrix(lane, high)
-    y_high = admittance_matrix(lane, 2 * high)
-    capacitance = (y_high - y_low) / (2j * math.pi * high)
-    conductance = y_low - 2j * math.pi * high * capacitance
+    """Poles of the core above the high-pass corners (Hz, complex), lowest first."""
+    # without the corners the matrix is exactly G + s C
+    conductance = admittance_matrix(lane, 0.0, passband=True)
+    capacitance = (admittance_matrix(lane, 1.0 / (2 * math.pi), passband=True) - conductance) / 1j
+    if np.abs(conductance.imag).max() > 0 or np.abs(capacitance.imag).max() > 0:
+        raise ModelError("the pass-band matrices are not real")
     # G v = -s C v: the eigenvalues of G^-1 C are -1/s, and a net without capacitance gives none
-    values = np.linalg.eigvals(np.linalg.solve(conductance, capacitance))
+    # the follower's bias lines join the signal only below the corners
+    kept = [index for index, net in enumerate(NETS) if net not in ("vbsn", "vbsp")]
+    conductance, capacitance = conductance[np.ix_(kept, kept)], capacitance[np.ix_(kept, kept)]
+    values = np.linalg.eigvals(np.linalg.solve(conductance.real, capacitance.real))
     values = values[abs(values) > 1e-9 * abs(values).max()]
     return sorted(-1 / values / (2 * math.pi), key=lambda pole: abs(pole))
+
+
+def pole_summary(lane, count=3):
+    """The lowest poles' frequencies in GHz and the largest Q among them."""
+    lowest = poles(lane)[:count]
+    summary = {f"pole{index + 1}_ghz": abs(pole) / 1e9 for index, pole in enumerate(lowest)}
+    summary["pole_q"] = max(abs(pole) / (-2 * pole.real) for pole in lowest)
+    return summary
 
 
 def monitor_ratio(lane, frequency=10e6):
     nets = core_response(lane, [frequency])[0]
     return abs(lane.buffer.monitor_p * nets[NETS.index("vop")]) / abs(lane.buffer.monitor_n * nets[NETS.index("von")])
+
+
+def technique(lane, frequency=10e6):
+    """The relations of the cross-coupled cascode inverter, read from the model at one frequency."""
+    nets = core_response(lane, [frequency])[0]
+    y = admittance_matrix(lane, 1e9)
+    omega = 2 * math.pi * 1e9
+    index = {net: NETS.index(net) for net in NETS}
+
+    def pole(net):
+        return y[index[net], index[net]].real / (2 * math.pi * y[index[net], index[net]].imag / omega)
+
+    gain_p, gain_n = lane.buffer.differential(2j * math.pi * frequency)
+    return {
+        "rf_ohm": lane.left.rf,
+        "g_ms": lane.left.gm_input * 1e3,
+        "gm_cascode_ms": lane.left.gm_cascode * 1e3,
+        "ct_ff": y[index["in"], index["in"]].imag / omega * 1e15,
+        "pole_v1_ghz": pole("v1") / 1e9,
+        "pole_v2_ghz": pole("v2") / 1e9,
+        # gm1 Zeq in the paper's notation, and the copy stage's gain alpha
+        "source_gain": abs(nets[index["v1"]] / nets[index["in"]]),
+        "follower_gain": abs(nets[index["inb"]] / nets[index["v1"]]),
+        "cross_ratio": lane.left.cross_ratio,
+        "buffer_gain": abs(gain_p - gain_n) / 2,
+    }
 
 
 def inverting_gain(lane, frequency=10e6):
@@ -333,14 +397,14 @@ def output_noise_density(lane, frequencies):
             if source.other is not None:
                 transfer = transfer - reach[NETS.index(source.other)]
             density[index] += abs(transfer) ** 2 * source.density(frequency)
-        white, flicker = lane.buffer_noise
-        density[index] += white + flicker / frequency
+        if lane.buffer_noise is not None:
+            density[index] += lane.buffer_noise.density(frequency)
     return density
 
 
 def input_noise_density(lane, frequencies):
-    """Input-referred noise density in A/sqrt(Hz)."""
-    return np.sqrt(output_noise_density(lane, frequencies)) / abs(transimpedance(lane, frequencies))
+    """Output noise density over the transimpedance at 10 MHz, as the noise row refers it, in A/sqrt(Hz)."""
+    return np.sqrt(output_noise_density(lane, frequencies)) / abs(transimpedance(lane, 10e6)[0])
 
 
 def input_noise_rms(lane, start=1e6, stop=1e9, points_per_decade=50):

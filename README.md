@@ -84,13 +84,26 @@ buffer are not drawn.
 
 The pictures are drawn from the GDS by `layout/png.py` (`make layout-png`).
 
+## Model
+
+`tia/model.py` is the lane's model: the two halves' small-signal equations on the nets in, v1, v2,
+von, inb, v5, v6, vop and the follower's bias lines, the follower, the bleeds, the output pair,
+the DC loop, the noise of every block, and the harmonics of the large-signal transfer. The model
+bench (`benches/model.py`, in `signoff/tia.toml`) fits it at each corner from simulations of the
+single blocks through the same netlists as every other bench, then holds its bandwidth against
+an ac run of the whole lane (the model_bandwidth row) and prints its dynamic range and the DC
+loop's phase margin. `make records LABEL="..."` writes the records that use it (THD against
+amplitude, the monitor ratio at the fitted codes, the trim range over the mismatch run, the
+noise density) into `doc/records.rst`. The model is described in `doc/datasheet.rst` and, with
+the failures met while it was fitted, in `doc/design_notes.rst`, "Model".
+
 ## Results
 
 The table below lists every row of the specification at each corner: tt (1.2 V, 27 C), ss_hot
 (1.14 V, 85 C) and ss_cold (1.14 V, -40 C) with worst-case passives, ff_hot (1.26 V, 85 C) and
 ff_cold (1.26 V, -40 C) with best-case passives. Every figure simulates tia_core and tia_hpbuf as
 Magic extracts them from the layout (capacitance only) and tia_bias, tia_dcr and tia_outbuf from
-their schematics; the status column says so. The Python model is not built. Rows that are not met stand, with their reasons, in `signoff/pending`. The locked
+their schematics; the status column says so. The model rows come from the model fitted at each corner. Rows that are not met stand, with their reasons, in `signoff/pending`. The locked
 mismatch row runs 20 fixed seeds at tt; the project's own rows repeat the trim range at tt,
 ss_cold and ff_hot and the trimmed imbalance at ss_cold and ff_hot over 20 seeds each. Where one
 run of a row fails, signoff reports the row as not measured. The last four rows are the
@@ -163,6 +176,7 @@ extraction keeps the DC point and numbers the devices afresh (figures from that 
 | the layout pictures in `doc/` | `make layout-png` |
 | the plots and the results table above, from the last `signoff run` | `make docs LABEL="..."` |
 | the ac, codes and pm benches at crossed corners, outside CI (results in `doc/crossings.rst`) | `make crossings` |
+| the model's long records, outside CI (results in `doc/records.rst`) | `make records LABEL="..."` |
 
 They run on a machine with ngspice 45, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`;
 `.ci/run` installs the rest (make, pytest, numpy, and KLayout where it is missing). The plots
