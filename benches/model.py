@@ -31,6 +31,7 @@ ipd 0 in dc 0 ac 1
 
 .control
 optran 1 1 1 0 10u 0
+set wr_vecnames
 ac dec 40 1e7 2e10
 let zdiff = db(v(outp)-v(outn))
 meas ac zt_dbohm find zdiff at=10e6
