@@ -35,15 +35,6 @@ LANE_NODES = {
     "vbota": "xtia.vbota",
     "vbped": "xtia.vbped",
     "vdd": "vdd",
-    "iref": "iref",
-    "t0": "t0",
-    "t1": "t1",
-    "t2": "t2",
-    "t3": "t3",
-    "outp": "outp",
-    "outn": "outn",
-    "monp": "monp",
-    "monn": "monn",
 }
 
 _NAME = re.compile(r"^[a-z][a-z0-9_]*$")
@@ -228,11 +219,12 @@ set wr_singlescale
     return Ports(frequency, tuple(driven), admittance, observed)
 
 
-def _frame(setup, point, block):
-    """The blocks that come before this one in tia_top, each pin held at the lane's operating point.
+def _frame(setup, block):
+    """The blocks that come before this one in tia_top, every pin on ground.
 
     The kit draws each device's mismatch in netlist order, so a block alone in its deck would draw
-    another sample than in the lane. The parked blocks take the draws that precede it there.
+    another sample than in the lane. The parked blocks take the draws that precede it there; with
+    no supply they carry no current and load nothing.
     """
     if not setup.framed:
         return ""
@@ -241,15 +233,9 @@ def _frame(setup, point, block):
     order = [fields[-1] for fields in instances]
     if block not in order:
         raise FitError(f"{block} is not placed in spice/tia_top.spice")
-    lines, nets = ["* blocks drawn before the one under test"], set()
+    lines = ["* blocks drawn before the one under test"]
     for fields in instances[: order.index(block)]:
-        parked = ["0" if net == "vss" else f"park_{net}" for net in fields[1:-1]]
-        lines.append(f"xpark_{fields[0]} {' '.join(parked)} {fields[-1]}")
-        nets |= {net for net in fields[1:-1] if net != "vss"}
-    missing = sorted(net for net in nets if net not in point)
-    if missing:
-        raise FitError(f"no operating point for {', '.join(missing)}")
-    lines += [f"vpark_{net} park_{net} 0 dc {point[net]:.9g}" for net in sorted(nets)]
+        lines.append(f"xpark_{fields[0]} {' '.join('0' for _ in fields[1:-1])} {fields[-1]}")
     return "\n".join(lines)
 
 
@@ -269,7 +255,7 @@ def hpbuf_ports(setup, point, tag):
     return port_admittances(
         setup, f"hpbuf_{tag}", "xdut v1 v2 inb vbsn vbsp vdd 0 tia_hpbuf",
         _pick(point, ("v1", "v2", "inb", "vbsn", "vbsp")), _pick(point, ("vdd",)),
-        _frame(setup, point, "tia_hpbuf"),
+        _frame(setup, "tia_hpbuf"),
     )
 
 
@@ -278,7 +264,7 @@ def bias_ports(setup, point, code):
         f"vb{bit} b{bit} 0 {{vdd*{(code >> bit) & 1}}}\nrb{bit} b{bit} t{bit} 1k" for bit in range(4)
     )
     extra = f"* reference and code as the fixture feeds them\niref vdd iref dc 20u\nrref vdd iref 10meg\n{bits}"
-    extra = _frame(setup, point, "tia_bias") + "\n" + extra
+    extra = _frame(setup, "tia_bias") + "\n" + extra
     return port_admittances(
         setup, f"bias_code{code}",
         "xdut in inb iref t0 t1 t2 t3 vbn vbp vbsn vbsp v1 v2 v5 v6 vbtail vbmon vbota vbped vdd 0 tia_bias",
@@ -290,12 +276,12 @@ def dcr_ports(setup, point, tag):
     return port_admittances(
         setup, f"dcr_{tag}", "xdut vop von in vbota vbped vdd 0 tia_dcr",
         _pick(point, ("vop", "von", "in")), _pick(point, ("vbota", "vbped", "vdd")),
-        _frame(setup, point, "tia_dcr"),
+        _frame(setup, "tia_dcr"),
     )
 
 
 def outbuf_ports(setup, point, tag):
-    extra = _frame(setup, point, "tia_outbuf") + "\n* the next stage\ncop outp 0 100f\ncon outn 0 100f"
+    extra = _frame(setup, "tia_outbuf") + "\n* the next stage\ncop outp 0 100f\ncon outn 0 100f"
     return port_admittances(
         setup, f"outbuf_{tag}", "xdut vop von outp outn monp monn vdd vbtail vbmon vdd 0 tia_outbuf",
         _pick(point, ("vop", "von")), _pick(point, ("vbtail", "vbmon", "vdd")), extra,
