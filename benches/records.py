@@ -21,18 +21,23 @@ OUT = ROOT / "build" / "records"
 BEGIN = ".. records: written by benches/records.py"
 
 
-def run_model(corner):
+def run_model(corner, reuse=False):
     folder = OUT / corner
-    command = ["signoff", "sim", "signoff/tia.toml", "model", "--corner", corner, "--out", str(folder)]
-    environment = dict(os.environ)
-    if corner in MISMATCH_CORNERS:
-        environment["MODEL_MISMATCH_SAMPLES"] = str(MISMATCH_SAMPLES)
-    completed = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=environment)
-    log = completed.stdout + completed.stderr
-    (OUT / f"{corner}.log").write_text(log)
     run = folder / "spec" / "model" / corner
+    if reuse:
+        # the runs that the last make records left, read again
+        returncode = 0 if (run / "command.log").is_file() else 1
+    else:
+        command = ["signoff", "sim", "signoff/tia.toml", "model", "--corner", corner, "--out", str(folder)]
+        environment = dict(os.environ)
+        if corner in MISMATCH_CORNERS:
+            environment["MODEL_MISMATCH_SAMPLES"] = str(MISMATCH_SAMPLES)
+        completed = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=environment)
+        (OUT / f"{corner}.log").write_text(completed.stdout + completed.stderr)
+        returncode = completed.returncode
+    log = (run / "command.log").read_text() if (run / "command.log").is_file() else ""
     fitted, harmonics = run / "model_fit.json", run / "model_harmonics.json"
-    if completed.returncode != 0 or not fitted.is_file() or not harmonics.is_file():
+    if returncode != 0 or not fitted.is_file() or not harmonics.is_file():
         return corner, None, log
     mismatch = run / "model_mismatch.json"
     if corner in MISMATCH_CORNERS and not mismatch.is_file():
@@ -54,17 +59,17 @@ SUMMARY = (
 )
 
 
-def figures_of(corner, log):
-    # the summary line that signoff sim prints: "model CORNER: name=value, ..."
+def figures_of(log):
+    # the bench's own output, "name = value" a line
+    found = {}
     for line in log.splitlines():
-        if line.startswith(f"model {corner}: "):
-            pairs = [item.split("=") for item in line.split(": ", 1)[1].split(", ")]
+        name, equals, value = line.partition(" = ")
+        if equals:
             try:
-                found = {name.strip(): float(value) for name, value in pairs}
+                found[name.strip()] = float(value)
             except ValueError:
                 return None
-            return found if all(name in found for name, _ in SUMMARY) else None
-    return None
+    return found if all(name in found for name, _ in SUMMARY) else None
 
 
 def thd_curve(harmonics, amplitudes):
@@ -121,13 +126,15 @@ def table(header, rows):
 
 
 def main():
-    if len(sys.argv) != 2:
-        sys.exit("usage: records.py LABEL   (names the commit whose model is recorded)")
-    label = sys.argv[1]
+    arguments = [argument for argument in sys.argv[1:] if argument != "--reuse"]
+    if len(arguments) != 1:
+        sys.exit("usage: records.py LABEL [--reuse]   (LABEL names the commit whose model is recorded; "
+                 "--reuse reads the runs that the last call left in build/records)")
+    label, reuse = arguments[0], "--reuse" in sys.argv
     OUT.mkdir(parents=True, exist_ok=True)
 
     with ThreadPoolExecutor(max_workers=3) as pool:
-        runs = list(pool.map(run_model, CORNERS))
+        runs = list(pool.map(lambda corner: run_model(corner, reuse), CORNERS))
     results = {corner: result for corner, result, _ in runs if result is not None}
     failed = [corner for corner, result, _ in runs if result is None]
 
@@ -142,7 +149,7 @@ def main():
     # the bench's own figures
     rows = []
     for corner, _, log in runs:
-        printed = figures_of(corner, log)
+        printed = figures_of(log)
         if printed is None:
             continue
         rows.append([corner] + [f"{printed[name]:.4g}" for name, _ in SUMMARY])

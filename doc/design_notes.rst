@@ -1108,14 +1108,17 @@ give the swept transfer's own THD within 10 % (or 0.05 points) at 100 uA and at 
 Agreement
 ~~~~~~~~~
 
-The model's bandwidth is within 2.3 to 3.3 % of the ac run of the whole lane at every corner
-(model bench, ``make records`` on the working tree before the bias lines were added; the
-signoff run is in the README). Its noise is within 2 % of the noise bench (220.7 against 225.3
-nA at tt, 295.3 against 296.2 nA at ss_cold). Its THD is high: 0.75 against 0.68 % at tt and 3.41
-against 3.17 % at ss_cold for 100 uA peak-to-peak (transient of the whole lane at code 8,
-private deck), because the ss_cold harmonics show a phase that a static transfer cannot have.
-The dynamic range is therefore about 0.3 to 0.5 dB pessimistic. The monitor ratios at codes 0, 8
-and 15 are within 0.6 % of the codes bench at tt.
+The model's bandwidth is within 2.7 to 3.1 % of the ac run of the whole lane at every corner,
+always above it, and its noise within 4 % of the noise bench (224.6 against 225.3 nA at tt,
+308.6 against 296.2 nA at ss_cold). It gives 0.26 dB more peaking than the lane at ss_cold (1.48
+against 1.22 dB). These figures are from ``make records`` on commit 1ec5d65 (``doc/records.rst``)
+against the signoff run of the README. The monitor ratio at code 8 is within 0.15 % of the ac
+bench's at every corner, codes 0 and 15 are within 0.1 % of the codes bench at tt, and over the mismatch run the model finds the same two
+ss_cold samples short of balance as the transistors (sample 7 by 6.34 against 6.95 %). The THD
+is high: 0.75 against 0.68 % at tt and 3.41 against 3.17 % at ss_cold for 100 uA peak-to-peak
+(transient of the whole lane at code 8, private deck), because the ss_cold harmonics show a
+phase that a static transfer cannot have, so the dynamic range is about 0.3 to 0.5 dB
+pessimistic.
 
 The model computes the DC loop's return ratio, broken at the sink. The pm deck inverts the
 closed-loop response at von against its value at 10 MHz, which also counts the front's own
