@@ -139,7 +139,8 @@ def main():
     failed = [corner for corner, result, _ in runs if result is None]
 
     amplitudes = np.linspace(20e-6, 600e-6, 59)
-    frequencies = np.logspace(5, 10, 101)
+    # the band of the noise row, over which the densities are simulated
+    frequencies = np.logspace(6, 9, 61)
     lines = [BEGIN, "", f"Model records of {label}, each fitted by the model bench at its corner "
              "(``signoff sim signoff/tia.toml model --corner CORNER``) with tia_core and tia_hpbuf extracted.", ""]
     if failed:

@@ -76,7 +76,7 @@ Operating conditions
 
 Every figure is simulated at five corners, which move process, supply, temperature and the
 passives together. The specification allows any mix within these ranges, and some crossed
-corners fail (see Crossed corners).
+corners fail (see Crossed corners below).
 
 .. list-table::
    :header-rows: 1
@@ -112,6 +112,16 @@ corners fail (see Crossed corners).
      - -40
      - bcs
 
+Crossed corners
+~~~~~~~~~~~~~~~
+
+``make crossings`` runs the ac, codes and pm benches at eight mixes of process, supply,
+temperature and passives that the five corners do not cover, with the core extracted. Six of
+the eight meet every limit (run of commit 38aca4d, ``doc/crossings.rst``). Two fail: ss at
+1.14 V and -40 C with best-case passives gives 60.8 dBOhm, 1.78 dB of peaking and a trim that
+does not reach balance, and ss at 1.26 V and -40 C with worst-case passives has no operating
+point for the DC loop's pm bench at 200 uA. Both stand in ``signoff/pending``.
+
 Electrical characteristics
 --------------------------
 
@@ -124,7 +134,231 @@ production trim.
 
 .. characteristics: written by doc/datasheet.py
 
-No signoff run of the present design has been read into this table yet.
+Figures from signoff run of commit 4210583 on the development machine. Typ is the value at tt, and min and max are the least and greatest
+values over every corner, photocurrent and seed that the row runs.
+In the Source column "extracted core" stands for tia_core and tia_hpbuf extracted from the
+layout, the other blocks on the schematic, and "model" for the Python model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 16 8 8 8 6 12 7 14
+
+   * - Parameter (row)
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Status
+     - Source
+   * - Differential transimpedance at 10 MHz (gain)
+     - five corners
+     - 65.12
+     - 68.07
+     - 69.88
+     - dBOhm
+     - at least 64
+     - met
+     - ac bench, extracted core
+   * - Bandwidth at -3 dB (bandwidth)
+     - five corners
+     - 1.021
+     - 1.653
+     - 2.412
+     - GHz
+     - at least 1
+     - met
+     - ac bench, extracted core
+   * - Peaking of the transimpedance above its 10 MHz value (peaking)
+     - five corners
+     - 0.011
+     - 0.011
+     - 1.217
+     - dB
+     - at most 1.5
+     - met
+     - ac bench, extracted core
+   * - Input-referred noise, rms over 1 MHz to 1 GHz, at zero photocurrent (noise)
+     - five corners
+     - 225.3
+     - 225.3
+     - 296.2
+     - nA
+     - at most 400
+     - met
+     - noise bench, extracted core
+   * - THD for a 100 uA pk-pk 50 MHz input, after trim (thd)
+     - five corners
+     - 0.35
+     - 0.6841
+     - 3.239
+     - %
+     - at most 5
+     - met
+     - trim bench, extracted core
+   * - Amplitude imbalance at 10 MHz, after trim (imbalance)
+     - five corners
+     - 0.01161
+     - 0.04645
+     - 0.1079
+     - %
+     - at most 3
+     - met
+     - trim bench, extracted core
+   * - Amplitude imbalance at 10 MHz, after trim, over a fixed-seed mismatch run (imbalance_mismatch)
+     - tt, 20 seeds
+     - 0.01701
+     - 0.01701 to 0.4979
+     - 0.4979
+     - %
+     - at most 3
+     - met
+     - trim bench, extracted core
+   * - Phase margin of the DC-restoration loop at 0, 100 and 200 uA of photocurrent (dcr_phase_margin)
+     - five corners, photocurrent 0, 100 and 200 uA
+     - 88.59
+     - 92.04 to 93.75
+     - 95.6
+     - deg
+     - at least 50
+     - met
+     - pm bench, extracted core
+   * - Supply power, from a transient, at zero photocurrent (power)
+     - tt
+     - 4.159
+     - 4.159
+     - 4.159
+     - mW
+     - at most 8
+     - met
+     - power bench, extracted core
+   * - Largest change of the monitor outputs' amplitude ratio between adjacent trim codes (trim_step)
+     - five corners
+     - 1.289
+     - 2.037
+     - 2.405
+     - %
+     - at most 3
+     - met
+     - codes bench, extracted core
+   * - Distance by which the trim range of the monitor ratio reaches past balance, at its nearer end (trim_range)
+     - five corners
+     - 5.457
+     - 13.22
+     - 15.1
+     - %
+     - at least 0
+     - met
+     - codes bench, extracted core
+   * - Least signed distance of the sampled differential output from 0 V, 2 Gb/s PRBS7, 0 to 100 uA (function_typical)
+     - tt
+     - 101.5
+     - 101.5
+     - 101.5
+     - mV
+     - at least 40
+     - met
+     - func bench, extracted core
+   * - Least signed distance of the sampled differential output from 0 V, 2 Gb/s PRBS7, 0 to 100 uA (function)
+     - five corners
+     - 58.57
+     - 101.5
+     - 101.5
+     - mV
+     - at least 40
+     - met
+     - func bench, extracted core
+   * - Time from the supply ramp until the DC difference of the core outputs stays within 10 mV, at 0 and 200 uA of photocurrent (startup)
+     - five corners, photocurrent 0 and 200 uA
+     - 17.94
+     - 26.18 to 31.67
+     - 60.6
+     - us
+     - at most 100
+     - met
+     - startup bench, extracted core
+   * - Model against transistors: error of the -3 dB bandwidth (model_bandwidth)
+     - five corners
+     - 2.714
+     - 2.876
+     - 3.086
+     - %
+     - at most 10
+     - met
+     - model bench, model
+   * - Amplitude imbalance at 10 MHz at the default trim code (imbalance_untrimmed)
+     - five corners
+     - 0.004286
+     - 0.1386
+     - 0.2264
+     - %
+     - no limit (stretch)
+     - printed
+     - trim bench, extracted core
+   * - Model: rms input at 5% THD over the input-referred noise (dynamic_range)
+     - five corners
+     - 43.79
+     - 54.29
+     - 56.78
+     - dB
+     - at least 46 (stretch)
+     - missed
+     - model bench, model
+   * - Supply rejection at 100 MHz, differential output against a single-ended one (supply_rejection)
+     - five corners
+     - 3.736
+     - 5.321
+     - 8.422
+     - dB
+     - at least 20 (stretch)
+     - missed
+     - psrr bench, extracted core
+   * - Real part of V(inb)/V(in) at 10 MHz and code 8 (inverting_gain)
+     - five corners
+     - -0.8343
+     - -0.8259
+     - -0.8067
+     - –
+     - at least -1.2, at most -0.7
+     - met
+     - ac bench, extracted core
+   * - Trim range past balance over a fixed-seed mismatch run (trim_range_mismatch)
+     - tt, ss_cold and ff_hot, 20 seeds
+     - -6.951
+     - 3.782 to 15.62
+     - 17.39
+     - %
+     - at least 0
+     - missed
+     - codes bench, extracted core
+   * - Amplitude imbalance at 10 MHz after trim, over a fixed-seed mismatch run (imbalance_mismatch_corners)
+     - ss_cold and ff_hot, 20 seeds
+     - 0.0009726
+     - not run at tt
+     - 0.5147
+     - %
+     - at most 3
+     - met
+     - trim bench, extracted core
+   * - Start-up at 200 uA with the follower servo offset by three sigma of inb's mismatch, in both polarities (startup_offset)
+     - five corners, photocurrent 200 uA, servo offset -24 and 24 mV
+     - 16.79
+     - 25.55 to 27.61
+     - 60.88
+     - us
+     - at most 100
+     - met
+     - startup bench, extracted core
+   * - Model: phase margin of the DC loop from its fitted OTA, loop capacitor and filter, least over 0, 100 and 200 uA (model_phase_margin)
+     - five corners
+     - 94.84
+     - 95.89
+     - 106.3
+     - deg
+     - at least 50
+     - met
+     - model bench, model
 
 .. end of characteristics
 
@@ -234,17 +468,20 @@ same netlists as every other bench, so tia_core and tia_hpbuf are their extracti
   point and driven one at a time. Each half of the core is described by its feedback (RF with
   CF), the input devices' transconductance into v1 and v2, the cascodes' source and output
   nodes, the cascodes' transconductance and the cross-coupled drive from the opposite half with
-  its high-pass corner. The follower is its transconductance from v1 and v2 through the high-pass,
-  and the bias, DC-loop and buffer blocks add their port loads. The eight nets in, v1, v2, von,
-  inb, v5, v6 and vop are solved at each frequency, and the output pair adds its gain and two
-  poles. The transimpedance, its poles, the inverting gain and the monitor ratio follow.
+  its high-pass corner. The follower is its transconductance from gates that follow v1 and v2
+  above the high-pass corner and the bias lines vbsn and vbsp below it. The bias, DC-loop and
+  buffer blocks add their port loads. The ten nets in, v1, v2, von, inb, v5, v6, vop, vbsn and
+  vbsp are solved at each frequency, and the output pair adds its input high-pass, its gain and
+  two poles. The transimpedance, its poles, the inverting gain and the monitor ratio follow,
+  with the relations of the technique: RF, G, CT, the poles at v1 and v2, the source gain
+  gm1·Zeq, the follower's gain alpha and the cross-coupling's drive.
 * **Trim.** The monitor ratio is computed at codes 0, 8 and 15, each from its own fit.
-* **DC loop.** The sink's current per volt of vop - von is fitted with its DC gain and two poles
-  at 0, 100 and 200 uA, and the return ratio through the model of the core gives the phase
-  margin.
-* **Noise.** Each block's port noise currents are read at 10 and 200 MHz and split into white
-  and 1/f parts. The feedback resistor, input devices and cascodes of each half, the follower,
-  the bleeds and the sink each become a noise current between two nets, and the pair adds its own
+* **DC loop.** The sink's current per volt of vop - von is fitted with its DC gain and three
+  poles (the OTA's output against the loop capacitor, the output low-pass, the OTA's mirror) at
+  0, 100 and 200 uA, and the return ratio through the model of the core gives the phase margin.
+* **Noise.** Each block's port noise currents are simulated at ten frequencies from 1 MHz to
+  1 GHz. The feedback resistor, input devices and cascodes of each half, the follower, the
+  bleeds and the sink each become a noise current between two nets, and the pair adds its own
   output noise.
 * **Harmonics.** One DC sweep of the photocurrent, with every coupling capacitor and slow bias
   node held at its operating-point voltage as it is at 50 MHz, gives the transfer from
@@ -256,7 +493,11 @@ The model's -3 dB bandwidth is held within 10 % of an ac run of the whole lane a
 noise) is printed. The long records that use it (THD against amplitude, the trim curve and the
 noise density at each corner) are written by ``make records LABEL=...`` into ``doc/records.rst``.
 
-The model's figures at each corner beside those of the transistors are in ``doc/records.rst``.
+At every corner the model's bandwidth lies 2.7 to 3.1 % above the transistors' and its noise
+within 4 % of the noise bench. Over the mismatch run it finds the same two ss_cold samples short
+of balance as the transistors. Its THD at 100 uA peak-to-peak reads 0.07 (tt) to 0.24 (ss_cold)
+points above a transient of the lane, so its dynamic range is slightly pessimistic. The model's
+figures at each corner are in ``doc/records.rst``.
 
 .. image:: model_thd_amplitude.png
 

@@ -3,7 +3,7 @@ Design notes
 
 The macro is five SPICE subcircuits, each described below with its function, its devices and
 the reason for each size, its hazards, and the failures met while it was designed, each with its
-cause and its fix. The layout of the two drawn cells and the benches follow.
+cause and its fix. The layout of the two drawn cells, the model and the benches follow.
 
 Figures come from simulations at the corner named, of the design as it stood at that step,
 with the benches of ``signoff/tia.toml`` or with private design decks that are not part of

@@ -362,7 +362,7 @@ The harmonics fit and the trim bench were read but not run. Findings and what be
 
 .. review figures: written by doc/review_figures.py
 
-Figures of the signoff run of commit 38aca4d on the development machine: operating points from the op bench (signoff/op.toml, on the
+Figures of the signoff run of commit 4210583 on the development machine: operating points from the op bench (signoff/op.toml, on the
 schematic, whose DC point the capacitance-only extraction keeps) and the last five rows from
 the ac bench (signoff/tia.toml, with tia_core and tia_hpbuf extracted).
 The number after each figure is the finding that it measures: 1 to 9 in the order of the first table, 10 to 16 as numbered in the second.

@@ -1,6 +1,7 @@
 import csv
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -63,6 +64,16 @@ def margin(limit, worst, where):
     return f"{min(distances):.3g} at {where}"
 
 
+def model_rows():
+    # rows whose figure the model bench prints
+    rows = set()
+    for path in (ROOT / "signoff" / "tia.limits.toml", ROOT / "signoff" / "tia.toml"):
+        with open(path, "rb") as handle:
+            rows |= {spec["name"] for spec in tomllib.load(handle).get("spec", [])
+                     if spec["figure"].startswith("model.")}
+    return rows
+
+
 def drawn_cells():
     # cells that signoff/tia.toml simulates from their layout's extraction
     text = (ROOT / "signoff" / "tia.toml").read_text()
@@ -90,7 +101,8 @@ def table(run, label):
         entries = values.get(name, [])
         cells = [cell(entries, corner) for corner in CORNERS]
         spare = margin(entry["limit"], entry["worst"], entry["where"])
-        state = entry["status"].replace("on the schematic", where)
+        fitted = f"by the model, fitted {where}" if name in model_rows() else where
+        state = entry["status"].replace("on the schematic", fitted)
         lines.append(
             f"| {name} | {entry['limit']} | {entry['unit']} | " + " | ".join(cells) + f" | {spare} | {state} |"
         )

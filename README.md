@@ -106,11 +106,11 @@ Magic extracts them from the layout (capacitance only) and tia_bias, tia_dcr and
 their schematics; the status column says so. The model rows come from the model fitted at each corner. Rows that are not met stand, with their reasons, in `signoff/pending`. The locked
 mismatch row runs 20 fixed seeds at tt; the project's own rows repeat the trim range at tt,
 ss_cold and ff_hot and the trimmed imbalance at ss_cold and ff_hot over 20 seeds each. Where one
-run of a row fails, signoff reports the row as not measured. The last four rows are the
+run of a row fails, signoff reports the row as not measured. The last five rows are the
 project's own.
 
 <!-- results: written by doc/results.py -->
-Figures from signoff run of commit 38aca4d on the development machine. Each cell is the value at that corner (a range where the row runs at
+Figures from signoff run of commit 4210583 on the development machine. Each cell is the value at that corner (a range where the row runs at
 several photocurrents); an empty cell was not measured or is not required there.
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_hot | ff_cold | Margin at the worst corner | Status |
@@ -129,26 +129,30 @@ several photocurrents); an empty cell was not measured or is not required there.
 | function_typical | at least 40 | mV | 101.5 |  |  |  |  | 61.5 at tt | met with tia_core and tia_hpbuf extracted |
 | function | at least 40 | mV | 101.5 | 92.08 | 58.57 | 94.04 | 76.44 | 18.6 at ss_cold | met with tia_core and tia_hpbuf extracted |
 | startup | at most 100 | us | 26.18 to 31.67 | 47.09 to 47.75 | 52 to 60.6 | 19.64 to 21.52 | 17.94 to 23.95 | 39.4 at ss_cold ipd=0.0 | met with tia_core and tia_hpbuf extracted |
-| model_bandwidth | at most 10 | % |  |  |  |  |  |  | not measured |
+| model_bandwidth | at most 10 | % | 2.876 | 2.923 | 2.761 | 3.086 | 2.714 | 6.91 at ff_hot | met by the model, fitted with tia_core and tia_hpbuf extracted |
 | imbalance_untrimmed | no limit | % | 0.1386 | 0.1437 | 0.004286 | 0.2264 | 0.1856 |  | measured with tia_core and tia_hpbuf extracted (stretch) |
-| dynamic_range | at least 46 | dB |  |  |  |  |  |  | not measured (stretch) |
+| dynamic_range | at least 46 | dB | 54.29 | 51.46 | 43.79 | 53.4 | 56.78 | -2.21 at ss_cold | missed by the model, fitted with tia_core and tia_hpbuf extracted (stretch) |
 | supply_rejection | at least 20 | dB | 5.321 | 3.736 | 4.337 | 8.422 | 4.756 | -16.3 at ss_hot | missed with tia_core and tia_hpbuf extracted (stretch) |
 | inverting_gain | at least -1.2, at most -0.7 |  | -0.8259 | -0.8067 | -0.8067 | -0.8335 | -0.8343 | 0.107 at ss_hot | met with tia_core and tia_hpbuf extracted |
 | trim_range_mismatch | at least 0 | % | 3.782 to 15.62 |  | -6.951 to 17.39 | 1.562 to 8.533 |  | -6.95 at ss_cold sample 7 | missed with tia_core and tia_hpbuf extracted |
 | imbalance_mismatch_corners | at most 3 | % |  |  | 0.0009726 to 0.4771 | 0.02936 to 0.5147 |  | 2.49 at ff_hot sample 12 | met with tia_core and tia_hpbuf extracted |
 | startup_offset | at most 100 | us | 25.55 to 27.61 | 45.76 to 60.88 | 51 to 53.88 | 18.1 to 21.95 | 16.79 to 19.98 | 39.1 at ss_hot ipd=0.0002 offset=-0.024 | met with tia_core and tia_hpbuf extracted |
+| model_phase_margin | at least 50 | deg | 95.89 | 99.62 | 106.3 | 95.53 | 94.84 | 44.8 at ff_cold | met by the model, fitted with tia_core and tia_hpbuf extracted |
 <!-- end of results -->
 
-Two rows are not met, and `signoff/pending` lists them. The trim range over mismatch misses
+One binding row is not met, and `signoff/pending` lists it. The trim range over mismatch misses
 balance in 2 of 20 seeds at ss_cold (by 6.95 and 0.92 %), while every seed is covered at tt
-(3.8 to 15.6 %) and ff_hot (1.6 to 8.5 %). The model row waits for the model. Supply rejection,
-a stretch row, is 4 to 8 dB better at the differential output, not the 20 dB asked for. On the
-extracted core, ss_cold keeps 2 % of bandwidth and 0.28 dB of peaking. The extraction holds
-capacitance only, and the wiring resistance in the feedback resistors that it leaves out (about
-60 and 50 ohm by hand) takes ss_cold to 1.010 GHz in a run with it added. The typical part
-balances at code 8 (monitor ratio 0.986), and V(inb)/V(in) is -0.81 to -0.83.
+(3.8 to 15.6 %) and ff_hot (1.6 to 8.5 %); the model, over the same seeds, finds the same two
+samples short. The model's bandwidth lies within 3.1 % of the transistors' at every corner.
+Two stretch rows are missed and listed too. The dynamic range from the model is 43.8 dB at
+ss_cold, where THD reaches 5 % at 135 uA peak-to-peak, against 46 dB (51 to 57 dB at the other
+corners). Supply rejection is 4 to 8 dB better at the differential output, not the 20 dB asked
+for. On the extracted core, ss_cold keeps 2 % of bandwidth and 0.28 dB of peaking. The
+extraction holds capacitance only, and the wiring resistance in the feedback resistors that it
+leaves out (about 60 and 50 ohm by hand) takes ss_cold to 1.010 GHz in a run with it added.
+The typical part balances at code 8 (monitor ratio 0.986), and V(inb)/V(in) is -0.81 to -0.83.
 
-On commit 38aca4d, `signoff run signoff/core.toml` passes: DRC and LVS of both cells, the bandwidth at the output
+On commit 4210583, `signoff run signoff/core.toml` passes: DRC and LVS of both cells, the bandwidth at the output
 buffer at the five corners (1.021 to 2.412 GHz, the same runs as above), and the planted layout
 fault, the NMOS cross-coupling wires swapped, which LVS catches. `signoff run signoff/op.toml`
 passes too. It reads the stack devices on the schematic, because the capacitance-only
