@@ -20,15 +20,8 @@ THD_LIMIT_PCT = 5.0
 
 
 def transistor_response(setup):
-    text = f"""tia model: transimpedance of the whole lane on transistors
-.include {setup.header}
-.include {setup.netlist}
-.include {ROOT / "spice" / "tia_top.spice"}
-.include {ROOT / "benches" / "fixture.inc"}
-.include {ROOT / "benches" / "quiet.inc"}
-.param code={DEFAULT_CODE}
-ipd 0 in dc 0 ac 1
-
+    title = "tia model: transimpedance of the whole lane on transistors"
+    text = fit.lane_deck(title, setup, DEFAULT_CODE, 0.0, ac=True) + """
 .control
 optran 1 1 1 0 10u 0
 set wr_vecnames

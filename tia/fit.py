@@ -95,6 +95,16 @@ def _includes(setup, *files):
     return "\n".join(lines)
 
 
+def lane_deck(title, setup, code, photocurrent, ac=False):
+    """The first lines of a deck of the whole lane in its bench fixture."""
+    source = f"ipd 0 in dc {photocurrent:g}" + (" ac 1" if ac else "")
+    return f"""{title}
+{_includes(setup, "spice/tia_top.spice", "benches/fixture.inc", "benches/quiet.inc")}
+.param code={code}
+{source}
+"""
+
+
 def read_figures(text, names):
     figures = {}
     for line in text.splitlines():
@@ -121,11 +131,8 @@ def lane_operating_point(setup, code, photocurrent):
     for node, vector in LANE_NODES.items():
         echoes.append(f"let node_{node} = v({vector})")
         echoes.append(f'echo "{node} = $&node_{node}"')
-    text = f"""tia model: lane operating point at code {code} and {photocurrent * 1e6:g} uA
-{_includes(setup, "spice/tia_top.spice", "benches/fixture.inc", "benches/quiet.inc")}
-.param code={code}
-ipd 0 in dc {photocurrent:g}
-
+    title = f"tia model: lane operating point at code {code} and {photocurrent * 1e6:g} uA"
+    text = lane_deck(title, setup, code, photocurrent) + f"""
 .control
 * a zero step turns off the transient fallback of the operating point, so a failed one stops the deck
 optran 1 1 1 0 10u 0

@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from tia.model import DEGREE, HarmonicsError, Sampled, fit_polynomial, lane_output, lane_thd_pct, pkpk_at_thd
+from tia.fit import lane_deck
 from tia.measure import read_wrdata
 from tia.spice import SimulationError, parse_figures, run_ngspice
 
@@ -71,15 +72,7 @@ def one_thread():
 
 
 def preamble(title, setup):
-    return f"""{title}
-.include {setup.header}
-.include {setup.netlist}
-.include {ROOT / "spice" / "tia_top.spice"}
-.include {ROOT / "benches" / "fixture.inc"}
-.include {ROOT / "benches" / "quiet.inc"}
-.param code={CODE}
-ipd 0 in dc {PHOTOCURRENT_DC:g}
-"""
+    return lane_deck(title, setup, CODE, PHOTOCURRENT_DC)
 
 
 def write_operating_point_deck(path, setup, output):
