@@ -246,6 +246,14 @@ def _frame(setup, block):
     return "\n".join(lines)
 
 
+# the blocks as the model's decks place them
+CORE = "xdut in inb von vop v1 v2 v5 v6 vbn vbp vdd 0 tia_core"
+HPBUF = "xdut v1 v2 inb vbsn vbsp vdd 0 tia_hpbuf"
+DCR = "xdut vop von in vbota vbped vdd 0 tia_dcr"
+OUTBUF = "xdut vop von outp outn monp monn vdd vbtail vbmon vdd 0 tia_outbuf"
+BIAS = "xdut in inb iref t0 t1 t2 t3 vbn vbp vbsn vbsp v1 v2 v5 v6 vbtail vbmon vbota vbped vdd 0 tia_bias"
+
+
 def _pick(point, names):
     return {name: point[name] for name in names}
 
@@ -253,35 +261,37 @@ def _pick(point, names):
 def core_ports(setup, point, tag):
     signals = ("in", "inb", "von", "vop", "v1", "v2", "v5", "v6")
     return port_admittances(
-        setup, f"core_{tag}", "xdut in inb von vop v1 v2 v5 v6 vbn vbp vdd 0 tia_core",
+        setup, f"core_{tag}", CORE,
         _pick(point, signals), _pick(point, ("vbn", "vbp", "vdd")),
     )
 
 
 def hpbuf_ports(setup, point, tag):
     return port_admittances(
-        setup, f"hpbuf_{tag}", "xdut v1 v2 inb vbsn vbsp vdd 0 tia_hpbuf",
+        setup, f"hpbuf_{tag}", HPBUF,
         _pick(point, ("v1", "v2", "inb", "vbsn", "vbsp")), _pick(point, ("vdd",)),
         _frame(setup, "tia_hpbuf"),
     )
 
 
-def bias_ports(setup, point, code):
+def _bias_inputs(code):
     bits = "\n".join(
         f"vb{bit} b{bit} 0 {{vdd*{(code >> bit) & 1}}}\nrb{bit} b{bit} t{bit} 1k" for bit in range(4)
     )
-    extra = f"* reference and code as the fixture feeds them\niref vdd iref dc 20u\nrref vdd iref 10meg\n{bits}"
-    extra = _frame(setup, "tia_bias") + "\n" + extra
+    return f"* reference and code as the fixture feeds them\niref vdd iref dc 20u\nrref vdd iref 10meg\n{bits}"
+
+
+def bias_ports(setup, point, code):
+    extra = _frame(setup, "tia_bias") + "\n" + _bias_inputs(code)
     return port_admittances(
-        setup, f"bias_code{code}",
-        "xdut in inb iref t0 t1 t2 t3 vbn vbp vbsn vbsp v1 v2 v5 v6 vbtail vbmon vbota vbped vdd 0 tia_bias",
+        setup, f"bias_code{code}", BIAS,
         _pick(point, ("in", "inb", "v1", "v2", "v5", "v6", "vbsn", "vbsp")), _pick(point, ("vdd",)), extra,
     )
 
 
 def dcr_ports(setup, point, tag):
     return port_admittances(
-        setup, f"dcr_{tag}", "xdut vop von in vbota vbped vdd 0 tia_dcr",
+        setup, f"dcr_{tag}", DCR,
         _pick(point, ("vop", "von", "in")), _pick(point, ("vbota", "vbped", "vdd")),
         _frame(setup, "tia_dcr"),
     )
@@ -290,7 +300,7 @@ def dcr_ports(setup, point, tag):
 def outbuf_ports(setup, point, tag):
     extra = _frame(setup, "tia_outbuf") + "\n* the next stage\ncop outp 0 100f\ncon outn 0 100f"
     return port_admittances(
-        setup, f"outbuf_{tag}", "xdut vop von outp outn monp monn vdd vbtail vbmon vdd 0 tia_outbuf",
+        setup, f"outbuf_{tag}", OUTBUF,
         _pick(point, ("vop", "von")), _pick(point, ("vbtail", "vbmon", "vdd")), extra,
         observe=("outp", "outn", "monp", "monn"),
     )
@@ -643,30 +653,23 @@ def core_noise(setup, point):
     probes = []
     for inp, sn, sp, out in (("in", "v1", "v2", "von"), ("inb", "v5", "v6", "vop")):
         probes += [(inp, None), (sn, None), (sp, None), (out, None), (out, sn), (out, sp)]
-    return port_noise(setup, "core", "xdut in inb von vop v1 v2 v5 v6 vbn vbp vdd 0 tia_core",
+    return port_noise(setup, "core", CORE,
                       _pick(point, signals), _pick(point, ("vbn", "vbp", "vdd")), probes)
 
 
 def hpbuf_noise(setup, point):
-    return port_noise(setup, "hpbuf", "xdut v1 v2 inb vbsn vbsp vdd 0 tia_hpbuf",
+    return port_noise(setup, "hpbuf", HPBUF,
                       _pick(point, ("inb", "v1", "v2")), _pick(point, ("vbsn", "vbsp", "vdd")), [("inb", None)])
 
 
 def bias_noise(setup, point, code):
-    bits = "\n".join(
-        f"vb{bit} b{bit} 0 {{vdd*{(code >> bit) & 1}}}\nrb{bit} b{bit} t{bit} 1k" for bit in range(4)
-    )
-    extra = f"iref vdd iref dc 20u\nrref vdd iref 10meg\n{bits}"
     nets = ("in", "inb", "v1", "v2", "v5", "v6")
-    return port_noise(
-        setup, f"bias_code{code}",
-        "xdut in inb iref t0 t1 t2 t3 vbn vbp vbsn vbsp v1 v2 v5 v6 vbtail vbmon vbota vbped vdd 0 tia_bias",
-        _pick(point, nets), _pick(point, ("vdd",)), [(net, None) for net in nets], extra,
-    )
+    return port_noise(setup, f"bias_code{code}", BIAS, _pick(point, nets), _pick(point, ("vdd",)),
+                      [(net, None) for net in nets], _bias_inputs(code))
 
 
 def dcr_noise(setup, point):
-    return port_noise(setup, "dcr", "xdut vop von in vbota vbped vdd 0 tia_dcr",
+    return port_noise(setup, "dcr", DCR,
                       _pick(point, ("in", "vop", "von")), _pick(point, ("vbota", "vbped", "vdd")),
                       [("in", None), ("vop", None), ("von", None)])
 
@@ -675,7 +678,7 @@ def outbuf_noise(setup, point):
     # the pair's own noise at its output, inputs held: a voltage density, not a current
     extra = "cop outp 0 100f\ncon outn 0 100f"
     frequency, densities = port_noise(
-        setup, "outbuf", "xdut vop von outp outn monp monn vdd vbtail vbmon vdd 0 tia_outbuf",
+        setup, "outbuf", OUTBUF,
         _pick(point, ("vop", "von")), _pick(point, ("vbtail", "vbmon", "vdd")), [("outp", "outn")], extra)
     return model.NoiseSource("outp", "outn", tuple(frequency), tuple(densities["outp_outn"] * TERMINATION ** 2))
 
