@@ -1014,8 +1014,8 @@ also prints the deepest dip below the last maximum before it, for the model and 
 
 Under mismatch the kit draws each device's variation in netlist order, so a block alone in its
 deck would get another sample than in the lane. For the mismatch record each block deck first
-places the blocks that precede it in tia_top, with every pin held at the lane's operating point.
-At tt, seed 7 and code 8 the model's monitor ratio is then 1.0205 against 1.0208 in the codes
+places the blocks that precede it in tia_top, with every pin on ground, so that they take their
+draws and carry no current. At tt, seed 7 and code 8 the model's monitor ratio is then 1.0205 against 1.0208 in the codes
 bench (1.0219 without them).
 
 Elements
@@ -1170,6 +1170,14 @@ gave 0.2 to 0.5 times the simulated port densities and 72 against 126 nV/sqrt(Hz
 although the integrated figure agreed within 2 %, since 1 to 10 MHz carries 7 % of it. The
 densities are now simulated at ten frequencies and interpolated, and the buffer's input
 high-pass, which the model lacked below 10 MHz, was added.
+
+Parked blocks without an operating point
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The blocks placed ahead of the block under test in the mismatch record first had every pin held
+at the lane's operating point. Under mismatch the output buffer's deck at code 0 then had no
+operating point (source stepping failed at tt, seed 1); which parked block stopped it was not
+traced. The parked blocks now have every pin on ground; the ratio at seed 7 is the same to five digits.
 
 The loop capacitor a tenth of its size
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^

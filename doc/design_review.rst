@@ -339,7 +339,7 @@ The harmonics fit and the trim bench were read but not run. Findings and what be
        draws in netlist order (xsnl's threshold differs between the decks at seed 3).
      - misleading
      - each block deck of the record first places the blocks that precede it in tia_top,
-       held at the operating point: at tt, seed 7, code 8 the ratio is 1.0205 against 1.0208.
+       every pin on ground: at tt, seed 7, code 8 the ratio is 1.0205 against 1.0208.
      - ``make records``
    * - The harmonics fit stored its residual and never checked it: a transfer linear to
        100 uA and flat beyond gave 1.45 % THD at 100 uA where the sweep gives none.
