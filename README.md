@@ -191,8 +191,7 @@ cells to DRC, LVS and the bandwidth row, and `signoff/op.toml` holds the stack d
 saturation margins on the schematic. `.ci/run` on a clean clone of commit 0c4bcd3, with an
 empty HOME, took 31 minutes on this machine's 8 cores and ended with exit status 0
 (`SIGNOFF PASS` for core and op, `SIGNOFF OPEN` for tia with the one row listed above, both
-planted circuit faults caught). The model bench adds about a minute a corner and its planted
-fault one more.
+planted circuit faults caught).
 
 `signoff` is a tool that this project needs: it judges every row at every corner and is installed on
 the project's machines, not in this repository. Only a last line of `SIGNOFF PASS` is signed off; a
