@@ -1080,9 +1080,10 @@ Elements
 The right half has the same elements on inb, v5, v6 and vop. ``model.technique`` reads the
 relations of the technique from the solved model: RF, G = gm1 + gm2, CT, the poles at v1 and v2,
 the source gain abs(v1/in) (gm1·Zeq), the follower's gain abs(inb/v1) (alpha) and the
-cross-coupling's drive against the cascode's own. At tt the model gives a source gain of 1.92
-and a follower gain of 0.43, so the inverting gain is -0.82, and 448 fF at the input, of which
-198 fF are the devices, CF and wiring (model bench, tt, on the commit that added the bias lines).
+cross-coupling's drive against the cascode's own. At tt the model gives a source gain of 1.95
+and a follower gain of 0.43, so the inverting gain is -0.83 (-0.826 in the ac bench), and 448 fF
+at the input, of which 198 fF are the devices, CF and wiring (model bench in the signoff run of
+commit 4210583).
 
 Noise and harmonics
 ~~~~~~~~~~~~~~~~~~~
