@@ -135,7 +135,7 @@ def main():
     os.environ["OMP_NUM_THREADS"] = "1"
     try:
         figures = measure(fit.setup_from_environment())
-    except (fit.FitError, fit_harmonics.FitError, model.ModelError, SimulationError, MeasureError) as error:
+    except (fit.FitError, model.ModelError, SimulationError, MeasureError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
 

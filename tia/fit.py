@@ -9,6 +9,7 @@ from typing import NamedTuple
 import numpy as np
 
 from tia import model
+from tia.measure import read_wrdata
 from tia.spice import run_ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -586,22 +587,6 @@ NOISE_SWEEP = "dec 3 1e6 1e9"
 TERMINATION = 1.0
 
 
-def read_spectrum(path):
-    try:
-        lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
-    except OSError as error:
-        raise FitError(f"cannot read {path}: {error}") from None
-    if len(lines) < 3 or lines[0] != ["frequency", "onoise_spectrum"]:
-        raise FitError(f"{path}: not a noise spectrum")
-    try:
-        data = np.array([[float(value) for value in line] for line in lines[1:]])
-    except ValueError:
-        raise FitError(f"{path}: a line is not numeric") from None
-    if data.ndim != 2 or data.shape[1] != 2 or not np.all(np.isfinite(data)):
-        raise FitError(f"{path}: rows of two finite numbers expected")
-    return data[:, 0], data[:, 1]
-
-
 def port_noise(setup, name, instance, terminated, held, probes, extra=""):
     """Noise densities at ports held through a noiseless 1 ohm each: frequencies and A^2/Hz per probe."""
     lines = []
@@ -640,7 +625,8 @@ set wr_vecnames
     densities = {}
     frequency = None
     for label, output in zip(labels, outputs):
-        frequencies, spectrum = read_spectrum(setup.workdir / output)
+        data = read_wrdata(setup.workdir / output, ["onoise_spectrum"])
+        frequencies, spectrum = data["x"], data["onoise_spectrum"]
         if frequency is not None and (frequencies.shape != frequency.shape or not np.allclose(frequencies, frequency)):
             raise FitError(f"{output}: its frequencies differ from the other probes'")
         frequency = frequencies

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from tia.model import DEGREE, HarmonicsError, Sampled, fit_polynomial, lane_output, lane_thd_pct, pkpk_at_thd
-from tia.fit import lane_deck
+from tia.fit import FitError, lane_deck
 from tia.measure import read_wrdata
 from tia.spice import SimulationError, parse_figures, run_ngspice
 
@@ -51,10 +51,6 @@ HELD = (
     "xtia.xbias.nrf",
 )
 VECTORS = ("v(xtia.vop)", "v(xtia.von)", "v(outp)", "v(outn)")
-
-
-class FitError(RuntimeError):
-    pass
 
 
 # ngspice on one thread, since other runs share the cores
