@@ -5,7 +5,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: test function pytest layout layout-png antenna signoff crossings records clean docs
 
-function:
+function: layout
 	signoff sim signoff/tia.toml func --corner tt
 
 # every configuration runs even when one fails, and the pending list is always printed

@@ -1,6 +1,12 @@
 tia startup: settling of the core outputs after a supply ramp
 .include spice/tia_top.spice
 .include benches/fixture.inc
+.include benches/quiet.inc
+
+* the core's guesses above serve the operating point after the ramp; under uic ngspice would
+* also start the ramp from them, so these nodes start from zero as the rest of the core does
+.ic v(in)=0 v(xtia.von)=0 v(xtia.vop)=0 v(xtia.inb)=0 v(xtia.xdcr.gate)=0
++ v(xtia.v1)=0 v(xtia.v5)=0 v(xtia.v2)=0 v(xtia.v6)=0
 .param code=8
 .param ipd=0
 .param offset=0
@@ -25,8 +31,9 @@ alter @vsup[pwl] = [ 0 0 2e-6 $&supply ]
 tran 5n 150u 0 5n uic
 
 let split = v(xtia.von) - v(xtia.vop)
+let input = v(in)
 let ramp = v(vsup)
-wrdata startup.wrdata split
+wrdata startup.wrdata split input
 
 * supply at 90 % of its final value, the start of the settling time
 let supply_level = 0.9*ramp[length(ramp)-1]
@@ -34,5 +41,20 @@ meas tran supply_time when ramp=$&supply_level rise=1
 let supply_us = 1e6*supply_time
 echo "supply_us = $&supply_us"
 print supply_time > startup_supply.txt
+
+* final value of in, at the same photocurrent and the final supply. it runs after the ramp so
+* that the ramp starts exactly as before, and the photocurrent is swept up from zero because the
+* core's guesses are taken there
+let light = @ipd[dc]
+if light > 0
+  let light_step = light/10
+  dc ipd 0 $&light $&light_step
+  let sweep = v(in)
+  let in_final = sweep[length(sweep)-1]
+else
+  op
+  let in_final = v(in)
+end
+print in_final > startup_dc.txt
 .endc
 .end

@@ -1206,6 +1206,15 @@ every simulation. The codes bench steps the code pins in Gray order with the mac
 every transient starts from an operating point at its signal mean. The noise bench also writes
 the output noise density, from which the plots take the input-referred density.
 
+The lightstep bench steps the photocurrent from 0 to 200 uA, back to 0, to 200 uA again, back
+to 0, then to 100 uA and back to 0, with 1 ns edges and 60 us at each level. For each step it
+takes the time after the edge from which ``in`` stays within 10 mV of the operating point at the
+new photocurrent, and the time from which von - vop stays within 10 mV of zero. The final value
+of ``in`` is an operating point, not the end of the waveform, so that a slow creep is not read
+as settled. A node that has not settled when the next edge comes prints no worst figure, and
+its row then has no value. The startup bench takes the same time for ``in`` from the supply's
+90 % point, against the operating point at the same photocurrent and the final supply.
+
 Failures and fixes
 ~~~~~~~~~~~~~~~~~~
 
@@ -1259,6 +1268,30 @@ at 1.6 us with its timestep too small at vdd, just after the 1 us supply ramp. W
 step limit the same deck ran (three times slower) and settled in 53.8 us, and with a 2 us ramp
 it ran at the old speed and settled in 53.8 us too, so the failure was numerical. The bench now
 ramps the supply over 2 us.
+
+Light steps at ss_cold
+^^^^^^^^^^^^^^^^^^^^^^
+
+With the simulator's second-order gear, the lightstep bench stopped at ss_cold with its
+timestep too small at vdd, 1.1 to 1.3 us after the second 0 to 200 uA edge, while ``in`` swung
+towards the rail. On a trial bias block whose bleeds follow the replica, the waveform after that
+edge repeats the one after the first edge, which had passed. Step limits of 50 and 20 ns made
+the run stop at the first edge instead, so the failure was numerical. The deck runs with
+``maxord=1`` (backward Euler). Its settling times moved by less than 0.4 % between step limits
+of 100, 50 and 20 ns at ss_cold, and by less than 1.5 % against the second order at tt and
+ff_hot. A run at ss_cold takes about twice as long as one at tt.
+
+Final value of the input after start-up
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Without the core's guesses, an operating point in the startup deck failed at ss_cold and zero
+photocurrent on the trial bias block, so the deck now includes ``benches/quiet.inc``. ngspice
+uses a node's ``.nodeset`` as its initial value in a transient with ``uic``, so ``.ic`` holds
+those nodes at zero for the ramp, and the operating point runs after the transient. An analysis
+before it changed the ramp's first point by about 1e-10 V, and at ss_cold the start-up transient
+is sensitive enough that this decided between settling and stopping on 'timestep too small'.
+With the operating point after it, the ramp is the same, point for point, as that of the deck
+without it.
 
 Ports that differ from the plan
 -------------------------------

@@ -11,6 +11,7 @@ from tia.measure import (
     read_wrdata,
     settled_thd_pct,
     settling_time,
+    settling_window,
     thd_pct,
     tone,
 )
@@ -306,3 +307,88 @@ def test_settling_time_rejects():
         settling_time(time[:1], signal[:1], 0.01, 0.0)
     with pytest.raises(MeasureError):
         settling_time(time, signal, 0.0, STEP_TIME)
+
+
+# settling inside a window
+
+EDGES = (10e-6, 70e-6)
+WINDOW_TAU = 5e-6
+WINDOW_SETTLED = WINDOW_TAU * math.log(10)
+
+
+def two_steps(first=0.3, second=-0.2, sign=1.0):
+    # from first - 0.1*sign to first at the first edge, then towards second with twice the time constant
+    time = jittered_time(130e-6, 50e-9, seed=6)
+    time = np.append(time[time < 130e-6 - 1e-9], 130e-6)
+    after_first = np.clip(time - EDGES[0], 0, None)
+    after_second = np.clip(time - EDGES[1], 0, None)
+    signal = np.where(time < EDGES[0], first - 0.1 * sign, first - 0.1 * sign * np.exp(-after_first / WINDOW_TAU))
+    towards_second = second + (signal - second) * np.exp(-after_second / (2 * WINDOW_TAU))
+    return time, np.where(time < EDGES[1], signal, towards_second)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_settling_window_each_step(sign):
+    time, signal = two_steps(sign=sign)
+    assert settling_window(time, signal, 0.3, 0.01, *EDGES) == pytest.approx(WINDOW_SETTLED, rel=2e-3)
+
+    # the second step starts 0.5 V away from its final value
+    second = settling_window(time, signal, -0.2, 0.01, EDGES[1], 130e-6)
+    assert second == pytest.approx(2 * WINDOW_TAU * math.log(50), rel=2e-3)
+
+    # measured from a later start, the same crossing is nearer
+    assert settling_window(time, signal, 0.3, 0.01, 15e-6, EDGES[1]) == pytest.approx(WINDOW_SETTLED - 5e-6, rel=5e-3)
+
+
+def test_settling_window_last_exit():
+    # a ring that leaves the band again after first entering it
+    time = np.linspace(0, 40e-6, 8001)
+    ring = 0.05 * np.exp(-time / 4e-6) * np.cos(2 * np.pi * time / 2e-6)
+    settled = settling_window(time, 0.6 + ring, 0.6, 0.01, 0.0, 40e-6)
+    assert 4e-6 * math.log(5) - 1e-6 < settled <= 4e-6 * math.log(5)
+    assert np.all(np.abs(ring[time > settled + 1e-9]) <= 0.01)
+    assert np.abs(ring[np.searchsorted(time, settled) - 1]) > 0.009
+
+
+def test_settling_window_wrong_final():
+    time, signal = two_steps()
+    with pytest.raises(MeasureError, match="outside"):
+        settling_window(time, signal, -0.3, 0.01, *EDGES)
+    with pytest.raises(MeasureError, match="outside"):
+        settling_window(time, signal, 0.3 + 0.011, 0.01, *EDGES)
+
+
+def test_settling_window_not_settled():
+    time, signal = two_steps()
+
+    # 10 us after the first edge the signal is still 13.5 mV off
+    with pytest.raises(MeasureError, match=r"-0.01353 from 0.3"):
+        settling_window(time, signal, 0.3, 0.01, EDGES[0], 20e-6)
+
+
+def test_settling_window_rejects():
+    time, signal = two_steps()
+    with pytest.raises(MeasureError, match="not inside the record"):
+        settling_window(time, signal, 0.3, 0.01, EDGES[1], 140e-6)
+    with pytest.raises(MeasureError, match="not inside the record"):
+        settling_window(time + 1e-6, signal, 0.3, 0.01, 0.0, EDGES[0])
+    with pytest.raises(MeasureError, match="not after its start"):
+        settling_window(time, signal, 0.3, 0.01, EDGES[1], EDGES[0])
+    with pytest.raises(MeasureError, match="not finite"):
+        settling_window(time, np.where(time > 30e-6, np.nan, signal), 0.3, 0.01, *EDGES)
+    with pytest.raises(MeasureError, match="samples"):
+        settling_window(time, signal[:-1], 0.3, 0.01, *EDGES)
+    with pytest.raises(MeasureError, match="numeric"):
+        settling_window(time, ["0.3"] * (time.size - 1) + ["oops"], 0.3, 0.01, *EDGES)
+    with pytest.raises(MeasureError, match="final"):
+        settling_window(time, signal, math.nan, 0.01, *EDGES)
+    with pytest.raises(MeasureError, match="tol"):
+        settling_window(time, signal, 0.3, -0.01, *EDGES)
+
+
+def test_settling_window_end_rounding():
+    time, signal = two_steps()
+    stop = time[-1] * (1 + 1e-15)
+    assert settling_window(time, signal, -0.2, 0.01, EDGES[1], stop) == pytest.approx(
+        2 * WINDOW_TAU * math.log(50), rel=2e-3
+    )

@@ -283,3 +283,28 @@ def settling_time(t, y, tol, t_start):
     level = math.copysign(tol, values[last])
     fraction = (level - values[last]) / (values[last + 1] - values[last])
     return float(times[last] + fraction * (times[last + 1] - times[last]) - t_start)
+
+
+def settling_window(t, y, final, tol, start, stop):
+    t, y = _series(t, y)
+    final = _finite(final, "final")
+    tol = _positive(tol, "tol")
+    start = _finite(start, "start")
+    stop = _finite(stop, "stop")
+    if not stop > start:
+        raise MeasureError(f"window ends at {stop:.6g}, not after its start at {start:.6g}")
+
+    # the window's end may lie a rounding error past the record's last sample
+    slack = 1e-9 * (stop - start)
+    if start < t[0] - slack or stop > t[-1] + slack:
+        raise MeasureError(f"window {start:.6g} to {stop:.6g} is not inside the record, {t[0]:.6g} to {t[-1]:.6g}")
+    start, stop = max(start, t[0]), min(stop, t[-1])
+
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, y)], y[inside], [np.interp(stop, t, y)])) - final
+    if abs(values[-1]) > tol:
+        raise MeasureError(
+            f"signal is {values[-1]:+.4g} from {final:.6g} at the window's end {stop:.6g}, outside +/-{tol:.4g}"
+        )
+    return settling_time(times, values, tol, start)
