@@ -23,7 +23,7 @@ foreach level 0 100u 200u
   set in_$level = "$&level_in"
 end
 
-* 1 ns edges, each level held 60 us; lightstep_post.py holds the same schedule
+* photocurrent steps, 1 ns edges and 60 us at each level, as lightstep_post.py expects
 alter ipd dc = 0
 alter @ipd[pwl] = [ 0 0 1u 0 1.001u 200u 61u 200u 61.001u 0 121u 0 121.001u 200u 181u 200u 181.001u 0 241u 0 241.001u 100u 301u 100u 301.001u 0 ]
 tran 100n 361u

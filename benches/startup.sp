@@ -3,8 +3,8 @@ tia startup: settling of the core outputs after a supply ramp
 .include benches/fixture.inc
 .include benches/quiet.inc
 
-* the core's guesses above serve the operating point after the ramp; under uic ngspice would
-* also start the ramp from them, so these nodes start from zero as the rest of the core does
+* the core's guesses serve the operating point after the ramp. under uic ngspice would also
+* start the ramp from them, so .ic holds those nodes at zero as before
 .ic v(in)=0 v(xtia.von)=0 v(xtia.vop)=0 v(xtia.inb)=0 v(xtia.xdcr.gate)=0
 + v(xtia.v1)=0 v(xtia.v5)=0 v(xtia.v2)=0 v(xtia.v6)=0
 .param code=8
