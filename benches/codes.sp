@@ -44,5 +44,29 @@ if reach_high < reach_low
 end
 echo "step_pct = $&step"
 echo "cover_pct = $&cover"
+
+* code 8 at both ends of the supply range, each a fresh operating point with the deck parsed
+* again at that supply, which keeps the mismatch sample; the move is given in local trim steps
+let local_step = 100*(abs(ratio[9]/ratio[8] - 1) + abs(ratio[8]/ratio[7] - 1))/2
+let ratio_low = 0
+let ratio_high = 0
+alterparam code = 8
+alterparam vdd = 1.14
+reset
+op
+ac lin 1 10e6 10e6
+let {$results}.ratio_low = abs(v(monp)/v(monn))
+alterparam vdd = 1.26
+reset
+op
+ac lin 1 10e6 10e6
+let {$results}.ratio_high = abs(v(monp)/v(monn))
+setplot $results
+echo "ratio_code8_low = $&ratio_low"
+echo "ratio_code8_high = $&ratio_high"
+let supply_move = 100*abs(ratio_high/ratio_low - 1)
+let supply_move_steps = supply_move/local_step
+echo "supply_move_pct = $&supply_move"
+echo "supply_move_steps = $&supply_move_steps"
 .endc
 .end

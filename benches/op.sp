@@ -74,5 +74,109 @@ echo "follower_bias_p_headroom_v = $&bias_p_headroom"
 echo "v1_dc_v = $&v1_dc"
 echo "v2_margin_v = $&v2_margin"
 
+* least vds - vdsat of the bias and loop devices at code 8 with 0 and 200 uA, then at codes
+* 15 and 0, which turn on every trim step of the left and of the right half
+* groups: 1 references, 2 bleeds, 3 trim steps, 4 cascodes, 5 servos, 6 dc loop, 7 replica
+setplot new
+set results = $curplot
+let least = vector(7)
+let least = least*0 + 1
+
+foreach state 0 1 2 3
+  let supply = @vsup[dc]
+  if $state = 1
+    alter @ipd[dc] = 2e-4
+  else
+    alter @ipd[dc] = 0
+  end
+  if $state = 2
+    alter @vb0[dc] = $&supply
+    alter @vb1[dc] = $&supply
+    alter @vb2[dc] = $&supply
+  end
+  if $state = 3
+    alter @vb0[dc] = 0
+    alter @vb1[dc] = 0
+    alter @vb2[dc] = 0
+    alter @vb3[dc] = 0
+  end
+  op
+
+  foreach group 1 2 3 4 5 6 7
+    if $group = 1
+      set pmos = ( xbias.xmpb xbias.xmtp xbias.xmfn xbias.xmxp xbias.xmfr xbias.xdpl xbias.xdpr xbias.xspl xbias.xspr xbias.xm10d xbias.xmpr xbias.xmt1 xbias.xmm1 xbias.xmo1 xbias.xmpe xbias.xmfq )
+      set nmos = ( xbias.xmtn xbias.xmnb xbias.xmxn xbias.xmfp xbias.xmfb xbias.xsnl xbias.xsnls xbias.xsnr xbias.xsnrs xbias.xdnl xbias.xdnr xbias.xmir xbias.xmp0 xbias.xmtd xbias.xmmd xbias.xmod xbias.xmpd xbias.xmfv )
+    end
+    if $group = 2
+      set pmos = ( xbias.xmi0 xbias.xm5n )
+      set nmos = ( xbias.xmo0 xbias.xm5p )
+    end
+    if $group = 3
+      if $state < 2
+        set pmos = ( xbias.xmia3 xbias.xmra0 xbias.xmra1 xbias.xmra2 )
+        set nmos = ( xbias.xmob3 xbias.xmrb0 xbias.xmrb1 xbias.xmrb2 )
+      end
+      if $state = 2
+        set pmos = ( xbias.xmia0 xbias.xmia1 xbias.xmia2 xbias.xmia3 )
+        set nmos = ( xbias.xmob0 xbias.xmob1 xbias.xmob2 xbias.xmob3 )
+      end
+      if $state = 3
+        set pmos = ( xbias.xmra0 xbias.xmra1 xbias.xmra2 xbias.xmra3 )
+        set nmos = ( xbias.xmrb0 xbias.xmrb1 xbias.xmrb2 xbias.xmrb3 )
+      end
+    end
+    if $group = 4
+      set pmos = ( xbias.xca1 xbias.xca5 xbias.xm4r xbias.xcpl xbias.xcpr )
+      set nmos = ( xbias.xco1 xbias.xco5 xbias.xcnl xbias.xcnr xbias.xm3r )
+    end
+    if $group = 5
+      set pmos = ( xbias.xsv3 xbias.xsv4 xbias.xm10r )
+      set nmos = ( xbias.xsv1 xbias.xsv2 xbias.xsv5 xbias.xm9r )
+    end
+    if $group = 6
+      set pmos = ( xdcr.xm3 xdcr.xm4 xdcr.xmp )
+      set nmos = ( xdcr.xm1 xdcr.xm2 xdcr.xm5 xdcr.xms )
+    end
+    if $group = 7
+      set pmos = ( xbias.xmr6 xbias.xmr8 )
+      set nmos = ( xbias.xmr5 xbias.xmr7 )
+    end
+
+    * the steps listed are those whose switches the state closes
+    foreach device $pmos
+      let margin = abs(@n.xtia.{$device}.nsg13_lv_pmos[vds]) - abs(@n.xtia.{$device}.nsg13_lv_pmos[vdss])
+      let previous = {$results}.least[$group - 1]
+      if margin < previous
+        let {$results}.least[$group - 1] = margin
+        echo "least so far in group $group: $device at state $state"
+      end
+    end
+    foreach device $nmos
+      let margin = @n.xtia.{$device}.nsg13_lv_nmos[vds] - @n.xtia.{$device}.nsg13_lv_nmos[vdss]
+      let previous = {$results}.least[$group - 1]
+      if margin < previous
+        let {$results}.least[$group - 1] = margin
+        echo "least so far in group $group: $device at state $state"
+      end
+    end
+  end
+end
+
+setplot $results
+let reference = least[0]
+let bleed = least[1]
+let steps = least[2]
+let cascode = least[3]
+let servo = least[4]
+let loop = least[5]
+let replica = least[6]
+echo "bias_reference_margin_v = $&reference"
+echo "bias_bleed_margin_v = $&bleed"
+echo "bias_step_margin_v = $&steps"
+echo "bias_cascode_margin_v = $&cascode"
+echo "bias_servo_margin_v = $&servo"
+echo "loop_margin_v = $&loop"
+echo "replica_margin_v = $&replica"
+
 .endc
 .end

@@ -634,6 +634,80 @@ share with no mirror and add gm at v1. At 0.9 V of drain voltage their drain-ind
 lowering made the share 0.77 and 0.84 instead of 0.625, and an offset of ``in`` moves the two
 cascode currents in opposite directions, so M4 was cut off at ss_cold. The idea was dropped.
 
+Bleeds from the replica's trip point
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The bleeds sense ``in`` and ``inb`` through 1 Mohm and 1 pF, so below about 160 kHz they follow
+the input and cancel most of the input devices' transconductance inside the DC loop's band. The
+loop's forward path (photocurrent to von with the sink gate held) then lies 12.3 to 12.9 dB
+below its 10 MHz value at ss_cold and 2.6 dB at tt (pm bench, row forward_flatness), and ``in``
+creeps after a light step (light-step bench). On exploration netlists the sense gates were
+moved to vt, one sense serving both halves, and the bleed cascodes were gated from the rails.
+The forward path was then flat within 0.05 to 0.26 dB at every corner and photocurrent, the
+loop kept 80 to 95 degrees at crossovers of 25 to 105 kHz, light steps at ss_cold settled in
+14 to 20 us, and every bleed and step mirror kept 170 mV or more. These netlists have not
+landed, for the reasons in the next three notes. Gating the rail cascodes without moving the
+sense latches at ss_cold (``in`` held at 0.93 V), so the two changes belong together.
+
+Exploration of the follower bias and the replica
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+vbsn sits 0.13 to 0.21 V below vdd and vbsp 0.05 to 0.12 V above ground at every corner, since
+M9 and M10 need 0.44 to 0.51 V of gate drive, and the kit's vdsat never falls below about
+0.1 V (0.15 V at 85 C). No current source at these nodes can be saturated. On the exploration
+netlists each gate was driven by a servo amplifier through a source follower with an rppd pull
+(a pmos follower pulled up onto vbsn, an nmos follower pulled down onto vbsp), the second servo
+holding a pmos replica of M10, fed from the Iu mirror, on vt. Both servos kept 76 to 85 degrees.
+Three facts about the landed bias came out of it:
+
+- The follower-bias sink xmfb is in triode and carries 0.22 to 0.27 Iu, not the 0.45 Iu its
+  size implies, so the follower runs at about half its designed current and the core's tuning
+  rests on that.
+- The servo leaves its replica's output fx 11 to 14 mV below vt, because its output device is
+  in triode; the real follower then happens to sit 2 to 5 mV below vt.
+- The replica of the right half has fingers of 2 and 2.5 um against 1.5 and 3.75 um in M5 and
+  M6, and its cascodes carry its whole current at a lower density than M7 and M8, so its drains
+  sit 17 to 43 mV off v5 and v6. A replica of one finger of each input device, with cascodes at
+  the right half's density, followed the core within 1 mV at every corner.
+
+With the two bleeds of a half taken from one sense (the bleed out of v2 mirrored from the same
+diode), they no longer part by up to 67 uA at ff_hot, which had pushed both outputs 40 to 50 mV
+below the inputs.
+
+The trim over supply with bleeds from the replica
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The codes bench prints the move of the code-8 ratio from 1.14 to 1.26 V in local trim steps
+(row trim_supply, half a step, at tt, ss_cold and ff_hot). The landed design moves 0.11, 0.78
+and 0.16 steps there. Bleeds from vt no longer follow a shift of ``in`` against vt, and the DC
+loop's residual moves with the supply (next note), so ``in`` moves about 0.5 mV against vt and
+the bled share turns it into a change of the left cascode's current only. To first order the
+move is gm1 times that shift over the step current, which is about 1.7 steps at ss_cold and 0.4
+at ff_hot before drain-induced effects of the L = 0.13 um sense. Three recorded attempts, each
+with the bleeds re-centred (fixed parts, steps and sense):
+
+1. Shared sense at vt, rail-gated bleed cascodes: ff_hot 1.03 steps. Ideal cascode gates that
+   do not follow vdd left it at 1.04, so the mirrors' Early effect is not the cause.
+2. The replica of one finger of each device: tt 0.16, ss_hot 0.02, ff_hot 0.81, ff_cold 0.36,
+   ss_cold 2.1 steps.
+3. The sense all at L = 0.18 um, exactly a quarter of M1: ff_hot 0.35, but tt 1.3 and ss_cold
+   2.8 steps, and the bled share at ss_cold rose to 87 % (steps of 8 %).
+
+A larger share of the L = 0.13 um sense narrows the spread of the code-8 ratio over the corners
+(1.48 at ss_cold without it, 1.12 with a third of it) but adds its drain-induced change with the
+supply. The row stays in the pending list with the landed figure.
+
+Operating points of the exploration netlists at ss_cold
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+With the bleeds re-centred for 1.1 dB of peaking at ss_cold (lower fixed bleeds), the codes bench
+lost its operating point at some codes at ss_cold, though the transient fallback found the normal
+state. Guesses written in terms of the supply ({0.49*vdd} for the trip point, {vdd-0.55} for the
+pmos mirror gates) made the ac bench converge at every corner, and fresh operating points per
+code (alterparam and reset) did not cure the codes bench. A bench that cannot run fails, so the
+repair waits until the solver finds the one state from plain guesses at every code and corner.
+Skipping the first Newton iteration (noopiter) helped one set of sizes and broke another.
+
 tia_dcr
 -------
 
@@ -644,8 +718,10 @@ current until the DC difference of vop and von is zero, and a PMOS pedestal of 1
 ``in`` keeps the sink conducting, so the loop corrects in both directions at zero photocurrent.
 The pedestal's gate is filtered from vbped. A small PMOS guard from the sink's gate to ground,
 gated by ``in``, is off in use and pulls the sink's gate down once ``in`` is pulled far below the
-trip point. The pm bench takes the loop's phase margin on the real tia_top by closed-loop
-inversion, at 0, 100 and 200 uA of photocurrent.
+trip point. The pm bench takes the loop's phase margin on the real tia_top at 0, 100 and
+200 uA of photocurrent as L = Zfwd/Zcl - 1 at von, where Zcl is the closed loop's
+transimpedance and Zfwd the same with the sink gate held by a 1 F bench capacitor. Because the
+photocurrent and the sink both act at ``in``, this is the loop's return ratio.
 
 Devices
 ~~~~~~~
@@ -750,6 +826,20 @@ about 0.4 uA, a load on the 3 uA amplifier's output: the core outputs stayed 21.
 start-up (2u: 11.2 mV, 0.5u: 6.6 mV, limit 10 mV). The guard is back at 0.5u. The state with M1
 off is reached only through a failed operating point, which now stops the deck, and at one
 crossed corner (Crossed corners).
+
+Gain of the five-transistor amplifier
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The kit's nmos at L = 8 um has an Early voltage of only 5 to 6 V in weak inversion at 85 C
+(7 to 7.5 V at 16 um), so the amplifier's gain is 37 to 54 with the landed sizes and 45 to 65
+with 16 um devices. Its output must sit where the sink draws the pedestal plus the photocurrent
+(0.51 V at ff_hot with no light, 0.89 V at ss_cold with 200 uA), while its balance point is the
+mirror's diode voltage below vdd. The loop therefore leaves a systematic residual: von - vop is
+6.6 mV at ff_hot with no light and -5.3 mV at ss_cold with 200 uA on the landed design, and it
+moves with the supply by about 1/50 of the supply's change. The startup and light-step rows
+hold the split within 10 mV, which this residual uses up to two thirds of. The tail also needs a
+lower density than the 20 uA vbota diode gives (2u/1u), since its own vdsat takes it into triode
+at four corners.
 
 tia_outbuf
 ----------

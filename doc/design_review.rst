@@ -68,9 +68,10 @@ netlists and one of the built netlists.
    * - A Tian probe at the OTA output would run on a copy of tia_dcr, so a slip in the real
        loop capacitor would not move the figure.
      - risk: the row passes on a netlist that is not the product
-     - The pm bench takes the loop gain of the real tia_top by closed-loop inversion,
-       L = Z(10 MHz)/Z(f) - 1, from photocurrent to von, and prints nothing where there is no
-       crossover.
+     - The pm bench takes the loop gain of the real tia_top, now as L = Zfwd/Zcl - 1 from
+       photocurrent to von, Zfwd with the sink gate held by a bench capacitor (first as
+       Z(10 MHz)/Z(f) - 1, which assumed a flat forward path; see finding 19), and prints
+       nothing where there is no crossover.
      - row dcr_phase_margin; the planted fault on the loop capacitor is not built yet
    * - Transients that start away from their signal mean wait for the DC loop: about
        1.3 million extra points per corner for a PRBS run.
@@ -359,6 +360,90 @@ The harmonics fit and the trim bench were read but not run. Findings and what be
      - records.rst is rewritten by the committed script; the column is gone, since a step
        needs all 16 codes.
      - ``make records``
+
+Review of the bias and DC-loop repair plan
+------------------------------------------
+
+The review of the drawn macro found two faults in tia_bias and tia_dcr that no row could see
+(findings 19 and 20 below). The repair plan read as follows. The bleed sense devices take their
+gates from the replica's trip point vt instead of ``in`` and ``inb``, so the bleeds no longer
+follow the input inside the DC loop's band, and one sense serves both halves. The bleed
+cascodes are gated from the rails, so the bleed mirrors keep their margin. The follower's gate
+biases, which sit 0.05 to 0.21 V from the rails, are driven by servo amplifiers through source
+followers with rppd pulls. The reference and Iu mirrors and the DC loop's amplifier tail move
+to lower current density. The pm bench takes the loop gain from the real forward path, a
+light-step bench holds the input's settling, and the op configuration reads every mirror, tail
+and cascode of the two blocks.
+
+A fresh reviewer with no part in the design read the plan against the specification and
+findings 19 and 20, with the landed netlists and an exploration netlist of the first two items,
+and ran the ac, pm, codes and light-step benches and operating points at tt, ss_cold, ff_hot
+and two crossed corners. The trim, noise, psrr and model benches, the servos and mismatch runs
+were not run. Findings and what became of them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 34 24
+
+   * - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - The bleed cascode gated from vss keeps only about abs(Vtp) - v1: 31 mV at ff_hot and
+       code 15, 41 mV at ff, 85 C and 1.14 V. Widening it, as the plan said, gives -11 mV;
+       narrowing it to 6u lifts it to 83 mV but puts the mirror at -43 mV.
+     - blocks the plan's own margin row
+     - Open. With the fixed bleeds lowered during re-centring the exploration netlist kept
+       51 mV at 24u; the reviewer's fix, the cascode gate 60 to 80 mV above ground from a
+       reference current in rppd, is the one to build.
+     - ``op.bias_cascode_margin_v`` at codes 0, 8 and 15 (signoff/op.toml)
+   * - At ss_cold the code-8 ratio of the exploration netlist moved 5.2 % between 1.14 and
+       1.26 V, 1.2 to 1.4 steps, because the replica's current does not follow M1's over the
+       supply; the landed design moves 1.3 % (0.78 steps).
+     - blocks the supply row
+     - Open. A replica built as one finger of each device of the right half, with cascodes
+       at the right half's density, followed the core within 1 mV, yet the move stayed at 0.8
+       to 2.1 steps (design notes, tia_bias, "The trim over supply with bleeds from the
+       replica").
+     - ``codes.supply_move_steps``, row trim_supply (pending)
+   * - At ss, -40 C and 1.26 V the codes bench's operating point fails on netlists next to the
+       plan; the transient fallback finds the normal state, so the solver, not the circuit, is
+       at fault.
+     - blocks a row that cannot run
+     - The supply ends of the codes bench are fresh operating points at each supply
+       (alterparam and reset); the code steps of the exploration netlists still failed at
+       ss_cold, which is why the repair has not landed.
+     - codes at every corner, with no failed operating point in the log
+   * - Item 2 without item 1 (sensing at ``in`` with rail-gated cascodes) latches at ss_cold:
+       ``in`` holds at 0.930 V with 80 mV between von and vop after a light step.
+     - risks a real part
+     - The two items land together or not at all.
+     - lightstep bench at ss_cold
+   * - The light-step bench with 1 ns edges stops on "timestep too small" on the landed
+       netlist, and ``in`` measured against its own final value passes a latched state.
+     - misleading
+     - The bench integrates with first order, and measures ``in`` against the operating point
+       at the step's photocurrent, found before the transient.
+     - lightstep bench; ``tests/test_lightstep_post.py``
+   * - The plan expected the loop's crossover to rise about fourfold at ss_cold; it rises 1.15
+       to 1.4 times (17.8 to 34.6 kHz landed, 24.9 to 39.8 kHz on the exploration netlist).
+     - cosmetic
+     - Corrected; the exploration netlists kept 80 to 95 degrees of margin at every corner.
+     - pm bench, row dcr_phase_margin
+   * - Finding 19: the bleeds follow ``in`` below about 160 kHz, so the forward path at ss_cold
+       is 12.3 to 12.9 dB below its 10 MHz value, the loop is weaker than the old pm bench
+       said, and ``in`` creeps after light steps.
+     - risks a real part
+     - Measured, not repaired yet. The pm bench now takes L = Zfwd/Zcl - 1 with the sink gate
+       held by a bench capacitor; the landed loop keeps 95 to 123 degrees by this definition.
+     - rows forward_flatness, light_step_input, light_step_outputs, startup_input and
+       dcr_phase_margin (the first, second and fourth pending)
+   * - Finding 20: bleed mirrors, trim steps, the servo's output device, the follower-bias
+       sink and the DC loop's tail run in triode.
+     - risks a real part
+     - Measured, not repaired yet.
+     - signoff/op.toml rows bias_reference_margin to replica_margin; codes.supply_move_steps
+       (all but bias_cascode_margin pending)
 
 .. review figures: written by doc/review_figures.py
 

@@ -152,6 +152,17 @@ extraction holds capacitance only, and the wiring resistance in the feedback res
 leaves out (about 60 and 50 ohm by hand) takes ss_cold to 1.010 GHz in a run with it added.
 The typical part balances at code 8 (monitor ratio 0.986), and V(inb)/V(in) is -0.81 to -0.83.
 
+Rows added since that run are not in the table. They hold the bias generator and the DC loop
+(review findings 19 and 20) and are measured on the same circuits. Those the circuits miss stand
+in `signoff/pending` with their figures:
+- the DC loop's forward path is flat within 1 dB from 100 Hz to 10 MHz (12.9 dB at ss_cold);
+- `in` and the split of the core outputs settle after light steps, and `in` after start-up;
+- the trimmed ratio holds over the supply (0.78 steps at ss_cold);
+- every mirror, tail and cascode of tia_bias and tia_dcr keeps 50 mV in `signoff/op.toml`.
+
+The repair itself has not landed. `doc/design_notes.rst` (tia_bias and tia_dcr) records the
+exploration netlists that met the loop's rows, and why they are not yet robust.
+
 On commit 4210583, `signoff run signoff/core.toml` passes: DRC and LVS of both cells, the bandwidth at the output
 buffer at the five corners (1.021 to 2.412 GHz, the same runs as above), and the planted layout
 fault, the NMOS cross-coupling wires swapped, which LVS catches. `signoff run signoff/op.toml`
