@@ -26,7 +26,30 @@ con outn 0 100f
 
 xtia in outp outn monp monn iref t0 t1 t2 t3 vdd 0 tia_top
 
-* operating point guess for the bias loops (replica, follower servo); guesses on the core
-* and DC-loop nodes made the solver fail once photocurrent flowed, and the follower's guesses
-* sit near the rails, where ss_cold puts them, since mid-rail ones stopped the extracted core
-.nodeset v(xtia.xbias.vt)=0.6 v(xtia.vbsn)=1.0 v(xtia.vbsp)=0.1 v(xtia.xbias.fx)=0.6 v(xtia.vbn)=0.9 v(xtia.vbp)=0.3
+* operating point guess for the bias loops (replica, servos, references) and the core, in terms
+* of the supply: fitted to the operating points at the five corners, as the servos' outputs
+* (sa, pa and their mirrors) stopped the solver at ss_cold when left to the rails
+.nodeset v(xtia.xbias.vt)={0.49*vdd}
+.nodeset v(xtia.xbias.fx)={0.49*vdd}
+.nodeset v(xtia.xbias.fp)={0.49*vdd}
+.nodeset v(xtia.vbsn)={0.5*vdd+0.44}
+.nodeset v(xtia.vbsp)={0.75*vdd-0.8}
+.nodeset v(xtia.xbias.sa)={vdd-0.61}
+.nodeset v(xtia.xbias.sm)={1.7*vdd-1.425}
+.nodeset v(xtia.xbias.pm)={1.7*vdd-1.425}
+.nodeset v(xtia.xbias.st)={0.49*vdd-0.3}
+.nodeset v(xtia.xbias.pt)={0.49*vdd-0.3}
+.nodeset v(xtia.xbias.pa)={vdd-0.55}
+.nodeset v(xtia.xbias.pl)={vdd-0.52}
+.nodeset v(xtia.xbias.plf)={vdd-0.52}
+.nodeset v(xtia.xbias.nl)={0.4}
+.nodeset v(xtia.xbias.nlf)={0.4}
+.nodeset v(xtia.xbias.pb)={vdd-0.45}
+.nodeset v(xtia.xbias.r6)={vdd-0.27}
+.nodeset v(xtia.xbias.xp)={vdd-0.33}
+.nodeset v(xtia.vbn)={0.72*vdd}
+.nodeset v(xtia.vbp)={0.3*vdd}
+.nodeset v(in)={0.49*vdd}
+.nodeset v(xtia.inb)={0.49*vdd}
+.nodeset v(xtia.von)={0.49*vdd}
+.nodeset v(xtia.vop)={0.49*vdd}

@@ -76,10 +76,11 @@ echo "v2_margin_v = $&v2_margin"
 
 * least vds - vdsat of the bias and loop devices at code 8 with 0 and 200 uA, then at codes
 * 15 and 0, which turn on every trim step of the left and of the right half
-* groups: 1 references, 2 bleeds, 3 trim steps, 4 cascodes, 5 servos, 6 dc loop, 7 replica
+* groups: 1 references, 2 bleeds, 3 trim steps, 4 cascodes, 5 servos, 6 dc loop, 7 replica's
+* cascodes, 8 copies of the core's input devices at the trip point (replica and bleed sense)
 setplot new
 set results = $curplot
-let least = vector(7)
+let least = vector(8)
 let least = least*0 + 1
 
 foreach state 0 1 2 3
@@ -102,10 +103,10 @@ foreach state 0 1 2 3
   end
   op
 
-  foreach group 1 2 3 4 5 6 7
+  foreach group 1 2 3 4 5 6 7 8
     if $group = 1
-      set pmos = ( xbias.xmpb xbias.xmtp xbias.xmfn xbias.xmxp xbias.xmfr xbias.xdpl xbias.xdpr xbias.xspl xbias.xspr xbias.xm10d xbias.xmpr xbias.xmt1 xbias.xmm1 xbias.xmo1 xbias.xmpe xbias.xmfq )
-      set nmos = ( xbias.xmtn xbias.xmnb xbias.xmxn xbias.xmfp xbias.xmfb xbias.xsnl xbias.xsnls xbias.xsnr xbias.xsnrs xbias.xdnl xbias.xdnr xbias.xmir xbias.xmp0 xbias.xmtd xbias.xmmd xbias.xmod xbias.xmpd xbias.xmfv )
+      set pmos = ( xbias.xmpb xbias.xmtp xbias.xmfn xbias.xmxp xbias.xmfs xbias.xdpl xbias.xpnl xbias.xmcg xbias.xmpr xbias.xmt1 xbias.xmm1 xbias.xmo1 xbias.xmpe xbias.xmfq )
+      set nmos = ( xbias.xmtn xbias.xmnb xbias.xmxn xbias.xmfp xbias.xdnl xbias.xmir xbias.xmp0 xbias.xmtd xbias.xmmd xbias.xmod xbias.xmpd xbias.xmfv )
     end
     if $group = 2
       set pmos = ( xbias.xmi0 xbias.xm5n )
@@ -126,20 +127,24 @@ foreach state 0 1 2 3
       end
     end
     if $group = 4
-      set pmos = ( xbias.xca1 xbias.xca5 xbias.xm4r xbias.xcpl xbias.xcpr )
-      set nmos = ( xbias.xco1 xbias.xco5 xbias.xcnl xbias.xcnr xbias.xm3r )
+      set pmos = ( xbias.xca1 xbias.xca5 xbias.xm4r )
+      set nmos = ( xbias.xco1 xbias.xco5 xbias.xcnl xbias.xm3r )
     end
     if $group = 5
-      set pmos = ( xbias.xsv3 xbias.xsv4 xbias.xm10r )
-      set nmos = ( xbias.xsv1 xbias.xsv2 xbias.xsv5 xbias.xm9r )
+      set pmos = ( xbias.xsv3 xbias.xsv4 xbias.xsaf xbias.xpv3 xbias.xpv4 xbias.xm10s xbias.xm10r )
+      set nmos = ( xbias.xsv1 xbias.xsv2 xbias.xsv5 xbias.xpv1 xbias.xpv2 xbias.xpv5 xbias.xpvf xbias.xm9r )
     end
     if $group = 6
       set pmos = ( xdcr.xm3 xdcr.xm4 xdcr.xmp )
       set nmos = ( xdcr.xm1 xdcr.xm2 xdcr.xm5 xdcr.xms )
     end
     if $group = 7
-      set pmos = ( xbias.xmr6 xbias.xmr8 )
-      set nmos = ( xbias.xmr5 xbias.xmr7 )
+      set pmos = ( xbias.xmr8 )
+      set nmos = ( xbias.xmr7 )
+    end
+    if $group = 8
+      set pmos = ( xbias.xmr6 )
+      set nmos = ( xbias.xmr5 xbias.xsnl xbias.xsnls )
     end
 
     * the steps listed are those whose switches the state closes
@@ -170,6 +175,7 @@ let cascode = least[3]
 let servo = least[4]
 let loop = least[5]
 let replica = least[6]
+let replica_input = least[7]
 echo "bias_reference_margin_v = $&reference"
 echo "bias_bleed_margin_v = $&bleed"
 echo "bias_step_margin_v = $&steps"
@@ -177,6 +183,7 @@ echo "bias_cascode_margin_v = $&cascode"
 echo "bias_servo_margin_v = $&servo"
 echo "loop_margin_v = $&loop"
 echo "replica_margin_v = $&replica"
+echo "replica_input_margin_v = $&replica_input"
 
 .endc
 .end

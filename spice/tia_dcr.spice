@@ -8,13 +8,14 @@ xcfp fp vss cap_cmim w=25u l=25u
 xcfn fn vss cap_cmim w=25u l=25u
 
 * error amplifier
-* long narrow inputs for gain, while the tail keeps 0.15 V at ss_cold
-xm1 mirror fp tail vss sg13_lv_nmos w=4u l=16u ng=2
-xm2 gate fn tail vss sg13_lv_nmos w=4u l=16u ng=2
-xm3 mirror mirror vdd vdd sg13_lv_pmos w=8u l=4u ng=2
-xm4 gate mirror vdd vdd sg13_lv_pmos w=8u l=4u ng=2
-* about 3 uA from the 20 uA reference
-xm5 tail vbota vss vss sg13_lv_nmos w=0.4u l=1u ng=1
+* long inputs for gain, at low density so that the tail keeps its headroom at ss_cold
+xm1 mirror fp tail vss sg13_lv_nmos w=8u l=16u ng=2
+xm2 gate fn tail vss sg13_lv_nmos w=8u l=16u ng=2
+* long mirror for gain, wide for a low vsg
+xm3 mirror mirror vdd vdd sg13_lv_pmos w=32u l=16u ng=8
+xm4 gate mirror vdd vdd sg13_lv_pmos w=32u l=16u ng=8
+* 3.5 uA from the 20 uA reference at the diode's density
+xm5 tail vbota vss vss sg13_lv_nmos w=2.8u l=1u ng=2
 
 * loop capacitor
 xcl1 gate vss cap_cmim w=100u l=100u

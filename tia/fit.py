@@ -252,7 +252,7 @@ CORE = "xdut in inb von vop v1 v2 v5 v6 vbn vbp vdd 0 tia_core"
 HPBUF = "xdut v1 v2 inb vbsn vbsp vdd 0 tia_hpbuf"
 DCR = "xdut vop von in vbota vbped vdd 0 tia_dcr"
 OUTBUF = "xdut vop von outp outn monp monn vdd vbtail vbmon vdd 0 tia_outbuf"
-BIAS = "xdut in inb iref t0 t1 t2 t3 vbn vbp vbsn vbsp v1 v2 v5 v6 vbtail vbmon vbota vbped vdd 0 tia_bias"
+BIAS = "xdut iref t0 t1 t2 t3 vbn vbp vbsn vbsp v1 v2 v5 v6 vbtail vbmon vbota vbped vdd 0 tia_bias"
 
 
 def _pick(point, names):
