@@ -14,19 +14,21 @@ set results = $curplot
 let ratio = vector(16)
 
 * ratio at every code
-* the code pins are stepped with the macro powered, one pin at a time (Gray order), so each
-* operating point starts from a neighbour; a jump of several pins at ss_cold stopped the solver
+* codes in Gray order, each operating point guessed from the solved neighbour: under mismatch at
+* ss_cold the guesses in terms of the supply alone sent the solver to a collapsed v2
+set guess_names = ( vt fx fp vbsn vbsp sa sm pm st pt pa pl plf nl nlf pb r6 xp vbn vbp in inb von vop gate v1 v5 v2 v6 )
+set guess_nodes = ( xtia.xbias.vt xtia.xbias.fx xtia.xbias.fp xtia.vbsn xtia.vbsp xtia.xbias.sa xtia.xbias.sm xtia.xbias.pm xtia.xbias.st xtia.xbias.pt xtia.xbias.pa xtia.xbias.pl xtia.xbias.plf xtia.xbias.nl xtia.xbias.nlf xtia.xbias.pb xtia.xbias.r6 xtia.xbias.xp xtia.vbn xtia.vbp in xtia.inb xtia.von xtia.vop xtia.xdcr.gate xtia.v1 xtia.v5 xtia.v2 xtia.v6 )
 foreach code 0 1 3 2 6 7 5 4 12 13 15 14 10 11 9 8
-  let supply = @vsup[dc]
-  let bit0 = supply*($code - 2*floor($code/2))
-  let bit1 = supply*(floor($code/2) - 2*floor($code/4))
-  let bit2 = supply*(floor($code/4) - 2*floor($code/8))
-  let bit3 = supply*floor($code/8)
-  alter @vb0[dc] = $&bit0
-  alter @vb1[dc] = $&bit1
-  alter @vb2[dc] = $&bit2
-  alter @vb3[dc] = $&bit3
+  alterparam code = $code
+  reset
   op
+  let index = 0
+  foreach name $guess_names
+    let index = index + 1
+    set node = $guess_nodes[$&index]
+    let guess = v($node)
+    alterparam guess_$name = $&guess
+  end
   ac lin 1 10e6 10e6
   let ratio_code = abs(v(monp)/v(monn))
   echo "ratio_code$code = $&ratio_code"
@@ -44,29 +46,5 @@ if reach_high < reach_low
 end
 echo "step_pct = $&step"
 echo "cover_pct = $&cover"
-
-* code 8 at both ends of the supply range, each a fresh operating point with the deck parsed
-* again at that supply, which keeps the mismatch sample; the move is given in local trim steps
-let local_step = 100*(abs(ratio[9]/ratio[8] - 1) + abs(ratio[8]/ratio[7] - 1))/2
-let ratio_low = 0
-let ratio_high = 0
-alterparam code = 8
-alterparam vdd = 1.14
-reset
-op
-ac lin 1 10e6 10e6
-let {$results}.ratio_low = abs(v(monp)/v(monn))
-alterparam vdd = 1.26
-reset
-op
-ac lin 1 10e6 10e6
-let {$results}.ratio_high = abs(v(monp)/v(monn))
-setplot $results
-echo "ratio_code8_low = $&ratio_low"
-echo "ratio_code8_high = $&ratio_high"
-let supply_move = 100*abs(ratio_high/ratio_low - 1)
-let supply_move_steps = supply_move/local_step
-echo "supply_move_pct = $&supply_move"
-echo "supply_move_steps = $&supply_move_steps"
 .endc
 .end

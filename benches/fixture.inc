@@ -26,30 +26,47 @@ con outn 0 100f
 
 xtia in outp outn monp monn iref t0 t1 t2 t3 vdd 0 tia_top
 
-* operating point guess for the bias loops (replica, servos, references) and the core, in terms
-* of the supply: fitted to the operating points at the five corners, as the servos' outputs
-* (sa, pa and their mirrors) stopped the solver at ss_cold when left to the rails
-.nodeset v(xtia.xbias.vt)={0.49*vdd}
-.nodeset v(xtia.xbias.fx)={0.49*vdd}
-.nodeset v(xtia.xbias.fp)={0.49*vdd}
-.nodeset v(xtia.vbsn)={0.5*vdd+0.44}
-.nodeset v(xtia.vbsp)={0.75*vdd-0.8}
-.nodeset v(xtia.xbias.sa)={vdd-0.61}
-.nodeset v(xtia.xbias.sm)={1.7*vdd-1.425}
-.nodeset v(xtia.xbias.pm)={1.7*vdd-1.425}
-.nodeset v(xtia.xbias.st)={0.49*vdd-0.3}
-.nodeset v(xtia.xbias.pt)={0.49*vdd-0.3}
-.nodeset v(xtia.xbias.pa)={vdd-0.55}
-.nodeset v(xtia.xbias.pl)={vdd-0.52}
-.nodeset v(xtia.xbias.plf)={vdd-0.52}
-.nodeset v(xtia.xbias.nl)={0.4}
-.nodeset v(xtia.xbias.nlf)={0.4}
-.nodeset v(xtia.xbias.pb)={vdd-0.45}
-.nodeset v(xtia.xbias.r6)={vdd-0.27}
-.nodeset v(xtia.xbias.xp)={vdd-0.33}
-.nodeset v(xtia.vbn)={0.72*vdd}
-.nodeset v(xtia.vbp)={0.3*vdd}
-.nodeset v(in)={0.49*vdd}
-.nodeset v(xtia.inb)={0.49*vdd}
-.nodeset v(xtia.von)={0.49*vdd}
-.nodeset v(xtia.vop)={0.49*vdd}
+* operating point guess for the bias loops (replica, servos, references), in terms
+* of the supply and within 50 mV of the operating points at the five corners: the servos'
+* outputs (sa, pa and their mirrors) stopped the solver at ss_cold when left to the rails. a deck
+* that steps the code or the supply sets the guesses from a solved point (benches/codes.sp)
+.param guess_vt={0.49*vdd}
+.param guess_fx={0.49*vdd}
+.param guess_fp={0.49*vdd}
+.param guess_vbsn={vdd-0.18}
+.param guess_vbsp=0.09
+.param guess_sa={vdd-0.61}
+.param guess_sm={vdd-0.59}
+.param guess_pm={vdd-0.59}
+.param guess_st={0.49*vdd-0.27}
+.param guess_pt={0.49*vdd-0.27}
+.param guess_pa={vdd-0.55}
+.param guess_pl={vdd-0.52}
+.param guess_plf={vdd-0.52}
+.param guess_nl={0.4}
+.param guess_nlf={0.4}
+.param guess_pb={vdd-0.45}
+.param guess_r6={vdd-0.27}
+.param guess_xp={vdd-0.33}
+.param guess_vbn={0.72*vdd}
+.param guess_vbp={0.3*vdd}
+.nodeset v(xtia.xbias.vt)={guess_vt}
+.nodeset v(xtia.xbias.fx)={guess_fx}
+.nodeset v(xtia.xbias.fp)={guess_fp}
+.nodeset v(xtia.vbsn)={guess_vbsn}
+.nodeset v(xtia.vbsp)={guess_vbsp}
+.nodeset v(xtia.xbias.sa)={guess_sa}
+.nodeset v(xtia.xbias.sm)={guess_sm}
+.nodeset v(xtia.xbias.pm)={guess_pm}
+.nodeset v(xtia.xbias.st)={guess_st}
+.nodeset v(xtia.xbias.pt)={guess_pt}
+.nodeset v(xtia.xbias.pa)={guess_pa}
+.nodeset v(xtia.xbias.pl)={guess_pl}
+.nodeset v(xtia.xbias.plf)={guess_plf}
+.nodeset v(xtia.xbias.nl)={guess_nl}
+.nodeset v(xtia.xbias.nlf)={guess_nlf}
+.nodeset v(xtia.xbias.pb)={guess_pb}
+.nodeset v(xtia.xbias.r6)={guess_r6}
+.nodeset v(xtia.xbias.xp)={guess_xp}
+.nodeset v(xtia.vbn)={guess_vbn}
+.nodeset v(xtia.vbp)={guess_vbp}
