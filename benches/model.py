@@ -101,13 +101,17 @@ def measure(setup):
     for code, coded in sorted(lanes.items()):
         figures[f"monitor_ratio_code{code}"] = model.monitor_ratio(coded)
 
-    # DC loop over the photocurrent
+    # DC loop over the photocurrent, against the core fitted at zero
+    figures["forward_flat_db"] = model.forward_flatness_db(lane)
     margins = []
     for photocurrent in LOOP_PHOTOCURRENTS:
         lit = fit.lane_operating_point(setup, DEFAULT_CODE, photocurrent)
         loop = fit.fit_loop(fit.dcr_ports(setup, lit, f"ipd{photocurrent * 1e6:g}u"))
         crossover, margin = model.phase_margin(lane, loop)
         tag = f"{photocurrent * 1e6:g}ua"
+        figures[f"loop_gain_ms_{tag}"] = loop.gain * 1e3
+        for name in ("amplifier", "filter", "mirror"):
+            figures[f"loop_{name}_khz_{tag}"] = getattr(loop, f"pole_{name}") / 1e3
         figures[f"crossover_khz_{tag}"] = crossover / 1e3
         figures[f"pm_deg_{tag}"] = margin
         margins.append(margin)

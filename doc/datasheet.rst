@@ -478,7 +478,8 @@ same netlists as every other bench, so tia_core and tia_hpbuf are their extracti
 * **Trim.** The monitor ratio is computed at codes 0, 8 and 15, each from its own fit.
 * **DC loop.** The sink's current per volt of vop - von is fitted with its DC gain and three
   poles (the OTA's output against the loop capacitor, the output low-pass, the OTA's mirror) at
-  0, 100 and 200 uA, and the return ratio through the model of the core gives the phase margin.
+  0, 100 and 200 uA. Stamped into the model of the core, it closes the loop, and the loop gain
+  Zfwd/Zcl - 1 at von, defined as in the pm bench, gives the phase margin.
 * **Noise.** Each block's port noise currents are simulated at ten frequencies from 1 MHz to
   1 GHz. The feedback resistor, input devices and cascodes of each half, the follower, the
   bleeds and the sink each become a noise current between two nets, and the pair adds its own

@@ -720,8 +720,9 @@ The pedestal's gate is filtered from vbped. A small PMOS guard from the sink's g
 gated by ``in``, is off in use and pulls the sink's gate down once ``in`` is pulled far below the
 trip point. The pm bench takes the loop's phase margin on the real tia_top at 0, 100 and
 200 uA of photocurrent as L = Zfwd/Zcl - 1 at von, where Zcl is the closed loop's
-transimpedance and Zfwd the same with the sink gate held by a 1 F bench capacitor. Because the
-photocurrent and the sink both act at ``in``, this is the loop's return ratio.
+transimpedance and Zfwd the same with the sink gate held by a 1 F bench capacitor. The capacitor
+opens the loop at AC and keeps its DC point. Because the photocurrent and the sink both act at
+``in``, this is the loop's return ratio.
 
 Devices
 ~~~~~~~
@@ -1155,9 +1156,6 @@ Elements
      - tia_hpbuf
      - gm9 and gm10 from their gates, which follow v1 and v2 above the CC-RBB corner and vbsn
        and vbsp below it, and the follower's output conductance at inb
-   * - bleeds
-     - tia_bias, v1 per in
-     - the bleed currents' response to in through their 1 Mohm, 1 pF filter
    * - buffer
      - tia_outbuf, outp - outn per vop and von
      - the pair's gain with its input high-pass and two real poles fitted from 10 MHz to 5 GHz,
@@ -1165,7 +1163,8 @@ Elements
    * - loop
      - tia_dcr, in per vop - von
      - the sink's current per volt: DC gain with the OTA's output pole against the loop
-       capacitor, the output low-pass and the OTA's mirror, fitted up to 3.2 MHz
+       capacitor, the output low-pass and the OTA's mirror, fitted up to 3.2 MHz at each
+       photocurrent and stamped into the nodal matrix only to close the loop
 
 The right half has the same elements on inb, v5, v6 and vop. ``model.technique`` reads the
 relations of the technique from the solved model: RF, G = gm1 + gm2, CT, the poles at v1 and v2,
@@ -1211,14 +1210,30 @@ is high: 0.75 against 0.68 % at tt and 3.41 against 3.17 % at ss_cold for 100 uA
 phase that a static transfer cannot have, so the dynamic range is about 0.3 to 0.5 dB
 pessimistic.
 
-The model computes the DC loop's return ratio, broken at the sink. The pm deck inverts the
-closed-loop response at von against its value at 10 MHz, which also counts the front's own
-variation below 1 MHz as loop gain. Computed that way from the model, the crossover at tt and
-zero photocurrent is 41.7 kHz with 92.5 deg, against 41.9 kHz and 93.8 deg from the deck, while
-the return ratio crosses at 34 kHz with 97.7 deg.
+The model and the pm bench define the DC loop's gain in the same way, as L = Zfwd/Zcl - 1 at
+von. In the model Zcl is solved with the fitted loop stamped into the nodal matrix, as a current
+out of ``in`` per volt of vop - von, and Zfwd without it. The pm bench takes Zfwd from a second
+ac run in which a bench capacitor of 1 F holds the sink's gate, so the loop is open at AC and its
+DC point stays. The phase margin is read where abs(L) last falls through one between 100 Hz and
+10 MHz. The sink draws its current from the node that the photocurrent enters, so on the
+model's network L is exactly the return ratio at the sink. The model also prints the forward
+path's flatness from 100 Hz to 10 MHz, as the pm bench does.
 
 Failures and fixes
 ~~~~~~~~~~~~~~~~~~
+
+A loop gain that counted the forward path
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The pm deck first inverted the closed-loop response at von against its value at 10 MHz, which
+counts any variation of the forward path below 1 MHz as loop gain. While the bleeds were sensed
+at ``in`` and ``inb`` through their 1 Mohm, 1 pF filters, they followed the input below about
+160 kHz and cancelled most of the input devices' transconductance there (design review, finding
+19). The model then held a bleed element on each half, read from tia_bias as v1 per ``in``
+below the filter corner, and matched the deck's figure only when computed the same way, not as
+the return ratio at the sink. The sense devices now take their gates from the replica's trip
+point vt, so tia_bias has no port at ``in`` or ``inb``, the bleed element was removed, and the
+deck and the model both take the forward path with the loop held open.
 
 Peaking the transistors do not have
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^

@@ -32,8 +32,6 @@ def toy_lane(left=None, follower=None, loads=None, noise=()):
         left=left or toy_half(),
         right=toy_half(),
         follower=follower or toy_follower(),
-        bleed_left=model.Bleed(0.0, 0.0, 1.0),
-        bleed_right=model.Bleed(0.0, 0.0, 1.0),
         buffer=model.Buffer(1.0, -1.0, 1.0, FAR, FAR, 1.0, 1.0),
         loads=everywhere,
         noise=tuple(noise),
@@ -119,19 +117,51 @@ def test_input_noise_rms_of_a_flat_lane():
 
 
 def flat_loop_lane():
-    # vop - von is 1 ohm per ampere, flat
-    return toy_lane(loads={("in", "in"): model.Admittance(1.0), ("vop", "in"): model.Admittance(-1e-3)})
+    # in has 1 S to ground, vop copies it and von inverts it, so vop - von = 2 vin
+    return toy_lane(loads={("in", "in"): model.Admittance(1.0), ("vop", "in"): model.Admittance(-1e-3),
+                           ("von", "in"): model.Admittance(1e-3)})
+
+
+def test_loop_gain_of_a_flat_lane():
+    # Zfwd = -1 / y and Zcl = -1 / (y + 2 T) at von, so L = 2 T / y with y = 1 S and the photodiode
+    loop = model.Loop(1000.0, 100.0, 1e6, 3e6)
+    frequencies = np.array([10.0, 1e3, 1e5, 1e7])
+    s = 2j * math.pi * frequencies
+    expected = 2 * loop.transfer(s) / (1 + s * model.PHOTODIODE_C)
+    assert np.allclose(model.loop_gain(flat_loop_lane(), loop, frequencies), expected, rtol=1e-9, atol=0)
+
+
+def test_loop_gain_is_the_return_ratio_at_the_sink():
+    # the sink and the photodiode share in, so Zfwd / Zcl - 1 is the sink's current per ampere drawn
+    left = toy_half(c_in=100e-15, feedback=model.Admittance(1 / 2000, 5e-15), input_n=model.Admittance(5e-3, 1e-15),
+                    source_n=model.Admittance(6e-3, 80e-15), cascode_n=model.Admittance(4e-3),
+                    output=model.Admittance(0.2e-3, 30e-15))
+    lane = toy_lane(left=left, loads={("vop", "von"): model.Admittance(3e-3, 20e-15)})
+    loop = model.Loop(0.05, 500.0, 2e5, 5e6)
+    frequencies = np.logspace(2, 7, 11)
+    nets = model.core_response(lane, frequencies)
+    ratio = loop.transfer(2j * math.pi * frequencies) * (nets[:, model.NETS.index("vop")]
+                                                         - nets[:, model.NETS.index("von")])
+    assert np.allclose(model.loop_gain(lane, loop, frequencies), ratio, rtol=1e-9, atol=0)
+
+
+def test_closed_loop_draws_the_photocurrent_at_dc():
+    # far below the first pole the sink takes all but 1 / (1 + L) of the photocurrent
+    loop = model.Loop(1000.0, 100.0, 1e6, FAR)
+    forward = model.core_response(flat_loop_lane(), [1.0])[0]
+    closed = model.core_response(flat_loop_lane(), [1.0], loop)[0]
+    assert abs(closed[model.NETS.index("in")] / forward[model.NETS.index("in")]) == pytest.approx(1 / 2001, rel=1e-3)
 
 
 def test_phase_margin_of_a_two_pole_loop():
     lane = flat_loop_lane()
-    gain, amplifier, filter_pole = 1000.0, 100.0, 1e6
+    gain, amplifier, filter_pole = 500.0, 100.0, 1e6
     loop = model.Loop(gain, amplifier, filter_pole, FAR)
     crossover, margin = model.phase_margin(lane, loop)
 
-    # |T| = 1 where gain = sqrt(1 + (f/fa)^2) sqrt(1 + (f/ff)^2)
+    # |L| = 1 where 2 gain = sqrt(1 + (f/fa)^2) sqrt(1 + (f/ff)^2)
     def excess(f):
-        return gain / math.sqrt((1 + (f / amplifier) ** 2) * (1 + (f / filter_pole) ** 2)) - 1
+        return 2 * gain / math.sqrt((1 + (f / amplifier) ** 2) * (1 + (f / filter_pole) ** 2)) - 1
 
     low, high = amplifier, filter_pole * 10
     for _ in range(200):
@@ -143,14 +173,39 @@ def test_phase_margin_of_a_two_pole_loop():
 
 
 def test_phase_margin_of_a_positive_loop_is_not_a_pass():
-    loop = model.Loop(-1000.0, 100.0, 1e6, FAR)
+    loop = model.Loop(-500.0, 100.0, 1e6, FAR)
     _, margin = model.phase_margin(flat_loop_lane(), loop)
     assert margin < 0
 
 
 def test_phase_margin_without_crossover_fails():
-    with pytest.raises(model.ModelError):
-        model.phase_margin(flat_loop_lane(), model.Loop(0.5, 100.0, 1e6, FAR))
+    with pytest.raises(model.ModelError, match="does not fall through one"):
+        model.phase_margin(flat_loop_lane(), model.Loop(0.25, 100.0, 1e6, FAR))
+    # still above one at the top of the sweep
+    with pytest.raises(model.ModelError, match="does not fall through one"):
+        model.phase_margin(flat_loop_lane(), model.Loop(1e6, 1e6, FAR, FAR))
+
+
+def test_loop_gain_needs_a_response_at_von():
+    # von follows nothing, so neither transimpedance carries the loop
+    lane = toy_lane(loads={("in", "in"): model.Admittance(1.0), ("vop", "in"): model.Admittance(-1e-3)})
+    with pytest.raises(model.ModelError, match="vanishes"):
+        model.loop_gain(lane, model.Loop(1000.0, 100.0, 1e6, FAR), [1e3])
+
+
+def test_loop_gain_refuses_a_garbled_loop():
+    with pytest.raises(model.ModelError, match="not finite"):
+        model.phase_margin(flat_loop_lane(), model.Loop(math.nan, 100.0, 1e6, FAR))
+
+
+@pytest.mark.parametrize("frequencies", [[], [0.0, 1e3], [-1e3], [math.nan]])
+def test_loop_gain_refuses_bad_frequencies(frequencies):
+    with pytest.raises(model.ModelError, match="positive and finite"):
+        model.loop_gain(flat_loop_lane(), model.Loop(1000.0, 100.0, 1e6, FAR), frequencies)
+
+
+def test_forward_path_of_a_flat_lane_is_flat():
+    assert model.forward_flatness_db(flat_loop_lane()) == pytest.approx(0.0, abs=1e-6)
 
 
 # fitting from port data
@@ -203,6 +258,42 @@ def test_loop_fit_rejects_a_right_half_plane_pole():
                              ("vop", "in"): lambda s: 0 * s})
     with pytest.raises(fit.FitError):
         fit.fit_loop(ports)
+
+
+def synthetic_block(nets, observed=None):
+    # every entry a conductance with its capacitance behind a slow high-pass
+    def entry(s):
+        return (1e-3 + s * 10e-15) * model.high_pass(s, 1e-6)
+
+    return synthetic_ports({(into, driven): entry for into in nets for driven in nets}, observed=observed)
+
+
+def synthetic_buffer():
+    s = 2j * math.pi * np.logspace(3, 10, 71)
+    pair = model.high_pass(s, 1e-5) / ((1 + s / (2 * math.pi * 3e9)) * (1 + s / (2 * math.pi * 8e9)))
+    # columns in the order of the driven ports, von then vop
+    observed = {"outp": np.stack([-0.5 * pair, 0.5 * pair], axis=1), "outn": np.stack([0.5 * pair, -0.5 * pair], axis=1),
+                "monp": np.stack([0 * pair, pair], axis=1), "monn": np.stack([pair, 0 * pair], axis=1)}
+    return synthetic_block(("vop", "von"), observed)
+
+
+def test_bleeds_do_not_follow_the_input():
+    # tia_bias has no port at in or inb, so v1 per in is the input device's alone at every frequency
+    lane = fit.assemble(
+        synthetic_block(("in", "inb", "von", "vop", "v1", "v2", "v5", "v6")),
+        synthetic_block(("v1", "v2", "inb", "vbsn", "vbsp")),
+        synthetic_block(("v1", "v2", "v5", "v6", "vbsn", "vbsp")),
+        synthetic_block(("vop", "von", "in")),
+        synthetic_buffer(),
+    )
+    for into, driven in (("v1", "in"), ("v2", "in"), ("v5", "inb"), ("v6", "inb")):
+        assert (into, driven) not in lane.loads
+    for frequency in (1e3, 1e5, 1e8):
+        s = 2j * math.pi * frequency
+        y = model.admittance_matrix(lane, frequency)
+        assert y[model.NETS.index("v1"), model.NETS.index("in")] == pytest.approx(lane.left.input_n(s), rel=1e-12)
+        assert y[model.NETS.index("v6"), model.NETS.index("inb")] == pytest.approx(lane.right.input_p(s), rel=1e-12)
+    assert np.all(np.isfinite(model.transimpedance(lane, [1e7, 1e9])))
 
 
 # simulation output

@@ -286,7 +286,7 @@ def bias_ports(setup, point, code):
     extra = _frame(setup, "tia_bias") + "\n" + _bias_inputs(code)
     return port_admittances(
         setup, f"bias_code{code}", BIAS,
-        _pick(point, ("in", "inb", "v1", "v2", "v5", "v6", "vbsn", "vbsp")), _pick(point, ("vdd",)), extra,
+        _pick(point, ("v1", "v2", "v5", "v6", "vbsn", "vbsp")), _pick(point, ("vdd",)), extra,
     )
 
 
@@ -434,24 +434,6 @@ def fit_follower(ports):
     )
 
 
-def _low_pass(ports, into, driven):
-    # sense transconductance at the lowest frequency and its filter's time constant
-    low = ports.y(into, driven)[0]
-    corner = ports.y(into, driven)[ports.at(F_CORNER * 10)]
-    omega = 2 * math.pi * F_CORNER * 10
-    ratio = low / corner
-    tau = ratio.imag / omega
-    if not tau > 0:
-        raise FitError(f"{into} per {driven} shows no low-pass")
-    return float(low.real), float(tau)
-
-
-def fit_bleed(ports, inp, sn, sp):
-    sense_n, tau = _low_pass(ports, sn, inp)
-    sense_p, _ = _low_pass(ports, sp, inp)
-    return model.Bleed(sense_n=sense_n, sense_p=sense_p, tau=tau)
-
-
 def fit_loads(ports, skip=(), nets=None, low=False):
     """Entries of a loading block as g + s c, as _entry reads them, or both at F_CORNER when low."""
     nets = nets or ports.names
@@ -534,14 +516,13 @@ def assemble(core, hpbuf, bias, dcr, outbuf):
     left, right, couplings = fit_core(core)
     follower = fit_follower(hpbuf)
     loads = {}
-    # the bleeds' sense and the DC loop are modelled on their own
-    sensed = {(net, source) for source, nets in (("in", ("v1", "v2")), ("inb", ("v5", "v6"))) for net in nets}
+    # the DC loop is closed only where the phase margin asks for it
     looped = {("in", "vop"), ("in", "von")}
     followed = {(into, driven) for into in hpbuf.names for driven in hpbuf.names} - {("v1", "v2"), ("v2", "v1")}
-    signals = ("in", "inb", "v1", "v2", "v5", "v6")
+    bled = ("v1", "v2", "v5", "v6")
     # the follower's bias lines matter only below its corner, so the servo's output is read there
     lines = fit_loads(bias, nets=("vbsn", "vbsp"), low=True)
-    for part in (fit_loads(bias, sensed, signals), lines, fit_loads(dcr, looped), fit_loads(outbuf),
+    for part in (fit_loads(bias, nets=bled), lines, fit_loads(dcr, looped), fit_loads(outbuf),
                  fit_loads(hpbuf, followed)):
         for key, load in part.items():
             previous = loads.get(key, model.Admittance(0.0, 0.0))
@@ -550,8 +531,6 @@ def assemble(core, hpbuf, bias, dcr, outbuf):
         left=left,
         right=right,
         follower=follower,
-        bleed_left=fit_bleed(bias, "in", "v1", "v2"),
-        bleed_right=fit_bleed(bias, "inb", "v5", "v6"),
         buffer=fit_buffer(outbuf),
         loads=loads,
         couplings=couplings,
@@ -649,7 +628,7 @@ def hpbuf_noise(setup, point):
 
 
 def bias_noise(setup, point, code):
-    nets = ("in", "inb", "v1", "v2", "v5", "v6")
+    nets = ("v1", "v2", "v5", "v6")
     return port_noise(setup, f"bias_code{code}", BIAS, _pick(point, nets), _pick(point, ("vdd",)),
                       [(net, None) for net in nets], _bias_inputs(code))
 
@@ -677,7 +656,7 @@ def _sources(measured, nets):
 def assemble_noise(core, hpbuf, bias, dcr):
     sources = fit_half_noise(core, ("in", "v1", "v2", "von")) + fit_half_noise(core, ("inb", "v5", "v6", "vop"))
     sources += _sources(hpbuf, ("inb",))
-    sources += _sources(bias, ("in", "inb", "v1", "v2", "v5", "v6"))
+    sources += _sources(bias, ("v1", "v2", "v5", "v6"))
     sources += _sources(dcr, ("in", "vop", "von"))
     return tuple(sources)
 
@@ -728,8 +707,7 @@ def _build(kind, data):
     return kind(**values)
 
 
-_PARTS = {"left": model.Half, "right": model.Half, "follower": model.Follower, "bleed_left": model.Bleed,
-          "bleed_right": model.Bleed, "buffer": model.Buffer}
+_PARTS = {"left": model.Half, "right": model.Half, "follower": model.Follower, "buffer": model.Buffer}
 
 
 def load(path):

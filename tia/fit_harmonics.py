@@ -47,8 +47,6 @@ HELD = (
     "xtia.xdcr.gate",
     "xtia.xbias.plf",
     "xtia.xbias.nlf",
-    "xtia.xbias.prf",
-    "xtia.xbias.nrf",
 )
 VECTORS = ("v(xtia.vop)", "v(xtia.von)", "v(outp)", "v(outn)")
 

@@ -92,15 +92,6 @@ class Follower:
 
 
 @dataclass(frozen=True)
-class Bleed:
-    """Trim bleeds, sensed at a half's input through their 1 Mohm, 1 pF filter."""
-
-    sense_n: float       # current into v1 per input volt, below the filter corner
-    sense_p: float
-    tau: float
-
-
-@dataclass(frozen=True)
 class Buffer:
     """Differential pair from vop and von to outp - outn, with its monitors."""
 
@@ -152,8 +143,6 @@ class Lane:
     left: Half
     right: Half
     follower: Follower
-    bleed_left: Bleed
-    bleed_right: Bleed
     buffer: Buffer
     loads: dict          # (into, driven) -> Admittance of the bias, DC loop and buffer blocks
     couplings: dict = field(default_factory=dict)  # (net, net) -> wiring capacitance in the core
@@ -163,12 +152,11 @@ class Lane:
 
 # nodal equations
 
-def _half(y, s, half, ports, opposite, bleed, passband):
+def _half(y, s, half, ports, opposite, passband):
     inp, sn, sp, out = (NETS.index(net) for net in ports)
     xn, xp = (NETS.index(net) for net in opposite)
     feedback = half.feedback(s)
     cross = 1.0 if passband else high_pass(s, half.tau_cross)
-    sense = 0.0 if passband else low_pass(s, bleed.tau)
 
     # input node
     y[inp, inp] += s * half.c_in + feedback + s * half.c_gdn + s * half.c_gdp
@@ -177,11 +165,11 @@ def _half(y, s, half, ports, opposite, bleed, passband):
     y[inp, sp] -= s * half.c_gdp
 
     # cascode sources
-    y[sn, inp] += half.input_n(s) + bleed.sense_n * sense
+    y[sn, inp] += half.input_n(s)
     y[sn, sn] += half.source_n(s)
     y[sn, out] -= half.return_n(s)
     y[sn, xn] += half.cross_source_n(s) * cross
-    y[sp, inp] += half.input_p(s) + bleed.sense_p * sense
+    y[sp, inp] += half.input_p(s)
     y[sp, sp] += half.source_p(s)
     y[sp, out] -= half.return_p(s)
     y[sp, xp] += half.cross_source_p(s) * cross
@@ -218,12 +206,15 @@ def _follower(y, s, follower, passband):
         y[bias, gate_net] -= series
 
 
-def admittance_matrix(lane, frequency, passband=False):
-    """Nodal matrix at one frequency; passband drops the high-pass and low-pass corners."""
+def admittance_matrix(lane, frequency, passband=False, loop=None):
+    """Nodal matrix at one frequency; passband drops the high-pass and low-pass corners.
+
+    With a loop the DC loop's sink is stamped in, so that the lane's loop is closed.
+    """
     s = 2j * math.pi * frequency
     y = np.zeros((len(NETS), len(NETS)), dtype=complex)
-    _half(y, s, lane.left, ("in", "v1", "v2", "von"), ("v5", "v6"), lane.bleed_left, passband)
-    _half(y, s, lane.right, ("inb", "v5", "v6", "vop"), ("v1", "v2"), lane.bleed_right, passband)
+    _half(y, s, lane.left, ("in", "v1", "v2", "von"), ("v5", "v6"), passband)
+    _half(y, s, lane.right, ("inb", "v5", "v6", "vop"), ("v1", "v2"), passband)
     _follower(y, s, lane.follower, passband)
     for (into, driven), load in lane.loads.items():
         y[NETS.index(into), NETS.index(driven)] += load(s)
@@ -234,17 +225,22 @@ def admittance_matrix(lane, frequency, passband=False):
         y[b, a] -= s * capacitance
     index = NETS.index("in")
     y[index, index] += s * PHOTODIODE_C
+    if loop is not None:
+        # the sink draws its current out of in
+        transfer = loop.transfer(s)
+        y[index, NETS.index("vop")] += transfer
+        y[index, NETS.index("von")] -= transfer
     return y
 
 
-def core_response(lane, frequencies):
-    """Net voltages per ampere of photocurrent, one row per frequency."""
+def core_response(lane, frequencies, loop=None):
+    """Net voltages per ampere of photocurrent, one row per frequency, with the DC loop closed when given."""
     frequencies = np.atleast_1d(np.asarray(frequencies, dtype=float))
     if frequencies.size == 0 or not np.all(np.isfinite(frequencies)) or np.any(frequencies <= 0):
         raise ModelError("frequencies must be positive and finite")
     source = np.zeros(len(NETS), dtype=complex)
     source[NETS.index("in")] = 1.0
-    return np.array([np.linalg.solve(admittance_matrix(lane, f), source) for f in frequencies])
+    return np.array([np.linalg.solve(admittance_matrix(lane, f, loop=loop), source) for f in frequencies])
 
 
 def transimpedance(lane, frequencies):
@@ -357,13 +353,33 @@ def inverting_gain(lane, frequency=10e6):
 
 
 def loop_gain(lane, loop, frequencies):
-    """Return ratio of the DC loop, broken at the sink: the sink's current per ampere that it draws."""
-    nets = core_response(lane, frequencies)
-    s = 2j * math.pi * np.atleast_1d(np.asarray(frequencies, dtype=float))
-    return loop.transfer(s) * (nets[:, NETS.index("vop")] - nets[:, NETS.index("von")])
+    """Loop gain of the DC loop as the pm bench defines it, Zfwd / Zcl - 1 at von.
+
+    Zcl is the transimpedance to von with the sink stamped in, Zfwd the same without it.
+    """
+    forward = core_response(lane, frequencies)
+    closed = core_response(lane, frequencies, loop)
+    if not (np.all(np.isfinite(forward)) and np.all(np.isfinite(closed))):
+        raise ModelError("the transimpedance to von is not finite")
+
+    # a von that only rounding moves would give a loop gain of noise
+    von, source = NETS.index("von"), NETS.index("in")
+    for response in (forward, closed):
+        if np.any(abs(response[:, von]) <= 1e-9 * abs(response[:, source])):
+            raise ModelError("the transimpedance to von vanishes")
+    return forward[:, von] / closed[:, von] - 1
+
+
+def forward_flatness_db(lane, start=100.0, stop=1e7, points_per_decade=40):
+    """Largest deviation of the open-loop transimpedance to von from its value at stop, in dB."""
+    count = int(points_per_decade * math.log10(stop / start)) + 1
+    frequencies = np.logspace(math.log10(start), math.log10(stop), count)
+    forward = abs(core_response(lane, frequencies)[:, NETS.index("von")])
+    return float(np.max(np.abs(20 * np.log10(forward / forward[-1]))))
 
 
 def phase_margin(lane, loop, start=100.0, stop=1e7, points_per_decade=100):
+    """Crossover where the loop gain last falls through one, in Hz, and the phase margin there in degrees."""
     count = int(points_per_decade * math.log10(stop / start)) + 1
     frequencies = np.logspace(math.log10(start), math.log10(stop), count)
     gain = loop_gain(lane, loop, frequencies)

@@ -92,10 +92,11 @@ the DC loop, the noise of every block, and the harmonics of the large-signal tra
 bench (`benches/model.py`, in `signoff/tia.toml`) fits it at each corner from simulations of the
 single blocks through the same netlists as every other bench, then holds its bandwidth against
 an ac run of the whole lane (the model_bandwidth row) and prints its dynamic range and the DC
-loop's phase margin. `make records LABEL="..."` writes the records that use it (THD against
-amplitude, the monitor ratio at the fitted codes, the trim range over the mismatch run, the
-noise density) into `doc/records.rst`. The model is described in `doc/datasheet.rst` and, with
-the failures met while it was fitted, in `doc/design_notes.rst`, "Model".
+loop's phase margin, whose loop gain is defined as in the pm bench. `make records LABEL="..."`
+writes the records that use it (THD against amplitude, the monitor ratio at the fitted codes,
+the trim range over the mismatch run, the noise density) into `doc/records.rst`. The model is
+described in `doc/datasheet.rst` and, with the failures met while it was fitted, in
+`doc/design_notes.rst`, "Model".
 
 ## Results
 
