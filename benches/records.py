@@ -79,7 +79,7 @@ def thd_curve(harmonics, amplitudes):
         try:
             curve.append(model.lane_thd_pct(front, buffer, pkpk))
         except model.HarmonicsError:
-            # past the fitted span the polynomial is not trusted
+            # the model refuses an amplitude past the span of its stored stages
             curve.append(math.nan)
     return np.array(curve)
 

@@ -486,8 +486,8 @@ same netlists as every other bench, so tia_core and tia_hpbuf are their extracti
   output noise.
 * **Harmonics.** One DC sweep of the photocurrent, with every coupling capacitor and slow bias
   node held at its operating-point voltage as it is at 50 MHz, gives the transfer from
-  photocurrent to vop - von and from vop - von to outp - outn. Each is fitted with a polynomial
-  of degree 7, and THD is taken from one period through both.
+  photocurrent to vop - von and from vop - von to outp - outn. Each is kept as its swept points,
+  interpolated linearly, and THD is taken from one period through both.
 
 The model's -3 dB bandwidth is held within 10 % of an ac run of the whole lane at the same corner
 (the model_bandwidth row), and its dynamic range (rms input at 5 % THD over the input-referred

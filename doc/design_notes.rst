@@ -1190,10 +1190,10 @@ The harmonics come from one DC sweep of the photocurrent over 50 uA ± 400 uA on
 with every coupling capacitor (CC, CB, the dummy load's and the buffer's input capacitors) held
 at its operating-point voltage by a source across it and the slow bias nodes (vbn, vbp, vbsn,
 vbsp, the sink's gate, the bleed filters) held at theirs, as they stay at 50 MHz. The transfer
-from photocurrent to vop - von and from vop - von to outp - outn are each fitted with a
-polynomial of degree 7 over 1.25 times the amplitude at which the swept transfer reaches 5 %
-THD, and the model refuses an amplitude beyond that span. The fit fails unless the polynomials
-give the swept transfer's own THD within 10 % (or 0.05 points) at 100 uA and at the 5 % point.
+from photocurrent to vop - von and from vop - von to outp - outn are each kept as the swept
+points, 1 uA apart in photocurrent, and interpolated linearly between them. The front spans
+1.25 times the amplitude at which the swept transfer reaches 5 % THD and the buffer 1.05 times
+the front's swing there, and the model refuses an amplitude beyond that span.
 
 Agreement
 ~~~~~~~~~
@@ -1234,6 +1234,19 @@ below the filter corner, and matched the deck's figure only when computed the sa
 the return ratio at the sink. The sense devices now take their gates from the replica's trip
 point vt, so tia_bias has no port at ``in`` or ``inb``, the bleed element was removed, and the
 deck and the model both take the forward path with the loop held open.
+
+The harmonics across the inverting half's clipping
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The harmonics were first fitted with a polynomial of degree 7 for each stage. With bleeds from
+vt, the model bench on commit 3f23483 failed at ss_cold, where the polynomials gave 1.21 % THD
+at 100 uA peak-to-peak against 1.81 % from the swept transfer. In that sweep the front's slope
+is 1.5 kohm at the operating point and 2.0 to 2.1 kohm 100 uA off it, and near 175 uA off it in
+either direction the inverting half clips (8.3 and 6.2 kohm at the two corners). The lane's THD
+rises to 3.1 % at 180 uA peak-to-peak, falls to 1.1 % at 320 uA as the buffer limits, and
+reaches 5 % only at 431 uA, so the span runs past both corners. Higher degrees on the same
+sweep did not help (3.6 % at degree 19). The stages are now the swept points themselves. At tt
+the polynomials had agreed with the sweep (0.59 against 0.58 % at 100 uA).
 
 Peaking the transistors do not have
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^

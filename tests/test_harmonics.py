@@ -10,28 +10,34 @@ import pytest
 
 from tia import fit_harmonics
 from tia.fit_harmonics import FitError, fit, read_operating_point
-from tia.model import HarmonicsError, Polynomial, lane_output, lane_thd_pct, pkpk_at_thd, stages
+from tia.model import HarmonicsError, Sampled, lane_output, lane_thd_pct, pkpk_at_thd, stages
 from tia.measure import MeasureError
 from tia.spice import SimulationError
 
-LINEAR = Polynomial((1.0,), 100.0)
+
+def series(*coefficients):
+    # y = sum of coefficients[k - 1] * x**k
+    return lambda x: sum(coefficient * x**k for k, coefficient in enumerate(coefficients, start=1))
+
+
+LINEAR = series(1.0)
 
 
 # closed form for x = A sin: H1 = A + 3/4 a3 A^3, H2 = a2 A^2 / 2, H3 = a3 A^3 / 4
 
 def test_thd_of_known_polynomial():
-    front = Polynomial((1.0, 0.1, 0.04), 10.0)
+    front = series(1.0, 0.1, 0.04)
     assert lane_thd_pct(front, LINEAR, 2.0) == pytest.approx(100 * math.hypot(0.05, 0.01) / 1.03, rel=1e-9)
 
 
 def test_thd_follows_sign_of_cubic():
-    front = Polynomial((1.0, 0.1, -0.04), 10.0)
+    front = series(1.0, 0.1, -0.04)
     assert lane_thd_pct(front, LINEAR, 2.0) == pytest.approx(100 * math.hypot(0.05, 0.01) / 0.97, rel=1e-9)
 
 
 def test_thd_of_composed_stages():
-    front = Polynomial((2.0,), 10.0)
-    buffer = Polynomial((1.0, 0.0, -0.1), 10.0)
+    front = series(2.0)
+    buffer = series(1.0, 0.0, -0.1)
     # the buffer sees 2 sin, so H1 = 2 - 0.6 and H3 = 0.2
     assert lane_thd_pct(front, buffer, 2.0) == pytest.approx(100 * 0.2 / 1.4, rel=1e-9)
 
@@ -43,31 +49,40 @@ def test_buffer_input_has_no_mean():
         seen.append(np.mean(values))
         return values
 
-    lane_output(Polynomial((1.0, 0.5), 10.0), buffer, 1.0)
+    lane_output(series(1.0, 0.5), buffer, 1.0)
     assert abs(seen[0]) < 1e-12
 
 
-def test_polynomial_refuses_input_outside_its_span():
-    with pytest.raises(HarmonicsError, match="outside the fitted span"):
-        lane_thd_pct(Polynomial((1.0, 0.1), 0.5), LINEAR, 2.0)
+def test_sampled_stage_refuses_input_outside_its_sweep():
+    front = Sampled(np.array([-0.5, 0.5]), np.array([-0.5, 0.5]))
+    assert front.span == 0.5
+    with pytest.raises(HarmonicsError, match="outside the swept"):
+        lane_thd_pct(front, LINEAR, 2.0)
+
+
+def test_stages_need_a_rising_sweep():
+    fitted = {"front_current_a": [0.0, -1.0], "front_core_v": [0.0, 1.0],
+              "buffer_core_v": [-1.0, 1.0], "buffer_output_v": [-1.0, 1.0]}
+    with pytest.raises(HarmonicsError, match="not a rising sweep"):
+        stages(fitted)
 
 
 # amplitude search: x - 0.1 x^3 gives THD = 2.5 A^2 / (1 - 0.075 A^2) %, 5 % at A^2 = 5 / 2.875
 
 def test_pkpk_at_thd_of_cubic():
-    front = Polynomial((1.0, 0.0, -0.1), 10.0)
+    front = series(1.0, 0.0, -0.1)
     expected = 2 * math.sqrt(5 / 2.875)
     assert pkpk_at_thd(front, LINEAR, 5.0, 0.01, 4.0, tolerance=1e-6) == pytest.approx(expected, rel=1e-5)
 
 
 def test_pkpk_at_thd_fails_when_never_reached():
-    front = Polynomial((1.0, 0.0, -0.001), 10.0)
+    front = series(1.0, 0.0, -0.001)
     with pytest.raises(HarmonicsError, match="reaches only"):
         pkpk_at_thd(front, LINEAR, 5.0, 0.01, 4.0)
 
 
 def test_pkpk_at_thd_fails_when_reached_below_range():
-    front = Polynomial((1.0, 0.0, -0.1), 10.0)
+    front = series(1.0, 0.0, -0.1)
     with pytest.raises(HarmonicsError, match="already"):
         pkpk_at_thd(front, LINEAR, 5.0, 3.0, 4.0)
 
@@ -142,22 +157,25 @@ def fake_setup(tmp_path, monkeypatch, mode):
     return Setup(header, netlist, workdir)
 
 
-def test_fit_recovers_known_stages(tmp_path, monkeypatch):
+def test_fit_keeps_the_swept_stages(tmp_path, monkeypatch):
     fitted = fit(fake_setup(tmp_path, monkeypatch, "good"))
-    assert fitted["front_c1"] == pytest.approx(2000, rel=1e-6)
-    assert fitted["front_c2"] == pytest.approx(-5e5, rel=1e-6)
-    assert fitted["buffer_c1"] == pytest.approx(1.25, rel=1e-6)
-    assert fitted["buffer_c3"] == pytest.approx(-2, rel=1e-6)
-    assert all(isinstance(value, float) for value in fitted.values())
-
-    # THD reaches 5 % inside the fitted span, and the model agrees with the swept transfer there
     front, buffer = stages(fitted)
+    assert front(np.array([20e-6]))[0] == pytest.approx(2000 * 20e-6 - 5e5 * 20e-6**2, rel=1e-9)
+    assert buffer(np.array([0.1]))[0] == pytest.approx(1.25 * 0.1 - 2 * 0.1**3, rel=1e-4)
+
+    # the stages reach past the amplitude at which THD reaches 5 %, and give 5 % there
+    assert front.span >= fitted["swept_pkpk_at_thd_a"] / 2
     assert lane_thd_pct(front, buffer, fitted["swept_pkpk_at_thd_a"]) == pytest.approx(5.0, rel=2e-3)
+    with pytest.raises(HarmonicsError, match="outside the swept"):
+        lane_thd_pct(front, buffer, 2.2 * front.span)
 
 
-def test_fit_fails_where_the_polynomials_miss_the_sweep(tmp_path, monkeypatch):
-    with pytest.raises(FitError, match="fitted stages give"):
-        fit(fake_setup(tmp_path, monkeypatch, "kinked"))
+def test_fit_follows_a_kinked_sweep(tmp_path, monkeypatch):
+    # a polynomial of degree 7 gave 1.45 % THD at 100 uA on this sweep, which is linear there
+    fitted = fit(fake_setup(tmp_path, monkeypatch, "kinked"))
+    front, buffer = stages(fitted)
+    assert lane_thd_pct(front, buffer, 100e-6) < 0.01
+    assert lane_thd_pct(front, buffer, fitted["swept_pkpk_at_thd_a"]) == pytest.approx(5.0, rel=2e-3)
 
 
 def test_fit_fails_on_missing_sweep(tmp_path, monkeypatch):

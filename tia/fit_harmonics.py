@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tia.model import DEGREE, HarmonicsError, Sampled, fit_polynomial, lane_output, lane_thd_pct, pkpk_at_thd
+from tia.model import HarmonicsError, Sampled, lane_output, pkpk_at_thd
 from tia.fit import FitError, lane_deck
 from tia.measure import read_wrdata
 from tia.spice import SimulationError, parse_figures, run_ngspice
@@ -17,14 +17,11 @@ SWEEP_PEAK = 400e-6
 SWEEP_STEP = 1e-6
 TIMEOUT_S = 300
 
-# the fit spans this much more than the amplitude at which the swept transfer reaches the THD
+# the stages span this much more than the amplitude at which the swept transfer reaches the THD
 THD_PCT = 5.0
 SPAN_MARGIN = 1.25
 BUFFER_MARGIN = 1.05
 SEARCH_LOW = 1e-6
-CHECK_PKPK = 100e-6
-THD_AGREEMENT = 0.1
-THD_AGREEMENT_PCT = 0.05
 
 # coupling capacitors (node, the node across the capacitor) and slow bias nodes
 COUPLED = (
@@ -182,6 +179,13 @@ def transfers(current, core, output):
     return current, core, output
 
 
+def covering(x, y, span):
+    # the swept points from -span to span and the next one beyond each end, where the sweep has it
+    low = max(int(np.searchsorted(x, -span, side="right")) - 1, 0)
+    high = min(int(np.searchsorted(x, span, side="left")) + 1, x.size)
+    return Sampled(x[low:high], y[low:high])
+
+
 def fit(setup):
     current, core, output = transfers(*sweep(setup))
 
@@ -195,29 +199,19 @@ def fit(setup):
         raise FitError(f"swept transfer: {error}") from None
     front_span = SPAN_MARGIN * pkpk / 2
 
-    # the buffer's span is what the swept front gives at that span with a few percent to spare,
-    # as the fitted front differs from the swept one
+    # the buffer's span is what the front gives at that span with a few percent to spare
     swing = np.max(np.abs(lane_output(front_sampled, Sampled(core, core), front_span)))
     buffer_span = float(BUFFER_MARGIN * swing)
 
-    front, front_residual = fit_polynomial(current, core, front_span)
-    buffer, buffer_residual = fit_polynomial(core, output, buffer_span)
-
-    # the polynomials must give the swept transfer's own THD where the model is read
-    for amplitude in (CHECK_PKPK, pkpk):
-        fitted_thd = lane_thd_pct(front, buffer, amplitude)
-        swept_thd = lane_thd_pct(front_sampled, buffer_sampled, amplitude)
-        if abs(fitted_thd - swept_thd) > max(THD_AGREEMENT_PCT, THD_AGREEMENT * swept_thd):
-            raise FitError(f"at {amplitude * 1e6:.0f} uA pk-pk the fitted stages give {fitted_thd:.3f} % THD, "
-                           f"the swept transfer {swept_thd:.3f} %")
-
-    fitted = {f"front_c{k}": front.coefficients[k - 1] for k in range(1, DEGREE + 1)}
-    fitted |= {f"buffer_c{k}": buffer.coefficients[k - 1] for k in range(1, DEGREE + 1)}
-    fitted |= {
-        "front_span_a": front.span,
-        "buffer_span_v": buffer.span,
-        "front_residual_v": front_residual,
-        "buffer_residual_v": buffer_residual,
+    # the stages keep the swept points themselves, since where the inverting half clips inside
+    # the span no polynomial of low degree follows both that corner and the curvature at the
+    # operating point
+    front = covering(current, core, front_span)
+    buffer = covering(core, output, buffer_span)
+    return {
+        "front_current_a": front.x.tolist(),
+        "front_core_v": front.y.tolist(),
+        "buffer_core_v": buffer.x.tolist(),
+        "buffer_output_v": buffer.y.tolist(),
         "swept_pkpk_at_thd_a": float(pkpk),
     }
-    return fitted

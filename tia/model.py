@@ -436,35 +436,20 @@ def input_noise_rms(lane, start=1e6, stop=1e9, points_per_decade=50):
 
 HARMONICS = (2, 3, 4, 5)
 SAMPLES_PER_PERIOD = 256
-DEGREE = 7
 
 
 class HarmonicsError(ModelError):
     pass
 
 
-class Polynomial(NamedTuple):
-    # y = sum of coefficients[k - 1] * x**k, deviations from the operating point
-    coefficients: tuple
-    span: float
-
-    def __call__(self, x):
-        x = np.asarray(x, dtype=float)
-
-        # the fit holds only inside the swept range, and a polynomial diverges outside it
-        if np.max(np.abs(x)) > self.span * (1 + 1e-9):
-            raise HarmonicsError(f"input {np.max(np.abs(x)):.4g} is outside the fitted span of {self.span:.4g}")
-
-        y = np.zeros_like(x)
-        for coefficient in reversed(self.coefficients):
-            y = (y + coefficient) * x
-        return y
-
-
 class Sampled(NamedTuple):
-    # piecewise-linear transfer through swept points
+    # piecewise-linear transfer through swept points, deviations from the operating point
     x: np.ndarray
     y: np.ndarray
+
+    @property
+    def span(self):
+        return float(min(-self.x[0], self.x[-1]))
 
     def __call__(self, x):
         x = np.asarray(x, dtype=float)
@@ -473,23 +458,6 @@ class Sampled(NamedTuple):
                 f"input {np.min(x):.4g} to {np.max(x):.4g} is outside the swept {self.x[0]:.4g} to {self.x[-1]:.4g}"
             )
         return np.interp(x, self.x, self.y)
-
-
-def fit_polynomial(x, y, span, degree=DEGREE):
-    x = np.asarray(x, dtype=float)
-    y = np.asarray(y, dtype=float)
-    inside = np.abs(x) <= span
-    if np.count_nonzero(inside) < 4 * degree:
-        raise HarmonicsError(f"{np.count_nonzero(inside)} points within {span:.4g}, too few for degree {degree}")
-
-    # no constant term, as the operating point is the origin; x is scaled to the span so that
-    # the powers stay comparable and the least-squares matrix well conditioned
-    scaled = x[inside] / span
-    powers = np.column_stack([scaled**k for k in range(1, degree + 1)])
-    solution = np.linalg.lstsq(powers, y[inside], rcond=None)[0]
-    residual = float(np.sqrt(np.mean((powers @ solution - y[inside]) ** 2)))
-    coefficients = tuple(float(value / span**k) for k, value in enumerate(solution, start=1))
-    return Polynomial(coefficients, float(span)), residual
 
 
 def lane_output(front, buffer, amplitude, samples=SAMPLES_PER_PERIOD):
@@ -539,12 +507,11 @@ def pkpk_at_thd(front, buffer, target_pct, low, high, tolerance=1e-3):
 
 
 def stages(fitted):
-    front = Polynomial(
-        tuple(fitted[f"front_c{k}"] for k in range(1, DEGREE + 1)),
-        fitted["front_span_a"],
-    )
-    buffer = Polynomial(
-        tuple(fitted[f"buffer_c{k}"] for k in range(1, DEGREE + 1)),
-        fitted["buffer_span_v"],
-    )
-    return front, buffer
+    def sampled(x_name, y_name):
+        x = np.asarray(fitted[x_name], dtype=float)
+        y = np.asarray(fitted[y_name], dtype=float)
+        if x.ndim != 1 or x.shape != y.shape or x.size < 2 or np.any(np.diff(x) <= 0):
+            raise HarmonicsError(f"{x_name} and {y_name} are not a rising sweep of equal length")
+        return Sampled(x, y)
+
+    return sampled("front_current_a", "front_core_v"), sampled("buffer_core_v", "buffer_output_v")
