@@ -1219,6 +1219,12 @@ DC point stays. The phase margin is read where abs(L) last falls through one bet
 model's network L is exactly the return ratio at the sink. The model also prints the forward
 path's flatness from 100 Hz to 10 MHz, as the pm bench does.
 
+On commit 0a40edb, at tt, ss_cold and ff_hot and at 0, 100 and 200 uA, the model's margin lies
+1.1 to 2.7 deg below the pm bench's and its crossover 0.03 to 1.0 % above (model bench and pm
+bench, both with tia_core and tia_hpbuf extracted and the other blocks from their schematics).
+The forward path's flatness is 0.03, 0.10 and 0.06 dB from the model at tt, ss_cold and ff_hot,
+against 0.03, 0.12 and 0.05 dB from the pm bench (the largest over the three photocurrents).
+
 Failures and fixes
 ~~~~~~~~~~~~~~~~~~
 
@@ -1245,8 +1251,9 @@ is 1.5 kohm at the operating point and 2.0 to 2.1 kohm 100 uA off it, and near 1
 either direction the inverting half clips (8.3 and 6.2 kohm at the two corners). The lane's THD
 rises to 3.1 % at 180 uA peak-to-peak, falls to 1.1 % at 320 uA as the buffer limits, and
 reaches 5 % only at 431 uA, so the span runs past both corners. Higher degrees on the same
-sweep did not help (3.6 % at degree 19). The stages are now the swept points themselves. At tt
-the polynomials had agreed with the sweep (0.59 against 0.58 % at 100 uA).
+sweep did not help (3.6 % at degree 19). At tt the polynomials had agreed with the sweep (0.59
+against 0.58 % at 100 uA). The stages are now the swept points themselves, and the model bench
+on commit 0a40edb gives a dynamic range of 54.9, 54.1 and 54.0 dB at tt, ss_cold and ff_hot.
 
 Peaking the transistors do not have
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
