@@ -478,15 +478,16 @@ same netlists as every other bench, so tia_core and tia_hpbuf are their extracti
 * **Trim.** The monitor ratio is computed at codes 0, 8 and 15, each from its own fit.
 * **DC loop.** The sink's current per volt of vop - von is fitted with its DC gain and three
   poles (the OTA's output against the loop capacitor, the output low-pass, the OTA's mirror) at
-  0, 100 and 200 uA, and the return ratio through the model of the core gives the phase margin.
+  0, 100 and 200 uA. Stamped into the model of the core, it closes the loop, and the loop gain
+  Zfwd/Zcl - 1 at von, defined as in the pm bench, gives the phase margin.
 * **Noise.** Each block's port noise currents are simulated at ten frequencies from 1 MHz to
   1 GHz. The feedback resistor, input devices and cascodes of each half, the follower, the
   bleeds and the sink each become a noise current between two nets, and the pair adds its own
   output noise.
 * **Harmonics.** One DC sweep of the photocurrent, with every coupling capacitor and slow bias
   node held at its operating-point voltage as it is at 50 MHz, gives the transfer from
-  photocurrent to vop - von and from vop - von to outp - outn. Each is fitted with a polynomial
-  of degree 7, and THD is taken from one period through both.
+  photocurrent to vop - von and from vop - von to outp - outn. Each is kept as its swept points,
+  interpolated linearly, and THD is taken from one period through both.
 
 The model's -3 dB bandwidth is held within 10 % of an ac run of the whole lane at the same corner
 (the model_bandwidth row), and its dynamic range (rms input at 5 % THD over the input-referred
