@@ -43,18 +43,24 @@ echo "supply_us = $&supply_us"
 print supply_time > startup_supply.txt
 
 * final value of in, at the same photocurrent and the final supply. it runs after the ramp so
-* that the ramp starts exactly as before, and the photocurrent is swept up from zero because the
-* core's guesses are taken there
-let light = @ipd[dc]
-if light > 0
-  let light_step = light/10
-  dc ipd 0 $&light $&light_step
-  let sweep = v(in)
-  let in_final = sweep[length(sweep)-1]
-else
-  op
-  let in_final = v(in)
+* that the ramp starts exactly as before. the point without the servo offset comes from the
+* plain guesses, and the one with it is guessed from that point, since at ss_cold the plain
+* guesses failed with the offset in either polarity
+reset
+op
+set guess_names = ( vt fx fp vbsn vbsp sa sm pm st pt pa pl plf nl nlf pb r6 xp vbn vbp in inb von vop gate v1 v5 v2 v6 )
+set guess_nodes = ( xtia.xbias.vt xtia.xbias.fx xtia.xbias.fp xtia.vbsn xtia.vbsp xtia.xbias.sa xtia.xbias.sm xtia.xbias.pm xtia.xbias.st xtia.xbias.pt xtia.xbias.pa xtia.xbias.pl xtia.xbias.plf xtia.xbias.nl xtia.xbias.nlf xtia.xbias.pb xtia.xbias.r6 xtia.xbias.xp xtia.vbn xtia.vbp in xtia.inb xtia.von xtia.vop xtia.xdcr.gate xtia.v1 xtia.v5 xtia.v2 xtia.v6 )
+let index = 0
+foreach name $guess_names
+  let index = index + 1
+  set node = $guess_nodes[$&index]
+  let guess = v($node)
+  alterparam guess_$name = $&guess
 end
+reset
+alter @n.xtia.xbias.xsv2.nsg13_lv_nmos[delvto] = $&servo_offset
+op
+let in_final = v(in)
 print in_final > startup_dc.txt
 .endc
 .end
