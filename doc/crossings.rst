@@ -44,7 +44,7 @@ Results
 -------
 
 The figures come from one run of ``make crossings`` (``signoff run benches/crossings.toml``) with
-the circuits of commit 38aca4d, ngspice 45 and signoff 1.6c. tia_core and tia_hpbuf are
+the circuits of commit 3ae9d1f, ngspice 45 and signoff 1.6c. tia_core and tia_hpbuf are
 simulated as extracted from the layout (capacitance only), the other blocks from the schematic.
 signoff reports only the worst value of each row, so each cell below is read from its run's
 values. A missed figure is in bold, and the phase margin is given at 0, 100 and 200 uA.
@@ -65,101 +65,102 @@ values. A missed figure is in bold, and the phase margin is given at 0, 100 and 
      - Status
    * - ss_cold_high
      - ss, 1.26 V, -40 C, wcs
-     - 67.71
-     - 1.508
-     - 0.427
-     - -0.838
-     - 2.03
-     - 13.49
-     - 91.2, 89.8, no operating point
-     - missed: phase margin at 200 uA not measured
+     - 68.26
+     - 1.515
+     - 0.225
+     - -0.868
+     - 2.26
+     - 10.46
+     - 83.2, 79.9, 78.0
+     - met
    * - ss_hot_high
      - ss, 1.26 V, 85 C, wcs
-     - 70.60
-     - 1.383
+     - 70.97
+     - 1.380
      - 0.002
-     - -0.832
-     - 2.02
-     - 12.69
-     - 93.2, 92.4, 92.4
+     - -0.830
+     - 1.90
+     - 12.73
+     - 84.6, 81.8, 80.5
      - met
    * - ff_hot_low
      - ff, 1.14 V, 85 C, bcs
-     - 67.18
-     - 1.719
-     - 0.025
-     - -0.812
+     - 67.61
+     - 1.721
+     - 0.026
+     - -0.809
      - 1.70
-     - 8.06
-     - 96.3, 95.0, 95.3
+     - 8.45
+     - 86.5, 84.1, 83.3
      - met
    * - ff_cold_low
      - ff, 1.14 V, -40 C, bcs
-     - 64.41
-     - 2.007
-     - 0.348
-     - -0.824
-     - 2.19
-     - 14.28
-     - 94.9, 93.0, 92.3
+     - 64.80
+     - 2.024
+     - 0.028
+     - -0.800
+     - 1.98
+     - 12.80
+     - 85.6, 82.6, 80.8
      - met
    * - ss_hot_bcs
      - ss, 1.14 V, 85 C, bcs
-     - 65.59
-     - 1.229
-     - 0.754
-     - -0.773
-     - 2.46
-     - 14.85
-     - 100.3, 97.3, 96.5
+     - 65.87
+     - 1.257
+     - 0.148
+     - -0.777
+     - 2.03
+     - 11.67
+     - 87.5, 85.5, 85.4
      - met
    * - ss_cold_bcs
      - ss, 1.14 V, -40 C, bcs
-     - **60.81**
-     - 1.121
-     - **1.779**
-     - -0.781
-     - **32.47**
-     - **-2.25**
-     - 86.4, 96.9, no operating point
-     - missed: gain, peaking, trim step, trim range, phase margin at 200 uA not measured
+     - **61.34**
+     - 1.143
+     - **1.517**
+     - -0.834
+     - 2.37
+     - 7.65
+     - 88.8, 86.6, 85.6
+     - missed: gain, peaking
    * - ff_hot_wcs
      - ff, 1.26 V, 85 C, wcs
-     - 71.49
-     - 1.356
-     - 0.003
-     - -0.886
-     - 1.18
-     - 6.79
-     - 93.7, 93.5, 93.7
-     - met
+     - 71.96
+     - **0.557**
+     - 0.002
+     - -0.898
+     - 1.35
+     - 8.37
+     - 84.2, 81.1, 79.4
+     - missed: bandwidth
    * - ff_cold_wcs
      - ff, 1.26 V, -40 C, wcs
-     - 69.13
-     - 2.074
-     - 0.005
-     - -0.865
-     - 1.69
-     - 11.15
-     - 90.7, 89.5, 88.7
-     - met
+     - 69.61
+     - **0.618**
+     - 0.004
+     - -0.846
+     - 1.75
+     - 11.45
+     - 80.4, 76.3, 73.8
+     - missed: bandwidth
 
-Six of the eight crossings meet every limit. The failing cases are listed in
+Five of the eight crossings meet every limit. The failing cases are listed in
 ``signoff/pending``.
 
 Failures
 --------
 
-At ss_cold_bcs (slow transistors with best-case passives, cold) the gain is 60.8 dBOhm, the
-trim step 32 % and the range misses balance by 2.3 %, and at 200 uA the DC-restoration loop
-has no operating point. This run prints no operating points; the figures match the lopsided
-state that the schematic run of commit d56039c showed there (the left stack at 16 uA and the
-right at 96 uA, in well below the trip point). These runs do not show whether the
-circuit has two stable states at this corner or the solver lands on a spurious one; the same
-family of states is the one that stops the solver at ss_cold under mismatch.
+At ss_cold_bcs (slow transistors with best-case passives, cold) the gain is 61.3 dBOhm and the
+peaking 1.52 dB; the trim and the DC-restoration loop meet their limits there.
 
-At ss_cold_high the DC-restoration loop's deck has no operating point at 200 uA; at 0 and
-100 uA the margin is 91.2 and 89.8 degrees.
+At ff_hot_wcs and ff_cold_wcs the differential transimpedance falls 3.2 dB below its 10 MHz
+value between about 100 MHz and 1.4 GHz before its real roll-off near 1.8 GHz, so the first
+-3 dB crossing lies at 0.557 and 0.618 GHz. This is the dip of the unequal halves that the
+review of the drawn macro found at these two crossings (0.50 and 0.56 GHz there), which the
+core's repair takes up.
+
+The operating points that stopped the pm deck at 200 uA at ss_cold_high and ss_cold_bcs with the
+old bias are found now, with 78 to 89 degrees of margin.
 
 The peaking that failed at ff_cold_low and ss_hot_bcs on the schematic (1.72 and 1.90 dB) is
 0.35 and 0.75 dB on the extracted core with the pole at vop.

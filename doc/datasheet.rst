@@ -20,7 +20,7 @@ Block diagram
                        iref  t3..t0
                          |     |
                  +-------v-----v-------+  vbn vbp vbsn vbsp vbtail vbmon vbota vbped
-                 |      tia_bias       |  replica of the right half, trim bleeds, follower servo
+                 |      tia_bias       |  replica of the right half, trim bleeds, follower servos
                  +--+----------------+-+
        bleeds i1n i1p|                |i5n i5p
                      |                |
@@ -116,11 +116,12 @@ Crossed corners
 ~~~~~~~~~~~~~~~
 
 ``make crossings`` runs the ac, codes and pm benches at eight mixes of process, supply,
-temperature and passives that the five corners do not cover, with the core extracted. Six of
-the eight meet every limit (run of commit 38aca4d, ``doc/crossings.rst``). Two fail: ss at
-1.14 V and -40 C with best-case passives gives 60.8 dBOhm, 1.78 dB of peaking and a trim that
-does not reach balance, and ss at 1.26 V and -40 C with worst-case passives has no operating
-point for the DC loop's pm bench at 200 uA. Both stand in ``signoff/pending``.
+temperature and passives that the five corners do not cover, with the core extracted. Five of
+the eight meet every limit (run of commit 3ae9d1f, ``doc/crossings.rst``). Three fail: ss at
+1.14 V and -40 C with best-case passives gives 61.3 dBOhm and 1.52 dB of peaking, and ff at
+1.26 V with worst-case passives, hot and cold, dips 3.2 dB between about 100 MHz and 1.4 GHz,
+so the first -3 dB crossing lies at 0.557 and 0.618 GHz. All three stand in
+``signoff/pending``.
 
 Electrical characteristics
 --------------------------
@@ -134,7 +135,7 @@ production trim.
 
 .. characteristics: written by doc/datasheet.py
 
-Figures from signoff run of commit 4210583 on the development machine. Typ is the value at tt, and min and max are the least and greatest
+Figures from signoff run of commit 3ae9d1f on the development machine. Typ is the value at tt, and min and max are the least and greatest
 values over every corner, photocurrent and seed that the row runs.
 In the Source column "extracted core" stands for tia_core and tia_hpbuf extracted from the
 layout, the other blocks on the schematic, and "model" for the Python model.
@@ -154,207 +155,270 @@ layout, the other blocks on the schematic, and "model" for the Python model.
      - Source
    * - Differential transimpedance at 10 MHz (gain)
      - five corners
-     - 65.12
-     - 68.07
-     - 69.88
+     - 65.6
+     - 68.45
+     - 70.19
      - dBOhm
      - at least 64
      - met
      - ac bench, extracted core
    * - Bandwidth at -3 dB (bandwidth)
      - five corners
-     - 1.021
-     - 1.653
-     - 2.412
+     - 1.029
+     - 1.661
+     - 2.416
      - GHz
      - at least 1
      - met
      - ac bench, extracted core
    * - Peaking of the transimpedance above its 10 MHz value (peaking)
      - five corners
-     - 0.011
-     - 0.011
-     - 1.217
+     - 0.00226
+     - 0.0104
+     - 1.085
      - dB
      - at most 1.5
      - met
      - ac bench, extracted core
    * - Input-referred noise, rms over 1 MHz to 1 GHz, at zero photocurrent (noise)
      - five corners
-     - 225.3
-     - 225.3
-     - 296.2
+     - 222.2
+     - 222.2
+     - 281.7
      - nA
      - at most 400
      - met
      - noise bench, extracted core
    * - THD for a 100 uA pk-pk 50 MHz input, after trim (thd)
      - five corners
-     - 0.35
-     - 0.6841
-     - 3.239
+     - 0.3342
+     - 0.5614
+     - 1.962
      - %
      - at most 5
      - met
      - trim bench, extracted core
    * - Amplitude imbalance at 10 MHz, after trim (imbalance)
      - five corners
-     - 0.01161
-     - 0.04645
-     - 0.1079
+     - 0.0589
+     - 0.0589
+     - 0.1494
      - %
      - at most 3
      - met
      - trim bench, extracted core
    * - Amplitude imbalance at 10 MHz, after trim, over a fixed-seed mismatch run (imbalance_mismatch)
      - tt, 20 seeds
-     - 0.01701
-     - 0.01701 to 0.4979
-     - 0.4979
+     - 0.004124
+     - 0.004124 to 0.6307
+     - 0.6307
      - %
      - at most 3
      - met
      - trim bench, extracted core
    * - Phase margin of the DC-restoration loop at 0, 100 and 200 uA of photocurrent (dcr_phase_margin)
      - five corners, photocurrent 0, 100 and 200 uA
-     - 88.59
-     - 92.04 to 93.75
-     - 95.6
+     - 79.79
+     - 80.02 to 84.73
+     - 86.54
      - deg
      - at least 50
      - met
      - pm bench, extracted core
    * - Supply power, from a transient, at zero photocurrent (power)
      - tt
-     - 4.159
-     - 4.159
-     - 4.159
+     - 3.89
+     - 3.89
+     - 3.89
      - mW
      - at most 8
      - met
      - power bench, extracted core
    * - Largest change of the monitor outputs' amplitude ratio between adjacent trim codes (trim_step)
      - five corners
-     - 1.289
-     - 2.037
-     - 2.405
+     - 1.479
+     - 1.918
+     - 2.777
      - %
      - at most 3
      - met
      - codes bench, extracted core
    * - Distance by which the trim range of the monitor ratio reaches past balance, at its nearer end (trim_range)
      - five corners
-     - 5.457
-     - 13.22
-     - 15.1
+     - 7.767
+     - 12.45
+     - 14.06
      - %
      - at least 0
      - met
      - codes bench, extracted core
    * - Least signed distance of the sampled differential output from 0 V, 2 Gb/s PRBS7, 0 to 100 uA (function_typical)
      - tt
-     - 101.5
-     - 101.5
-     - 101.5
+     - 107.9
+     - 107.9
+     - 107.9
      - mV
      - at least 40
      - met
      - func bench, extracted core
    * - Least signed distance of the sampled differential output from 0 V, 2 Gb/s PRBS7, 0 to 100 uA (function)
      - five corners
-     - 58.57
-     - 101.5
-     - 101.5
+     - 72.17
+     - 107.9
+     - 107.9
      - mV
      - at least 40
      - met
      - func bench, extracted core
    * - Time from the supply ramp until the DC difference of the core outputs stays within 10 mV, at 0 and 200 uA of photocurrent (startup)
      - five corners, photocurrent 0 and 200 uA
-     - 17.94
-     - 26.18 to 31.67
-     - 60.6
+     - 9.24
+     - 14.19 to 16.91
+     - 36.46
      - us
      - at most 100
      - met
      - startup bench, extracted core
    * - Model against transistors: error of the -3 dB bandwidth (model_bandwidth)
      - five corners
-     - 2.714
-     - 2.876
-     - 3.086
+     - 2.367
+     - 3.265
+     - 4.566
      - %
      - at most 10
      - met
      - model bench, model
    * - Amplitude imbalance at 10 MHz at the default trim code (imbalance_untrimmed)
      - five corners
-     - 0.004286
-     - 0.1386
-     - 0.2264
+     - 0.07661
+     - 0.1434
+     - 0.5554
      - %
      - no limit (stretch)
      - printed
      - trim bench, extracted core
    * - Model: rms input at 5% THD over the input-referred noise (dynamic_range)
      - five corners
-     - 43.79
-     - 54.29
-     - 56.78
+     - 52.15
+     - 54.77
+     - 57.16
      - dB
      - at least 46 (stretch)
-     - missed
+     - met
      - model bench, model
    * - Supply rejection at 100 MHz, differential output against a single-ended one (supply_rejection)
      - five corners
-     - 3.736
-     - 5.321
-     - 8.422
+     - 4.081
+     - 5.227
+     - 6.522
      - dB
      - at least 20 (stretch)
      - missed
      - psrr bench, extracted core
    * - Real part of V(inb)/V(in) at 10 MHz and code 8 (inverting_gain)
      - five corners
-     - -0.8343
-     - -0.8259
-     - -0.8067
+     - -0.8934
+     - -0.8129
+     - -0.8066
      - –
      - at least -1.2, at most -0.7
      - met
      - ac bench, extracted core
    * - Trim range past balance over a fixed-seed mismatch run (trim_range_mismatch)
      - tt, ss_cold and ff_hot, 20 seeds
-     - -6.951
-     - 3.782 to 15.62
-     - 17.39
+     - -5.838
+     - 1.174 to 14.81
+     - 14.81
      - %
      - at least 0
      - missed
      - codes bench, extracted core
+   * - Move of the monitor ratio at code 8 from 1.14 to 1.26 V, in trim steps at code 8 (trim_supply)
+     - tt, ss_cold and ff_hot
+     - 0.2023
+     - 0.2023
+     - 2.378
+     - –
+     - at most 0.5
+     - missed
+     - supply bench, extracted core
    * - Amplitude imbalance at 10 MHz after trim, over a fixed-seed mismatch run (imbalance_mismatch_corners)
      - ss_cold and ff_hot, 20 seeds
-     - 0.0009726
+     - 0.00119
      - not run at tt
-     - 0.5147
+     - 0.6096
      - %
      - at most 3
      - met
      - trim bench, extracted core
    * - Start-up at 200 uA with the follower servo offset by three sigma of inb's mismatch, in both polarities (startup_offset)
      - five corners, photocurrent 200 uA, servo offset -24 and 24 mV
-     - 16.79
-     - 25.55 to 27.61
-     - 60.88
+     - 9.672
+     - 14.04 to 14.78
+     - 32.58
      - us
      - at most 100
      - met
      - startup bench, extracted core
+   * - Time from the supply ramp until the input stays within 10 mV of its operating point, at 0 and 200 uA of photocurrent (startup_input)
+     - five corners, photocurrent 0 and 200 uA
+     - 7.214
+     - 12.22 to 13.16
+     - 32.35
+     - us
+     - at most 100
+     - met
+     - startup bench, extracted core
+   * - Time after each photocurrent step (0 to 200 uA and back twice, 0 to 100 uA and back) until the input stays within 10 mV of its operating point, worst step (light_step_input)
+     - five corners
+     - 2.146
+     - 3.448
+     - 10.23
+     - us
+     - at most 50
+     - met
+     - lightstep bench, extracted core
+   * - Time after each photocurrent step until the DC difference of the core outputs stays within 10 mV, worst step (light_step_outputs)
+     - five corners
+     - 6.059
+     - 7.582
+     - 13.41
+     - us
+     - at most 50
+     - met
+     - lightstep bench, extracted core
+   * - Largest departure of the DC loop's forward path (photocurrent to von, sink gate held) from its 10 MHz value between 100 Hz and 10 MHz (forward_flatness)
+     - five corners, photocurrent 0, 100 and 200 uA
+     - 0.03112
+     - 0.03112 to 0.03231
+     - 0.1252
+     - dB
+     - at most 1
+     - met
+     - pm bench, extracted core
+   * - Phase margin of the servo that sets vbsn, from the forward path and the closed loop at its amplifier's output (servo_a_phase_margin)
+     - five corners
+     - 77.94
+     - 82.04
+     - 85.14
+     - deg
+     - at least 45
+     - met
+     - servo bench, extracted core
+   * - Phase margin of the servo that sets vbsp, likewise (servo_b_phase_margin)
+     - five corners
+     - 75.38
+     - 79.92
+     - 83.31
+     - deg
+     - at least 45
+     - met
+     - servo bench, extracted core
    * - Model: phase margin of the DC loop from its fitted OTA, loop capacitor and filter, least over 0, 100 and 200 uA (model_phase_margin)
      - five corners
-     - 94.84
-     - 95.89
-     - 106.3
+     - 77.37
+     - 77.4
+     - 80.95
      - deg
      - at least 50
      - met

@@ -315,32 +315,36 @@ tia_bias
 tia_bias derives every bias of the macro from the trip point of a replica and from the
 reference current. It contains five parts.
 
-The replica is a copy of the right half at one ninth of its input devices, on the core's cascode
-gate biases. Its output vt is the trip point. One 1u/2.5u unit at vt gives Iu, which a PMOS
-diode (pb) and an NMOS copy (nb) distribute to every bias that must follow the stack.
+The replica is one finger of each device of the right half: the input devices at the core's
+finger widths and the cascodes at the right half's current density. Its output vt is the trip
+point, and it follows the core's to within a millivolt. One 1u/0.18u unit at vt gives Iu, which
+a PMOS diode (pb) and an NMOS copy (nb) distribute to every bias that must follow the stack.
 
-The trim bleeds follow each half's own input devices. Sense devices a quarter of the input
-devices' size read ``in`` and ``inb`` under cascodes like the core's and feed diodes. Mirrors of
-those diodes, behind filters of 1 Mohm and 1 pF, bleed a fixed part (2.96 sensed
-currents into v1 and out of v2, 2.64 into v5 and out of v6) and four binary-weighted steps of
-1/24 of a sensed current, switched by t0 to t3. About 70 % of the input current is bled at
-code 8. The right half's steps run on the inverted code from four static inverters, because the
-cross-coupling lets the right cascode set the inverting gain as much as the left one. Each bleed
-reaches its core node through one cascode on vbp or vbn.
+The trim bleeds follow the input devices' current over the corners, but not the input's
+signal. One sense device of the core's input shape sits at vt under a cascode like the core's
+and feeds a PMOS diode (pl). Its filtered copy plf sets the PMOS bleeds into v1 and v5, and half
+of it, turned round by an NMOS diode (nlf), sets the NMOS bleeds out of v2 and v6, so both
+bleeds of a half come from one sense. The left half bleeds 2.4 sensed currents fixed, the right
+half 1.79, and each half four binary-weighted steps of 0.041 of a sensed current, switched by t0
+to t3 on the left and by their inverse on the right. Each bleed reaches its core node through
+one cascode gated near a rail: the PMOS cascodes on vcg, about 60 mV above ground, and the NMOS
+ones on vdd. The bleed mirrors' drains then sit half a volt from the rail.
 
 The cascode-gate bias sets vbn so that v1 sits a follower's Vgs below vt, and vbp so that v2
 sits a PMOS follower's Vsg above it, so v1 and vdd - v2 rise with the input devices' overdrive. A
 rise of vt raises vbn and vbp, so no loop through the replica is positive.
 
-The follower bias holds the follower of tia_hpbuf on the right half's trip point. A push-pull
-replica of M9 and M10 at one tenth has its drains on the rails, as in the real follower. vbsp
-comes from a PMOS diode at 0.45 Iu, and a servo amplifier drives vbsn until the replica's
-output equals vt.
+The follower bias holds the follower of tia_hpbuf on the right half's trip point. Two servo
+amplifiers drive its gates through source followers, because vbsn sits 0.13 to 0.23 V below
+vdd and vbsp 0.05 to 0.15 V above ground, where no current source can stay saturated. Servo B
+holds the source of a PMOS copy of M10, fed with 0.2 Iu, on vt and drives vbsp through an NMOS
+follower pulled down by rppd. Servo A holds the output fx of a push-pull replica of M9 and M10
+at one fifth on vt and drives vbsn through a PMOS follower pulled up by rppd.
 
 The reference lines take the 20 uA reference current into a long NMOS diode. PMOS copies of
-20 uA into 2u/1u diodes give vbtail for the output buffer's tail, vbmon for the monitor sinks
-and vbota for the DC loop's amplifier, and a copy of the DC loop's pedestal at one fifth gives
-vbped.
+20 uA into diodes give vbtail for the output buffer's tail, vbmon for the monitor sinks and
+vbota for the DC loop's amplifier, and a copy of the DC loop's pedestal at one fifth gives
+vbped. A 10 uA copy into rppd gives vcg.
 
 Devices
 ~~~~~~~
@@ -353,129 +357,134 @@ Devices
      - Size
      - Reason
    * - xmr5, xmr6
-     - NMOS 2u/0.18u; PMOS 5u/0.18u, 2 fingers
-     - Replica input devices, one ninth of the core's.
+     - NMOS 1.5u/0.18u; PMOS 3.75u/0.18u
+     - Replica input devices, one finger of M5 and M6.
    * - xmr7, xmr8
-     - NMOS 4u/0.13u; PMOS 10u/0.13u
-     - Replica cascodes at the core's cascode density without bleeds, since the replica's own
-       bleeds made a positive loop.
+     - NMOS 2.08u/0.13u; PMOS 5.2u/0.13u
+     - Replica cascodes at the right half's cascode density, which carries its bleeds, so the
+       replica's drains sit where v5 and v6 do.
    * - xmtn
      - NMOS 1u/0.18u
-     - The NMOS side of one 1u/2.5u unit at the trip point. Its current is Iu.
+     - One unit at the trip point. Its current is Iu.
    * - xmpb, xmtp
-     - PMOS 10u/1u, 2 fingers
-     - PMOS mirror of Iu (pb), which copies it to the NMOS side.
+     - PMOS 40u/1u, 8 fingers
+     - PMOS mirror of Iu (pb), which copies it to the NMOS side. Low density for headroom.
    * - xmnb
-     - NMOS 4u/1u
+     - NMOS 16u/1u, 4 fingers
      - Diode of the NMOS copy of Iu (nb).
-   * - xsnl with xsnls, xsnr with xsnrs
+   * - xsnl with xsnls
      - NMOS 3u/0.18u, 2 fingers, with 1.5u/0.13u
-     - A quarter of each half's NMOS input device, sensed at in and inb. A third of the sense
-       at L = 0.13 um raises the bleed share at the fast corners, where the cascodes in strong
-       inversion need more of it to reach balance.
-   * - xspl, xspr
-     - PMOS 11.25u/0.18u, 3 fingers
-     - A quarter of the PMOS input device, all at L = 0.18 um (see "Trim centre low at
-       ff_hot").
-   * - xcnl, xcnr; xcpl, xcpr
-     - NMOS 9u/0.13u; PMOS 22.5u/0.13u; 3 fingers
-     - Cascodes like the core's, so that the sense devices sit at the core's drain voltage.
-   * - xdpl, xdpr; xdnl, xdnr
-     - PMOS 60u/1u, 12 fingers; NMOS 24u/1u, 6 fingers
-     - Diodes of the sensed currents, which the bleed mirrors copy.
-   * - xrfl, xrgl, xrfr, xrgr
+     - Bleed sense at vt, a quarter of M1's width. A third of it at L = 0.13 um raises the
+       bleed share at the fast corners, where the cascodes in strong inversion need more of it
+       to reach balance.
+   * - xcnl
+     - NMOS 9u/0.13u, 3 fingers, gate on vbn
+     - Sense cascode like the core's, so that the sense device sits at v1's drain voltage.
+   * - xdpl
+     - PMOS 60u/1u, 12 fingers, diode
+     - Diode of the sensed current (pl), which the PMOS bleeds copy.
+   * - xpnl, xdnl
+     - PMOS 30u/1u, 6 fingers; NMOS 12u/1u, 3 fingers, diode
+     - Half the sensed current into the NMOS bleeds' diode (nl), so that both bleeds of a half
+       come from one sense.
+   * - xrfl, xrgl
      - rhigh 0.5u x 335u (1 Mohm)
-     - With xfpl, xfnl, xfpr and xfnr, keep the signal out of the bleeds.
-   * - xfpl, xfnl, xfpr, xfnr
+     - With xfpl and xfnl, keep the sense's noise out of the bleeds.
+   * - xfpl, xfnl
      - cap_cmim 26u x 26u (1 pF)
      - As above.
    * - xmi0; xmo0
-     - PMOS 177.4u/1u, 32 fingers; NMOS 70.96u/1u, 16 fingers
-     - Fixed part of the left bleeds, 2.96 sensed currents. With the steps about 70 % of the
-       input current is bled at code 8, so gm3 is near a quarter of gm1.
+     - PMOS 144u/1u, 26 fingers; NMOS 57.6u/1u, 13 fingers
+     - Fixed part of the left bleeds, 2.4 sensed currents.
    * - xm5n; xm5p
-     - PMOS 158.6u/1u, 32 fingers; NMOS 63.44u/1u, 16 fingers
-     - Fixed part of the right bleeds, 2.64 sensed currents, which puts the typical part's
+     - PMOS 107.4u/1u, 19 fingers; NMOS 42.96u/1u, 10 fingers
+     - Fixed part of the right bleeds, 1.79 sensed currents, which puts the typical part's
        balance at code 8.
    * - xmia0 to xmia3, xmra0 to xmra3; xmob0 to xmob3, xmrb0 to xmrb3
-     - PMOS 2.5u to 20u/1u; NMOS 1u to 8u/1u; binary-weighted
-     - Trim steps, 1/24 of a sensed current for t0 (about 1 % of the input current).
+     - PMOS 2.46u to 19.68u/1u; NMOS 0.98u to 7.87u/1u; binary-weighted
+     - Trim steps, 0.041 of a sensed current for t0 (about 1 % of the input current).
    * - xsa0 to xsa3, xsc0 to xsc3; xsb0 to xsb3, xsd0 to xsd3
      - PMOS and NMOS 1u to 8u/0.13u, binary-weighted
      - Switches of the steps, scaled with them. The left half's close on t0 to t3, the right
        half's on the inverted code.
    * - xca1, xca5
-     - PMOS 16u/0.13u, 4 fingers, gate on vbp
-     - One cascode keeps the mirror and switch capacitance off v1 and v5.
+     - PMOS 24u/0.13u, 6 fingers, gate on vcg
+     - One cascode keeps the mirror and switch capacitance off v1 and v5. Its gate near
+       ground keeps the mirrors' drain half a volt below vdd.
    * - xco1, xco5
-     - NMOS 6u/0.13u, 2 fingers, gate on vbn
+     - NMOS 6u/0.13u, 2 fingers, gate on vdd
      - The same for v2 and v6.
+   * - xmcg, xrcg
+     - PMOS 4u/2u from pref; rppd 0.5u x 10u
+     - 10 uA into rppd, which sets vcg about 60 mV above ground.
    * - xin0 to xin3, xip0 to xip3
      - NMOS 0.5u/0.13u, PMOS 1u/0.13u
      - Static inverters that give the right half the inverted code.
    * - xmfv
      - NMOS 18u/0.3u, 3 fingers
-     - Source follower from vt at half an Iu that sets v1 a Vgs below the trip point. 1.8 times
-       its first width, which moved about 20 mV from the cascodes to the input devices.
+     - Source follower from vt at half an Iu that sets v1 a Vgs below the trip point.
    * - xmxn
-     - NMOS 6u/1u
+     - NMOS 24u/1u, 6 fingers
      - 1.5 Iu from nb, of which xmfn supplies one, so the follower carries half an Iu.
    * - xm3r
      - NMOS 2u/0.13u, diode
      - Cascode replica on the follower's source, which sets vbn.
    * - xmfn
-     - PMOS 10u/1u, 2 fingers
+     - PMOS 40u/1u, 8 fingers
      - Feeds vbn with Iu from pb, so that a rise of vt raises vbn.
    * - xmfq
      - PMOS 200u/0.5u, 32 fingers
-     - PMOS follower from vt that sets vdd - v2. Four times its first width, which moved about
-       45 mV from the cascodes to the input devices.
+     - PMOS follower from vt that sets vdd - v2.
    * - xmxp
-     - PMOS 12u/1u, 3 fingers
+     - PMOS 48u/1u, 12 fingers
      - 1.2 Iu from pb, of which xmfp takes one, so the PMOS follower carries a fifth of an Iu.
    * - xm4r
      - PMOS 5u/0.13u, diode
      - Cascode replica on the PMOS follower's source, which sets vbp.
    * - xmfp
-     - NMOS 4u/1u
+     - NMOS 16u/1u, 4 fingers
      - Draws Iu from vbp, copied from nb.
    * - xm9r, xm10r
-     - NMOS 4.5u/0.3u; PMOS 7.5u/0.18u
-     - Push-pull replica of M9 and M10 at one tenth, with its drains on the rails as in the
+     - NMOS 9u/0.3u; PMOS 15u/0.18u, 2 fingers
+     - Push-pull replica of M9 and M10 at one fifth, with its drains on the rails as in the
        real follower.
-   * - xm10d
-     - PMOS 1.9u/0.18u, diode
-     - Sets vbsp from 0.45 Iu, which is 18 Iu in the follower.
-   * - xmfb
-     - NMOS 1.8u/1u
-     - The diode's 0.45 Iu, from nb.
-   * - xmfr
-     - PMOS 4.5u/1u
-     - Returns the diode's current to vt, from pb.
-   * - xsv1 to xsv4
-     - NMOS and PMOS 4u/8u
-     - Servo amplifier. Long devices for gain, as its offset reaches vop times the core's gain.
-   * - xsv5
-     - NMOS 1u/4u, gate on iref
-     - Tail of the servo amplifier, 2.5 uA.
-   * - xcsv
+   * - xsv1 to xsv4, xpv1 to xpv4
+     - NMOS 8u/4u, 2 fingers; PMOS 4u/8u
+     - Servo amplifiers A and B. Long devices for gain, as servo A's offset reaches vop
+       multiplied by the core's gain.
+   * - xsv5, xpv5
+     - NMOS 4u/2u, gate on iref
+     - Tails of the servo amplifiers, 2.5 uA each.
+   * - xcsv, xcpv
      - cap_cmim 26u x 26u (1 pF)
-     - Capacitance on the servo's output vbsn.
+     - Dominant pole of each servo, at its amplifier's output.
+   * - xsaf, xrsa
+     - PMOS 16u/1u, 4 fingers; rppd 0.5u x 48u
+     - Source follower from servo A's output onto vbsn, pulled up to vdd.
+   * - xm10s, xmfs
+     - PMOS 1.9u/0.18u; PMOS 8u/1u, 2 fingers
+     - Copy of M10 at its current density, fed with 0.2 Iu from pb, whose source servo B
+       holds on vt.
+   * - xpvf, xrpv
+     - NMOS 0.5u/2u; rppd 0.5u x 48u
+     - Source follower from servo B's output onto vbsp, pulled down to ground.
    * - xmir
-     - NMOS 8u/4u, 2 fingers, diode
-     - Takes the reference current. The long device keeps the mirrors saturated down to
-       0.15 V.
+     - NMOS 32u/2u, 8 fingers, diode
+     - Takes the reference current, at low density so the mirrors keep their headroom.
    * - xmp0, xmpr
-     - NMOS 8u/4u, 2 fingers; PMOS 8u/2u, 2 fingers, diode
+     - NMOS 32u/2u, 8 fingers; PMOS 8u/2u, 2 fingers, diode
      - Copy of the reference current into the PMOS reference pref.
    * - xmt1, xmm1, xmo1
      - PMOS 8u/2u, 2 fingers
      - 20 uA each from pref.
-   * - xmtd, xmmd, xmod
+   * - xmtd, xmmd
      - NMOS 2u/1u, diode
-     - The 20 uA diodes of vbtail, vbmon and vbota.
+     - The 20 uA diodes of vbtail and vbmon.
+   * - xmod
+     - NMOS 16u/1u, 8 fingers, diode
+     - The 20 uA diode of vbota, at low density so that the DC loop's tail keeps its headroom.
    * - xmpd
-     - NMOS 8u/4u, 2 fingers
+     - NMOS 32u/2u, 8 fingers
      - 20 uA from iref into the pedestal's reference leg.
    * - xmpe, xrpe
      - PMOS 5u/0.3u, 2 fingers; rppd 1u x 54u
@@ -484,23 +493,101 @@ Devices
 Hazards
 ~~~~~~~
 
-The replica's output vt feeds the biases of its own cascodes. Every loop through it must be
-negative; a positive one latched at ss_cold (see "Bias replica latched through its own cascode
-biases"). The macro's loops also give ngspice several DC solutions (see "Operating point
-on the wrong branch").
+The replica's output vt feeds the biases of its own cascodes and, through the sense, every
+bleed. Every loop through it must be negative; a positive one latched at ss_cold (see "Bias
+replica latched through its own cascode biases"). The macro's loops also give ngspice several
+DC solutions, and the servos made the solver's path harder (see "Operating points of the
+servos at ss_cold").
 
-The bleeds take about 70 % of the input current, so an error of a bleed is multiplied by
-bleed/(1 - bleed) in the cascode current. Over the fixed-seed mismatch run of the signoff run of
-commit 38aca4d, with tia_core and tia_hpbuf extracted, the trim range misses balance in 2 of
-20 seeds at ss_cold (sample 7 by 6.95 %, sample 1 by 0.92 %); tt (3.8 to 15.6 %) and ff_hot
-(1.6 to 8.5 %) are met over all 20 seeds.
+Every mirror, tail and cascode of tia_bias and tia_dcr keeps at least 50 mV of vds - vdsat at
+code 8 with 0 and 200 uA and at codes 0 and 15 (signoff/op.toml). The least margins in the
+signoff run of commit 3ae9d1f, on the schematic, are:
 
-The trim's reach is least at ff_hot, where the cascodes are in strong inversion: 5.46 % past
-balance in the same run.
+.. list-table::
+   :header-rows: 1
 
-The servo's offset reaches vop multiplied by the core's gain. 24 mV of offset moves vop - inb
-by 50 mV, three sigma of a 20-seed mismatch run at tt, and the startup_offset row holds
-start-up at 200 uA with that offset in both polarities.
+   * - Least vds - vdsat (mV)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - references, mirrors and diodes
+     - 143.7
+     - 66.6
+     - 112.1
+     - 57.5
+     - 163.6
+   * - fixed bleeds
+     - 271.4
+     - 238.1
+     - 313.9
+     - 184.4
+     - 300.9
+   * - trim steps
+     - 242.2
+     - 215.3
+     - 299.0
+     - 168.2
+     - 265.0
+   * - bleed, sense and bias cascodes
+     - 198.7
+     - 187.4
+     - 308.4
+     - 83.4
+     - 210.5
+   * - servos and the follower replica
+     - 141.8
+     - 80.0
+     - 123.6
+     - 107.1
+     - 188.2
+   * - DC loop (tia_dcr)
+     - 102.7
+     - 58.7
+     - 87.8
+     - 55.6
+     - 154.1
+   * - replica cascodes
+     - 148.4
+     - 141.2
+     - 251.3
+     - 52.9
+     - 152.2
+   * - copies of the input devices (replica, sense)
+     - 45.0
+     - 53.6
+     - 60.2
+     - 27.3
+     - 39.8
+
+The worst corner is ff_hot. There the least reference margin is the diode xmir's own, the
+DC loop's is its input xm2 at code 15, and the replica's cascode follows the core's cascodes,
+which keep 43.9 mV. The copies of the input devices sit where the core's input devices do and
+are held like them at zero (row replica_input_margin). The core's own input devices keep 9.5 mV
+at ff_hot, against 29.0 mV in the signoff run of commit 4210583: the re-centred trim bleeds the
+right half less than the left, so M7 and M8 carry more current and v5 sits 36 mV below v1 (v6
+32 mV above v2). Moving that margin back is the core's repair.
+
+The bleeds take most of the input current, so an error of a bleed is multiplied by
+bleed/(1 - bleed) in the cascode current, and one sense now serves both halves, so the halves'
+own mismatch is not tracked. Because the bleeds follow vt and not ``in``, an offset of ``in``
+against vt moves only the cascode's current. At ss_cold on the schematic M1 carries 102 uA and
+M3 30 uA with ``in`` 1.3 to 2.5 mV above vt from 0 to 200 uA, and gm1 is about 1.7 mS, so 10 mV
+of offset moves M3's current by about half, and by linear extrapolation about 18 mV below vt
+would cut M3 off, the first macro's dead state (see "Bleeds outran the input devices"). This is
+the price of bleeds that hold still inside the DC loop's band (finding 19). It is the likely
+cause of the trim's spread over mismatch at ss_cold and of its move over the supply there,
+though neither was traced to it device by device. Over the fixed-seed mismatch run of the same signoff run, the trim
+range misses balance in 2 of 20 seeds at ss_cold (sample 1 by 5.84 %, sample 16 by 4.18 %), and
+covers every seed at tt (1.17 to 14.8 %) and ff_hot (1.69 to 10.6 %). The trimmed imbalance
+stays within 0.63 % over the same seeds at tt, ss_cold and ff_hot.
+
+The trim's reach is least at ss_cold on the low side and at ff_hot on the high side: 7.77 and
+8.10 % past balance in the same run.
+
+Servo A's offset reaches vop multiplied by the core's gain. The startup_offset row holds
+start-up at 200 uA with 24 mV of offset on its amplifier in both polarities.
 
 Failures and fixes
 ~~~~~~~~~~~~~~~~~~
@@ -637,54 +724,40 @@ cascode currents in opposite directions, so M4 was cut off at ss_cold. The idea 
 Bleeds from the replica's trip point
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-The bleeds sense ``in`` and ``inb`` through 1 Mohm and 1 pF, so below about 160 kHz they follow
-the input and cancel most of the input devices' transconductance inside the DC loop's band. The
-loop's forward path (photocurrent to von with the sink gate held) then lies 12.3 to 12.9 dB
-below its 10 MHz value at ss_cold and 2.6 dB at tt (pm bench, row forward_flatness), and ``in``
-creeps after a light step (light-step bench). On exploration netlists the sense gates were
-moved to vt, one sense serving both halves, and the bleed cascodes were gated from the rails.
-The forward path was then flat within 0.05 to 0.26 dB at every corner and photocurrent, the
-loop kept 80 to 95 degrees at crossovers of 25 to 105 kHz, light steps at ss_cold settled in
-14 to 20 us, and every bleed and step mirror kept 170 mV or more. These netlists have not
-landed, for the reasons in the next three notes. Gating the rail cascodes without moving the
-sense latches at ss_cold (``in`` held at 0.93 V), so the two changes belong together.
+The bleeds sensed ``in`` and ``inb`` through 1 Mohm and 1 pF, so below about 160 kHz they
+followed the input and cancelled most of the input devices' transconductance inside the DC
+loop's band. The loop's forward path (photocurrent to von with the sink gate held) lay 12.3 to
+12.9 dB below its 10 MHz value at ss_cold and 2.6 dB at tt (pm bench, row forward_flatness), and
+``in`` crept after a light step, 20 to 32 mV off its operating point 60 us after the step at
+ss_cold (light-step bench). The sense gates now sit on vt, one sense serves both halves, and
+the bleed cascodes are gated near the rails. Gating the rail cascodes without moving the sense
+latched at ss_cold on an exploration netlist (``in`` held at 0.93 V), so the two changes went in
+together. The 1 Mohm and 1 pF now only filter the sense's noise.
 
-Exploration of the follower bias and the replica
-^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+Follower bias from servos and the replica of one finger
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-vbsn sits 0.13 to 0.21 V below vdd and vbsp 0.05 to 0.12 V above ground at every corner, since
+vbsn sits 0.13 to 0.23 V below vdd and vbsp 0.05 to 0.15 V above ground at every corner, since
 M9 and M10 need 0.44 to 0.51 V of gate drive, and the kit's vdsat never falls below about
-0.1 V (0.15 V at 85 C). No current source at these nodes can be saturated. On the exploration
-netlists each gate was driven by a servo amplifier through a source follower with an rppd pull
-(a pmos follower pulled up onto vbsn, an nmos follower pulled down onto vbsp), the second servo
-holding a pmos replica of M10, fed from the Iu mirror, on vt. Both servos kept 76 to 85 degrees.
-Three facts about the landed bias came out of it:
-
-- The follower-bias sink xmfb is in triode and carries 0.22 to 0.27 Iu, not the 0.45 Iu its
-  size implies, so the follower runs at about half its designed current and the core's tuning
-  rests on that.
-- The servo leaves its replica's output fx 11 to 14 mV below vt, because its output device is
-  in triode; the real follower then happens to sit 2 to 5 mV below vt.
-- The replica of the right half has fingers of 2 and 2.5 um against 1.5 and 3.75 um in M5 and
-  M6, and its cascodes carry its whole current at a lower density than M7 and M8, so its drains
-  sit 17 to 43 mV off v5 and v6. A replica of one finger of each input device, with cascodes at
-  the right half's density, followed the core within 1 mV at every corner.
-
-With the two bleeds of a half taken from one sense (the bleed out of v2 mirrored from the same
-diode), they no longer part by up to 67 uA at ff_hot, which had pushed both outputs 40 to 50 mV
-below the inputs.
+0.1 V (0.15 V at 85 C). No current source at these nodes can be saturated. The old bias took
+vbsp from a diode fed by a sink (xmfb) that was in triode and carried 0.22 to 0.27 Iu instead of
+0.45 Iu, and the servo's own output device was in triode at every corner, which left fx 11 to
+14 mV below vt. Each gate is now driven by a servo amplifier through a source follower with an
+rppd pull, and the servo bench takes both loops' phase margins (rows servo_a_phase_margin and
+servo_b_phase_margin). The old replica had fingers of 2 and 2.5 um against 1.5 and 3.75 um in
+M5 and M6, and its cascodes carried its whole current at a lower density than M7 and M8, so its
+drains sat 17 to 43 mV off v5 and v6. The replica of one finger of each input device, with
+cascodes at the right half's density, follows the core within a millivolt.
 
 The trim over supply with bleeds from the replica
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-The codes bench prints the move of the code-8 ratio from 1.14 to 1.26 V in local trim steps
-(row trim_supply, half a step, at tt, ss_cold and ff_hot). The landed design moves 0.11, 0.78
-and 0.16 steps there. Bleeds from vt no longer follow a shift of ``in`` against vt, and the DC
-loop's residual moves with the supply (next note), so ``in`` moves about 0.5 mV against vt and
-the bled share turns it into a change of the left cascode's current only. To first order the
-move is gm1 times that shift over the step current, which is about 1.7 steps at ss_cold and 0.4
-at ff_hot before drain-induced effects of the L = 0.13 um sense. Three recorded attempts, each
-with the bleeds re-centred (fixed parts, steps and sense):
+The supply bench prints the move of the code-8 ratio from 1.14 to 1.26 V in local trim steps
+(row trim_supply, half a step, at tt, ss_cold and ff_hot). The bleeds from the sensed ``in``
+moved 0.11, 0.78 and 0.16 steps there. Bleeds from vt no longer follow a shift of ``in``
+against vt, and the DC loop's residual moves with the supply (tia_dcr, "Gain of the
+five-transistor amplifier"). Three recorded attempts, each with the bleeds re-centred (fixed
+parts, steps and sense):
 
 1. Shared sense at vt, rail-gated bleed cascodes: ff_hot 1.03 steps. Ideal cascode gates that
    do not follow vdd left it at 1.04, so the mirrors' Early effect is not the cause.
@@ -693,27 +766,36 @@ with the bleeds re-centred (fixed parts, steps and sense):
 3. The sense all at L = 0.18 um, exactly a quarter of M1: ff_hot 0.35, but tt 1.3 and ss_cold
    2.8 steps, and the bled share at ss_cold rose to 87 % (steps of 8 %).
 
-A larger share of the L = 0.13 um sense narrows the spread of the code-8 ratio over the corners
-(1.48 at ss_cold without it, 1.12 with a third of it) but adds its drain-induced change with the
-supply. The row stays in the pending list with the landed figure.
+The built bias is the second attempt with the servos, re-centred for the mismatch runs. At
+ss_cold the move is not in the bias. The stack there runs at about a fifth of its tt current,
+the sensed current rises from 20 to 51 uA between 1.14 and 1.26 V, and the right half's gain
+vop/inb at 10 MHz doubles (2.5 to 5.0) while ``in`` and ``inb`` stay within 1.3 mV of vt. The
+balance follows the two halves' low loop gains. Before the re-centring the move was 0.03 and
+0.79 steps in two mismatch samples against 2.3 for the nominal part, so it rests on the
+halves' balance rather than on one device. The row stays in the pending list with the figures
+of the signoff run.
 
-Operating points of the exploration netlists at ss_cold
-^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+Operating points of the servos at ss_cold
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-With the bleeds re-centred for 1.1 dB of peaking at ss_cold (lower fixed bleeds), the codes bench
-lost its operating point at some codes at ss_cold, though the transient fallback found the normal
-state. Guesses written in terms of the supply ({0.49*vdd} for the trip point, {vdd-0.55} for the
-pmos mirror gates) made the ac bench converge at every corner, and fresh operating points per
-code (alterparam and reset) did not cure the codes bench. A bench that cannot run fails, so the
-repair waits until the solver finds the one state from plain guesses at every code and corner.
-Skipping the first Newton iteration (noopiter) helped one set of sizes and broke another.
+With the servos and the rail-gated bleeds, the codes bench lost its operating point at some codes
+at ss_cold, and under mismatch at the 1.26 V end of the supply move, where v2 collapsed during
+source stepping. The servos' outputs (sa, pa and their mirrors) were left to the rails by the
+old guesses. The guesses are now written in terms of the supply and lie within 50 mV of the
+operating points at the five corners (benches/fixture.inc and benches/quiet.inc, as parameters
+guess_NAME). The codes bench steps the code in Gray order and guesses each operating point from
+the solved neighbour, the supply bench guesses the 1.26 V point from the 1.14 V one scaled with
+the supply, and the start-up bench guesses its point with the servo offset from the one without
+it. Every one of them is an operating point found by Newton's method from guesses, never a
+transient fallback. Skipping the first Newton iteration (noopiter) helped one set of sizes and
+broke another, and raising the iteration or stepping counts did not help.
 
 tia_dcr
 -------
 
 tia_dcr removes the photodiode's DC current. Low-pass filters of 200 kohm and 0.94 pF take the
 DC of vop and von to a five-transistor amplifier with long NMOS inputs and a tail of about
-3 uA. Its output, the sink's gate, carries the loop capacitor. The NMOS sink at ``in`` draws
+3.5 uA. Its output, the sink's gate, carries the loop capacitor. The NMOS sink at ``in`` draws
 current until the DC difference of vop and von is zero, and a PMOS pedestal of 100 uA into
 ``in`` keeps the sink conducting, so the loop corrects in both directions at zero photocurrent.
 The pedestal's gate is filtered from vbped. A small PMOS guard from the sink's gate to ground,
@@ -741,14 +823,15 @@ Devices
      - cap_cmim 25u x 25u (0.94 pF)
      - As above.
    * - xm1, xm2
-     - NMOS 4u/16u, 2 fingers
-     - Amplifier inputs, long and narrow for gain, while the tail keeps 0.15 V at ss_cold.
+     - NMOS 8u/16u, 2 fingers
+     - Amplifier inputs, long for gain, at low density so that the tail keeps its headroom at
+       ss_cold.
    * - xm3, xm4
-     - PMOS 8u/4u, 2 fingers
-     - Mirror load of the amplifier.
+     - PMOS 32u/16u, 8 fingers
+     - Mirror load of the amplifier, long for gain and wide for a low Vsg.
    * - xm5
-     - NMOS 0.4u/1u, gate on vbota
-     - Tail, about 3 uA from the 20 uA reference.
+     - NMOS 2.8u/1u, 2 fingers, gate on vbota
+     - Tail, 3.5 uA from the 20 uA reference at the vbota diode's density.
    * - xcl1 to xcl4
      - cap_cmim 100u x 100u each
      - Loop capacitor on the sink's gate, which sets the loop's dominant pole.
@@ -785,8 +868,10 @@ Once the sink draws more than the pedestal plus what the core's PMOS cascode can
 of photocurrent from 200 uA to zero reaches that state, because the sink is still set for
 200 uA. The guard pulls the loop out of it, and its leakage must stay small.
 
-At two crossed corners the pm deck has no operating point at 200 uA: ss at 1.14 V and -40 C
-with bcs passives, and ss at 1.26 V and -40 C with wcs passives (Crossed corners, "Results").
+The pm deck finds its operating point at 200 uA at the two crossed corners where the old bias
+had none (ss at -40 C with bcs passives at 1.14 V, and with wcs passives at 1.26 V), with 78 to
+89 degrees of margin in signoff sim runs of commit 3ae9d1f (schematic of the bias blocks,
+tia_core and tia_hpbuf extracted).
 
 The sink and pedestal put 118 to 148 nA of noise at ``in`` on a stand-in core, against 60 nA
 in the plan's budget (see "Budgets of the plan not met").
@@ -832,15 +917,15 @@ Gain of the five-transistor amplifier
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 The kit's nmos at L = 8 um has an Early voltage of only 5 to 6 V in weak inversion at 85 C
-(7 to 7.5 V at 16 um), so the amplifier's gain is 37 to 54 with the landed sizes and 45 to 65
-with 16 um devices. Its output must sit where the sink draws the pedestal plus the photocurrent
+(7 to 7.5 V at 16 um), so the amplifier's gain was 37 to 54 with a 4 um mirror and is 45 to 65
+with the 16 um devices now built. Its output must sit where the sink draws the pedestal plus the photocurrent
 (0.51 V at ff_hot with no light, 0.89 V at ss_cold with 200 uA), while its balance point is the
 mirror's diode voltage below vdd. The loop therefore leaves a systematic residual: von - vop is
-6.6 mV at ff_hot with no light and -5.3 mV at ss_cold with 200 uA on the landed design, and it
+6.6 mV at ff_hot with no light and -5.3 mV at ss_cold with 200 uA on the first design, and it
 moves with the supply by about 1/50 of the supply's change. The startup and light-step rows
-hold the split within 10 mV, which this residual uses up to two thirds of. The tail also needs a
-lower density than the 20 uA vbota diode gives (2u/1u), since its own vdsat takes it into triode
-at four corners.
+hold the split within 10 mV, which this residual uses up to two thirds of. The tail sat in
+triode at four corners when fed from a 2u/1u vbota diode; the diode is now 16u/1u at the tail's
+own density, and the inputs and mirror are wider at the same lengths.
 
 tia_outbuf
 ----------
@@ -1317,6 +1402,11 @@ plates 10 um by 10 um, a hundredth, for which the model gives 1.7 deg at 2.3 MHz
 200 uA (``tests/faults/loop_capacitor_hundredth.patch``). The figures of this entry come from
 the model's functions run on a copy of the tt netlist with the capacitor changed.
 
+With the bias from the replica's trip point the same fault leaves the loop with -3.8 to 2.0 deg
+at 1.3 to 1.7 MHz at tt (pm bench), and the model's fit then finds complex loop poles and
+refuses, so the model bench stops instead of printing a margin. A stopped bench is an error,
+not a failed row, so the fault is now held by the pm bench's row dcr_phase_margin.
+
 Benches
 -------
 
@@ -1326,9 +1416,16 @@ through 1 kohm per pin, 250 fF at ``in`` and 100 fF on each output. Every deck s
 operating point (``optran 1 1 1 0 10u 0``) instead of falling back to a transient one. The
 operating point starts from one guess for the bias loops and, in the decks that include
 ``benches/quiet.inc``, one for the core and the DC loop taken at zero photocurrent; decks with
-photocurrent use it too, since the loop moves only the sink's gate. ``rshunt=1e9`` is set in
-every simulation. The codes bench steps the code pins in Gray order with the macro powered, and
-every transient starts from an operating point at its signal mean. The noise bench also writes
+photocurrent use it too, since the loop moves only the sink's gate. The guesses are parameters
+(guess_vt and so on) written in terms of the supply. ``rshunt=1e9`` is set in every simulation.
+The codes bench steps the code in Gray order and guesses each code's operating point from the
+solved neighbour, and every transient starts from an operating point at its signal mean.
+
+The supply bench takes the code-8 monitor ratio at 1.14 and 1.26 V and divides its move by the
+local trim step, the mean of the steps from code 7 to 8 and 8 to 9 at the corner's supply. The
+servo bench takes each follower-bias servo's loop gain as L = Zfwd/Zcl - 1 at its amplifier's
+output, with the replica output it holds on vt clamped by a 1 F bench capacitor for Zfwd, as
+the pm bench does for the DC loop. The noise bench also writes
 the output noise density, from which the plots take the input-referred density.
 
 The lightstep bench steps the photocurrent from 0 to 200 uA, back to 0, to 200 uA again, back

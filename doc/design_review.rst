@@ -72,7 +72,8 @@ netlists and one of the built netlists.
        photocurrent to von, Zfwd with the sink gate held by a bench capacitor (first as
        Z(10 MHz)/Z(f) - 1, which assumed a flat forward path; see finding 19), and prints
        nothing where there is no crossover.
-     - row dcr_phase_margin; the planted fault on the loop capacitor is not built yet
+     - row dcr_phase_margin, which the planted fault with the loop capacitor a hundredth of
+       its size must fail
    * - Transients that start away from their signal mean wait for the DC loop: about
        1.3 million extra points per corner for a PRBS run.
      - risk: CI time
@@ -82,17 +83,17 @@ netlists and one of the built netlists.
    * - A trim current from the fixed reference cannot meet both step and range over the
        spread of stack current, which is sixteen times on this kit, not three.
      - blocks trim step or range at the corners
-     - Every bleed follows the stack: the trim and mid-code bleeds are mirrored from sense
-       devices at in and inb, so each half's bleeds are a fixed share of its own input
-       current.
-     - rows trim_step and trim_range at every corner; a mismatch run of the codes bench is
-       not built yet
+     - Every bleed follows the stack: the trim bleeds are mirrored from a sense device at the
+       replica's trip point, so they are a fixed share of the input devices' current (first
+       sensed at in and inb, which finding 19 showed to follow the input below 160 kHz).
+     - rows trim_step and trim_range at every corner; trim_range_mismatch over 20 seeds at
+       tt, ss_cold and ff_hot
    * - The sink range leaves out the offset correction at 200 uA: at ss_cold it needs the
        pedestal plus 240 uA.
      - blocks the DC loop at 200 uA with mismatch
-     - Sink sized for pedestal plus 240 uA at ss_cold. A startup run at 200 uA with the
-       worst offset of inb in both polarities is not built yet.
-     - row startup at 200 uA; dcr_phase_margin at 200 uA
+     - Sink sized for pedestal plus 240 uA at ss_cold. The start-up bench runs at 200 uA
+       with the follower servo offset by three sigma of inb's mismatch in both polarities.
+     - rows startup and startup_offset at 200 uA; dcr_phase_margin at 200 uA
 
 Review of the first macro
 -------------------------
@@ -393,31 +394,31 @@ were not run. Findings and what became of them:
        code 15, 41 mV at ff, 85 C and 1.14 V. Widening it, as the plan said, gives -11 mV;
        narrowing it to 6u lifts it to 83 mV but puts the mirror at -43 mV.
      - blocks the plan's own margin row
-     - Open. With the fixed bleeds lowered during re-centring the exploration netlist kept
-       51 mV at 24u; the reviewer's fix, the cascode gate 60 to 80 mV above ground from a
-       reference current in rppd, is the one to build.
+     - Fixed as the reviewer proposed: the PMOS bleed cascodes' gate vcg sits about 60 mV
+       above ground, from 10 uA into rppd.
      - ``op.bias_cascode_margin_v`` at codes 0, 8 and 15 (signoff/op.toml)
    * - At ss_cold the code-8 ratio of the exploration netlist moved 5.2 % between 1.14 and
        1.26 V, 1.2 to 1.4 steps, because the replica's current does not follow M1's over the
        supply; the landed design moves 1.3 % (0.78 steps).
      - blocks the supply row
-     - Open. A replica built as one finger of each device of the right half, with cascodes
-       at the right half's density, followed the core within 1 mV, yet the move stayed at 0.8
-       to 2.1 steps (design notes, tia_bias, "The trim over supply with bleeds from the
-       replica").
-     - ``codes.supply_move_steps``, row trim_supply (pending)
+     - Open after three recorded attempts. A replica built as one finger of each device of
+       the right half follows the core within 1 mV, yet the built design moves 2.4 steps at
+       ss_cold, where the core's low loop gain sets the balance (design notes, tia_bias, "The
+       trim over supply with bleeds from the replica").
+     - ``supply.supply_move_steps``, row trim_supply (pending)
    * - At ss, -40 C and 1.26 V the codes bench's operating point fails on netlists next to the
        plan; the transient fallback finds the normal state, so the solver, not the circuit, is
        at fault.
      - blocks a row that cannot run
-     - The supply ends of the codes bench are fresh operating points at each supply
-       (alterparam and reset); the code steps of the exploration netlists still failed at
-       ss_cold, which is why the repair has not landed.
-     - codes at every corner, with no failed operating point in the log
+     - Guesses in terms of the supply within 50 mV of every corner's operating point, and
+       each code's point guessed from its solved neighbour; the supply bench guesses its
+       1.26 V point from the 1.14 V one. No transient fallback is allowed.
+     - codes at every corner and over the 20-seed mismatch runs; supply at tt, ss_cold and
+       ff_hot
    * - Item 2 without item 1 (sensing at ``in`` with rail-gated cascodes) latches at ss_cold:
        ``in`` holds at 0.930 V with 80 mV between von and vop after a light step.
      - risks a real part
-     - The two items land together or not at all.
+     - The two items landed together.
      - lightstep bench at ss_cold
    * - The light-step bench with 1 ns edges stops on "timestep too small" on the landed
        netlist, and ``in`` measured against its own final value passes a latched state.
@@ -434,20 +435,23 @@ were not run. Findings and what became of them:
        is 12.3 to 12.9 dB below its 10 MHz value, the loop is weaker than the old pm bench
        said, and ``in`` creeps after light steps.
      - risks a real part
-     - Measured, not repaired yet. The pm bench now takes L = Zfwd/Zcl - 1 with the sink gate
-       held by a bench capacitor; the landed loop keeps 95 to 123 degrees by this definition.
+     - The sense devices sit at vt, so the bleeds no longer follow the input. The pm bench
+       takes L = Zfwd/Zcl - 1 with the sink gate held by a bench capacitor, and the planted
+       fault on the loop's output low-pass must fail the light-step row.
      - rows forward_flatness, light_step_input, light_step_outputs, startup_input and
-       dcr_phase_margin (the first, second and fourth pending)
+       dcr_phase_margin in the signoff run of commit 3ae9d1f
    * - Finding 20: bleed mirrors, trim steps, the servo's output device, the follower-bias
        sink and the DC loop's tail run in triode.
      - risks a real part
-     - Measured, not repaired yet.
-     - signoff/op.toml rows bias_reference_margin to replica_margin; codes.supply_move_steps
-       (all but bias_cascode_margin pending)
+     - Mirrors at lower density, bleed cascodes gated near the rails, the follower's gates
+       driven by servos through source followers, and the DC loop's tail from a diode at
+       its own density.
+     - signoff/op.toml rows bias_reference_margin to replica_input_margin in the signoff run
+       of commit 3ae9d1f; supply.supply_move_steps (pending)
 
 .. review figures: written by doc/review_figures.py
 
-Figures of the signoff run of commit 4210583 on the development machine: operating points from the op bench (signoff/op.toml, on the
+Figures of the signoff run of commit 3ae9d1f on the development machine: operating points from the op bench (signoff/op.toml, on the
 schematic, whose DC point the capacitance-only extraction keeps) and the last five rows from
 the ac bench (signoff/tia.toml, with tia_core and tia_hpbuf extracted).
 The number after each figure is the finding that it measures: 1 to 9 in the order of the first table, 10 to 16 as numbered in the second.
@@ -462,136 +466,136 @@ The number after each figure is the finding that it measures: 1 to 9 in the orde
      - ff_hot
      - ff_cold
    * - left stack current (uA) (5)
-     - 395
-     - 211
-     - 100
-     - 918
-     - 700
+     - 409
+     - 227
+     - 102
+     - 921
+     - 710
    * - right stack current (uA) (5)
-     - 407
-     - 219
-     - 98.1
-     - 922
-     - 719
+     - 401
+     - 223
+     - 98.8
+     - 898
+     - 694
    * - left G (mS) (5)
-     - 7.08
-     - 4.52
-     - 3.28
+     - 7.09
+     - 4.53
+     - 3.31
      - 10.4
      - 10.8
    * - right G (mS) (5)
-     - 7.01
-     - 4.48
-     - 3.24
-     - 10.3
-     - 10.7
+     - 6.92
+     - 4.44
+     - 3.26
+     - 10
+     - 10.5
    * - least Vds - Vdsat of M1, M2, M5, M6 (V) (10)
-     - 0.0395
-     - 0.0434
-     - 0.0466
-     - 0.029
-     - 0.0395
+     - 0.0329
+     - 0.0413
+     - 0.0532
+     - 0.00952
+     - 0.0271
    * - least Vds - Vdsat of M3, M4, M7, M8 (V) (10)
-     - 0.141
-     - 0.134
-     - 0.259
-     - 0.0335
-     - 0.136
+     - 0.142
+     - 0.133
+     - 0.245
+     - 0.0439
+     - 0.146
    * - V(inb)/V(in) at 10 MHz (real part) (11)
-     - -0.826
+     - -0.813
+     - -0.815
+     - -0.893
+     - -0.843
      - -0.807
-     - -0.807
-     - -0.833
-     - -0.834
    * - M3 current (uA) (12)
-     - 114
-     - 58.6
-     - 27.7
-     - 275
-     - 211
+     - 138
+     - 75.6
+     - 30.1
+     - 307
+     - 245
    * - follower current (uA) (11)
-     - 259
-     - 126
-     - 52.7
-     - 599
-     - 511
+     - 222
+     - 129
+     - 59.1
+     - 484
+     - 372
    * - v1 (V) (5)
-     - 0.282
-     - 0.277
-     - 0.209
-     - 0.342
-     - 0.288
+     - 0.271
+     - 0.265
+     - 0.214
+     - 0.334
+     - 0.278
    * - vdd - v2 (V) (5)
-     - 0.27
-     - 0.261
-     - 0.183
-     - 0.35
-     - 0.282
+     - 0.275
+     - 0.268
+     - 0.197
+     - 0.355
+     - 0.284
    * - M9 Vds - Vdsat (V) (6)
-     - 0.468
-     - 0.435
-     - 0.48
-     - 0.439
-     - 0.495
+     - 0.471
+     - 0.431
+     - 0.479
+     - 0.451
+     - 0.51
    * - M10 Vsd - Vsdsat (V) (6)
-     - 0.423
-     - 0.396
-     - 0.461
-     - 0.393
-     - 0.452
+     - 0.43
+     - 0.401
+     - 0.462
+     - 0.404
+     - 0.463
    * - vdd - vbsn (V) (6)
-     - 0.174
-     - 0.175
-     - 0.129
-     - 0.202
+     - 0.184
      - 0.169
+     - 0.124
+     - 0.226
+     - 0.195
    * - vbsp (V) (6)
-     - 0.0826
-     - 0.0796
-     - 0.0543
-     - 0.124
-     - 0.0889
+     - 0.0958
+     - 0.0853
+     - 0.0556
+     - 0.145
+     - 0.112
    * - pair overdrive (V) (1)
-     - 0.298
-     - 0.3
-     - 0.289
-     - 0.313
-     - 0.308
+     - 0.311
+     - 0.31
+     - 0.295
+     - 0.335
+     - 0.326
    * - pair Vds - Vdsat (V) (1)
-     - 0.302
-     - 0.314
-     - 0.379
-     - 0.229
-     - 0.297
+     - 0.288
+     - 0.305
+     - 0.372
+     - 0.209
+     - 0.277
    * - tail Vds - Vdsat (V) (1)
-     - 0.187
-     - 0.0692
-     - 0.121
-     - 0.256
-     - 0.298
+     - 0.167
+     - 0.0543
+     - 0.113
+     - 0.223
+     - 0.273
    * - monitor ratio at code 8 (dB) (2)
-     - -0.121
-     - -0.157
-     - 0.124
-     - -0.294
-     - -0.131
+     - -0.0881
+     - -0.0269
+     - 0.974
+     - -0.167
+     - -0.158
    * - peaking (dB) (16)
-     - 0.011
-     - 0.257
-     - 1.22
-     - 0.023
-     - 0.0276
+     - 0.0104
+     - 0.00226
+     - 1.09
+     - 0.0221
+     - 0.0262
    * - bandwidth (GHz) (16)
-     - 1.65
-     - 1.13
-     - 1.02
-     - 1.85
-     - 2.41
+     - 1.66
+     - 1.14
+     - 1.03
+     - 1.86
+     - 2.42
    * - transimpedance (dBOhm) (16)
+     - 68.5
+     - 70.2
+     - 66.5
      - 68.1
-     - 69.9
-     - 65.8
-     - 67.6
-     - 65.1
+     - 65.6
 
 .. end of review figures

@@ -30,7 +30,7 @@ xfpl plf vdd cap_cmim w=26u l=26u
 xrgl nl nlf vss rhigh w=0.5u l=335u
 xfnl nlf vss cap_cmim w=26u l=26u
 
-* bleed cascode gate: 10 uA into rppd, 60 to 80 mV above ground
+* bleed cascode gate: 10 uA into rppd, about 60 mV above ground
 xmcg vcg pref vdd vdd sg13_lv_pmos w=4u l=2u ng=1
 xrcg vcg vss vss rppd w=0.5u l=10u
 
