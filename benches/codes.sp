@@ -2,6 +2,7 @@ tia codes: monitor amplitude ratio at 10 MHz over the 16 trim codes
 .include spice/tia_top.spice
 .include benches/fixture.inc
 .include benches/quiet.inc
+.include benches/guesses.inc
 .param code=0
 ipd 0 in dc 0 ac 1
 
@@ -16,8 +17,6 @@ let ratio = vector(16)
 * ratio at every code
 * codes in Gray order, each operating point guessed from the solved neighbour: under mismatch at
 * ss_cold the guesses in terms of the supply alone sent the solver to a collapsed v2
-set guess_names = ( vt fx fp vbsn vbsp sa sm pm st pt pa pl plf nl nlf pb r6 xp vbn vbp in inb von vop gate v1 v5 v2 v6 )
-set guess_nodes = ( xtia.xbias.vt xtia.xbias.fx xtia.xbias.fp xtia.vbsn xtia.vbsp xtia.xbias.sa xtia.xbias.sm xtia.xbias.pm xtia.xbias.st xtia.xbias.pt xtia.xbias.pa xtia.xbias.pl xtia.xbias.plf xtia.xbias.nl xtia.xbias.nlf xtia.xbias.pb xtia.xbias.r6 xtia.xbias.xp xtia.vbn xtia.vbp in xtia.inb xtia.von xtia.vop xtia.xdcr.gate xtia.v1 xtia.v5 xtia.v2 xtia.v6 )
 foreach code 0 1 3 2 6 7 5 4 12 13 15 14 10 11 9 8
   alterparam code = $code
   reset

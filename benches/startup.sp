@@ -2,6 +2,7 @@ tia startup: settling of the core outputs after a supply ramp
 .include spice/tia_top.spice
 .include benches/fixture.inc
 .include benches/quiet.inc
+.include benches/guesses.inc
 
 * the core's guesses serve the operating point after the ramp. under uic ngspice would also
 * start the ramp from them, so .ic holds those nodes at zero as before
@@ -48,8 +49,6 @@ print supply_time > startup_supply.txt
 * guesses failed with the offset in either polarity
 reset
 op
-set guess_names = ( vt fx fp vbsn vbsp sa sm pm st pt pa pl plf nl nlf pb r6 xp vbn vbp in inb von vop gate v1 v5 v2 v6 )
-set guess_nodes = ( xtia.xbias.vt xtia.xbias.fx xtia.xbias.fp xtia.vbsn xtia.vbsp xtia.xbias.sa xtia.xbias.sm xtia.xbias.pm xtia.xbias.st xtia.xbias.pt xtia.xbias.pa xtia.xbias.pl xtia.xbias.plf xtia.xbias.nl xtia.xbias.nlf xtia.xbias.pb xtia.xbias.r6 xtia.xbias.xp xtia.vbn xtia.vbp in xtia.inb xtia.von xtia.vop xtia.xdcr.gate xtia.v1 xtia.v5 xtia.v2 xtia.v6 )
 let index = 0
 foreach name $guess_names
   let index = index + 1

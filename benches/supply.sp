@@ -2,6 +2,7 @@ tia supply: monitor ratio at code 8 at both ends of the supply range
 .include spice/tia_top.spice
 .include benches/fixture.inc
 .include benches/quiet.inc
+.include benches/guesses.inc
 .param code=8
 ipd 0 in dc 0 ac 1
 
@@ -30,8 +31,6 @@ echo "local_step_pct = $&local_step"
 
 * code 8 at 1.14 V, then at 1.26 V guessed from the 1.14 V point scaled with the supply: at
 * ss_cold the guesses in terms of the supply alone sent the solver to a collapsed v2
-set guess_names = ( vt fx fp vbsn vbsp sa sm pm st pt pa pl plf nl nlf pb r6 xp vbn vbp in inb von vop gate v1 v5 v2 v6 )
-set guess_nodes = ( xtia.xbias.vt xtia.xbias.fx xtia.xbias.fp xtia.vbsn xtia.vbsp xtia.xbias.sa xtia.xbias.sm xtia.xbias.pm xtia.xbias.st xtia.xbias.pt xtia.xbias.pa xtia.xbias.pl xtia.xbias.plf xtia.xbias.nl xtia.xbias.nlf xtia.xbias.pb xtia.xbias.r6 xtia.xbias.xp xtia.vbn xtia.vbp in xtia.inb xtia.von xtia.vop xtia.xdcr.gate xtia.v1 xtia.v5 xtia.v2 xtia.v6 )
 alterparam code = 8
 alterparam vdd = 1.14
 reset
