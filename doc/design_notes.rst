@@ -567,12 +567,14 @@ which keep 43.9 mV. The copies of the input devices sit where the core's input d
 are held like them at zero (row replica_input_margin). The core's own input devices keep 9.5 mV
 at ff_hot, against 29.0 mV in the signoff run of commit 4210583: the re-centred trim bleeds the
 right half less than the left, so M7 and M8 carry more current and v5 sits 36 mV below v1 (v6
-32 mV above v2). Moving that margin back is the core's repair.
+32 mV above v2, an operating point of the servo bench's ff_hot deck of commit 3ae9d1f with the
+core extracted). Moving that margin back is the core's repair.
 
 The bleeds take most of the input current, so an error of a bleed is multiplied by
 bleed/(1 - bleed) in the cascode current, and one sense now serves both halves, so the halves'
 own mismatch is not tracked. Because the bleeds follow vt and not ``in``, an offset of ``in``
-against vt moves only the cascode's current. At ss_cold on the schematic M1 carries 102 uA and
+against vt moves only the cascode's current. At ss_cold on the schematic (the op deck of the
+signoff run of commit 3ae9d1f, stepped to 0, 100 and 200 uA) M1 carries 102 uA and
 M3 30 uA with ``in`` 1.3 to 2.5 mV above vt from 0 to 200 uA, and gm1 is about 1.7 mS, so 10 mV
 of offset moves M3's current by about half, and by linear extrapolation about 18 mV below vt
 would cut M3 off, the first macro's dead state (see "Bleeds outran the input devices"). This is
@@ -727,9 +729,9 @@ Bleeds from the replica's trip point
 The bleeds sensed ``in`` and ``inb`` through 1 Mohm and 1 pF, so below about 160 kHz they
 followed the input and cancelled most of the input devices' transconductance inside the DC
 loop's band. The loop's forward path (photocurrent to von with the sink gate held) lay 12.3 to
-12.9 dB below its 10 MHz value at ss_cold and 2.6 dB at tt (pm bench, row forward_flatness), and
-``in`` crept after a light step, 20 to 32 mV off its operating point 60 us after the step at
-ss_cold (light-step bench). The sense gates now sit on vt, one sense serves both halves, and
+12.9 dB below its 10 MHz value at ss_cold and 2.6 dB at tt (pm bench, row forward_flatness, on
+commit 54af9eb), and ``in`` crept after a light step, 20 to 32 mV off its operating point 60 us
+after the step at ss_cold (light-step bench on commit d0ac4db). The sense gates now sit on vt, one sense serves both halves, and
 the bleed cascodes are gated near the rails. Gating the rail cascodes without moving the sense
 latched at ss_cold on an exploration netlist (``in`` held at 0.93 V), so the two changes went in
 together. The 1 Mohm and 1 pF now only filter the sense's noise.
@@ -742,7 +744,7 @@ M9 and M10 need 0.44 to 0.51 V of gate drive, and the kit's vdsat never falls be
 0.1 V (0.15 V at 85 C). No current source at these nodes can be saturated. The old bias took
 vbsp from a diode fed by a sink (xmfb) that was in triode and carried 0.22 to 0.27 Iu instead of
 0.45 Iu, and the servo's own output device was in triode at every corner, which left fx 11 to
-14 mV below vt. Each gate is now driven by a servo amplifier through a source follower with an
+14 mV below vt (operating points of commit d0ac4db). Each gate is now driven by a servo amplifier through a source follower with an
 rppd pull, and the servo bench takes both loops' phase margins (rows servo_a_phase_margin and
 servo_b_phase_margin). The old replica had fingers of 2 and 2.5 um against 1.5 and 3.75 um in
 M5 and M6, and its cascodes carried its whole current at a lower density than M7 and M8, so its
@@ -754,7 +756,7 @@ The trim over supply with bleeds from the replica
 
 The supply bench prints the move of the code-8 ratio from 1.14 to 1.26 V in local trim steps
 (row trim_supply, half a step, at tt, ss_cold and ff_hot). The bleeds from the sensed ``in``
-moved 0.11, 0.78 and 0.16 steps there. Bleeds from vt no longer follow a shift of ``in``
+moved 0.11, 0.78 and 0.16 steps there (codes bench on commit 54af9eb). Bleeds from vt no longer follow a shift of ``in``
 against vt, and the DC loop's residual moves with the supply (tia_dcr, "Gain of the
 five-transistor amplifier"). Three recorded attempts, each with the bleeds re-centred (fixed
 parts, steps and sense):
@@ -769,7 +771,8 @@ parts, steps and sense):
 The built bias is the second attempt with the servos, re-centred for the mismatch runs. At
 ss_cold the move is not in the bias. The stack there runs at about a fifth of its tt current,
 the sensed current rises from 20 to 51 uA between 1.14 and 1.26 V, and the right half's gain
-vop/inb at 10 MHz doubles (2.5 to 5.0) while ``in`` and ``inb`` stay within 1.3 mV of vt. The
+vop/inb at 10 MHz doubles (2.5 to 5.0) while ``in`` and ``inb`` stay within 1.3 mV of vt (op and
+ac at code 8 on the codes deck of commit dfc9fd2, core extracted). The
 balance follows the two halves' low loop gains. Before the re-centring the move was 0.03 and
 0.79 steps in two mismatch samples against 2.3 for the nominal part, so it rests on the
 halves' balance rather than on one device. The row stays in the pending list with the figures
