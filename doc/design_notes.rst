@@ -272,9 +272,9 @@ Devices
 Hazards
 ~~~~~~~
 
-At ss_cold the follower's gate biases reach the rails and its current falls to about half of
-18 Iu. In the op bench of the signoff run of commit 38aca4d (schematic) vbsp is 0.054 V and
-vdd - vbsn 0.129 V there.
+At ss_cold the follower's gate biases come close to the rails. In the op bench of the signoff
+run of commit 3ae9d1f (schematic) vbsp is 0.056 V and vdd - vbsn 0.124 V there; the servos of
+tia_bias drive them through source followers, so no current source sits at these nodes.
 
 The follower's gates and inb sit inside the TIA loop, so capacitance there raises the peaking
 at ss_cold (see "What extraction moved"). M10's own well on inb carries about 19 fF by the kit's
@@ -1286,17 +1286,18 @@ the front's swing there, and the model refuses an amplitude beyond that span.
 Agreement
 ~~~~~~~~~
 
-The model's bandwidth is within 2.7 to 3.1 % of the ac run of the whole lane at every corner,
-always above it, and its noise within 4 % of the noise bench (224.6 against 225.3 nA at tt,
-308.6 against 296.2 nA at ss_cold). It gives 0.26 dB more peaking than the lane at ss_cold (1.48
-against 1.22 dB). These figures are from ``make records`` on commit 1ec5d65 (``doc/records.rst``)
-against the signoff run of the README. The monitor ratio at code 8 is within 0.15 % of the ac
-bench's at every corner, codes 0 and 15 are within 0.1 % of the codes bench at tt, and over the mismatch run the model finds the same two
-ss_cold samples short of balance as the transistors (sample 7 by 6.34 against 6.95 %). The THD
-is high: 0.75 against 0.68 % at tt and 3.41 against 3.17 % at ss_cold for 100 uA peak-to-peak
-(transient of the whole lane at code 8, private deck), because the ss_cold harmonics show a
-phase that a static transfer cannot have, so the dynamic range is about 0.3 to 0.5 dB
-pessimistic.
+The model's bandwidth is within 2.4 to 4.6 % of the ac run of the whole lane at every corner,
+always above it, and its noise within 4 % of the noise bench (219.7 against 222.2 nA at tt,
+293.0 against 281.7 nA at ss_cold). It gives 0.5 dB more peaking than the lane at ss_cold (1.59
+against 1.09 dB). These figures are from ``make records`` on commit 0a822a2 (``doc/records.rst``)
+against the signoff run of commit 3ae9d1f, whose circuits are the same. The monitor ratio at
+code 8 is within 0.25 % of the ac bench's at every corner, codes 0 and 15 are within 0.25 % of
+the codes bench at tt, and over the mismatch run the model finds the same two ss_cold samples
+short of balance as the transistors (sample 1 by 6.08 against 5.84 %). The model's THD was set
+against a transient of the whole lane at code 8 (private deck) only on commit 1ec5d65, where it
+was high (0.75 against 0.68 % at tt and 3.41 against 3.17 % at ss_cold for 100 uA
+peak-to-peak) because the ss_cold harmonics show a phase that a static transfer cannot have;
+that comparison was not repeated on the rebuilt bias.
 
 The model and the pm bench define the DC loop's gain in the same way, as L = Zfwd/Zcl - 1 at
 von. In the model Zcl is solved with the fitted loop stamped into the nodal matrix, as a current
