@@ -24,7 +24,8 @@ PITCH = 0.7        # Metal3 risers in a channel
 RISER = 0.3        # riser width
 TRACK = 0.2        # Metal2 track width
 RF_SEGMENT = 10.0   # eight in series make the feedback resistor
-CF = 4.25           # the capacitors across the feedback resistors
+RD_SEGMENT = 30.0   # ten in series make the damping resistor across the outputs
+CF = 5.0            # the capacitors across the feedback resistors
 
 
 def snap(v):
@@ -100,7 +101,9 @@ def mos_row(d, kind, l, wf, pattern, nets, y0, s, rail, risers):
 
     pattern: 'D', 'A' and 'B' per unit; nets: {'A': (source, drain, gate), 'B': ...};
     rail: the net of a full-width Metal1 rail under the row (the sources' net), or None, in
-    which case each dummy gets its own tap; risers: {net: x} of the channel risers.
+    which case each dummy gets its own tap; risers: {net: x} of the channel risers. A row with a
+    rail gets a full-width tap, which joins the rail under NMOS. Under PMOS the tap is kept apart
+    from the rail, because the well is its own net (vnw).
     """
     d.y0, d.s = y0, s
     tap = "ptap1" if kind == "nmos" else "ntap1"
@@ -149,7 +152,7 @@ def mos_row(d, kind, l, wf, pattern, nets, y0, s, rail, risers):
         ty.setdefault(gate, gy[key])
     if rail is not None:
         d.box("Metal1", x0, -0.9, -x0, -0.6, local=True)
-        d.pcell(tap, x0, -1.85, local=True, w=f"{-2 * x0:.3f}u", l="1u")
+        d.pcell(tap, x0, -1.85 if kind == "nmos" else -2.25, local=True, w=f"{-2 * x0:.3f}u", l="1u")
     if kind == "pmos":
         d.box("pSD", x0 - 0.18, -0.3, -x0 + 0.18, wf + 0.3, local=True)
     # tracks out to their risers
@@ -194,6 +197,16 @@ def join(d, a, b, y, neighbours):
         d.via(a, y, 1, 2, cuts=3)
         d.via(b, y, 1, 2, cuts=3)
         d.hwire(2, min(a, b), max(a, b), y, w=0.4)
+
+
+def dummy(d, x, out, y, l):
+    """A shorted rsil segment at x, body from y to y + l, its heads joined by Metal1 at x + out."""
+    d.pcell("rsil", x - 0.25, y, w="0.5u", l=f"{l:.3f}u")
+    yb, yt = y - 0.2, y + l + 0.2
+    d.box("Metal1", x - 0.23, yb - 0.13, x + out, yb + 0.13)
+    d.box("Metal1", x - 0.23, yt - 0.13, x + out, yt + 0.13)
+    d.vwire(1, x + out, yb - 0.13, yt + 0.13, w=0.26)
+    return yt
 
 
 def antenna_tie(d, x, y):
@@ -241,7 +254,7 @@ def draw_core(ly):
         for net, y in ty.items():
             ys[net].append(y0 + s * y)
     d.y0, d.s = 0.0, 1
-    d.box("NWell", -half - 1.2, 11.0, half + 1.2, 26.9)
+    d.box("NWell", -half - 1.2, 11.0, half + 1.2, 27.3)
 
     # feedback resistors: rsil segments in ABBA order with a dummy at each end, rf1 (A) from in
     # to von, rf2 (B) from inb to vop
@@ -253,14 +266,9 @@ def draw_core(ly):
     # to their risers
     (xin, yb), (xvon, _) = resistor(d, "rsil", 0.5, RF_SEGMENT, xa, -15.5)
     (xinb, _), (xvop, _) = resistor(d, "rsil", 0.5, RF_SEGMENT, xb, -15.5)
-    yt = -15.5 + RF_SEGMENT + 0.2
     for p in (-1, 16):                       # dummies: both heads on the vss rail
-        x, out = pos[p], (-0.7 if p < 0 else 0.7)
-        d.pcell("rsil", x - 0.25, -15.5, w="0.5u", l=f"{RF_SEGMENT:.3f}u")
-        d.box("Metal1", x - 0.23, yb - 0.13, x + out, yb + 0.13)
-        d.box("Metal1", x - 0.23, yt - 0.13, x + out, yt + 0.13)
-        d.vwire(1, x + out, yb - 0.13, yt + 0.13, w=0.26)
-        d.vwire(1, x, yt, -1.5, w=0.26)
+        yt = dummy(d, pos[p], -0.7 if p < 0 else 0.7, -15.5, RF_SEGMENT)
+        d.vwire(1, pos[p], yt, -1.5, w=0.26)
     # leads of the chains to the risers: three cuts a via at the heads, two on the risers
     for x, net, y in ((xin, "in", -16.4), (xinb, "inb", -16.4)):
         d.vwire(1, x, yb, y, w=0.26)
@@ -288,13 +296,25 @@ def draw_core(ly):
         ys[inp].append(yc)
         ys[out].append(-26.2)
 
-    # the right half's output pole: top plate on vop, bottom plate on the vss rail
-    mim(d, 2.0, -50.0, 20.0)
-    d.via(xr["vop"], -28.0, 3, 6)
-    d.vwire(6, xr["vop"], -28.0, -31.0, w=1.64)
-    ys["vop"].append(-28.0)
-    d.via(3.5, -0.75, 1, 5)
-    d.vwire(5, 3.5, -0.75, -29.9, w=0.4)
+    # damping resistor from von to vop, with a dummy at each end
+    # it is placed below the capacitors and clear of the in and inb leads to keep the outputs off
+    # the inputs. five segments each side of the centre line load both halves alike
+    xs = [1.5 * (k - 4.5) for k in range(10)]
+    (xvon, yd), (xvop, _) = resistor(d, "rsil", 0.5, RD_SEGMENT, xs, -59.0)
+    for x, net in ((xvon, "von"), (xvop, "vop")):
+        d.via(x, yd, 1, 2, cuts=3)
+        d.hwire(2, x, xr[net], yd, w=0.4)
+        d.via(xr[net], yd, 2, 3, cuts=2, along="y")
+        ys[net].append(yd)
+    # dummies to vss down the centre line
+    ybar = -59.0 + RD_SEGMENT + 0.9
+    for x in (-8.25, 8.25):
+        yt = dummy(d, x, 0.7 if x > 0 else -0.7, -59.0, RD_SEGMENT)
+        d.vwire(1, x, yt, ybar + 0.13, w=0.26)
+    d.hwire(1, -8.25, 8.25, ybar, w=0.26)
+    d.via(0.0, ybar, 1, 5)
+    d.vwire(5, 0.0, ybar, -0.75, w=0.4)
+    d.via(0.0, -0.75, 1, 5)
 
     # cross-coupling: CB from each half's source node to the other half's cascode gate,
     # RB (rhigh, four 21 um segments) from that gate to its bias
@@ -358,6 +378,7 @@ def draw_core(ly):
     d.label(4, "vbp", 0.0, 39.0)
     d.label(1, "vss", 0.0, -0.75)
     d.label(1, "vdd", 0.0, 25.45)
+    d.label(1, "vnw", -8.0, 26.45)
     return d
 
 

@@ -42,6 +42,6 @@ xcpg pgate vdd cap_cmim w=52u l=52u
 * pedestal
 * five times the reference leg, 100 uA
 xmp in pgate ped vdd sg13_lv_pmos w=25u l=0.3u ng=10
-xrp vdd ped vss rppd w=5u l=54u
+xrp vdd ped vss rppd w=5u l=44u
 
 .ends tia_dcr

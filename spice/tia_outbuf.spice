@@ -22,9 +22,9 @@ xm1 outp gaten tail vss sg13_lv_nmos w=7u l=0.13u ng=2
 xm2 outn gatep tail vss sg13_lv_nmos w=7u l=0.13u ng=2
 
 * load resistors
-* 60 um^2 each for matching
-xrlp vdd outp vss rppd w=6u l=10u
-xrln vdd outn vss rppd w=6u l=10u
+* 66 um^2 each for matching
+xrlp vdd outp vss rppd w=6u l=11u
+xrln vdd outn vss rppd w=6u l=11u
 
 * tail source
 * 2u fingers as in the vbtail reference
