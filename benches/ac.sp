@@ -31,5 +31,47 @@ let peak_db = zmax - zt_dbohm
 echo "bw_ghz = $&bw_ghz"
 wrdata transimpedance.txt zdiff
 echo "peak_db = $&peak_db"
+
+* flatness: deepest local minimum below the 10 MHz value, up to the last frequency within 3 dB
+meas ac f_last when zdiff=z3 fall=last from=10e6
+let f = real(frequency)
+let dip_db = 0
+let n = length(zdiff) - 1
+let k = 1
+while k < n
+  if f[k] > 10e6
+    if f[k] < f_last
+      if zdiff[k] < zdiff[k-1]
+        if zdiff[k] <= zdiff[k+1]
+          if zt_dbohm - zdiff[k] > dip_db
+            let dip_db = zt_dbohm - zdiff[k]
+          end
+        end
+      end
+    end
+  end
+  let k = k + 1
+end
+echo "flat_db = $&dip_db"
+
+* balance of the outputs at 0.5 and 1 GHz
+let amplitude_ratio = mag(v(outp))/mag(v(outn))
+let phase_error = 180/pi*cph(-v(outp)/v(outn))
+meas ac ratio_half find amplitude_ratio at=0.5e9
+meas ac ratio_one find amplitude_ratio at=1e9
+meas ac phase_half find phase_error at=0.5e9
+meas ac phase_one find phase_error at=1e9
+let imbalance_half = 100*abs(ratio_half - 1)
+let imbalance_one = 100*abs(ratio_one - 1)
+let imbalance_hf = imbalance_half
+if imbalance_one > imbalance_hf
+  let imbalance_hf = imbalance_one
+end
+let phase_hf = abs(phase_half)
+if abs(phase_one) > phase_hf
+  let phase_hf = abs(phase_one)
+end
+echo "imbalance_hf_pct = $&imbalance_hf"
+echo "phase_hf_deg = $&phase_hf"
 .endc
 .end

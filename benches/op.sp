@@ -82,6 +82,7 @@ setplot new
 set results = $curplot
 let least = vector(8)
 let least = least*0 + 1
+let body_bias = 0
 
 foreach state 0 1 2 3
   let supply = @vsup[dc]
@@ -102,10 +103,15 @@ foreach state 0 1 2 3
     alter @vb3[dc] = 0
   end
   op
+  if $state = 0
+    let {$results}.body_bias = v(vdd) - v(xtia.vnw)
+  end
 
+  * the n-well bias's sink and clamp (xfbu, xfbd, xfbm, xfbl) are a rectifier: they leave
+  * saturation by design wherever vnw sits on vdd, so only its reference xfbt is listed
   foreach group 1 2 3 4 5 6 7 8
     if $group = 1
-      set pmos = ( xbias.xmpb xbias.xmtp xbias.xmfn xbias.xmxp xbias.xmfs xbias.xdpl xbias.xpnl xbias.xmcg xbias.xmpr xbias.xmt1 xbias.xmm1 xbias.xmo1 xbias.xmpe xbias.xmfq )
+      set pmos = ( xbias.xmpb xbias.xmtp xbias.xmfn xbias.xmxp xbias.xmfs xbias.xdpl xbias.xpnl xbias.xmcg xbias.xmpr xbias.xmt1 xbias.xmm1 xbias.xmo1 xbias.xmpe xbias.xmfq xbias.xfbt )
       set nmos = ( xbias.xmtn xbias.xmnb xbias.xmxn xbias.xmfp xbias.xdnl xbias.xmir xbias.xmp0 xbias.xmtd xbias.xmmd xbias.xmod xbias.xmpd xbias.xmfv )
     end
     if $group = 2
@@ -184,6 +190,7 @@ echo "bias_servo_margin_v = $&servo"
 echo "loop_margin_v = $&loop"
 echo "replica_margin_v = $&replica"
 echo "replica_input_margin_v = $&replica_input"
+echo "body_bias_v = $&body_bias"
 
 .endc
 .end

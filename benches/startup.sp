@@ -36,6 +36,10 @@ let input = v(in)
 let ramp = v(vsup)
 wrdata startup.wrdata split input
 
+* forward bias of the core's n-well while the supply and the bias come up
+let body_bias = v(vdd) - v(xtia.vnw)
+meas tran body_bias_peak_v max body_bias
+
 * supply at 90 % of its final value, the start of the settling time
 let supply_level = 0.9*ramp[length(ramp)-1]
 meas tran supply_time when ramp=$&supply_level rise=1
