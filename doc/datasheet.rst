@@ -532,12 +532,13 @@ same netlists as every other bench, so tia_core and tia_hpbuf are their extracti
   point and driven one at a time. Each half of the core is described by its feedback (RF with
   CF), the input devices' transconductance into v1 and v2, the cascodes' source and output
   nodes, the cascodes' transconductance and the cross-coupled drive from the opposite half with
-  its high-pass corner. The follower is its transconductance from gates that follow v1 and v2
+  its high-pass corner. The damping resistor RD is an admittance between von and vop, so it
+  loads only the differential mode. The follower is its transconductance from gates that follow v1 and v2
   above the high-pass corner and the bias lines vbsn and vbsp below it. The bias, DC-loop and
   buffer blocks add their port loads. The ten nets in, v1, v2, von, inb, v5, v6, vop, vbsn and
   vbsp are solved at each frequency, and the output pair adds its input high-pass, its gain and
   two poles. The transimpedance, its poles, the inverting gain and the monitor ratio follow,
-  with the relations of the technique: RF, G, CT, the poles at v1 and v2, the source gain
+  with the relations of the technique: RF, RD, G, CT, the poles at v1 and v2, the source gain
   gm1·Zeq, the follower's gain alpha and the cross-coupling's drive.
 * **Trim.** The monitor ratio is computed at codes 0, 8 and 15, each from its own fit.
 * **DC loop.** The sink's current per volt of vop - von is fitted with its DC gain and three

@@ -1184,8 +1184,10 @@ simulated alone with its ports held by voltage sources at that point and driven 
 from 1 kHz to 10 GHz, which gives its port admittances. Each model element is read from one
 entry: a conductance at 100 MHz, above the high-pass corners and below the poles, and a
 capacitance at 1 GHz, near the bandwidth. The high-pass corners come from the entries at
-10 kHz. The loading blocks (bias, DC loop, output buffer) add their entries read the same way,
-except the follower's bias lines vbsn and vbsp, whose servo and diode matter only below the
+10 kHz. The core's deck holds vbn, vbp and the n-well vnw at the lane's operating point, as it
+holds the supply, so the model carries neither signal nor noise on them. The loading blocks
+(bias, DC loop, output buffer) add their entries read the same way, except the follower's bias
+lines vbsn and vbsp, whose servo and diode matter only below the
 high-pass corner and are read at 10 kHz. The ten nets in, v1, v2, von, inb, v5, v6, vop, vbsn
 and vbsp are solved at each frequency. The bandwidth is the first frequency above 10 MHz at
 which the transimpedance is 3 dB below its 10 MHz value, as in the ac bench, and the bench
@@ -1230,7 +1232,11 @@ Elements
      - gm3 as seen from its source
    * - output
      - core, von per von
-     - the output node without RF
+     - the output node without RF and RD
+   * - damping
+     - core, von per vop
+     - RD with the capacitance between the outputs, stamped from von to vop and taken out of
+       each half's output
    * - cross_n, cross_source_n
      - core, von and v1 per v5
      - M3 driven at its gate from v5 through CB1, into von and out of v1, with the CB-RB corner
@@ -1254,8 +1260,9 @@ Elements
        capacitor, the output low-pass and the OTA's mirror, fitted up to 3.2 MHz at each
        photocurrent and stamped into the nodal matrix only to close the loop
 
-The right half has the same elements on inb, v5, v6 and vop. ``model.technique`` reads the
-relations of the technique from the solved model: RF, G = gm1 + gm2, CT, the poles at v1 and v2,
+The right half has the same elements on inb, v5, v6 and vop, and RD is shared by both.
+``model.technique`` reads the relations of the technique from the solved model: RF, RD,
+G = gm1 + gm2, CT, the poles at v1 and v2,
 the source gain abs(v1/in) (gm1·Zeq), the follower's gain abs(inb/v1) (alpha) and the
 cross-coupling's drive against the cascode's own. At tt the model gives a source gain of 1.95
 and a follower gain of 0.43, so the inverting gain is -0.83 (-0.826 in the ac bench), and 448 fF
@@ -1266,22 +1273,24 @@ Noise and harmonics
 ~~~~~~~~~~~~~~~~~~~
 
 Each block's ports are terminated by 1 ohm without noise and the noise voltage at each port, and
-across von and v1 and across von and v2, is simulated at three points a decade from 1 MHz to
+across von and v1, von and v2 and von and vop, is simulated at three points a decade from 1 MHz to
 1 GHz. The noise of the feedback resistor is the current at ``in``; the cascode's, half the excess
-of the noise across von and v1 over the two single ones; the input device's, what is left at
-v1. The follower's, the bleeds' and the sink's noise are their port currents, and the pair's own
-output noise is added at the output. Each density is interpolated in log-log between its points
-and held at the end values outside them. The input-referred density is the output density over
-the transimpedance at 10 MHz, as in the noise row.
+of the noise across von and v1 over the two single ones; the input device's, what is left at v1.
+RD's noise is half the excess of the noise across von and vop over the two single ones. Below
+about 5 MHz that excess is slightly negative (0.3 % of the noise across the two at 1 MHz and tt),
+and RD's noise is taken as zero there. The follower's, the bleeds' and the sink's noise are their port currents, and the
+pair's own output noise is added at the output. Each density is interpolated in log-log between
+its points and held at the end values outside them. The input-referred density is the output
+density over the transimpedance at 10 MHz, as in the noise row.
 
 The harmonics come from one DC sweep of the photocurrent over 50 uA ± 400 uA on the whole lane,
-with every coupling capacitor (CC, CB, the dummy load's and the buffer's input capacitors) held
-at its operating-point voltage by a source across it and the slow bias nodes (vbn, vbp, vbsn,
+with every coupling capacitor (CC, CB, the dummy load's and the buffer's input capacitors) held at
+its operating-point voltage by a source across it and the slow bias nodes (vbn, vbp, vnw, vbsn,
 vbsp, the sink's gate, the bleed filters) held at theirs, as they stay at 50 MHz. The transfer
 from photocurrent to vop - von and from vop - von to outp - outn are each kept as the swept
-points, 1 uA apart in photocurrent, and interpolated linearly between them. The front spans
-1.25 times the amplitude at which the swept transfer reaches 5 % THD and the buffer 1.05 times
-the front's swing there, and the model refuses an amplitude beyond that span.
+points, 1 uA apart in photocurrent, and interpolated linearly between them. The front spans 1.25
+times the amplitude at which the swept transfer reaches 5 % THD and the buffer 1.05 times the
+front's swing there, and the model refuses an amplitude beyond that span.
 
 Agreement
 ~~~~~~~~~
@@ -1314,8 +1323,73 @@ bench, both with tia_core and tia_hpbuf extracted and the other blocks from thei
 The forward path's flatness is 0.03, 0.10 and 0.06 dB from the model at tt, ss_cold and ff_hot,
 against 0.03, 0.12 and 0.05 dB from the pm bench (the largest over the three photocurrents).
 
+The core with RD and the n-well bias vnw was checked with every block on its schematic, because
+the layout of tia_core is being redrawn. The model bench ran at code 8 against the ac, pm and
+noise benches at the same corner, with the pm bench at 0 and 200 uA:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure, model against bench
+     - tt
+     - ss_cold
+     - ff_hot
+   * - bandwidth (GHz), ac bench
+     - 1.727, 1.667
+     - 1.357, 1.310
+     - 1.962, 1.900
+   * - bandwidth error (%)
+     - 3.6
+     - 3.6
+     - 3.3
+   * - peaking (dB), ac bench
+     - 0.29, 0.24
+     - 0.50, 0.45
+     - 0.23, 0.19
+   * - phase margin at 200 uA (deg), pm bench
+     - 80.0, 82.5
+     - 79.5, 82.1
+     - 83.2, 84.8
+   * - forward path's flatness (dB), pm bench
+     - 0.33, 0.38
+     - 0.63, 0.69
+     - 0.20, 0.24
+   * - input-referred noise (nA), noise bench
+     - 268.0, 284.8
+     - 266.7, 264.9
+     - 283.4, 289.3
+   * - RD (ohm), model only
+     - 4219
+     - 3797
+     - 4314
+   * - dynamic range (dB), model only
+     - 53.2
+     - 46.2
+     - 52.7
+
+The fitted RD at tt equals a DC run of its ten segments alone (4218 ohm). The model's THD at
+100 uA peak-to-peak is 2.86 % at ss_cold against 2.76 % from the trim bench at its code 7, so
+the low dynamic range there is the circuit's. The noise falls 5.9 % short at tt because
+tia_bias puts noise on vnw, which reaches the core's PMOS devices through their bulk, and the
+model holds vnw. With vnw tied to vdd through 1 F the noise deck gives 269.4, 264.4 and
+289.2 nA at tt, ss_cold and ff_hot. The path matters only at tt, where vnw sits 0.17 V below
+vdd. At ss_cold the sink that pulls it is near its clamp (0.39 V below vdd), and at ff_hot it
+is nearly off (34 mV).
+
 Failures and fixes
 ~~~~~~~~~~~~~~~~~~
+
+RD read as wiring coupling
+^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+When RD was added to the core, the model bench on the schematics gave 1.855 GHz against
+1.667 GHz at tt (11.3 %) and 0.95 dB of peaking against 0.24 dB. The fit kept only the
+capacitance of the von-vop entry, as a wiring coupling, while the diagonal entries kept RD's
+conductance in each half's output. RD thus loaded each output to ground, which gave the
+differential mode half its damping and the common mode damping that RD does not give. RD is now
+an element of its own, read from the von-vop entry, stamped between the outputs and taken out of
+each half's output, and the couplings leave that pair out.
 
 A loop gain that counted the forward path
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^

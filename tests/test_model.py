@@ -24,13 +24,14 @@ def toy_follower(**elements):
     return model.Follower(**values)
 
 
-def toy_lane(left=None, follower=None, loads=None, noise=()):
+def toy_lane(left=None, follower=None, loads=None, noise=(), damping=ZERO):
     # every net has 1 mS to ground, so the matrix is never singular
     everywhere = {(net, net): model.Admittance(1e-3) for net in model.NETS}
     everywhere.update(loads or {})
     return model.Lane(
         left=left or toy_half(),
         right=toy_half(),
+        damping=damping,
         follower=follower or toy_follower(),
         buffer=model.Buffer(1.0, -1.0, 1.0, FAR, FAR, 1.0, 1.0),
         loads=everywhere,
@@ -72,6 +73,22 @@ def test_inverting_gain_sign_and_size():
     assert model.inverting_gain(lane) == pytest.approx(-(5e-3 / 5e-3) * (2e-3 / 4e-3), rel=1e-6)
 
 
+def test_damping_loads_only_the_differential_mode():
+    # in drives von and vop through 1 mS each, in phase or in opposition, onto their own 1 mS
+    # each output sees twice RD's admittance in the differential mode and none in the common mode
+    damping = model.Admittance(1e-3, 50e-15)
+    frequency = 1e9
+    s = 2j * math.pi * frequency
+    for sign, expected in ((1.0, 1.0), (-1.0, 1e-3 / (1e-3 + 2 * damping(s)))):
+        loads = {("in", "in"): model.Admittance(1.0), ("von", "in"): model.Admittance(-1e-3),
+                 ("vop", "in"): model.Admittance(-sign * 1e-3)}
+        nets = model.core_response(toy_lane(loads=loads, damping=damping), [frequency])[0]
+        von, vop = nets[model.NETS.index("von")], nets[model.NETS.index("vop")]
+        vin = nets[model.NETS.index("in")]
+        assert von / vin == pytest.approx(expected, rel=1e-9)
+        assert vop / vin == pytest.approx(sign * expected, rel=1e-9)
+
+
 def white_source(net, density):
     return model.NoiseSource(net, None, (1e6, 1e9), (density, density))
 
@@ -94,6 +111,15 @@ def test_cascode_noise_is_split_from_the_port_noise():
     assert sources[("in", "von")] == pytest.approx(1.0)
     assert sources[("von", "v1")] == pytest.approx(3.0)
     assert sources[("v1", None)] == pytest.approx(2.0)
+
+
+def test_damping_noise_is_split_from_the_outputs():
+    # RD 2 and each output's own 3: von and vop see 3 + 2 each, von - vop sees 3 + 3 + 4 * 2
+    frequency = np.array([1e6, 1e9])
+    s = {"von": 5.0, "vop": 5.0, "von_vop": 14.0}
+    [source] = fit.fit_damping_noise((frequency, {key: np.full(2, value) for key, value in s.items()}))
+    assert (source.net, source.other) == ("von", "vop")
+    assert source.densities[0] == pytest.approx(2.0)
 
 
 def test_input_noise_of_a_source_at_the_input():
@@ -277,6 +303,28 @@ def synthetic_buffer():
     return synthetic_block(("vop", "von"), observed)
 
 
+def test_damping_is_fitted_apart_from_the_halves():
+    # RD of 4.5 kohm and 20 fF, RF of 1.2 kohm, and 0.2 mS with 30 fF of each output's own
+    nets = ("in", "inb", "von", "vop", "v1", "v2", "v5", "v6")
+    rd, rf, own = model.Admittance(1 / 4500, 20e-15), model.Admittance(1 / 1200), model.Admittance(0.2e-3, 30e-15)
+
+    def background(s):
+        return (1e-3 + s * 10e-15) * model.high_pass(s, 1e-6)
+
+    entries = {(into, driven): background for into in nets for driven in nets}
+    for inp, out, other in (("in", "von", "vop"), ("inb", "vop", "von")):
+        entries[(inp, out)] = entries[(out, inp)] = lambda s: -rf(s)
+        entries[(out, out)] = lambda s: own(s) + rf(s) + rd(s)
+        entries[(out, other)] = lambda s: -rd(s)
+    left, right, damping, couplings = fit.fit_core(synthetic_ports(entries))
+    assert damping.g == pytest.approx(rd.g, rel=1e-9)
+    assert damping.c == pytest.approx(rd.c, rel=1e-9)
+    for half in (left, right):
+        assert half.output.g == pytest.approx(own.g, rel=1e-9)
+        assert half.output.c == pytest.approx(own.c, rel=1e-9)
+    assert not {("von", "vop"), ("vop", "von")} & set(couplings)
+
+
 def test_bleeds_do_not_follow_the_input():
     # tia_bias has no port at in or inb, so v1 per in is the input device's alone at every frequency
     lane = fit.assemble(
@@ -294,6 +342,36 @@ def test_bleeds_do_not_follow_the_input():
         assert y[model.NETS.index("v1"), model.NETS.index("in")] == pytest.approx(lane.left.input_n(s), rel=1e-12)
         assert y[model.NETS.index("v6"), model.NETS.index("inb")] == pytest.approx(lane.right.input_p(s), rel=1e-12)
     assert np.all(np.isfinite(model.transimpedance(lane, [1e7, 1e9])))
+
+
+def test_top_capacitors(tmp_path):
+    top = tmp_path / "top.spice"
+    top.write_text(".subckt tia_top in inb vss\nxcore in inb vss tia_core\ncwell inb vss 19f\nca in vss 0.5p\n.ends tia_top\n")
+    assert fit.top_capacitors(top) == pytest.approx({"inb": 19e-15, "in": 0.5e-12})
+
+
+@pytest.mark.parametrize("line", ["cwell inb vdd 19f", "cwell inb vss 19", "cwell outp vss 19f", "cwell inb vss"])
+def test_top_capacitor_the_model_cannot_place(tmp_path, line):
+    top = tmp_path / "top.spice"
+    top.write_text(f".subckt tia_top inb vss\n{line}\n.ends tia_top\n")
+    with pytest.raises(fit.FitError):
+        fit.top_capacitors(top)
+
+
+def test_top_capacitor_loads_its_net():
+    blocks = (
+        synthetic_block(("in", "inb", "von", "vop", "v1", "v2", "v5", "v6")),
+        synthetic_block(("v1", "v2", "inb", "vbsn", "vbsp")),
+        synthetic_block(("v1", "v2", "v5", "v6", "vbsn", "vbsp")),
+        synthetic_block(("vop", "von", "in")),
+        synthetic_buffer(),
+    )
+    bare = fit.assemble(*blocks, top={})
+    loaded = fit.assemble(*blocks, top={"inb": 19e-15})
+    s = 2j * math.pi * 1e9
+    index = model.NETS.index("inb")
+    difference = model.admittance_matrix(loaded, 1e9)[index, index] - model.admittance_matrix(bare, 1e9)[index, index]
+    assert difference == pytest.approx(s * 19e-15, rel=1e-9)
 
 
 # simulation output

@@ -29,6 +29,7 @@ LANE_NODES = {
     "v6": "xtia.v6",
     "vbn": "xtia.vbn",
     "vbp": "xtia.vbp",
+    "vnw": "xtia.vnw",
     "vbsn": "xtia.vbsn",
     "vbsp": "xtia.vbsp",
     "vbtail": "xtia.vbtail",
@@ -248,11 +249,14 @@ def _frame(setup, block):
 
 
 # the blocks as the model's decks place them
-CORE = "xdut in inb von vop v1 v2 v5 v6 vbn vbp vdd 0 tia_core"
+CORE = "xdut in inb von vop v1 v2 v5 v6 vbn vbp vnw vdd 0 tia_core"
 HPBUF = "xdut v1 v2 inb vbsn vbsp vdd 0 tia_hpbuf"
 DCR = "xdut vop von in vbota vbped vdd 0 tia_dcr"
 OUTBUF = "xdut vop von outp outn monp monn vdd vbtail vbmon vdd 0 tia_outbuf"
-BIAS = "xdut iref t0 t1 t2 t3 vbn vbp vbsn vbsp v1 v2 v5 v6 vbtail vbmon vbota vbped vdd 0 tia_bias"
+BIAS = "xdut iref t0 t1 t2 t3 vbn vbp vbsn vbsp v1 v2 v5 v6 vbtail vbmon vbota vbped vnw vdd 0 tia_bias"
+
+# the core's bias lines and well, held at the lane's operating point
+CORE_BIAS = ("vbn", "vbp", "vnw", "vdd")
 
 
 def _pick(point, names):
@@ -263,7 +267,7 @@ def core_ports(setup, point, tag):
     signals = ("in", "inb", "von", "vop", "v1", "v2", "v5", "v6")
     return port_admittances(
         setup, f"core_{tag}", CORE,
-        _pick(point, signals), _pick(point, ("vbn", "vbp", "vdd")),
+        _pick(point, signals), _pick(point, CORE_BIAS),
     )
 
 
@@ -339,7 +343,7 @@ def _high_pass_tau(ports, into, driven, passband):
     return float(tau)
 
 
-def fit_half(ports, nets, opposite):
+def fit_half(ports, nets, opposite, damping):
     inp, sn, sp, out = nets
     xn, xp = opposite
     feedback = _entry(ports, inp, out, -1.0)
@@ -361,7 +365,7 @@ def fit_half(ports, nets, opposite):
         return_p=_entry(ports, sp, out, -1.0),
         cascode_n=_entry(ports, out, sn, -1.0),
         cascode_p=_entry(ports, out, sp, -1.0),
-        output=model.Admittance(output.g - feedback.g, output.c - feedback.c),
+        output=model.Admittance(output.g - feedback.g - damping.g, output.c - feedback.c - damping.c),
         cross_n=cross_n,
         cross_p=_entry(ports, out, xp),
         cross_source_n=_entry(ports, sn, xn),
@@ -395,10 +399,12 @@ def fit_couplings(ports, stamped):
 
 def fit_core(ports):
     left_nets, right_nets = ("in", "v1", "v2", "von"), ("inb", "v5", "v6", "vop")
-    left = fit_half(ports, left_nets, ("v5", "v6"))
-    right = fit_half(ports, right_nets, ("v1", "v2"))
+    damping = _entry(ports, "von", "vop", -1.0)
+    left = fit_half(ports, left_nets, ("v5", "v6"), damping)
+    right = fit_half(ports, right_nets, ("v1", "v2"), damping)
     stamped = _stamped(left_nets, ("v5", "v6")) | _stamped(right_nets, ("v1", "v2"))
-    return left, right, fit_couplings(ports, stamped)
+    stamped.add(frozenset(("von", "vop")))
+    return left, right, damping, fit_couplings(ports, stamped)
 
 
 def _passed(ports, into, driven, tau):
@@ -512,8 +518,25 @@ def fit_lane(setup, code):
     return point, lane
 
 
-def assemble(core, hpbuf, bias, dcr, outbuf):
-    left, right, couplings = fit_core(core)
+_UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9}
+
+
+def top_capacitors(path=ROOT / "spice/tia_top.spice"):
+    """Plain capacitors to vss that tia_top adds beside its blocks, as {net: farads}."""
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if not fields or fields[0][0] not in "cC":
+            continue
+        match = re.match(r"^(\d+\.?\d*)([fpn])$", fields[3].lower()) if len(fields) == 4 else None
+        if not match or fields[2] != "vss" or fields[1] not in model.NETS:
+            raise FitError(f"tia_top holds a capacitor the model cannot place: {line.strip()!r}")
+        found[fields[1]] = found.get(fields[1], 0.0) + float(match.group(1)) * _UNITS[match.group(2)]
+    return found
+
+
+def assemble(core, hpbuf, bias, dcr, outbuf, top=None):
+    left, right, damping, couplings = fit_core(core)
     follower = fit_follower(hpbuf)
     loads = {}
     # the DC loop is closed only where the phase margin asks for it
@@ -527,9 +550,13 @@ def assemble(core, hpbuf, bias, dcr, outbuf):
         for key, load in part.items():
             previous = loads.get(key, model.Admittance(0.0, 0.0))
             loads[key] = model.Admittance(previous.g + load.g, previous.c + load.c)
+    for net, capacitance in (top if top is not None else top_capacitors()).items():
+        previous = loads.get((net, net), model.Admittance(0.0, 0.0))
+        loads[(net, net)] = model.Admittance(previous.g, previous.c + capacitance)
     return model.Lane(
         left=left,
         right=right,
+        damping=damping,
         follower=follower,
         buffer=fit_buffer(outbuf),
         loads=loads,
@@ -618,8 +645,9 @@ def core_noise(setup, point):
     probes = []
     for inp, sn, sp, out in (("in", "v1", "v2", "von"), ("inb", "v5", "v6", "vop")):
         probes += [(inp, None), (sn, None), (sp, None), (out, None), (out, sn), (out, sp)]
+    probes.append(("von", "vop"))
     return port_noise(setup, "core", CORE,
-                      _pick(point, signals), _pick(point, ("vbn", "vbp", "vdd")), probes)
+                      _pick(point, signals), _pick(point, CORE_BIAS), probes)
 
 
 def hpbuf_noise(setup, point):
@@ -655,6 +683,7 @@ def _sources(measured, nets):
 
 def assemble_noise(core, hpbuf, bias, dcr):
     sources = fit_half_noise(core, ("in", "v1", "v2", "von")) + fit_half_noise(core, ("inb", "v5", "v6", "vop"))
+    sources += fit_damping_noise(core)
     sources += _sources(hpbuf, ("inb",))
     sources += _sources(bias, ("v1", "v2", "v5", "v6"))
     sources += _sources(dcr, ("in", "vop", "von"))
@@ -676,6 +705,13 @@ def fit_half_noise(measured, nets):
         (out, sp): cascode_p,
     }
     return [model.NoiseSource(net, other, tuple(frequency), tuple(values)) for (net, other), values in parts.items()]
+
+
+def fit_damping_noise(measured):
+    # RD's noise enters one output and leaves the other, so it shows across the two
+    frequency, s = measured
+    values = np.maximum(0.5 * (s["von_vop"] - s["von"] - s["vop"]), 0.0)
+    return [model.NoiseSource("von", "vop", tuple(frequency), tuple(values))]
 
 
 # the fitted model, kept in the bench's own folder for the long records

@@ -39,6 +39,7 @@ COUPLED = (
 HELD = (
     "xtia.vbn",
     "xtia.vbp",
+    "xtia.vnw",
     "xtia.vbsn",
     "xtia.vbsp",
     "xtia.xdcr.gate",

@@ -45,7 +45,7 @@ class Half:
     return_p: Admittance
     cascode_n: Admittance  # output current per v1 volt (gm3)
     cascode_p: Admittance
-    output: Admittance   # output node to ground, without RF
+    output: Admittance   # output node to ground, without RF and RD
     cross_n: Admittance  # output current per opposite v5 volt, through CB onto M3's gate
     cross_p: Admittance
     cross_source_n: Admittance  # the same drive into v1
@@ -142,6 +142,7 @@ class NoiseSource:
 class Lane:
     left: Half
     right: Half
+    damping: Admittance  # RD from von to vop
     follower: Follower
     buffer: Buffer
     loads: dict          # (into, driven) -> Admittance of the bias, DC loop and buffer blocks
@@ -185,6 +186,15 @@ def _half(y, s, half, ports, opposite, passband):
     y[xp, out] -= s * half.gate_return_p
 
 
+def _damping(y, s, damping):
+    von, vop = NETS.index("von"), NETS.index("vop")
+    across = damping(s)
+    y[von, von] += across
+    y[vop, vop] += across
+    y[von, vop] -= across
+    y[vop, von] -= across
+
+
 def _follower(y, s, follower, passband):
     v1, v2, inb, bsn, bsp = (NETS.index(net) for net in ("v1", "v2", "inb", "vbsn", "vbsp"))
     passed = 1.0 if passband else high_pass(s, follower.tau)
@@ -215,6 +225,7 @@ def admittance_matrix(lane, frequency, passband=False, loop=None):
     y = np.zeros((len(NETS), len(NETS)), dtype=complex)
     _half(y, s, lane.left, ("in", "v1", "v2", "von"), ("v5", "v6"), passband)
     _half(y, s, lane.right, ("inb", "v5", "v6", "vop"), ("v1", "v2"), passband)
+    _damping(y, s, lane.damping)
     _follower(y, s, lane.follower, passband)
     for (into, driven), load in lane.loads.items():
         y[NETS.index(into), NETS.index(driven)] += load(s)
@@ -334,6 +345,7 @@ def technique(lane, frequency=10e6):
     gain_p, gain_n = lane.buffer.differential(2j * math.pi * frequency)
     return {
         "rf_ohm": lane.left.rf,
+        "rd_ohm": 1 / lane.damping.g,
         "g_ms": lane.left.gm_input * 1e3,
         "gm_cascode_ms": lane.left.gm_cascode * 1e3,
         "ct_ff": y[index["in"], index["in"]].imag / omega * 1e15,

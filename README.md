@@ -88,10 +88,11 @@ The pictures are drawn from the GDS by `layout/png.py` (`make layout-png`).
 ## Model
 
 `tia/model.py` is the lane's model: the two halves' small-signal equations on the nets in, v1, v2,
-von, inb, v5, v6, vop and the follower's bias lines, the follower, the bleeds, the output pair,
-the DC loop, the noise of every block, and the harmonics of the large-signal transfer. The model
-bench (`benches/model.py`, in `signoff/tia.toml`) fits it at each corner from simulations of the
-single blocks through the same netlists as every other bench, then holds its bandwidth against
+von, inb, v5, v6, vop and the follower's bias lines, the damping resistor RD between von and vop,
+the follower, the bleeds, the output pair, the DC loop, the noise of every block, and the
+harmonics of the large-signal transfer. The model bench (`benches/model.py`, in
+`signoff/tia.toml`) fits it at each corner from simulations of the single blocks through the
+same netlists as every other bench, then holds its bandwidth against
 an ac run of the whole lane (the model_bandwidth row) and prints its dynamic range and the DC
 loop's phase margin, whose loop gain is defined as in the pm bench. `make records LABEL="..."`
 writes the records that use it (THD against amplitude, the monitor ratio at the fitted codes,
