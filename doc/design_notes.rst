@@ -24,11 +24,17 @@ at ``in``, and rf1 feeds von back to it. The right half (M5 to M8) is equal to t
 is driven at ``inb`` by the follower of tia_hpbuf and produces vop, the inverted output, through
 rf2. Each cascode's gate is AC coupled to the source of the opposite cascode (CB1 from v5 to g3,
 CB2 from v1 to g7, CB3 from v6 to g4, CB4 from v2 to g8) and biased from vbn or vbp through RB1
-to RB4. The bleeds of tia_bias take about 70 % of each input device's current at v1, v2, v5 and
+to RB4. The bleeds of tia_bias take about 65 % of each input device's current at v1, v2, v5 and
 v6, so the cascodes carry the rest and their transconductance is near a quarter of the input
-devices'. The stack current is set by the inverter's trip point, not by a reference. The nodes
-v1, v2, v5 and v6 are ports, so that the bleeds and the high-pass reach them. A dummy load on
-v5 and v6 matches the high-pass that tia_hpbuf puts on v1 and v2.
+devices'. RD, a rsil resistor across von and vop, damps both halves alike; it loads only the
+differential mode. The nodes v1, v2, v5 and v6 are ports, so that the bleeds and the high-pass
+reach them. A dummy load on v5 and v6 matches the high-pass that tia_hpbuf puts on v1 and v2.
+
+The stack current is set by the inverter's trip point. The PMOS devices of both halves share
+one n-well on the port vnw, which tia_bias pulls below vdd at the slow corners, where the trip
+point alone would leave the stack too little current for the bandwidth. The forward body bias
+lowers the PMOS threshold and raises the current there; at tt and the fast corners vnw stays
+within about 0.2 V of vdd.
 
 Devices
 ~~~~~~~
@@ -48,14 +54,15 @@ Devices
        three").
    * - xm2 (M2)
      - PMOS 45u/0.18u, 12 fingers
-     - Left input device, as M1.
+     - Left input device, as M1. Its n-well is vnw.
    * - xm3 (M3)
      - NMOS 10u/0.13u, 4 fingers
-     - Cascode at about 30 % of the input current (the bleeds take the rest), at low density
+     - Cascode at about 35 % of the input current (the bleeds take the rest), at low density
        and saturated at ff_hot.
    * - xm4 (M4)
      - PMOS 25u/0.13u, 8 fingers
-     - Cascode, as M3.
+     - Cascode, as M3. It shares M2's n-well, so v2 drops with the body bias and M2 keeps its
+       margin (see "Body bias on the input row alone took the input devices' margin").
    * - xm5 to xm8 (M5 to M8)
      - as M1 to M4
      - The right half is equal to the left one.
@@ -64,12 +71,13 @@ Devices
      - 1.2 kohm at tt. The eight segments are simulated as drawn, each end's contact adding
        9 ohm. rf2 equals rf1 since the follower carries the inversion.
    * - xcf1, xcf2
-     - cap_cmim 4.25u x 4.25u
-     - With the pole at vop, damps the loop that the inverting path closes through the
-       cross-coupling.
-   * - xcvop
-     - cap_cmim 20u x 20u (0.6 pF)
-     - A pole in the inverting half's output, which damps its peak at ss_cold.
+     - cap_cmim 5u x 5u
+     - Damp the input pole at tt and the fast corners.
+   * - xrd1 to xrd10 (RD)
+     - rsil 0.5u x 30u, ten in series
+     - 4.2 kohm at tt across von and vop, both halves alike. Its temperature coefficient damps
+       the cold corners harder and leaves ss_hot its bandwidth (see "Damping shared by both
+       halves").
    * - xcb1 to xcb4 (CB1 to CB4)
      - cap_cmim 26u x 26u (1 pF)
      - Cross-coupling. 1 pF against 250 kohm puts the corner near 0.6 MHz.
@@ -223,8 +231,9 @@ Attempts, each at ss_cold with the other corners checked:
      - 2.03 dB
      - none that helps
 
-The peaking row stayed listed at ss_cold, at 2.31 dB on the schematic. It is met on the
-extracted core since the pole at vop (see "Extraction raised the peaking").
+The peaking row stayed listed at ss_cold, at 2.31 dB on the schematic. It was then met on the
+extracted core with a pole at vop (see "Extraction raised the peaking"), which the core repair
+replaced with RD and the n-well bias (see "The pole at vop made the halves unequal").
 
 Feedback resistor value
 ^^^^^^^^^^^^^^^^^^^^^^^
@@ -234,6 +243,127 @@ The comment on rf1 gave 1.5 kohm, the value of the plan's budget. The kit's rsil
 V(in) - V(von) over the photocurrent, and the comment was changed to 1.3 kohm. The plan's
 1.5 kohm was not adopted, because the bandwidth at ss_hot has no room for it. The segments of
 10 um on the extracted core give 1.2 kohm at tt.
+
+The pole at vop made the halves unequal
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The 0.6 pF capacitor on vop alone, added to meet peaking at ss_cold on the extracted core, made
+vop 49 % smaller than von at 0.5 GHz and 71 % at 1 GHz at tt (schematic, exploration deck of
+the whole lane at code 8), so outp and outn differed by 6 to 16 % in amplitude and 5 to 6
+degrees in phase at 0.5 to 1 GHz, and the transimpedance dipped 3 dB below its 10 MHz value
+between about 0.3 and 1 GHz before it recovered. The output pair then did the
+single-ended-to-differential conversion that the technique exists to avoid. Without the
+capacitor the halves agreed within 0.2 % at tt and ff_hot and 2 % at ss_cold up to 1 GHz, but
+2.2 to 3.0 dB of peaking returned at every corner (3.8 dB at ss_cold on the extracted core).
+The capacitor was removed. Damping now comes from RD across the outputs (see "Damping shared by
+both halves") and bandwidth at the slow corners from the n-well bias (see "No gain-bandwidth to
+damp with at ss_cold").
+
+No gain-bandwidth to damp with at ss_cold
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Without the pole at vop, the extracted core reached 1.12 GHz at ss_cold with 3.8 dB of peaking.
+Damping that to 1 dB at the same natural frequency would leave about 0.94 GHz. CF alone did not
+damp ss_cold (7 um plates left 3.3 dB), because the peak there comes from the pole at v1, where
+the cascode carries 30 uA and gm3 is near 1 mS against v1's plates, and not from the input
+pole that CF acts on. The input devices already run in weak inversion at ss_cold (G/I near 32 per
+volt), so only more current raises G there. The PMOS devices of the core were moved to an n-well
+of their own, vnw, which tia_bias pulls below vdd where the trip-point unit current Iu falls
+short of a fixed fraction of iref. A forward body bias of 0.4 V raised the stack current at
+ss_cold from 102 to 172 uA and G from 3.3 to 4.5 mS (schematic). At tt and the fast corners Iu
+exceeds the threshold, so vnw stays within 0.18 V of vdd and the power at ff_hot is unchanged.
+
+Body bias on the input row alone took the input devices' margin
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+With only M2 and M6 on vnw, the trip point rose by about 30 mV at ss_cold while v2 stayed a
+follower's Vsg above vt, so M6 fell to -10 mV of vds - vdsat at 0.4 V of body bias. Putting the
+vbp follower's body on vnw instead reverse-biased it at tt and the fast corners and put M6 in
+triode at ff_hot (plan review). The PMOS cascodes M4 and M8 now share the input devices'
+n-well, so their threshold falls with the same bias and v2 and v6 drop by it: M2 and M6 keep 51
+and 35 mV at ss_cold, and nothing moves where vnw sits on vdd.
+
+Body bias at power-up
+^^^^^^^^^^^^^^^^^^^^^
+
+Before Iu flows, the whole shortfall pulls vnw down. A generator without a clamp gave 0.63 V of
+forward bias at ss_hot during the supply ramp, where the kit's pnpMPA model puts about 7 uA into
+the substrate (plan review). The sink is now clamped at 11 uA into 34 to 42 kohm of rppd, so
+the forward bias stays below 0.47 V at every corner, power-up included.
+
+Damping shared by both halves
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+A resistor across von and vop loads only the differential mode and carries no DC current, since
+the DC loop nulls von - vop. With an ideal 4 kohm across the outputs of the extracted core and
+the n-well bias at ss_hot limited to 0.13 V, ss_hot kept only 1.10 GHz while ff_cold still peaked
+1.25 dB; larger CF helped ff_cold and cost ss_hot (exploration decks). With RD in rsil, whose
+resistance rises 3100 ppm/K, the cold corners are damped harder than ss_hot: a 300 um strip (4.5 kohm at 27 C)
+gave peaking of 0.58 to 0.87 dB and at least 1.20 GHz at every corner on the same decks, against
+1.11 to 1.18 dB with an ideal 5 kohm. The threshold of the n-well bias was raised at the same time
+so that ss_hot gets about 0.36 V. RD costs 0.2 to 0.9 dB of gain, most at the cold corners, and the
+output pair's loads were lengthened by 10 % to give the gain back (0.69 dB at every corner).
+
+Gain at ss with best-case passives at -40 C
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+At ss, 1.14 V, -40 C with best-case passives rf1 is at its lowest and the devices at their
+slowest, so the left half's voltage gain von/in is only 1.75 at 10 MHz and the transimpedance
+about 0.64 RF. The crossing reached 61.3 dBOhm before this repair. Attempts, each on the
+extracted core (exploration decks and plan review):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Gain at ss_cold_bcs
+     - Why not further
+   * - forward body bias of the PMOS devices (this repair)
+     - 61.8 dBOhm
+     - the clamp of 0.47 V, set by the substrate current at power-up
+   * - body bias to 0.69 V (plan review's generator)
+     - 62.6 dBOhm
+     - 0.83 V of forward bias at power-up
+   * - no RD
+     - 61.3 dBOhm
+     - peaking 1.5 to 3.8 dB at the five corners
+
+A further 2 dB asks for a larger rf1 and rf2, whose bandwidth cost at ss_hot and ss_cold the
+margin rows cannot pay, or for a lower-TC feedback resistor, which the specification does not
+allow (the feedback resistor is rsil). The crossing stays listed.
+
+Supply rejection
+^^^^^^^^^^^^^^^^
+
+At 100 MHz the supply reaches ``in`` and ``inb`` alike within 1.5 to 2.7 dB (-6.0 and -8.7 dB
+at ss_cold), but vop follows the supply nearly one to one (-0.2 to -1.5 dB) while von moves by
+-5.6 to -6.1 dB (schematic, exploration decks). The left half's loop holds ``in`` at the trip
+point, which moves by gm2/G of the supply. The right half's input is held by the follower, whose
+output sums the supply's motion at v1 and v2. The cross-coupled cascodes cancel their own
+transconductance for a common-mode change, so v1 and v2 swing 2 to 3 times the supply in
+opposite directions, and the follower's sum misses the trip point's move by 0.07 to 0.14 of the
+supply. The right half multiplies that miss by its gain of about 5. Attempts:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Advantage of the differential output at tt, ss_cold, ff_cold
+     - Why not further
+   * - removing the pole at vop, and the n-well bias (this repair)
+     - 6.4, 6.4, 4.9 dB (4.1 to 6.5 dB before)
+     -
+   * - M10 at 100u or M9 at 35u, to weigh v2 against v1 in the follower's sum
+     - 7.9 to 8.9, 6.0 to 7.1, 5.4 to 6.2 dB
+     - both follower devices carry the same current, so their transconductances stay alike
+   * - 0.3 and 1 pF from vdd to ``inb``
+     - 5.9 to 6.2, 5.9 to 6.3, 4.7 to 4.8 dB
+     - ``inb`` does not move (the follower holds it at about 100 ohm), and the halves part
+       (5.7 % at 1 GHz with 1 pF)
+
+A fix would have to make the follower's output track the trip point's supply coefficient at
+every corner, or hold the common mode of v1 and v2, which needs a common-mode loop. The stretch
+row stays listed.
 
 tia_hpbuf
 ---------
@@ -313,7 +443,7 @@ tia_bias
 --------
 
 tia_bias derives every bias of the macro from the trip point of a replica and from the
-reference current. It contains five parts.
+reference current. It contains six parts.
 
 The replica is one finger of each device of the right half: the input devices at the core's
 finger widths and the cascodes at the right half's current density. Its output vt is the trip
@@ -325,7 +455,7 @@ signal. One sense device of the core's input shape sits at vt under a cascode li
 and feeds a PMOS diode (pl). Its filtered copy plf sets the PMOS bleeds into v1 and v5, and half
 of it, turned round by an NMOS diode (nlf), sets the NMOS bleeds out of v2 and v6, so both
 bleeds of a half come from one sense. The left half bleeds 2.4 sensed currents fixed, the right
-half 1.79, and each half four binary-weighted steps of 0.041 of a sensed current, switched by t0
+half 1.87, and each half four binary-weighted steps of 0.0365 of a sensed current, switched by t0
 to t3 on the left and by their inverse on the right. Each bleed reaches its core node through
 one cascode gated near a rail: the PMOS cascodes on vcg, about 60 mV above ground, and the NMOS
 ones on vdd. The bleed mirrors' drains then sit half a volt from the rail.
@@ -346,6 +476,17 @@ The reference lines take the 20 uA reference current into a long NMOS diode. PMO
 vbota for the DC loop's amplifier, and a copy of the DC loop's pedestal at one fifth gives
 vbped. A 10 uA copy into rppd gives vcg.
 
+The n-well bias sets vnw, the n-well of the core's PMOS devices and of the replica's. A copy of
+the reference current (29 uA) meets a copy of Iu at node fs. Where Iu falls short, the
+difference flows into an NMOS diode, and four times it, clamped at 11 uA by a series device on
+iref, pulls vnw down through 38 kohm of rppd from vdd. At tt and the fast corners Iu exceeds the
+threshold or nearly does, so vnw stays within 0.2 V of vdd; at ss_hot and ss_cold it falls by
+about 0.37 and 0.39 V. A 1 Mohm filter with 2 pF to vdd lies between the generator and vnw. The
+forward body bias lowers the threshold of the replica's PMOS devices
+as much as the core's, so vt follows the core's trip point and Iu rises with the bias: the loop
+through the replica is negative and its gain stays below one. The filter's capacitor also keeps
+the well on the supply at signal frequencies.
+
 Devices
 ~~~~~~~
 
@@ -358,11 +499,12 @@ Devices
      - Reason
    * - xmr5, xmr6
      - NMOS 1.5u/0.18u; PMOS 3.75u/0.18u
-     - Replica input devices, one finger of M5 and M6.
+     - Replica input devices, one finger of M5 and M6. xmr6's n-well is vnw, as M6's.
    * - xmr7, xmr8
-     - NMOS 2.08u/0.13u; PMOS 5.2u/0.13u
-     - Replica cascodes at the right half's cascode density, which carries its bleeds, so the
-       replica's drains sit where v5 and v6 do.
+     - NMOS 2.08u/0.13u; PMOS 4.6u/0.13u
+     - Replica cascodes near the right half's cascode density, which carries its bleeds, so the
+       replica's drains sit near v5 and v6. xmr8 is in vnw, as M8, and a little narrower than
+       the density asks, which keeps 50 mV across it at ff_hot.
    * - xmtn
      - NMOS 1u/0.18u
      - One unit at the trip point. Its current is Iu.
@@ -397,12 +539,12 @@ Devices
      - PMOS 144u/1u, 26 fingers; NMOS 57.6u/1u, 13 fingers
      - Fixed part of the left bleeds, 2.4 sensed currents.
    * - xm5n; xm5p
-     - PMOS 107.4u/1u, 19 fingers; NMOS 42.96u/1u, 10 fingers
-     - Fixed part of the right bleeds, 1.79 sensed currents, which puts the typical part's
-       balance at code 8.
+     - PMOS 112.2u/1u, 20 fingers; NMOS 44.88u/1u, 10 fingers
+     - Fixed part of the right bleeds, 1.87 sensed currents, which puts the balance at code 8
+       within 0.35 dB at every corner on the extracted core.
    * - xmia0 to xmia3, xmra0 to xmra3; xmob0 to xmob3, xmrb0 to xmrb3
-     - PMOS 2.46u to 19.68u/1u; NMOS 0.98u to 7.87u/1u; binary-weighted
-     - Trim steps, 0.041 of a sensed current for t0 (about 1 % of the input current).
+     - PMOS 2.19u to 17.54u/1u; NMOS 0.87u to 7.01u/1u; binary-weighted
+     - Trim steps, 0.0365 of a sensed current for t0 (about 0.9 % of the input current).
    * - xsa0 to xsa3, xsc0 to xsc3; xsb0 to xsb3, xsd0 to xsd3
      - PMOS and NMOS 1u to 8u/0.13u, binary-weighted
      - Switches of the steps, scaled with them. The left half's close on t0 to t3, the right
@@ -449,9 +591,10 @@ Devices
      - Push-pull replica of M9 and M10 at one fifth, with its drains on the rails as in the
        real follower.
    * - xsv1 to xsv4, xpv1 to xpv4
-     - NMOS 8u/4u, 2 fingers; PMOS 4u/8u
+     - NMOS 8u/4u, 2 fingers; PMOS 8u/8u, 2 fingers
      - Servo amplifiers A and B. Long devices for gain, as servo A's offset reaches vop
-       multiplied by the core's gain.
+       multiplied by the core's gain. The loads' width keeps the inputs saturated at ss_hot,
+       where the body bias raises vt.
    * - xsv5, xpv5
      - NMOS 4u/2u, gate on iref
      - Tails of the servo amplifiers, 2.5 uA each.
@@ -487,8 +630,27 @@ Devices
      - NMOS 32u/2u, 8 fingers
      - 20 uA from iref into the pedestal's reference leg.
    * - xmpe, xrpe
-     - PMOS 5u/0.3u, 2 fingers; rppd 1u x 54u
+     - PMOS 5u/0.3u, 2 fingers; rppd 1u x 44u
      - A copy of the DC loop's pedestal at one fifth, which gives vbped.
+   * - xfbt
+     - PMOS 11.5u/2u, 2 fingers, from pref
+     - The threshold of the n-well bias, 29 uA, against Iu.
+   * - xfbu
+     - NMOS 16u/1u, 4 fingers, from nb
+     - Iu, which the threshold meets at fs.
+   * - xfbd, xfbm
+     - NMOS 4u/1u, diode; NMOS 16u/1u, 4 fingers
+     - The shortfall of Iu, mirrored fourfold onto vnw.
+   * - xfbl
+     - NMOS 17.6u/2u, 4 fingers, gate on iref
+     - Clamps the sink at 11 uA, so vnw stays within 0.47 V of vdd, at power-up too.
+   * - xrnw
+     - rppd 0.5u x 75u (38 kohm)
+     - The generator's pull-up to vdd.
+   * - xrnf, xcnw
+     - rhigh 0.5u x 335u (1 Mohm); cap_cmim 36u x 36u (2 pF) to vdd
+     - Filter between the generator and vnw, with its corner near 80 kHz (see "Noise of the
+       n-well bias").
 
 Hazards
 ~~~~~~~
@@ -793,6 +955,40 @@ it. Every one of them is an operating point found by Newton's method from guesse
 transient fallback. Skipping the first Newton iteration (noopiter) helped one set of sizes and
 broke another, and raising the iteration or stepping counts did not help.
 
+Headroom at ss_hot with the body bias
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+With vnw pulled 0.37 V below vdd at ss_hot, the trip point rose by about 30 mV. Servo B's input
+device then kept 46 mV (code 0) and the DC loop's pedestal 32 mV of vds - vdsat (op bench,
+schematic). The servos' PMOS loads were doubled in width, which lowers their Vsg, and the
+pedestal's degeneration and its reference leg were shortened from 54 to 44 um, which lowers
+the pedestal's source drop by 50 mV at the cost of 10 % more of its current noise. The replica's
+PMOS cascode, now in vnw, kept 48.7 mV at ff_hot at its former width; at 4.6 um it keeps 53 mV,
+while the replica's input devices keep 14 mV, as the core's keep 12 mV there.
+
+Trim step at ss_cold with the body bias
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+With the body bias the trim acts harder at ss_cold: a step of 0.041 of a sensed current moved the
+ratio by 3.37 % there (2.85 % at tt). At 0.0336 the range at ss_cold missed balance in one of 20
+mismatch seeds (sample 19 by 0.29 %, extracted core), because that sample's trim moves the ratio
+by only 1.7 to 1.8 % a step. At 0.0365 the step is 2.84 % at ss_cold and every seed is covered
+(codes bench, extracted core). Over the mismatch run the size of a step spreads by about
+30 % either way at ss_cold, since the bleeds take about two thirds of the input current and an
+error of the bleed is multiplied in the cascode's current, so single samples reach 6.2 % a step;
+the trim still lands each of them within the imbalance row.
+
+Noise of the n-well bias
+^^^^^^^^^^^^^^^^^^^^^^^^
+
+With vnw taken straight from the generator (38 kohm against 2 pF, a corner near 2 MHz), the
+noise bench gave 286 nA at tt against 269 nA with vnw tied to vdd (schematic), because the
+generator's noise reaches both halves' PMOS devices through their bulk alike, and the core turns
+a common-mode disturbance of its PMOS devices into a differential one as it does the supply's
+(see "Supply rejection" under tia_core). A 1 Mohm rhigh between the generator and vnw moves the
+corner to about 80 kHz, below the noise band, and gave 270.7 nA. The well's leakage at 85 C
+(tens of nanoamperes at 0.4 V) drops a few tens of millivolts across it.
+
 tia_dcr
 -------
 
@@ -860,7 +1056,7 @@ Devices
      - PMOS 25u/0.3u, 10 fingers
      - Pedestal, five times the reference leg, 100 uA.
    * - xrp
-     - rppd 5u x 54u
+     - rppd 5u x 44u
      - Degeneration of the pedestal, five times the width of the reference leg's.
 
 Hazards
@@ -963,8 +1159,9 @@ Devices
      - NMOS 7u/0.13u, 2 fingers
      - Input pair. With the loads it sets the buffer's gain.
    * - xrlp, xrln
-     - rppd 6u x 10u
-     - Loads, 60 um^2 each for matching.
+     - rppd 6u x 11u
+     - Loads, 66 um^2 each for matching, 10 % longer than first drawn to give back the gain
+       that RD takes.
    * - xmt
      - NMOS 96u/1u, 48 fingers
      - Tail. Its 2u fingers are those of the vbtail reference diode.

@@ -101,9 +101,12 @@ xip3 tb3 t3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xfbt fs pref vdd vdd sg13_lv_pmos w=11.5u l=2u ng=2
 xfbu fs nb vss vss sg13_lv_nmos w=16u l=1u ng=4
 xfbd fs fs vss vss sg13_lv_nmos w=4u l=1u ng=1
-xfbm vnw fs fl vss sg13_lv_nmos w=16u l=1u ng=4
+xfbm vng fs fl vss sg13_lv_nmos w=16u l=1u ng=4
 xfbl fl iref vss vss sg13_lv_nmos w=17.6u l=2u ng=4
-xrnw vdd vnw vss rppd w=0.5u l=75u
+xrnw vdd vng vss rppd w=0.5u l=75u
+* 1 Mohm and 2 pF to vdd keep the generator's noise off the core's wells, which both halves
+* would otherwise see as supply noise
+xrnf vng vnw vss rhigh w=0.5u l=335u
 xcnw vnw vdd cap_cmim w=36u l=36u
 
 * cascode gate bias
