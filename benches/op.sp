@@ -150,7 +150,7 @@ foreach state 0 1 2 3
     end
     if $group = 8
       set pmos = ( xbias.xmr6 )
-      set nmos = ( xbias.xmr5 xbias.xsnl xbias.xsnls )
+      set nmos = ( xbias.xmr5 xbias.xsnl xbias.xsnls xbias.xsnlt )
     end
 
     * the steps listed are those whose switches the state closes

@@ -1,4 +1,4 @@
-tia servo: phase margins of the two follower-bias servos from the forward path and the closed loop
+tia servo: phase margins of the two follower-bias servos and the n-well bias loop, from the forward path and the closed loop
 .include spice/tia_top.spice
 .include benches/fixture.inc
 .include benches/quiet.inc
@@ -6,10 +6,12 @@ tia servo: phase margins of the two follower-bias servos from the forward path a
 ipd 0 in dc 0
 iprobe_a 0 xtia.xbias.sa dc 0 ac 0
 iprobe_b 0 xtia.xbias.pa dc 0 ac 0
+iprobe_w 0 xtia.xbias.vng dc 0 ac 0
 
 * hold the replica outputs at ac once raised to 1 F below; the dc point stays the servos' own
 cbreak_a xtia.xbias.fx 0 1e-18
 cbreak_b xtia.xbias.fp 0 1e-18
+cbreak_w xtia.xbias.fs 0 1e-18
 
 .control
 * a zero step turns off the transient fallback of the operating point, so a failed one stops the deck
@@ -67,5 +69,26 @@ foreach servo 1 2
     end
   end
 end
+
+* the n-well bias loop, probed at the generator's output vng and held at fs. its gain is below one
+* at some corners, so its margin is the least distance of the loop gain from -1, abs(1 + L),
+* which is abs(Zfwd/Zcl) and needs no crossover
+alter @iprobe_a[acmag] = 0
+alter @iprobe_b[acmag] = 0
+alter @iprobe_w[acmag] = 1
+alter cbreak_a = 1e-18
+alter cbreak_b = 1e-18
+alter cbreak_w = 1e-18
+ac dec 20 10 100e6
+let closed = v(xtia.xbias.vng)
+set closed_plot = $curplot
+alter cbreak_w = 1
+ac dec 20 10 100e6
+let forward = v(xtia.xbias.vng)
+let distance = mag(forward/{$closed_plot}.closed)
+let loop_gain = mag(forward/{$closed_plot}.closed - 1)
+meas ac nwell_modulus_margin min distance
+meas ac nwell_loop_gain_dc find loop_gain at=10
+meas ac nwell_loop_gain_peak max loop_gain
 .endc
 .end

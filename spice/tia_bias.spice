@@ -15,10 +15,11 @@ xmtp nb pb vdd vdd sg13_lv_pmos w=40u l=1u ng=8
 xmnb nb nb vss vss sg13_lv_nmos w=16u l=1u ng=4
 
 * bleed reference
-* the core's input device shape (two thirds at 0.18 um, a third at 0.13 um) at the trip point,
+* the core's input device shape (five sixths at 0.18 um, a sixth at 0.13 um) at the trip point,
 * so the bleeds follow the input current over corners but not the input's signal
 xsnl sl vt vss vss sg13_lv_nmos w=3u l=0.18u ng=2
-xsnls sl vt vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+xsnls sl vt vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1
+xsnlt sl vt vss vss sg13_lv_nmos w=0.75u l=0.18u ng=1
 xcnl pl vbn sl vss sg13_lv_nmos w=9u l=0.13u ng=3
 xdpl pl pl vdd vdd sg13_lv_pmos w=60u l=1u ng=12
 * nmos bleed reference: half the sensed current into a quarter-width diode
@@ -61,9 +62,9 @@ xsb3 so1 t3 nb3 vss sg13_lv_nmos w=8u l=0.13u ng=4
 * cascode gated on the rail
 xco1 i1p vdd so1 vss sg13_lv_nmos w=6u l=0.13u ng=2
 
-* trim bleeds of the right half, on the inverted code; 1.87 sensed currents fixed puts the
+* trim bleeds of the right half, on the inverted code; 1.93 sensed currents fixed puts the
 * typical part's balance at code 8
-xm5n sl5 plf vdd vdd sg13_lv_pmos w=112.2u l=1u ng=20
+xm5n sl5 plf vdd vdd sg13_lv_pmos w=115.8u l=1u ng=20
 xmra0 nc0 plf vdd vdd sg13_lv_pmos w=2.19u l=1u ng=2
 xmra1 nc1 plf vdd vdd sg13_lv_pmos w=4.38u l=1u ng=4
 xmra2 nc2 plf vdd vdd sg13_lv_pmos w=8.77u l=1u ng=8
@@ -73,7 +74,7 @@ xsc1 sl5 t1 nc1 vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xsc2 sl5 t2 nc2 vdd sg13_lv_pmos w=4u l=0.13u ng=2
 xsc3 sl5 t3 nc3 vdd sg13_lv_pmos w=8u l=0.13u ng=4
 xca5 i5n vcg sl5 vdd sg13_lv_pmos w=24u l=0.13u ng=6
-xm5p so5 nlf vss vss sg13_lv_nmos w=44.88u l=1u ng=10
+xm5p so5 nlf vss vss sg13_lv_nmos w=46.32u l=1u ng=10
 xmrb0 nd0 nlf vss vss sg13_lv_nmos w=0.87u l=1u ng=1
 xmrb1 nd1 nlf vss vss sg13_lv_nmos w=1.75u l=1u ng=2
 xmrb2 nd2 nlf vss vss sg13_lv_nmos w=3.51u l=1u ng=4
@@ -95,12 +96,12 @@ xin3 tb3 t3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xip3 tb3 t3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * n-well bias of the core's pmos devices
-* the shortfall of Iu below 29 uA, mirrored fourfold, pulls vnw below vdd into 38 kohm: at the
-* fast corners vnw sits on vdd. the sink is clamped at 11 uA, so vnw stays within 0.47 V of vdd
-* even at power-up, before Iu flows. the loop through the replica has a gain below one
-xfbt fs pref vdd vdd sg13_lv_pmos w=11.5u l=2u ng=2
+* the shortfall of Iu below 20 uA, mirrored sixteenfold, pulls vnw below vdd into 38 kohm: at tt
+* and the fast corners vnw sits on vdd. the sink is clamped at 11 uA, so vnw stays within 0.47 V
+* of vdd even at power-up, before Iu flows
+xfbt fs pref vdd vdd sg13_lv_pmos w=8u l=2u ng=2
 xfbu fs nb vss vss sg13_lv_nmos w=16u l=1u ng=4
-xfbd fs fs vss vss sg13_lv_nmos w=4u l=1u ng=1
+xfbd fs fs vss vss sg13_lv_nmos w=1u l=1u ng=1
 xfbm vng fs fl vss sg13_lv_nmos w=16u l=1u ng=4
 xfbl fl iref vss vss sg13_lv_nmos w=17.6u l=2u ng=4
 xrnw vdd vng vss rppd w=0.5u l=75u
