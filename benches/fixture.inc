@@ -50,6 +50,10 @@ xtia in outp outn monp monn iref t0 t1 t2 t3 vdd 0 tia_top
 .param guess_xp={vdd-0.33}
 .param guess_vbn={0.72*vdd}
 .param guess_vbp={0.3*vdd}
+* vnw and the n-well generator's output lie anywhere from vdd to 0.42 V below it over the
+* corners, so their guess sits between
+.param guess_vnw={vdd-0.2}
+.param guess_vng={vdd-0.2}
 .nodeset v(xtia.xbias.vt)={guess_vt}
 .nodeset v(xtia.xbias.fx)={guess_fx}
 .nodeset v(xtia.xbias.fp)={guess_fp}
@@ -70,3 +74,5 @@ xtia in outp outn monp monn iref t0 t1 t2 t3 vdd 0 tia_top
 .nodeset v(xtia.xbias.xp)={guess_xp}
 .nodeset v(xtia.vbn)={guess_vbn}
 .nodeset v(xtia.vbp)={guess_vbp}
+.nodeset v(xtia.vnw)={guess_vnw}
+.nodeset v(xtia.xbias.vng)={guess_vng}

@@ -36,12 +36,12 @@ xmcg vcg pref vdd vdd sg13_lv_pmos w=4u l=2u ng=1
 xrcg vcg vss vss rppd w=0.5u l=10u
 
 * trim bleed into v1
-* 2.4 sensed currents fixed and 0.0365 of one a step (about 0.9 % of the input current)
+* 2.4 sensed currents fixed and 0.0319 of one a step (about 0.8 % of the input current)
 xmi0 sl1 plf vdd vdd sg13_lv_pmos w=144u l=1u ng=26
-xmia0 na0 plf vdd vdd sg13_lv_pmos w=2.19u l=1u ng=2
-xmia1 na1 plf vdd vdd sg13_lv_pmos w=4.38u l=1u ng=4
-xmia2 na2 plf vdd vdd sg13_lv_pmos w=8.77u l=1u ng=8
-xmia3 na3 plf vdd vdd sg13_lv_pmos w=17.54u l=1u ng=16
+xmia0 na0 plf vdd vdd sg13_lv_pmos w=1.91u l=1u ng=2
+xmia1 na1 plf vdd vdd sg13_lv_pmos w=3.83u l=1u ng=4
+xmia2 na2 plf vdd vdd sg13_lv_pmos w=7.66u l=1u ng=8
+xmia3 na3 plf vdd vdd sg13_lv_pmos w=15.33u l=1u ng=16
 xsa0 sl1 tb0 na0 vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xsa1 sl1 tb1 na1 vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xsa2 sl1 tb2 na2 vdd sg13_lv_pmos w=4u l=0.13u ng=2
@@ -51,10 +51,10 @@ xca1 i1n vcg sl1 vdd sg13_lv_pmos w=24u l=0.13u ng=6
 
 * trim bleed out of v2
 xmo0 so1 nlf vss vss sg13_lv_nmos w=57.6u l=1u ng=13
-xmob0 nb0 nlf vss vss sg13_lv_nmos w=0.87u l=1u ng=1
-xmob1 nb1 nlf vss vss sg13_lv_nmos w=1.75u l=1u ng=2
-xmob2 nb2 nlf vss vss sg13_lv_nmos w=3.51u l=1u ng=4
-xmob3 nb3 nlf vss vss sg13_lv_nmos w=7.01u l=1u ng=8
+xmob0 nb0 nlf vss vss sg13_lv_nmos w=0.76u l=1u ng=1
+xmob1 nb1 nlf vss vss sg13_lv_nmos w=1.53u l=1u ng=2
+xmob2 nb2 nlf vss vss sg13_lv_nmos w=3.07u l=1u ng=4
+xmob3 nb3 nlf vss vss sg13_lv_nmos w=6.13u l=1u ng=8
 xsb0 so1 t0 nb0 vss sg13_lv_nmos w=1u l=0.13u ng=1
 xsb1 so1 t1 nb1 vss sg13_lv_nmos w=2u l=0.13u ng=1
 xsb2 so1 t2 nb2 vss sg13_lv_nmos w=4u l=0.13u ng=2
@@ -65,20 +65,20 @@ xco1 i1p vdd so1 vss sg13_lv_nmos w=6u l=0.13u ng=2
 * trim bleeds of the right half, on the inverted code; 1.93 sensed currents fixed puts the
 * typical part's balance at code 8
 xm5n sl5 plf vdd vdd sg13_lv_pmos w=115.8u l=1u ng=20
-xmra0 nc0 plf vdd vdd sg13_lv_pmos w=2.19u l=1u ng=2
-xmra1 nc1 plf vdd vdd sg13_lv_pmos w=4.38u l=1u ng=4
-xmra2 nc2 plf vdd vdd sg13_lv_pmos w=8.77u l=1u ng=8
-xmra3 nc3 plf vdd vdd sg13_lv_pmos w=17.54u l=1u ng=16
+xmra0 nc0 plf vdd vdd sg13_lv_pmos w=1.91u l=1u ng=2
+xmra1 nc1 plf vdd vdd sg13_lv_pmos w=3.83u l=1u ng=4
+xmra2 nc2 plf vdd vdd sg13_lv_pmos w=7.66u l=1u ng=8
+xmra3 nc3 plf vdd vdd sg13_lv_pmos w=15.33u l=1u ng=16
 xsc0 sl5 t0 nc0 vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xsc1 sl5 t1 nc1 vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xsc2 sl5 t2 nc2 vdd sg13_lv_pmos w=4u l=0.13u ng=2
 xsc3 sl5 t3 nc3 vdd sg13_lv_pmos w=8u l=0.13u ng=4
 xca5 i5n vcg sl5 vdd sg13_lv_pmos w=24u l=0.13u ng=6
 xm5p so5 nlf vss vss sg13_lv_nmos w=46.32u l=1u ng=10
-xmrb0 nd0 nlf vss vss sg13_lv_nmos w=0.87u l=1u ng=1
-xmrb1 nd1 nlf vss vss sg13_lv_nmos w=1.75u l=1u ng=2
-xmrb2 nd2 nlf vss vss sg13_lv_nmos w=3.51u l=1u ng=4
-xmrb3 nd3 nlf vss vss sg13_lv_nmos w=7.01u l=1u ng=8
+xmrb0 nd0 nlf vss vss sg13_lv_nmos w=0.76u l=1u ng=1
+xmrb1 nd1 nlf vss vss sg13_lv_nmos w=1.53u l=1u ng=2
+xmrb2 nd2 nlf vss vss sg13_lv_nmos w=3.07u l=1u ng=4
+xmrb3 nd3 nlf vss vss sg13_lv_nmos w=6.13u l=1u ng=8
 xsd0 so5 tb0 nd0 vss sg13_lv_nmos w=1u l=0.13u ng=1
 xsd1 so5 tb1 nd1 vss sg13_lv_nmos w=2u l=0.13u ng=1
 xsd2 so5 tb2 nd2 vss sg13_lv_nmos w=4u l=0.13u ng=2
