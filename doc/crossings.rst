@@ -44,7 +44,7 @@ Results
 -------
 
 The figures come from one run of ``make crossings`` (``signoff run benches/crossings.toml``) with
-the circuits of commit 3ae9d1f, ngspice 45 and signoff 1.6c. tia_core and tia_hpbuf are
+the circuits of commit e8c031a, ngspice 45 and signoff 1.6c. tia_core and tia_hpbuf are
 simulated as extracted from the layout (capacitance only), the other blocks from the schematic.
 signoff reports only the worst value of each row, so each cell below is read from its run's
 values. A missed figure is in bold, and the phase margin is given at 0, 100 and 200 uA.
@@ -65,102 +65,98 @@ values. A missed figure is in bold, and the phase margin is given at 0, 100 and 
      - Status
    * - ss_cold_high
      - ss, 1.26 V, -40 C, wcs
-     - 68.26
-     - 1.515
-     - 0.225
-     - -0.868
-     - 2.26
-     - 10.46
-     - 83.2, 79.9, 78.0
+     - 68.48
+     - 1.545
+     - 0.752
+     - -0.885
+     - 2.52
+     - 13.78
+     - 84.9, 82.1, 80.5
      - met
    * - ss_hot_high
      - ss, 1.26 V, 85 C, wcs
-     - 70.97
-     - 1.380
-     - 0.002
-     - -0.830
-     - 1.90
-     - 12.73
-     - 84.6, 81.8, 80.5
+     - 71.13
+     - 1.312
+     - 0.623
+     - -0.863
+     - 2.26
+     - 15.23
+     - 86.5, 84.2, 83.2
      - met
    * - ff_hot_low
      - ff, 1.14 V, 85 C, bcs
-     - 67.61
-     - 1.721
-     - 0.026
-     - -0.809
-     - 1.70
-     - 8.45
-     - 86.5, 84.1, 83.3
+     - 67.70
+     - 1.681
+     - 0.722
+     - -0.841
+     - 2.06
+     - 10.72
+     - 88.2, 86.1, 85.5
      - met
    * - ff_cold_low
      - ff, 1.14 V, -40 C, bcs
-     - 64.80
-     - 2.024
-     - 0.028
-     - -0.800
-     - 1.98
-     - 12.80
-     - 85.6, 82.6, 80.8
+     - 64.79
+     - 1.863
+     - 0.862
+     - -0.858
+     - 2.74
+     - 16.74
+     - 87.7, 85.1, 83.7
      - met
    * - ss_hot_bcs
      - ss, 1.14 V, 85 C, bcs
-     - 65.87
-     - 1.257
-     - 0.148
-     - -0.777
-     - 2.03
-     - 11.67
-     - 87.5, 85.5, 85.4
+     - 66.01
+     - 1.314
+     - 0.968
+     - -0.811
+     - 2.29
+     - 11.24
+     - 88.6, 86.8, 86.5
      - met
    * - ss_cold_bcs
      - ss, 1.14 V, -40 C, bcs
-     - **61.34**
+     - **61.97**
+     - 1.303
      - 1.143
-     - **1.517**
-     - -0.834
-     - 2.37
-     - 7.65
-     - 88.8, 86.6, 85.6
-     - missed: gain, peaking
+     - -0.843
+     - 2.60
+     - 14.96
+     - 89.4, 87.3, 86.3
+     - missed: gain
    * - ff_hot_wcs
      - ff, 1.26 V, 85 C, wcs
-     - 71.96
-     - **0.557**
-     - 0.002
-     - -0.898
-     - 1.35
-     - 8.37
-     - 84.2, 81.1, 79.4
-     - missed: bandwidth
+     - 72.12
+     - 1.563
+     - 0.179
+     - -0.896
+     - 1.57
+     - 10.40
+     - 86.3, 83.6, 82.3
+     - met
    * - ff_cold_wcs
      - ff, 1.26 V, -40 C, wcs
-     - 69.61
-     - **0.618**
-     - 0.004
-     - -0.846
-     - 1.75
-     - 11.45
-     - 80.4, 76.3, 73.8
-     - missed: bandwidth
+     - 69.84
+     - 1.947
+     - 0.349
+     - -0.886
+     - 2.30
+     - 13.75
+     - 83.3, 79.8, 77.8
+     - met
 
-Five of the eight crossings meet every limit. The failing cases are listed in
+Seven of the eight crossings meet every limit. The failing case is listed in
 ``signoff/pending``.
 
 Failures
 --------
 
-At ss_cold_bcs (slow transistors with best-case passives, cold) the gain is 61.3 dBOhm and the
-peaking 1.52 dB; the trim and the DC-restoration loop meet their limits there.
+At ss_cold_bcs (slow transistors with best-case passives, cold) the gain is 61.97 dBOhm, against
+64; bandwidth, peaking, the trim and the DC-restoration loop meet their limits there. rf1 is at
+its lowest there and the devices at their slowest, so the left half's voltage gain is below two
+and the transimpedance about 0.64 RF. The n-well bias raised it from 61.3 dBOhm; the attempts
+and their limits are in the design notes (tia_core, "Gain at ss with best-case passives at
+-40 C").
 
-At ff_hot_wcs and ff_cold_wcs the differential transimpedance falls 3.2 dB below its 10 MHz
-value between about 100 MHz and 1.4 GHz before its real roll-off near 1.8 GHz, so the first
--3 dB crossing lies at 0.557 and 0.618 GHz. This is the dip of the unequal halves that the
-review of the drawn macro found at these two crossings (0.50 and 0.56 GHz there), which the
-core's repair takes up.
-
-The operating points that stopped the pm deck at 200 uA at ss_cold_high and ss_cold_bcs with the
-old bias are found now, with 78 to 89 degrees of margin.
-
-The peaking that failed at ff_cold_low and ss_hot_bcs on the schematic (1.72 and 1.90 dB) is
-0.35 and 0.75 dB on the extracted core with the pole at vop.
+Since the core repair the halves stay equal across the band, so the dip that put the first
+-3 dB crossing of ff_hot_wcs and ff_cold_wcs at 0.557 and 0.618 GHz is gone (1.563 and
+1.947 GHz now).

@@ -8,7 +8,8 @@ single-ended photodiode into a differential voltage with at least 64 dBOhm of tr
 inverter, and a high-pass and a complementary source follower drive the equal right one, which
 produces the inverted output. Bleed currents into the cascode inverters' drain nodes set the
 inverting path's gain, and a 4-bit part of them, set once in production, balances the two
-outputs. A DC-restoration loop removes the photodiode's DC current, and an AC-coupled differential
+outputs. A resistor across the two outputs damps both halves alike, and at the slow corners a
+forward bias of the core's PMOS n-well raises the stack current. A DC-restoration loop removes the photodiode's DC current, and an AC-coupled differential
 pair drives the outputs. The macro has no logic. The trim code arrives on static pins and the
 trim procedure is Python, so no logic bench, reset test, flow or logic fault applies.
 
@@ -19,8 +20,9 @@ Block diagram
 
                        iref  t3..t0
                          |     |
-                 +-------v-----v-------+  vbn vbp vbsn vbsp vbtail vbmon vbota vbped
-                 |      tia_bias       |  replica of the right half, trim bleeds, follower servos
+                 +-------v-----v-------+  vbn vbp vnw vbsn vbsp vbtail vbmon vbota vbped
+                 |      tia_bias       |  replica of the right half, trim bleeds, follower servos,
+                 |                     |  n-well bias
                  +--+----------------+-+
        bleeds i1n i1p|                |i5n i5p
                      |                |
@@ -28,6 +30,7 @@ Block diagram
      --->--+---->|        tia_core       |---+------>|       tia_outbuf       | outn --> 100 fF
            | in  | cascode inverters,    |   |       | AC coupling, NMOS pair,| monp, monn (trim)
            |     | rf1, rf2, cross-coupl.|   |       | rppd loads, monitors   |
+           |     | RD across the outputs |   |       |                        |
            |     +---^---------------+---+   |       +------------------------+
            |     inb |               | v1 v2 |       +------------------------+
            |     +---+---------------v---+   +------>|        tia_dcr         |
@@ -116,11 +119,9 @@ Crossed corners
 ~~~~~~~~~~~~~~~
 
 ``make crossings`` runs the ac, codes and pm benches at eight mixes of process, supply,
-temperature and passives that the five corners do not cover, with the core extracted. Five of
-the eight meet every limit (run of commit 3ae9d1f, ``doc/crossings.rst``). Three fail: ss at
-1.14 V and -40 C with best-case passives gives 61.3 dBOhm and 1.52 dB of peaking, and ff at
-1.26 V with worst-case passives, hot and cold, dips 3.2 dB between about 100 MHz and 1.4 GHz,
-so the first -3 dB crossing lies at 0.557 and 0.618 GHz. All three stand in
+temperature and passives that the five corners do not cover, with the core extracted. Seven of
+the eight meet every limit (run of commit e8c031a, ``doc/crossings.rst``). ss at 1.14 V and
+-40 C with best-case passives gives 61.97 dBOhm against 64, and it stands in
 ``signoff/pending``.
 
 Electrical characteristics
@@ -135,7 +136,7 @@ production trim.
 
 .. characteristics: written by doc/datasheet.py
 
-Figures from signoff run of commit 3ae9d1f on the development machine. Typ is the value at tt, and min and max are the least and greatest
+Figures from signoff run of commit e8c031a. Typ is the value at tt, and min and max are the least and greatest
 values over every corner, photocurrent and seed that the row runs.
 In the Source column "extracted core" stands for tia_core and tia_hpbuf extracted from the
 layout, the other blocks on the schematic, and "model" for the Python model.
@@ -155,274 +156,373 @@ layout, the other blocks on the schematic, and "model" for the Python model.
      - Source
    * - Differential transimpedance at 10 MHz (gain)
      - five corners
-     - 65.6
-     - 68.45
-     - 70.19
+     - 65.72
+     - 68.56
+     - 70.44
      - dBOhm
      - at least 64
      - met
      - ac bench, extracted core
    * - Bandwidth at -3 dB (bandwidth)
      - five corners
-     - 1.029
-     - 1.661
-     - 2.416
+     - 1.19
+     - 1.555
+     - 2.23
      - GHz
      - at least 1
      - met
      - ac bench, extracted core
    * - Peaking of the transimpedance above its 10 MHz value (peaking)
      - five corners
-     - 0.00226
-     - 0.0104
-     - 1.085
+     - 0.5555
+     - 0.7817
+     - 0.9761
      - dB
      - at most 1.5
      - met
      - ac bench, extracted core
    * - Input-referred noise, rms over 1 MHz to 1 GHz, at zero photocurrent (noise)
      - five corners
-     - 222.2
-     - 222.2
-     - 281.7
+     - 274.8
+     - 279.3
+     - 295.9
      - nA
      - at most 400
      - met
      - noise bench, extracted core
    * - THD for a 100 uA pk-pk 50 MHz input, after trim (thd)
      - five corners
-     - 0.3342
-     - 0.5614
-     - 1.962
+     - 0.4311
+     - 0.7674
+     - 2.54
      - %
      - at most 5
      - met
      - trim bench, extracted core
    * - Amplitude imbalance at 10 MHz, after trim (imbalance)
      - five corners
-     - 0.0589
-     - 0.0589
-     - 0.1494
+     - 0.145
+     - 0.145
+     - 0.2146
      - %
      - at most 3
      - met
      - trim bench, extracted core
    * - Amplitude imbalance at 10 MHz, after trim, over a fixed-seed mismatch run (imbalance_mismatch)
      - tt, 20 seeds
-     - 0.004124
-     - 0.004124 to 0.6307
-     - 0.6307
+     - 0.04751
+     - 0.04751 to 0.5525
+     - 0.5525
      - %
      - at most 3
      - met
      - trim bench, extracted core
    * - Phase margin of the DC-restoration loop at 0, 100 and 200 uA of photocurrent (dcr_phase_margin)
      - five corners, photocurrent 0, 100 and 200 uA
-     - 79.79
-     - 80.02 to 84.73
-     - 86.54
+     - 82.06
+     - 82.84 to 86.77
+     - 88.27
      - deg
      - at least 50
      - met
      - pm bench, extracted core
    * - Supply power, from a transient, at zero photocurrent (power)
      - tt
-     - 3.89
-     - 3.89
-     - 3.89
+     - 3.971
+     - 3.971
+     - 3.971
      - mW
      - at most 8
      - met
      - power bench, extracted core
    * - Largest change of the monitor outputs' amplitude ratio between adjacent trim codes (trim_step)
      - five corners
-     - 1.479
-     - 1.918
-     - 2.777
+     - 1.738
+     - 2.456
+     - 2.726
      - %
      - at most 3
      - met
      - codes bench, extracted core
    * - Distance by which the trim range of the monitor ratio reaches past balance, at its nearer end (trim_range)
      - five corners
-     - 7.767
-     - 12.45
-     - 14.06
+     - 8.793
+     - 16.05
+     - 16.05
      - %
      - at least 0
      - met
      - codes bench, extracted core
    * - Least signed distance of the sampled differential output from 0 V, 2 Gb/s PRBS7, 0 to 100 uA (function_typical)
      - tt
-     - 107.9
-     - 107.9
-     - 107.9
+     - 125
+     - 125
+     - 125
      - mV
      - at least 40
      - met
      - func bench, extracted core
    * - Least signed distance of the sampled differential output from 0 V, 2 Gb/s PRBS7, 0 to 100 uA (function)
      - five corners
-     - 72.17
-     - 107.9
-     - 107.9
+     - 92.57
+     - 125
+     - 159.7
      - mV
      - at least 40
      - met
      - func bench, extracted core
    * - Time from the supply ramp until the DC difference of the core outputs stays within 10 mV, at 0 and 200 uA of photocurrent (startup)
      - five corners, photocurrent 0 and 200 uA
-     - 9.24
-     - 14.19 to 16.91
-     - 36.46
+     - 9.894
+     - 13.94 to 18.78
+     - 33.29
      - us
      - at most 100
      - met
      - startup bench, extracted core
    * - Model against transistors: error of the -3 dB bandwidth (model_bandwidth)
      - five corners
-     - 2.367
-     - 3.265
-     - 4.566
+     - 3.03
+     - 3.175
+     - 3.326
      - %
      - at most 10
      - met
      - model bench, model
    * - Amplitude imbalance at 10 MHz at the default trim code (imbalance_untrimmed)
      - five corners
-     - 0.07661
-     - 0.1434
-     - 0.5554
+     - 0.1083
+     - 0.145
+     - 0.3575
      - %
      - no limit (stretch)
      - printed
      - trim bench, extracted core
    * - Model: rms input at 5% THD over the input-referred noise (dynamic_range)
      - five corners
-     - 52.15
-     - 54.77
-     - 57.16
+     - 46.05
+     - 53.42
+     - 56.18
      - dB
      - at least 46 (stretch)
      - met
      - model bench, model
    * - Supply rejection at 100 MHz, differential output against a single-ended one (supply_rejection)
      - five corners
-     - 4.081
-     - 5.227
-     - 6.522
+     - 4.789
+     - 7.718
+     - 8.663
      - dB
      - at least 20 (stretch)
      - missed
      - psrr bench, extracted core
    * - Real part of V(inb)/V(in) at 10 MHz and code 8 (inverting_gain)
      - five corners
-     - -0.8934
-     - -0.8129
-     - -0.8066
+     - -0.8769
+     - -0.859
+     - -0.8404
      - –
      - at least -1.2, at most -0.7
      - met
      - ac bench, extracted core
    * - Trim range past balance over a fixed-seed mismatch run (trim_range_mismatch)
      - tt, ss_cold and ff_hot, 20 seeds
-     - -5.838
-     - 1.174 to 14.81
-     - 14.81
+     - 2.245
+     - 5.605 to 17.69
+     - 18.25
      - %
      - at least 0
-     - missed
+     - met
      - codes bench, extracted core
    * - Move of the monitor ratio at code 8 from 1.14 to 1.26 V, in trim steps at code 8 (trim_supply)
      - tt, ss_cold and ff_hot
-     - 0.2023
-     - 0.2023
-     - 2.378
+     - 0.175
+     - 0.175
+     - 0.2606
      - –
      - at most 0.5
-     - missed
+     - met
      - supply bench, extracted core
    * - Amplitude imbalance at 10 MHz after trim, over a fixed-seed mismatch run (imbalance_mismatch_corners)
      - ss_cold and ff_hot, 20 seeds
-     - 0.00119
+     - 0.02626
      - not run at tt
-     - 0.6096
+     - 0.5207
      - %
      - at most 3
      - met
      - trim bench, extracted core
    * - Start-up at 200 uA with the follower servo offset by three sigma of inb's mismatch, in both polarities (startup_offset)
      - five corners, photocurrent 200 uA, servo offset -24 and 24 mV
-     - 9.672
-     - 14.04 to 14.78
-     - 32.58
+     - 10.27
+     - 13.74 to 14.66
+     - 26.42
      - us
      - at most 100
      - met
      - startup bench, extracted core
    * - Time from the supply ramp until the input stays within 10 mV of its operating point, at 0 and 200 uA of photocurrent (startup_input)
      - five corners, photocurrent 0 and 200 uA
-     - 7.214
-     - 12.22 to 13.16
-     - 32.35
+     - 7.77
+     - 11.94 to 14.8
+     - 28.56
      - us
      - at most 100
      - met
      - startup bench, extracted core
    * - Time after each photocurrent step (0 to 200 uA and back twice, 0 to 100 uA and back) until the input stays within 10 mV of its operating point, worst step (light_step_input)
      - five corners
-     - 2.146
-     - 3.448
-     - 10.23
+     - 2.847
+     - 4.401
+     - 7.76
      - us
      - at most 50
      - met
      - lightstep bench, extracted core
    * - Time after each photocurrent step until the DC difference of the core outputs stays within 10 mV, worst step (light_step_outputs)
      - five corners
-     - 6.059
-     - 7.582
-     - 13.41
+     - 7.049
+     - 8.838
+     - 11.53
      - us
      - at most 50
      - met
      - lightstep bench, extracted core
    * - Largest departure of the DC loop's forward path (photocurrent to von, sink gate held) from its 10 MHz value between 100 Hz and 10 MHz (forward_flatness)
      - five corners, photocurrent 0, 100 and 200 uA
-     - 0.03112
-     - 0.03112 to 0.03231
-     - 0.1252
+     - 0.2313
+     - 0.3915 to 0.4054
+     - 0.6683
      - dB
      - at most 1
      - met
      - pm bench, extracted core
    * - Phase margin of the servo that sets vbsn, from the forward path and the closed loop at its amplifier's output (servo_a_phase_margin)
      - five corners
-     - 77.94
-     - 82.04
-     - 85.14
+     - 74.19
+     - 78.38
+     - 82.58
      - deg
      - at least 45
      - met
      - servo bench, extracted core
    * - Phase margin of the servo that sets vbsp, likewise (servo_b_phase_margin)
      - five corners
-     - 75.38
-     - 79.92
-     - 83.31
+     - 71.63
+     - 76.25
+     - 79.72
      - deg
      - at least 45
      - met
      - servo bench, extracted core
+   * - Least distance of the n-well bias loop's gain from -1, abs(1 + L), from 10 Hz to 100 MHz (nwell_loop_margin)
+     - five corners
+     - 0.9976
+     - 0.9999
+     - 1
+     - –
+     - at least 0.5
+     - met
+     - servo bench, extracted core
    * - Model: phase margin of the DC loop from its fitted OTA, loop capacitor and filter, least over 0, 100 and 200 uA (model_phase_margin)
      - five corners
-     - 77.37
-     - 77.4
-     - 80.95
+     - 79.42
+     - 80.39
+     - 83.15
      - deg
      - at least 50
      - met
      - model bench, model
+   * - Differential transimpedance at 10 MHz, 1 dB above the specification's floor (gain_margin)
+     - five corners
+     - 65.72
+     - 68.56
+     - 70.44
+     - dBOhm
+     - at least 65
+     - met
+     - ac bench, extracted core
+   * - First -3 dB crossing, 15 % above the specification's floor, so that the lane's wiring fits (bandwidth_margin)
+     - five corners
+     - 1.19
+     - 1.555
+     - 2.23
+     - GHz
+     - at least 1.15
+     - met
+     - ac bench, extracted core
+   * - Peaking above the 10 MHz value, 0.3 dB below the specification's ceiling (peaking_margin)
+     - five corners
+     - 0.5555
+     - 0.7817
+     - 0.9761
+     - dB
+     - at most 1.2
+     - met
+     - ac bench, extracted core
+   * - Deepest local minimum of the transimpedance below its 10 MHz value, from 10 MHz to the last frequency within 3 dB of it (flatness)
+     - five corners
+     - 0
+     - 0
+     - 0
+     - dB
+     - at most 1
+     - met
+     - ac bench, extracted core
+   * - Amplitude imbalance of outp and outn at 0.5 and 1 GHz, the larger of the two (output_balance_hf)
+     - five corners
+     - 0.2196
+     - 0.322
+     - 1.505
+     - %
+     - at most 3
+     - met
+     - ac bench, extracted core
+   * - Departure of outp from the opposite of outn in phase at 0.5 and 1 GHz, the larger of the two (output_phase_hf)
+     - five corners
+     - 0.07791
+     - 0.1212
+     - 0.39
+     - deg
+     - at most 3
+     - met
+     - ac bench, extracted core
+   * - Supply power at zero photocurrent at every corner (power_corners)
+     - five corners
+     - 2.374
+     - 3.971
+     - 7.325
+     - mW
+     - at most 8
+     - met
+     - power bench, extracted core
+   * - Largest forward bias of the core's n-well (vdd - vnw) during start-up (body_bias_startup)
+     - five corners
+     - 0.1673
+     - 0.1927
+     - 0.4219
+     - V
+     - at most 0.5
+     - met
+     - startup bench, extracted core
+   * - Bandwidth with the wiring capacitance of the drawn cells 20 % above the extraction's, for the lane's undrawn wiring (wiring_bandwidth)
+     - five corners
+     - 1.172
+     - 1.532
+     - 2.204
+     - GHz
+     - at least 1
+     - met
+     - wiring bench, extracted core
+   * - Peaking with the same 20 % more wiring capacitance (wiring_peaking)
+     - five corners
+     - 0.6824
+     - 0.9328
+     - 1.129
+     - dB
+     - at most 1.5
+     - met
+     - wiring bench, extracted core
 
 .. end of characteristics
 
@@ -493,14 +593,18 @@ The pair is AC coupled to the core, so the outputs carry the pair's own offset.
 **Monitors.** monp and monn serve only the production trim. The benches load them with nothing
 beyond the block's 3 fF wire estimates.
 
-**Supply.** The benches feed vdd through 0.5 ohm of source resistance.
+**Supply.** The benches feed vdd through 0.5 ohm of source resistance. At the slow corners the
+core's PMOS n-well sits up to 0.47 V below vdd, at power-up too; the parasitic PNP of those
+devices then carries tens of nanoamperes into the substrate at 85 C.
 
 Layout
 ------
 
 tia_core and tia_hpbuf are drawn from the kit's PCells by one KLayout script. Each device pair
 of the core is a row of two-finger units in ABBA order with a dummy unit at each end, and rf1
-and rf2 are eight rsil segments each, interdigitated between two dummy segments. tia_hpbuf abuts
+and rf2 are eight rsil segments each, interdigitated between two dummy segments. RD is one row
+of ten rsil segments, five on each side of the centre line, between two dummies. The two PMOS
+rows stand in one n-well with its own tap on vnw. tia_hpbuf abuts
 the core's left edge in the lane. Both cells are clean in the kit's KLayout DRC deck, match their
 schematics in LVS, and pass the kit's antenna deck.
 
@@ -510,7 +614,7 @@ schematics in LVS, and pass the kit's antenna deck.
    * - Cell
      - Bounding box (um^2)
    * - tia_core
-     - 17,329
+     - 18,769
    * - tia_hpbuf
      - 4,676
 

@@ -24,17 +24,17 @@ at ``in``, and rf1 feeds von back to it. The right half (M5 to M8) is equal to t
 is driven at ``inb`` by the follower of tia_hpbuf and produces vop, the inverted output, through
 rf2. Each cascode's gate is AC coupled to the source of the opposite cascode (CB1 from v5 to g3,
 CB2 from v1 to g7, CB3 from v6 to g4, CB4 from v2 to g8) and biased from vbn or vbp through RB1
-to RB4. The bleeds of tia_bias take about 65 % of each input device's current at v1, v2, v5 and
-v6, so the cascodes carry the rest and their transconductance is near a quarter of the input
-devices'. RD, a rsil resistor across von and vop, damps both halves alike; it loads only the
-differential mode. The nodes v1, v2, v5 and v6 are ports, so that the bleeds and the high-pass
+to RB4. The bleeds of tia_bias take about two thirds of the left input devices' current at v1
+and v2 and a little less at v5 and v6, so the cascodes carry the rest and their
+transconductance is near a quarter of the input devices'. RD, a rsil resistor across von and
+vop, damps both halves alike, and it loads only the differential mode. The nodes v1, v2, v5 and v6 are ports, so that the bleeds and the high-pass
 reach them. A dummy load on v5 and v6 matches the high-pass that tia_hpbuf puts on v1 and v2.
 
 The stack current is set by the inverter's trip point. The PMOS devices of both halves share
 one n-well on the port vnw, which tia_bias pulls below vdd at the slow corners, where the trip
 point alone would leave the stack too little current for the bandwidth. The forward body bias
 lowers the PMOS threshold and raises the current there; at tt and the fast corners vnw stays
-within about 0.2 V of vdd.
+within about 30 mV of vdd.
 
 Devices
 ~~~~~~~
@@ -100,26 +100,30 @@ Devices
 Hazards
 ~~~~~~~
 
-The stack current follows the trip point and spreads over the corners. In the op bench of the
-signoff run of commit 38aca4d (schematic) the left half carries 100 uA at ss_cold and 918 uA at
-ff_hot, so every current that must scale with the stack is mirrored from it in tia_bias.
+The stack current follows the trip point at tt and the fast corners and is raised by the n-well
+bias at the slow ones. In the op bench of the signoff run of commit e8c031a (schematic) the left
+half carries 184 uA at ss_cold (vnw 0.42 V below vdd), 306 uA at ss_hot (0.30 V), 416 uA at tt
+and 936 uA at ff_hot, so every current that must scale with the stack is mirrored from it in
+tia_bias.
 
-The inverting path closes a second loop through the follower, the right half and the
-cross-coupling, and it is least damped at ss_cold. There, on the extracted core before the
-pole at vop was added, 10 fF more on v1, v2, g7, g8, g9, g10 or von added 0.10 to 0.15 dB of
-peaking (see "Extraction raised the peaking"). In the signoff run of commit 38aca4d with
-tia_core and tia_hpbuf extracted, ss_cold keeps 0.28 dB of margin in peaking and 2 % in
-bandwidth, and the wiring between the blocks of a lane is not drawn.
+At ff_hot the stack has little room: the input devices keep 10.4 mV of vds - vdsat and the
+cascodes 36 mV (same run), because the stack carries 936 uA there and the body bias cannot lower
+it.
 
-The input devices have the least saturation margin of the stacks, 29.0 mV at ff_hot in the op
-bench of the signoff run of commit 38aca4d (schematic).
+The inverting gain V(inb)/V(in) is -0.84 to -0.88 on the extracted core (same run), not -1. The rest of vop comes through M7's
+gate, and the trim balances the monitor ratio at code 8.
 
-The inverting gain V(inb)/V(in) is -0.81 to -0.83, not -1, in the signoff run of commit 38aca4d
-with tia_core and tia_hpbuf extracted. The rest of vop comes through M7's gate, and the trim
-balances the monitor ratio at code 8.
+RD loads von as RD/2 only where vop moves opposite to it. Below the high-pass corner of tia_hpbuf
+the right half no longer follows, so the DC loop's forward path at ss_cold steps by about 0.7 dB
+between 100 Hz and 10 MHz (pm bench, forward_flatness), which its row allows.
+
+The core turns a common-mode disturbance of its PMOS devices into a differential one (see
+"Supply rejection"), so the supply and vnw must stay quiet alike on both halves.
 
 The wiring resistance of rf1 and rf2 is not in the extraction (see "Contacts of the segmented
-feedback resistor").
+feedback resistor"). With the hand estimate of 60 and 50 ohm added to the extracted core,
+ss_hot falls to 1.17 GHz and 0.69 dB and ss_cold to 1.22 GHz and 0.92 dB (exploration deck of
+the whole lane on the extracted core, with the circuits of commit 03e6fc8).
 
 Failures and fixes
 ~~~~~~~~~~~~~~~~~~
@@ -271,7 +275,7 @@ volt), so only more current raises G there. The PMOS devices of the core were mo
 of their own, vnw, which tia_bias pulls below vdd where the trip-point unit current Iu falls
 short of a fixed fraction of iref. A forward body bias of 0.4 V raised the stack current at
 ss_cold from 102 to 172 uA and G from 3.3 to 4.5 mS (schematic). At tt and the fast corners Iu
-exceeds the threshold, so vnw stays within 0.18 V of vdd and the power at ff_hot is unchanged.
+exceeds the threshold, so vnw stays within 30 mV of vdd and the power at ff_hot is unchanged.
 
 Body bias on the input row alone took the input devices' margin
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -301,7 +305,8 @@ the n-well bias at ss_hot limited to 0.13 V, ss_hot kept only 1.10 GHz while ff_
 resistance rises 3100 ppm/K, the cold corners are damped harder than ss_hot: a 300 um strip (4.5 kohm at 27 C)
 gave peaking of 0.58 to 0.87 dB and at least 1.20 GHz at every corner on the same decks, against
 1.11 to 1.18 dB with an ideal 5 kohm. The threshold of the n-well bias was raised at the same time
-so that ss_hot gets about 0.36 V. RD costs 0.2 to 0.9 dB of gain, most at the cold corners, and the
+so that ss_hot gets about 0.36 V (later set otherwise, see "The trim over supply with the n-well
+bias" under tia_bias). RD costs 0.2 to 0.9 dB of gain, most at the cold corners, and the
 output pair's loads were lengthened by 10 % to give the gain back (0.69 dB at every corner).
 
 Gain at ss with best-case passives at -40 C
@@ -319,7 +324,7 @@ extracted core (exploration decks and plan review):
      - Gain at ss_cold_bcs
      - Why not further
    * - forward body bias of the PMOS devices (this repair)
-     - 61.8 dBOhm
+     - 62.0 dBOhm (``make crossings``, commit e8c031a)
      - the clamp of 0.47 V, set by the substrate current at power-up
    * - body bias to 0.69 V (plan review's generator)
      - 62.6 dBOhm
@@ -403,13 +408,14 @@ Hazards
 ~~~~~~~
 
 At ss_cold the follower's gate biases come close to the rails. In the op bench of the signoff
-run of commit 3ae9d1f (schematic) vbsp is 0.056 V and vdd - vbsn 0.124 V there; the servos of
-tia_bias drive them through source followers, so no current source sits at these nodes.
+run of commit e8c031a (schematic) vbsp is 0.073 V and vdd - vbsn 0.064 V there, since the body
+bias raises the stack current and the follower's current with it; the servos of tia_bias drive
+them through source followers, so no current source sits at these nodes.
 
 The follower's gates and inb sit inside the TIA loop, so capacitance there raises the peaking
 at ss_cold (see "What extraction moved"). M10's own well on inb carries about 19 fF by the kit's
-well diode, which the extraction leaves out. With it ss_cold was at 1.022 GHz and 1.43 dB, and
-at 1.020 GHz and 1.39 dB on the final layout (design review, "Review of the drawn core").
+well diode, which the extraction leaves out, so tia_top adds 19 fF on inb and every bench
+carries it.
 
 Under the full-scale THD tone the high-pass nodes shift their bias and follow with some
 12 periods (240 ns) at ss_cold, so the trim bench reads THD over the last 5 of 40 periods and
@@ -455,7 +461,7 @@ signal. One sense device of the core's input shape sits at vt under a cascode li
 and feeds a PMOS diode (pl). Its filtered copy plf sets the PMOS bleeds into v1 and v5, and half
 of it, turned round by an NMOS diode (nlf), sets the NMOS bleeds out of v2 and v6, so both
 bleeds of a half come from one sense. The left half bleeds 2.4 sensed currents fixed, the right
-half 1.87, and each half four binary-weighted steps of 0.0365 of a sensed current, switched by t0
+half 1.93, and each half four binary-weighted steps of 0.0319 of a sensed current, switched by t0
 to t3 on the left and by their inverse on the right. Each bleed reaches its core node through
 one cascode gated near a rail: the PMOS cascodes on vcg, about 60 mV above ground, and the NMOS
 ones on vdd. The bleed mirrors' drains then sit half a volt from the rail.
@@ -477,15 +483,16 @@ vbota for the DC loop's amplifier, and a copy of the DC loop's pedestal at one f
 vbped. A 10 uA copy into rppd gives vcg.
 
 The n-well bias sets vnw, the n-well of the core's PMOS devices and of the replica's. A copy of
-the reference current (29 uA) meets a copy of Iu at node fs. Where Iu falls short, the
-difference flows into an NMOS diode, and four times it, clamped at 11 uA by a series device on
-iref, pulls vnw down through 38 kohm of rppd from vdd. At tt and the fast corners Iu exceeds the
-threshold or nearly does, so vnw stays within 0.2 V of vdd; at ss_hot and ss_cold it falls by
-about 0.37 and 0.39 V. A 1 Mohm filter with 2 pF to vdd lies between the generator and vnw. The
+the reference current (20 uA) meets a copy of Iu at node fs. Where Iu falls short, the
+difference flows into an NMOS diode, and sixteen times it, clamped at 11 uA by a series device
+on iref, pulls vnw down through 38 kohm of rppd from vdd. At tt and the fast corners Iu exceeds
+the threshold, so vnw stays within 30 mV of vdd; at ss_hot and ss_cold it falls by about 0.30
+and 0.42 V. A 1 Mohm filter with 2 pF to vdd lies between the generator and vnw. The
 forward body bias lowers the threshold of the replica's PMOS devices
 as much as the core's, so vt follows the core's trip point and Iu rises with the bias: the loop
-through the replica is negative and its gain stays below one. The filter's capacitor also keeps
-the well on the supply at signal frequencies.
+through the replica is negative. Its gain reaches about 1.6 where the generator is between its
+ends, and the servo bench holds its distance from -1. The filter's capacitor also keeps the well
+on the supply at signal frequencies.
 
 Devices
 ~~~~~~~
@@ -514,11 +521,12 @@ Devices
    * - xmnb
      - NMOS 16u/1u, 4 fingers
      - Diode of the NMOS copy of Iu (nb).
-   * - xsnl with xsnls
-     - NMOS 3u/0.18u, 2 fingers, with 1.5u/0.13u
-     - Bleed sense at vt, a quarter of M1's width. A third of it at L = 0.13 um raises the
+   * - xsnl with xsnls and xsnlt
+     - NMOS 3u/0.18u, 2 fingers, with 0.75u/0.13u and 0.75u/0.18u
+     - Bleed sense at vt, a quarter of M1's width. A sixth of it at L = 0.13 um raises the
        bleed share at the fast corners, where the cascodes in strong inversion need more of it
-       to reach balance.
+       to reach balance, and sets how the balance at ff_hot moves with the supply (see "The
+       trim over supply with the n-well bias").
    * - xcnl
      - NMOS 9u/0.13u, 3 fingers, gate on vbn
      - Sense cascode like the core's, so that the sense device sits at v1's drain voltage.
@@ -539,12 +547,12 @@ Devices
      - PMOS 144u/1u, 26 fingers; NMOS 57.6u/1u, 13 fingers
      - Fixed part of the left bleeds, 2.4 sensed currents.
    * - xm5n; xm5p
-     - PMOS 112.2u/1u, 20 fingers; NMOS 44.88u/1u, 10 fingers
-     - Fixed part of the right bleeds, 1.87 sensed currents, which puts the balance at code 8
-       within 0.35 dB at every corner on the extracted core.
+     - PMOS 115.8u/1u, 20 fingers; NMOS 46.32u/1u, 10 fingers
+     - Fixed part of the right bleeds, 1.93 sensed currents, which puts the balance at code 8
+       within -0.22 to +0.49 dB over the corners on the extracted core.
    * - xmia0 to xmia3, xmra0 to xmra3; xmob0 to xmob3, xmrb0 to xmrb3
-     - PMOS 2.19u to 17.54u/1u; NMOS 0.87u to 7.01u/1u; binary-weighted
-     - Trim steps, 0.0365 of a sensed current for t0 (about 0.9 % of the input current).
+     - PMOS 1.91u to 15.33u/1u; NMOS 0.76u to 6.13u/1u; binary-weighted
+     - Trim steps, 0.0319 of a sensed current for t0 (about 0.8 % of the input current).
    * - xsa0 to xsa3, xsc0 to xsc3; xsb0 to xsb3, xsd0 to xsd3
      - PMOS and NMOS 1u to 8u/0.13u, binary-weighted
      - Switches of the steps, scaled with them. The left half's close on t0 to t3, the right
@@ -633,14 +641,15 @@ Devices
      - PMOS 5u/0.3u, 2 fingers; rppd 1u x 44u
      - A copy of the DC loop's pedestal at one fifth, which gives vbped.
    * - xfbt
-     - PMOS 11.5u/2u, 2 fingers, from pref
-     - The threshold of the n-well bias, 29 uA, against Iu.
+     - PMOS 8u/2u, 2 fingers, from pref
+     - The threshold of the n-well bias, 20 uA, against Iu. It lies between Iu at ss_hot and
+       at tt with 1.14 V, so tt keeps its own current.
    * - xfbu
      - NMOS 16u/1u, 4 fingers, from nb
      - Iu, which the threshold meets at fs.
    * - xfbd, xfbm
-     - NMOS 4u/1u, diode; NMOS 16u/1u, 4 fingers
-     - The shortfall of Iu, mirrored fourfold onto vnw.
+     - NMOS 1u/1u, diode; NMOS 16u/1u, 4 fingers
+     - The shortfall of Iu, mirrored sixteenfold onto vnw.
    * - xfbl
      - NMOS 17.6u/2u, 4 fingers, gate on iref
      - Clamps the sink at 11 uA, so vnw stays within 0.47 V of vdd, at power-up too.
@@ -663,7 +672,7 @@ servos at ss_cold").
 
 Every mirror, tail and cascode of tia_bias and tia_dcr keeps at least 50 mV of vds - vdsat at
 code 8 with 0 and 200 uA and at codes 0 and 15 (signoff/op.toml). The least margins in the
-signoff run of commit 3ae9d1f, on the schematic, are:
+signoff run of commit e8c031a, on the schematic, are:
 
 .. list-table::
    :header-rows: 1
@@ -675,80 +684,72 @@ signoff run of commit 3ae9d1f, on the schematic, are:
      - ff_hot
      - ff_cold
    * - references, mirrors and diodes
-     - 143.7
-     - 66.6
-     - 112.1
+     - 143.9
+     - 88.9
+     - 73.1
      - 57.5
-     - 163.6
+     - 163.5
    * - fixed bleeds
-     - 271.4
-     - 238.1
-     - 313.9
-     - 184.4
-     - 300.9
+     - 269.6
+     - 198.5
+     - 265.2
+     - 186.0
+     - 299.1
    * - trim steps
-     - 242.2
-     - 215.3
-     - 299.0
-     - 168.2
-     - 265.0
+     - 244.5
+     - 176.9
+     - 249.2
+     - 175.0
+     - 266.9
    * - bleed, sense and bias cascodes
-     - 198.7
-     - 187.4
-     - 308.4
-     - 83.4
-     - 210.5
+     - 195.5
+     - 138.7
+     - 247.7
+     - 78.8
+     - 209.9
    * - servos and the follower replica
-     - 141.8
-     - 80.0
-     - 123.6
-     - 107.1
-     - 188.2
+     - 143.9
+     - 139.4
+     - 156.8
+     - 111.2
+     - 190.6
    * - DC loop (tia_dcr)
-     - 102.7
-     - 58.7
-     - 87.8
-     - 55.6
-     - 154.1
+     - 97.1
+     - 82.3
+     - 120.9
+     - 54.7
+     - 150.3
    * - replica cascodes
-     - 148.4
-     - 141.2
-     - 251.3
-     - 52.9
-     - 152.2
+     - 148.5
+     - 105.5
+     - 218.5
+     - 53.2
+     - 152.1
    * - copies of the input devices (replica, sense)
-     - 45.0
-     - 53.6
-     - 60.2
-     - 27.3
-     - 39.8
+     - 36.2
+     - 33.0
+     - 42.6
+     - 14.3
+     - 30.3
 
-The worst corner is ff_hot. There the least reference margin is the diode xmir's own, the
-DC loop's is its input xm2 at code 15, and the replica's cascode follows the core's cascodes,
-which keep 43.9 mV. The copies of the input devices sit where the core's input devices do and
-are held like them at zero (row replica_input_margin). The core's own input devices keep 9.5 mV
-at ff_hot, against 29.0 mV in the signoff run of commit 4210583: the re-centred trim bleeds the
-right half less than the left, so M7 and M8 carry more current and v5 sits 36 mV below v1 (v6
-32 mV above v2, an operating point of the servo bench's ff_hot deck of commit 3ae9d1f with the
-core extracted). Moving that margin back is the core's repair.
+The worst corner is ff_hot, where the stack carries 936 uA a half and the body bias is off.
+There the least reference margin is the diode xmir's own, and the replica's PMOS cascode keeps
+53 mV at a width a little below the right half's cascode density. The copies of the input
+devices sit where the core's input devices do and are held like them at zero (row
+replica_input_margin); the core's own input devices keep 10.4 mV there.
 
 The bleeds take most of the input current, so an error of a bleed is multiplied by
-bleed/(1 - bleed) in the cascode current, and one sense now serves both halves, so the halves'
-own mismatch is not tracked. Because the bleeds follow vt and not ``in``, an offset of ``in``
-against vt moves only the cascode's current. At ss_cold on the schematic (the op deck of the
-signoff run of commit 3ae9d1f, stepped to 0, 100 and 200 uA) M1 carries 102 uA and
-M3 30 uA with ``in`` 1.3 to 2.5 mV above vt from 0 to 200 uA, and gm1 is about 1.7 mS, so 10 mV
-of offset moves M3's current by about half, and by linear extrapolation about 18 mV below vt
-would cut M3 off, the first macro's dead state (see "Bleeds outran the input devices"). This is
-the price of bleeds that hold still inside the DC loop's band (finding 19). It is the likely
-cause of the trim's spread over mismatch at ss_cold and of its move over the supply there,
-though neither was traced to it device by device. Over the fixed-seed mismatch run of the same signoff run, the trim
-range misses balance in 2 of 20 seeds at ss_cold (sample 1 by 5.84 %, sample 16 by 4.18 %), and
-covers every seed at tt (1.17 to 14.8 %) and ff_hot (1.69 to 10.6 %). The trimmed imbalance
-stays within 0.63 % over the same seeds at tt, ss_cold and ff_hot.
+bleed/(1 - bleed) in the cascode current, and one sense serves both halves, so the halves' own
+mismatch is not tracked. Because the bleeds follow vt and not ``in``, an offset of ``in``
+against vt moves only the cascode's current; at ss_cold on the schematic of commit 3ae9d1f,
+10 mV of offset moved M3's current by about half. Over the fixed-seed mismatch runs of the
+signoff run of commit e8c031a the trim covers every seed at tt (5.61 to 17.7 %), ss_cold (2.25
+to 18.3 %) and ff_hot (2.77 to 13.7 %), and the trimmed imbalance stays within 0.55 %, but the
+size of a step spreads to 7.7 % in single samples at ss_cold (see "Trim step at ss_cold with the
+body bias").
 
-The trim's reach is least at ss_cold on the low side and at ff_hot on the high side: 7.77 and
-8.10 % past balance in the same run.
+The n-well bias acts only where Iu falls short of 20 uA, so a part whose mismatch lowers Iu gets
+body bias at tt too. vnw stays within 0.47 V of vdd in every case, the clamp's limit.
 
 Servo A's offset reaches vop multiplied by the core's gain. The startup_offset row holds
 start-up at 200 uA with 24 mV of offset on its amplifier in both polarities.
@@ -972,11 +973,14 @@ Trim step at ss_cold with the body bias
 With the body bias the trim acts harder at ss_cold: a step of 0.041 of a sensed current moved the
 ratio by 3.37 % there (2.85 % at tt). At 0.0336 the range at ss_cold missed balance in one of 20
 mismatch seeds (sample 19 by 0.29 %, extracted core), because that sample's trim moves the ratio
-by only 1.7 to 1.8 % a step. At 0.0365 the step is 2.84 % at ss_cold and every seed is covered
-(codes bench, extracted core). Over the mismatch run the size of a step spreads by about
-30 % either way at ss_cold, since the bleeds take about two thirds of the input current and an
-error of the bleed is multiplied in the cascode's current, so single samples reach 6.2 % a step;
-the trim still lands each of them within the imbalance row.
+by only 1.7 to 1.8 % a step. At 0.0365 the step was 2.84 % at ss_cold and every seed was covered
+(codes bench, extracted core), until the bleed sense moved to a sixth at 0.13 um (see "The trim
+over supply with the n-well bias"), after which the step at ss_cold was 3.26 % (signoff run of
+commit 03e6fc8). At 0.0319 it is 2.73 % and every seed is covered, the least by 2.25 % (codes
+bench, extracted core, commit e8c031a). Over the mismatch run the size of a step spreads by
+about 30 % either way at ss_cold, since the bleeds take about two thirds of the input current
+and an error of the bleed is multiplied in the cascode's current, so single samples reach
+7.7 % a step.
 
 Noise of the n-well bias
 ^^^^^^^^^^^^^^^^^^^^^^^^
@@ -988,6 +992,22 @@ a common-mode disturbance of its PMOS devices into a differential one as it does
 (see "Supply rejection" under tia_core). A 1 Mohm rhigh between the generator and vnw moves the
 corner to about 80 kHz, below the noise band, and gave 270.7 nA. The well's leakage at 85 C
 (tens of nanoamperes at 0.4 V) drops a few tens of millivolts across it.
+
+The trim over supply with the n-well bias
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+With the threshold at 29 uA and the shortfall mirrored fourfold, the generator sat between its
+ends at tt: vnw was 0.3 V below vdd at 1.14 V and 0.05 V at 1.26 V. The balance falls by about
+1.1 % per 0.1 V of body bias (tt, vnw forced, schematic), so the supply bench moved 0.93 steps at
+tt (2.09 %), 0.51 at ss_cold and 0.58 at ff_hot (signoff run of commit 54835bb, extracted core).
+At a fixed body bias the balance at tt moves the other way with the supply, by -0.8 %. With the
+threshold at 20 uA and the shortfall mirrored sixteenfold, tt gets 0.11 V at 1.14 V and none at
+1.26 V, which cancels most of that, and ss_hot still gets 0.30 V: the supply bench moved 0.12,
+0.04 and 0.44 steps at tt, ss_cold and ff_hot (schematic). The generator's loop gain then
+reaches 1.6, and the servo bench holds its distance from -1. At ff_hot, where the bias is off,
+the balance moved 0.53 steps on the extracted core with a third of the bleed sense at
+L = 0.13 um, and -0.56 steps with none; a sixth at 0.13 um gave 0.06 steps. The right half's
+fixed bleed was then re-centred from 1.87 to 1.93 sensed currents.
 
 tia_dcr
 -------
@@ -1208,17 +1228,21 @@ right half's for the mirror channel. rf1 and rf2 are eight 10 um rsil segments e
 order between two dummy segments on vss. The cross-coupling capacitors and their rhigh resistors
 stand in mirrored columns, and the dummy load on v5 and v6 stands on the right as the mirror
 image of tia_hpbuf, which abuts the core's left edge in the lane. The capacitors across the
-feedback resistors kept their left edges when they shrank from 6.5 to 4.25 um, so the right one
-sits 2.25 um off the mirror of the left. The core's bounding box is 17,300 um^2 and tia_hpbuf's
-4,680 um^2, mostly capacitors. Both cells are extracted for capacitance only.
+feedback resistors kept their left edges as they went from 6.5 to 4.25 and then 5 um, so the
+right one sits 1.5 um off the mirror of the left. RD is one row of ten 30 um rsil segments
+below them, five on each side of the centre line between two dummies, with leads of equal length
+to the von and vop risers. Both PMOS rows stand in one n-well, whose full-width tap under the
+input row is the vnw pin, apart from the sources' vdd rail. The core's bounding box is 18,770
+um^2 and tia_hpbuf's 4,680 um^2, mostly capacitors. Both cells are extracted for capacitance
+only.
 
 What extraction moved
 ~~~~~~~~~~~~~~~~~~~~~
 
 The final design on its schematic (no wire loads in the drawn cells) against the same design
 with tia_core and tia_hpbuf extracted. The extracted figures are those of the signoff run of
-commit 38aca4d; the schematic ones come from ``signoff sim signoff/tia.toml ac --schematic``
-and ``noise --schematic`` on the same commit.
+commit e8c031a; the schematic ones come from ``signoff sim signoff/tia.toml ac --schematic``
+and ``noise --schematic`` on the same commit. Both carry M10's well on inb, which tia_top adds.
 
 .. list-table::
    :header-rows: 1
@@ -1230,46 +1254,43 @@ and ``noise --schematic`` on the same commit.
      - ff_hot
      - ff_cold
    * - gain, schematic / extracted (dBOhm)
-     - 68.12 / 68.07
-     - 69.93 / 69.88
-     - 65.88 / 65.82
-     - 67.63 / 67.60
-     - 65.16 / 65.12
+     - 68.60 / 68.56
+     - 70.48 / 70.44
+     - 67.18 / 67.14
+     - 68.31 / 68.27
+     - 65.77 / 65.72
    * - bandwidth (GHz)
-     - 1.718 / 1.653
-     - 1.214 / 1.128
-     - 1.169 / 1.021
-     - 1.668 / 1.854
-     - 2.418 / 2.412
+     - 1.615 / 1.555
+     - 1.246 / 1.190
+     - 1.336 / 1.249
+     - 1.904 / 1.860
+     - 2.279 / 2.230
    * - peaking (dB)
-     - 0.01 / 0.01
-     - 0.00 / 0.26
-     - 0.01 / 1.22
-     - 0.02 / 0.02
-     - 0.03 / 0.03
+     - 0.29 / 0.78
+     - 0.24 / 0.73
+     - 0.48 / 0.98
+     - 0.19 / 0.56
+     - 0.24 / 0.66
    * - noise (nA)
-     - 215 / 225
-     - 233 / 267
-     - 271 / 296
-     - 241 / 246
-     - 228 / 231
+     - 270 / 279
+     - 274 / 286
+     - 264 / 275
+     - 291 / 296
+     - 272 / 276
    * - monitor ratio at code 8 (dB)
-     - -0.04 / -0.12
-     - -0.07 / -0.16
-     - +0.22 / +0.12
-     - -0.23 / -0.29
-     - -0.05 / -0.13
+     - +0.14 / +0.03
+     - -0.11 / -0.21
+     - +0.52 / +0.40
+     - -0.19 / -0.28
+     - +0.08 / -0.03
 
-The gain moves by less than 0.1 dB, because the feedback resistors are drawn as simulated and
-the wiring's resistance is not extracted. The 409 fF of wiring in the core lowers the poles at
-v1, v2, the cascode gates and the follower gates, which costs 4 to 13 % of bandwidth at tt and
-the slow corners and brings back peaking at ss_cold, where the loop through the cross-coupling
-is least damped. At ff_hot the extracted response stays flat further (1.854 against 1.668 GHz)
-with its peaking still at 0.02 dB; the cause was not traced. Noise rises where the bandwidth
-and peaking grow, by 10 to 14 % at the slow corners. The trim's centre moves by about -0.08 dB
-(1 %) at every corner, because the feeds of the dummy load and the longer risers put about
-40 fF on v5 and v6 against 23 and 28 fF on v1 and v2 in the core; tia_hpbuf adds 9 fF to each
-of v1 and v2, and the lane's route between the two cells is not drawn.
+The gain moves by less than 0.1 dB, because the feedback resistors and RD are drawn as
+simulated and the wiring's resistance is not extracted. The wiring capacitance, 26 fF on von
+and vop and 20 fF on in and inb among the largest, costs 2 to 7 % of bandwidth, most at
+ss_cold, and raises the peaking by 0.4 to 0.5 dB at every corner. The margin rows keep 0.22 dB
+of peaking (ss_cold) and 3.5 % of bandwidth (ss_hot) to spare, and 20 % more wiring still
+passes the specification's rows (wiring bench). Noise rises by 1.5 to 4.4 %. The trim's centre
+moves by -0.09 to -0.12 dB at every corner.
 
 Failures and fixes
 ~~~~~~~~~~~~~~~~~~
@@ -1347,7 +1368,8 @@ A capacitor on vop alone damps the peak at the least cost in bandwidth, since it
 the inverting half's output, where the peak of the loop through the cross-coupling appears. The
 core now has 0.6 pF on vop, 4.25 um capacitors across the feedback resistors and segments of
 10 um (1.2 kohm at tt). The peaking row is met at every corner on the extracted core; ss_cold
-keeps 0.3 dB of peaking and 2 % of bandwidth.
+keeps 0.3 dB of peaking and 2 % of bandwidth. The pole at vop later proved to part the halves
+above 100 MHz and was replaced (see "The pole at vop made the halves unequal" under tia_core).
 
 Antenna ratio of the cascode gates
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -1492,18 +1514,15 @@ front's swing there, and the model refuses an amplitude beyond that span.
 Agreement
 ~~~~~~~~~
 
-The model's bandwidth is within 2.4 to 4.6 % of the ac run of the whole lane at every corner,
-always above it, and its noise within 4 % of the noise bench (219.7 against 222.2 nA at tt,
-293.0 against 281.7 nA at ss_cold). It gives 0.5 dB more peaking than the lane at ss_cold (1.59
-against 1.09 dB). These figures are from ``make records`` on commit 0a822a2 (``doc/records.rst``)
-against the signoff run of commit 3ae9d1f, whose circuits are the same. The monitor ratio at
-code 8 is within 0.25 % of the ac bench's at every corner, codes 0 and 15 are within 0.25 % of
-the codes bench at tt, and over the mismatch run the model finds the same two ss_cold samples
-short of balance as the transistors (sample 1 by 6.08 against 5.84 %). The model's THD was set
-against a transient of the whole lane at code 8 (private deck) only on commit 1ec5d65, where it
-was high (0.75 against 0.68 % at tt and 3.41 against 3.17 % at ss_cold for 100 uA
-peak-to-peak) because the ss_cold harmonics show a phase that a static transfer cannot have;
-that comparison was not repeated on the rebuilt bias.
+The model's bandwidth is within 3.0 to 3.3 % of the ac run of the whole lane at every corner,
+always above it, and its noise within 2 % of the noise bench at every corner (278.8 against
+279.3 nA at tt, 278.7 against 274.8 nA at ss_cold). These figures are from ``make records`` on
+commit e8c031a (``doc/records.rst``) against the signoff run of the same commit. The model's
+peaking is 0.10 to 0.14 dB above the lane's at every corner. The model's
+THD was set against a transient of the whole lane at code 8 (private deck) only on commit
+1ec5d65, where it was high (0.75 against 0.68 % at tt and 3.41 against 3.17 % at ss_cold for
+100 uA peak-to-peak) because the ss_cold harmonics show a phase that a static transfer cannot
+have; that comparison was not repeated since.
 
 The model and the pm bench define the DC loop's gain in the same way, as L = Zfwd/Zcl - 1 at
 von. In the model Zcl is solved with the fitted loop stamped into the nodal matrix, as a current
@@ -1520,9 +1539,11 @@ bench, both with tia_core and tia_hpbuf extracted and the other blocks from thei
 The forward path's flatness is 0.03, 0.10 and 0.06 dB from the model at tt, ss_cold and ff_hot,
 against 0.03, 0.12 and 0.05 dB from the pm bench (the largest over the three photocurrents).
 
-The core with RD and the n-well bias vnw was checked with every block on its schematic, because
-the layout of tia_core is being redrawn. The model bench ran at code 8 against the ac, pm and
-noise benches at the same corner, with the pm bench at 0 and 200 uA:
+Before the layout was redrawn, the core with RD and the n-well bias was checked with every
+block on its schematic (netlists of commit 6a62a3a, before the generator's threshold, the bleed
+sense and the trim step took their final values and before vnw's filter). The model bench ran at
+code 8 against the ac, pm and noise benches at the same corner, with the pm bench at 0 and
+200 uA:
 
 .. list-table::
    :header-rows: 1
@@ -1800,9 +1821,6 @@ Ports that differ from the plan
      - Change
      - Reason
    * - tia_bias
-     - takes ``in`` and ``inb``
-     - the bleeds follow the current of each half's own input devices, sensed at its input
-   * - tia_bias
      - no ``vbcm`` output
      - the output pair's gates are biased from vdd (see "Output pair common mode")
    * - tia_bias, tia_core
@@ -1812,6 +1830,10 @@ Ports that differ from the plan
    * - tia_dcr
      - ports ``vop von in vbota vbped vdd vss``; the pedestal's reference leg is in tia_bias
      - the reference leg is fed from the reference current, like the other bias lines
+   * - tia_bias, tia_core
+     - ``vnw``, the n-well of the core's PMOS devices, from tia_bias
+     - the forward body bias raises the stack current at the slow corners (see "No
+       gain-bandwidth to damp with at ss_cold")
 
 Budgets of the plan not met
 ---------------------------

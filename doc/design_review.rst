@@ -5,9 +5,11 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
 hand from the requirements, the plan and the kit's model cards; nothing was simulated in
 that round. A second reading of the plan later added the last two rows. Each row names the
 bench or row of ``signoff/tia.toml`` that now covers it. Rows that are not met yet stand in
-``signoff/pending``. Three later rounds follow the first table: a reading of the first macro
-(findings 10 to 16), and two reviews of the core repair, one of its plan on exploration
-netlists and one of the built netlists.
+``signoff/pending``. Later rounds follow the first table: a reading of the first macro
+(findings 10 to 16), two reviews of the first core repair, one of its plan on exploration
+netlists and one of the built netlists, a reading of the drawn core and of the model, and the
+reviews of the plans that repaired the bias and DC loop and then the core (findings 17 to 22 of
+the review of the drawn macro).
 
 .. list-table::
    :header-rows: 1
@@ -150,8 +152,8 @@ not work as the technique states. Each finding was repaired as below; the coveri
    * - 16: little margin for extraction.
      - risks gain, peaking and bandwidth after layout
      - not reached on the schematic; since the core is drawn every row runs on its
-       extraction, where a 0.6 pF pole at vop meets peaking at ss_cold (see the design notes,
-       "Extraction raised the peaking").
+       extraction, where a 0.6 pF pole at vop first met peaking at ss_cold (see the design
+       notes, "Extraction raised the peaking"); the core repair replaced it (finding 17).
      - rows gain, bandwidth and peaking at five corners, extracted
 
 Review of the repair plan
@@ -278,20 +280,24 @@ Findings and what became of them:
    * - Wiring capacitance takes most of the margin at ss_cold: 20 % more fails bandwidth and
        peaking, and the wiring between the blocks of a lane is not drawn.
      - risks bandwidth and peaking
-     - not changed beyond the feeds below; the lane's routing is left to the level above.
-     - rows bandwidth and peaking at ss_cold; listed as ``review-lane-wiring``
+     - not changed beyond the feeds below at first; the core repair gave the margin (the n-well
+       bias and RD), and the lane's routing is left to the level above.
+     - rows wiring_bandwidth and wiring_peaking (the wiring bench, with the drawn cells' wiring
+       capacitance 20 % up) at every corner in the signoff run of commit e8c031a
    * - M10's own well on inb has no capacitance in the extraction, about 19 fF by the kit's
        well diode; with it ss_cold was at 1.022 GHz and 1.43 dB (1.020 GHz and 1.39 dB on
        the final layout).
      - risks peaking
-     - not changed.
-     - listed as ``review-well-capacitance``
+     - 19 fF from inb to vss in tia_top since the core repair, so every bench carries it.
+     - every row of signoff/tia.toml in the signoff run of commit e8c031a
    * - The comment said in and inb enter the resistor array at mirrored places; they do not,
        and the von and vop leads cross the array side by side (2.1 fF).
      - wrong comment; small coupling
      - comment corrected. Removing all four anti-phase couplings moves ss_cold by
-       0.15 dB and 1.7 % of bandwidth, not one-signed, so the chains were left.
-     - listed as ``review-rf-lead-crossing``
+       0.15 dB and 1.7 % of bandwidth, not one-signed, so the chains were left. The redrawn
+       core keeps 2.2 fF from von to vop, in parallel with RD.
+     - rows bandwidth_margin and peaking_margin at every corner, extracted with the coupling,
+       in the signoff run of commit e8c031a
    * - The feeds of the dummy load ran 41.5 um under the plates of xcb2 and xcb4: 2.7 and
        2.8 fF from v5 to g7 and from v6 to g8, worth 0.15 dB of peaking at ss_cold.
      - risks peaking
@@ -402,10 +408,12 @@ were not run. Findings and what became of them:
        supply; the landed design moves 1.3 % (0.78 steps).
      - blocks the supply row
      - Open after three recorded attempts. A replica built as one finger of each device of
-       the right half follows the core within 1 mV, yet the built design moves 2.4 steps at
+       the right half follows the core within 1 mV, yet the built design moved 2.4 steps at
        ss_cold, where the core's low loop gain sets the balance (design notes, tia_bias, "The
-       trim over supply with bleeds from the replica").
-     - ``supply.supply_move_steps``, row trim_supply (pending)
+       trim over supply with bleeds from the replica"). Met since the core repair, whose n-well
+       bias holds the stack current at ss_cold (design notes, tia_bias, "The trim over supply
+       with the n-well bias").
+     - row trim_supply at tt, ss_cold and ff_hot
    * - At ss, -40 C and 1.26 V the codes bench's operating point fails on netlists next to the
        plan; the transient fallback finds the normal state, so the solver, not the circuit, is
        at fault.
@@ -447,14 +455,129 @@ were not run. Findings and what became of them:
        driven by servos through source followers, and the DC loop's tail from a diode at
        its own density.
      - signoff/op.toml rows bias_reference_margin to replica_input_margin in the signoff run
-       of commit 3ae9d1f; supply.supply_move_steps (pending)
+       of commit 3ae9d1f; row trim_supply since the core repair
+
+Review of the core repair plan
+------------------------------
+
+The review of the drawn macro found that the halves were equal only below about 100 MHz,
+that the core rejected the supply by 4 to 8 dB, that ss_cold kept 2 % of bandwidth, and that
+crossed and mismatched cases failed (findings 17, 18, 21 and 22 below). The repair plan read as
+follows. The capacitor on vop alone is removed. The peaking is damped by one resistor RD across
+von and vop, which loads only the differential mode and carries no DC current because the DC
+loop nulls von - vop, with CF grown equally on both halves for the fast corners. At the slow
+corners the core's PMOS devices get a forward body bias: their n-well moves to a new net vnw,
+which tia_bias pulls below vdd by current subtraction (a copy of iref against the trip-point
+unit current Iu), so the stack current rises where ss_cold and ss_hot lack gain-bandwidth while
+tt and the fast corners stay as they were. The psrr bench prints the supply's gain to ``in``,
+``inb``, von, vop and their difference. Own rows hold the outputs' balance at 0.5 and 1 GHz,
+the flatness, bandwidth, peaking and gain with margin, and the power at every corner. The core
+is redrawn.
+
+A fresh reviewer with no part in the design read the plan against the specification and the
+four findings, with the landed netlists and exploration netlists of the plan (the extracted
+core of the previous layout with devices removed or added by hand), and ran whole-lane ac,
+noise, psrr and operating points at the five corners, tt at 1.14 V and the crossed corners, a
+power-up transient, and eight mismatch seeds at ss_hot. The pm, codes, trim, supply, THD and
+light-step benches, the 20-seed mismatch rows, RNW as a kit resistor, the generator's step
+response and the layout were not run. Findings and what became of them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 34 24
+
+   * - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - A threshold on Iu cannot bias ss_hot enough while staying off at tt with a loop gain
+       below one: with the plan's clamp ss_hot got 0.18 V and 1.098 GHz against the 1.15 GHz
+       row, and the generator also came on at tt (54 mV) and at tt with 1.14 V (0.125 V).
+     - blocks the bandwidth margin row at ss_hot
+     - The shortfall is mirrored sixteenfold and the sink clamped at 11 uA, with the threshold at
+       20 uA, between Iu at ss_hot and at tt with 1.14 V: ss_hot gets 0.30 V and ss_cold
+       0.42 V, tt with 1.14 V about 0.11 V and tt itself none. The loop gain then reaches about
+       1.6; a threshold at 29 uA with a fourfold mirror kept it below one but moved the trim
+       0.93 steps over the supply at tt (design notes, tia_bias, "The trim over supply with the
+       n-well bias").
+     - rows bandwidth_margin, peaking_margin, trim_supply and nwell_loop_margin at every
+       corner; op.body_bias_v
+   * - vnw does not start at vdd: before Iu flows the full shortfall pulls vnw down, to
+       0.63 V below vdd at ss_hot on a generator without a clamp, where the kit's pnpMPA gives
+       about 7 uA of substrate current.
+     - risks a real part
+     - The sink is clamped at 11 uA into 34 to 42 kohm, so vnw stays within 0.47 V of vdd at
+       every corner and at power-up (about 15 nA of substrate current at 85 C).
+     - row body_bias_startup (startup bench) at every corner
+   * - The vbp follower's body on vnw reverse-biases it at tt and the fast corners and puts
+       M6 in triode at ff_hot (-27 mV).
+     - risks a real part
+     - Not built. The PMOS cascodes M4 and M8 share the input devices' n-well, so v2 and v6
+       follow the lower threshold of M4 and M8 only where vnw is pulled down.
+     - signoff/op.toml rows input_margin and cascode_margin at every corner
+   * - Peaking at the fast corners and bandwidth at ss_hot pull CF in opposite directions:
+       with RD of 4 kohm, ff_cold peaks 1.25 dB, and larger CF costs ss_hot its bandwidth.
+     - blocks the peaking or the bandwidth margin row
+     - RD is rsil (4.5 kohm at 27 C), whose temperature coefficient damps the cold corners
+       harder and leaves ss_hot its bandwidth; CF is 5 um.
+     - rows peaking_margin and bandwidth_margin at every corner
+   * - Gain fails at crossings: ss_cold_bcs reaches 60.1 to 62.6 dBOhm against 64 whichever
+       body bias, and ff_cold_low 64.31 dBOhm with RD.
+     - blocks finding 22 at ss_cold_bcs
+     - The output pair's loads were lengthened by 10 % (0.69 dB at every corner). ss_cold_bcs
+       stays short of 64 dBOhm and is listed with its analysis and attempts (design notes,
+       tia_core, "Gain at ss with best-case passives at -40 C").
+     - make crossings (doc/crossings.rst); pending row crossing-ss_cold_bcs
+   * - The supply reaches the core through vnw, which the exploration decks held ideal, and
+       vnw moves with vdd at DC, which puts the trim over supply at risk.
+     - minor
+     - vnw is decoupled to vdd by 2 pF (cap_cmim), so it follows the supply at 100 MHz
+       (+0.1 dB). The trim over supply improved: the supply bench moves 0.18, 0.25 and 0.26
+       steps at tt, ss_cold and ff_hot (0.20, 2.38 and 0.84 before), in the signoff run of
+       commit e8c031a.
+     - psrr prints supply_vnw_db; row trim_supply
+   * - Finding 17: a 0.6 pF capacitor on vop alone made the halves unequal above 100 MHz
+       (outp and outn 5 to 18 % and 5 degrees apart at 0.5 to 1 GHz) and the response dip
+       1.6 to 3.3 dB before it recovered.
+     - the technique; risks a real lane
+     - The capacitor is removed; RD across the outputs and the n-well bias damp and widen
+       both halves alike.
+     - rows output_balance_hf, output_phase_hf and flatness at every corner in the signoff run
+       of commit e8c031a
+   * - Finding 18: the differential output follows the supply by -6.6 to -8.9 dB at 100 MHz.
+     - misses the stretch row
+     - The follower's output sums the common-mode swing of v1 and v2, which the cross-coupled
+       cascodes leave 2 to 3 times the supply, and misses the trip point's move by 0.07 to
+       0.14 of the supply; the right half multiplies that by about 5. Three attempts are
+       recorded (design notes, tia_core, "Supply rejection"); listed.
+     - psrr prints supply_in_db to supply_vnw_db; stretch row supply_rejection; pending
+       stretch-supply-rejection
+   * - Finding 21: ss_cold kept 2 % of bandwidth and 0.28 dB of peaking on the extracted
+       core, which M10's well, the rf wiring resistance and 20 % more wiring each used up.
+     - risks the bandwidth and peaking rows after the lane is wired
+     - The n-well bias raises the stack current at the slow corners, RD damps every corner,
+       M10's well (19 fF) is in tia_top, and a bench runs the lane with the drawn cells'
+       wiring capacitance 20 % up.
+     - rows gain_margin, bandwidth_margin, peaking_margin, wiring_bandwidth and
+       wiring_peaking at every corner in the signoff run of commit e8c031a
+   * - Finding 22: ss_cold_bcs found a lopsided operating point (60.8 dBOhm, trim step 32 %),
+       ff_hot_wcs and ff_cold_wcs failed the bandwidth by the first crossing, and 2 of 20 seeds
+       at ss_cold missed the trim range.
+     - risks yield
+     - The crossings have an operating point at every code. The dip of finding 17 is gone. The
+       right half's fixed bleed and the trim step were re-centred for the body-biased core.
+       ss_cold_bcs stays 2 dB short of 64 dBOhm (design notes, tia_core, "Gain at ss with
+       best-case passives at -40 C"); listed.
+     - row trim_range_mismatch at tt, ss_cold and ff_hot in the signoff run of commit e8c031a;
+       ``make crossings`` (doc/crossings.rst); pending crossing-ss_cold_bcs
 
 .. review figures: written by doc/review_figures.py
 
-Figures of the signoff run of commit 3ae9d1f on the development machine: operating points from the op bench (signoff/op.toml, on the
-schematic, whose DC point the capacitance-only extraction keeps) and the last five rows from
-the ac bench (signoff/tia.toml, with tia_core and tia_hpbuf extracted).
-The number after each figure is the finding that it measures: 1 to 9 in the order of the first table, 10 to 16 as numbered in the second.
+Figures of the signoff run of commit e8c031a: operating points from the op bench (signoff/op.toml, on the
+schematic, whose DC point the capacitance-only extraction keeps), the rows from the monitor
+ratio to the dip from the ac bench and the last one from the psrr bench (signoff/tia.toml,
+with tia_core and tia_hpbuf extracted).
+The number after each figure is the finding that it measures: 1 to 9 in the order of the first table, 10 to 16 as numbered in the second, 17 to 22 as the review of the drawn macro numbers them.
 
 .. list-table::
    :header-rows: 1
@@ -466,136 +589,166 @@ The number after each figure is the finding that it measures: 1 to 9 in the orde
      - ff_hot
      - ff_cold
    * - left stack current (uA) (5)
-     - 409
-     - 227
-     - 102
-     - 921
-     - 710
+     - 416
+     - 306
+     - 184
+     - 936
+     - 715
    * - right stack current (uA) (5)
-     - 401
-     - 223
-     - 98.8
-     - 898
-     - 694
+     - 408
+     - 299
+     - 177
+     - 918
+     - 702
    * - left G (mS) (5)
-     - 7.09
-     - 4.53
-     - 3.31
+     - 7.13
+     - 5.42
+     - 4.79
      - 10.4
      - 10.8
    * - right G (mS) (5)
-     - 6.92
-     - 4.44
-     - 3.26
-     - 10
-     - 10.5
+     - 6.99
+     - 5.33
+     - 4.72
+     - 10.2
+     - 10.6
    * - least Vds - Vdsat of M1, M2, M5, M6 (V) (10)
-     - 0.0329
-     - 0.0413
-     - 0.0532
-     - 0.00952
-     - 0.0271
+     - 0.0408
+     - 0.0319
+     - 0.0409
+     - 0.0104
+     - 0.0324
    * - least Vds - Vdsat of M3, M4, M7, M8 (V) (10)
-     - 0.142
-     - 0.133
-     - 0.245
-     - 0.0439
-     - 0.146
+     - 0.135
+     - 0.0933
+     - 0.206
+     - 0.0361
+     - 0.141
    * - V(inb)/V(in) at 10 MHz (real part) (11)
-     - -0.813
-     - -0.815
-     - -0.893
-     - -0.843
-     - -0.807
+     - -0.859
+     - -0.84
+     - -0.877
+     - -0.857
+     - -0.855
    * - M3 current (uA) (12)
-     - 138
-     - 75.6
-     - 30.1
-     - 307
-     - 245
+     - 141
+     - 105
+     - 58.1
+     - 324
+     - 244
    * - follower current (uA) (11)
-     - 222
-     - 129
-     - 59.1
-     - 484
-     - 372
+     - 227
+     - 163
+     - 93.4
+     - 493
+     - 376
    * - v1 (V) (5)
-     - 0.271
-     - 0.265
-     - 0.214
-     - 0.334
+     - 0.269
+     - 0.274
+     - 0.227
+     - 0.329
      - 0.278
    * - vdd - v2 (V) (5)
-     - 0.275
-     - 0.268
-     - 0.197
+     - 0.278
+     - 0.267
+     - 0.2
      - 0.355
-     - 0.284
+     - 0.287
    * - M9 Vds - Vdsat (V) (6)
-     - 0.471
-     - 0.431
-     - 0.479
-     - 0.451
-     - 0.51
+     - 0.469
+     - 0.397
+     - 0.437
+     - 0.447
+     - 0.509
    * - M10 Vsd - Vsdsat (V) (6)
-     - 0.43
-     - 0.401
-     - 0.462
-     - 0.404
-     - 0.463
+     - 0.431
+     - 0.423
+     - 0.491
+     - 0.407
+     - 0.465
    * - vdd - vbsn (V) (6)
-     - 0.184
-     - 0.169
-     - 0.124
-     - 0.226
-     - 0.195
+     - 0.181
+     - 0.12
+     - 0.0638
+     - 0.22
+     - 0.194
    * - vbsp (V) (6)
-     - 0.0958
-     - 0.0853
-     - 0.0556
-     - 0.145
-     - 0.112
-   * - pair overdrive (V) (1)
-     - 0.311
-     - 0.31
-     - 0.295
-     - 0.335
-     - 0.326
-   * - pair Vds - Vdsat (V) (1)
-     - 0.288
-     - 0.305
-     - 0.372
-     - 0.209
-     - 0.277
-   * - tail Vds - Vdsat (V) (1)
-     - 0.167
-     - 0.0543
+     - 0.0982
+     - 0.0989
+     - 0.0725
+     - 0.149
      - 0.113
-     - 0.223
-     - 0.273
+   * - pair overdrive (V) (1)
+     - 0.313
+     - 0.311
+     - 0.296
+     - 0.337
+     - 0.327
+   * - pair Vds - Vdsat (V) (1)
+     - 0.266
+     - 0.283
+     - 0.351
+     - 0.187
+     - 0.255
+   * - tail Vds - Vdsat (V) (1)
+     - 0.165
+     - 0.0529
+     - 0.112
+     - 0.222
+     - 0.272
+   * - n-well forward bias vdd - vnw (V) (21)
+     - 0.00913
+     - 0.3
+     - 0.418
+     - 0.0243
+     - 0.00395
    * - monitor ratio at code 8 (dB) (2)
-     - -0.0881
-     - -0.0269
-     - 0.974
-     - -0.167
-     - -0.158
+     - 0.0321
+     - -0.205
+     - 0.404
+     - -0.277
+     - -0.0337
    * - peaking (dB) (16)
-     - 0.0104
-     - 0.00226
-     - 1.09
-     - 0.0221
-     - 0.0262
+     - 0.782
+     - 0.727
+     - 0.976
+     - 0.556
+     - 0.656
    * - bandwidth (GHz) (16)
-     - 1.66
-     - 1.14
-     - 1.03
+     - 1.55
+     - 1.19
+     - 1.25
      - 1.86
-     - 2.42
+     - 2.23
    * - transimpedance (dBOhm) (16)
-     - 68.5
-     - 70.2
-     - 66.5
-     - 68.1
-     - 65.6
+     - 68.6
+     - 70.4
+     - 67.1
+     - 68.3
+     - 65.7
+   * - imbalance of outp and outn at 0.5 and 1 GHz (%) (17)
+     - 0.322
+     - 1.08
+     - 1.51
+     - 0.341
+     - 0.22
+   * - phase error of outp and outn at 0.5 and 1 GHz (deg) (17)
+     - 0.121
+     - 0.38
+     - 0.39
+     - 0.371
+     - 0.0779
+   * - deepest dip below the 10 MHz value (dB) (17)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - supply rejection of the differential output over a single one at 100 MHz (dB) (18)
+     - 7.72
+     - 6.81
+     - 5.79
+     - 8.66
+     - 4.79
 
 .. end of review figures

@@ -27,10 +27,15 @@ FIGURES = (
     ("pair_vov_v", "pair overdrive (V)", 1),
     ("pair_margin_v", "pair Vds - Vdsat (V)", 1),
     ("tail_margin_v", "tail Vds - Vdsat (V)", 1),
+    ("body_bias_v", "n-well forward bias vdd - vnw (V)", 21),
     ("mon_ratio_db", "monitor ratio at code 8 (dB)", 2),
     ("peak_db", "peaking (dB)", 16),
     ("bw_ghz", "bandwidth (GHz)", 16),
     ("zt_dbohm", "transimpedance (dBOhm)", 16),
+    ("imbalance_hf_pct", "imbalance of outp and outn at 0.5 and 1 GHz (%)", 17),
+    ("phase_hf_deg", "phase error of outp and outn at 0.5 and 1 GHz (deg)", 17),
+    ("flat_db", "deepest dip below the 10 MHz value (dB)", 17),
+    ("advantage_db", "supply rejection of the differential output over a single one at 100 MHz (dB)", 18),
 )
 
 
@@ -40,16 +45,17 @@ def main():
     values = {}
     for corner in CORNERS:
         values[corner] = {}
-        for config, bench in (("op", "op"), ("tia", "ac")):
+        for config, bench in (("op", "op"), ("tia", "ac"), ("tia", "psrr")):
             log = ROOT / "build" / "signoff" / config / "spec" / bench / corner / "run.log"
             if not log.is_file():
                 sys.exit(f"review_figures: {log} does not exist; run signoff first")
             values[corner].update(parse_figures(log.read_text()))
 
     lines = [BEGIN, "", f"Figures of the {sys.argv[1]}: operating points from the op bench (signoff/op.toml, on the",
-             "schematic, whose DC point the capacitance-only extraction keeps) and the last five rows from",
-             "the ac bench (signoff/tia.toml, with tia_core and tia_hpbuf extracted).",
-             "The number after each figure is the finding that it measures: 1 to 9 in the order of the first table, 10 to 16 as numbered in the second.", ""]
+             "schematic, whose DC point the capacitance-only extraction keeps), the rows from the monitor",
+             "ratio to the dip from the ac bench and the last one from the psrr bench (signoff/tia.toml,",
+             "with tia_core and tia_hpbuf extracted).",
+             "The number after each figure is the finding that it measures: 1 to 9 in the order of the first table, 10 to 16 as numbered in the second, 17 to 22 as the review of the drawn macro numbers them.", ""]
     lines += [".. list-table::", "   :header-rows: 1", ""]
     lines.append("   * - Figure (finding)")
     lines += [f"     - {corner}" for corner in CORNERS]
@@ -57,7 +63,7 @@ def main():
         lines.append(f"   * - {label} ({finding})")
         for corner in CORNERS:
             if name not in values[corner]:
-                sys.exit(f"review_figures: the op and ac benches printed no {name} at {corner}")
+                sys.exit(f"review_figures: the op, ac and psrr benches printed no {name} at {corner}")
             lines.append(f"     - {values[corner][name]:.3g}")
     lines += ["", END]
 

@@ -13,7 +13,10 @@ on the right), mirrored from a sense device at the trip point of a replica of th
 they follow the input devices' current over the corners but not the signal; the cascodes carry
 the rest. A 4-bit binary-weighted part of
 those bleeds, the right half on the inverted code, is the trim that balances the two outputs; it is
-set once in production by a Python procedure that reads two monitor pins. A DC-restoration loop
+set once in production by a Python procedure that reads two monitor pins. A rsil resistor across
+the two outputs damps both halves alike, and at the slow corners the bias generator pulls the
+n-well of the core's PMOS devices below vdd, which raises the stack current where the trip point
+alone leaves too little. A DC-restoration loop
 removes the photodiode's DC current, and an AC-coupled differential pair buffers the core onto 100 fF
 per side.
 
@@ -22,8 +25,9 @@ The kit is IHP's open SG13G2 PDK, release 0.3.0, as installed under `$PDK_ROOT/i
 ```
                    iref  t3..t0
                      |     |
-             +-------v-----v-------+  vbn vbp vbsn vbsp vbtail vbmon vbota vbped
-             |      tia_bias       |  replica of the right half, trim bleeds, follower servos
+             +-------v-----v-------+  vbn vbp vnw vbsn vbsp vbtail vbmon vbota vbped
+             |      tia_bias       |  replica of the right half, trim bleeds, follower servos,
+             |                     |  n-well bias
              +--+----------------+-+
    bleeds i1n i1p|                |i5n i5p
                  |                |
@@ -31,6 +35,7 @@ The kit is IHP's open SG13G2 PDK, release 0.3.0, as installed under `$PDK_ROOT/i
  --->--+---->|        tia_core       |---+------>|       tia_outbuf       | outn --> 100 fF
        | in  | cascode inverters,    |   |       | AC coupling, NMOS pair,| monp, monn (trim)
        |     | rf1, rf2, cross-coupl.|   |       | rppd loads, monitors   |
+       |     | RD across the outputs |   |       |                        |
        |     +---^---------------+---+   |       +------------------------+
        |     inb |               | v1 v2 |       +------------------------+
        |     +---+---------------v---+   +------>|        tia_dcr         |
@@ -70,10 +75,12 @@ the last 5 of 40 periods, which must agree within 1 % with the 5 periods before.
 tia_core and tia_hpbuf are drawn by one KLayout script, `layout/tia_layout.py`, from the kit's
 PCells placed by coordinates; `make layout` writes their GDS into `build/layout`. Each device pair
 of the core is a row of two-finger units in ABBA order with a dummy unit at each end. rf1 and
-rf2 are eight rsil segments each, interdigitated between two dummy segments. The cross-coupling
+rf2 are eight rsil segments each, interdigitated between two dummy segments, and RD is one row
+of ten rsil segments, five each side of the centre line. The two PMOS rows share one n-well, whose
+tap is the vnw pin. The cross-coupling
 capacitors and their resistors stand in mirrored columns, and the dummy load on v5 and v6 is
 drawn as the mirror image of tia_hpbuf, which abuts the core's left edge in the lane. The
-bounding boxes are 17,329 um^2 for tia_core and 4,676 um^2 for tia_hpbuf, most of it capacitors.
+bounding boxes are 18,769 um^2 for tia_core and 4,676 um^2 for tia_hpbuf, most of it capacitors.
 Both cells are clean in the kit's KLayout DRC deck and match their schematics in LVS (Magic and
 Netgen, through `signoff run signoff/core.toml`); the kit's antenna deck, which signoff does not
 run, passes through `make antenna`. The bias generator, the DC-restoration loop and the output
@@ -113,61 +120,76 @@ run of a row fails, signoff reports the row as not measured. The rows after supp
 are the project's own.
 
 <!-- results: written by doc/results.py -->
-Figures from signoff run of commit 3ae9d1f on the development machine. Each cell is the value at that corner (a range where the row runs at
+Figures from signoff run of commit e8c031a. Each cell is the value at that corner (a range where the row runs at
 several photocurrents); an empty cell was not measured or is not required there.
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_hot | ff_cold | Margin at the worst corner | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| gain | at least 64 | dBOhm | 68.45 | 70.19 | 66.5 | 68.13 | 65.6 | 1.59 at ff_cold | met with tia_core and tia_hpbuf extracted |
-| bandwidth | at least 1 | GHz | 1.661 | 1.138 | 1.029 | 1.859 | 2.416 | 0.0292 at ss_cold | met with tia_core and tia_hpbuf extracted |
-| peaking | at most 1.5 | dB | 0.0104 | 0.00226 | 1.085 | 0.02211 | 0.02618 | 0.415 at ss_cold | met with tia_core and tia_hpbuf extracted |
-| noise | at most 400 | nA | 222.2 | 250.2 | 281.7 | 244.6 | 234.3 | 118 at ss_cold | met with tia_core and tia_hpbuf extracted |
-| thd | at most 5 | % | 0.5614 | 0.6516 | 1.962 | 0.4132 | 0.3342 | 3.04 at ss_cold | met with tia_core and tia_hpbuf extracted |
-| imbalance | at most 3 | % | 0.0589 | 0.07661 | 0.1281 | 0.07354 | 0.1494 | 2.85 at ff_cold | met with tia_core and tia_hpbuf extracted |
-| imbalance_mismatch | at most 3 | % | 0.004124 to 0.6307 |  |  |  |  | 2.37 at tt sample 2 | met with tia_core and tia_hpbuf extracted |
-| dcr_phase_margin | at least 50 | deg | 80.02 to 84.73 | 82.2 to 85.21 | 81.28 to 85.69 | 82.63 to 86.54 | 79.79 to 84.86 | 29.8 at ff_cold ipd=0.0002 | met with tia_core and tia_hpbuf extracted |
-| power | at most 8 | mW | 3.89 |  |  |  |  | 4.11 at tt | met with tia_core and tia_hpbuf extracted |
-| trim_step | at most 3 | % | 1.918 | 2.111 | 2.777 | 1.479 | 1.751 | 0.223 at ss_cold | met with tia_core and tia_hpbuf extracted |
-| trim_range | at least 0 | % | 12.45 | 14.06 | 7.767 | 8.096 | 10.29 | 7.77 at ss_cold | met with tia_core and tia_hpbuf extracted |
-| function_typical | at least 40 | mV | 107.9 |  |  |  |  | 67.9 at tt | met with tia_core and tia_hpbuf extracted |
-| function | at least 40 | mV | 107.9 | 100.9 | 72.17 | 100.5 | 79.81 | 32.2 at ss_cold | met with tia_core and tia_hpbuf extracted |
-| startup | at most 100 | us | 14.19 to 16.91 | 20.92 to 24.13 | 29.91 to 36.46 | 9.24 to 9.536 | 9.835 to 11.72 | 63.5 at ss_cold ipd=0.0 | met with tia_core and tia_hpbuf extracted |
-| model_bandwidth | at most 10 | % | 3.265 | 3.064 | 2.367 | 4.566 | 3.493 | 5.43 at ff_hot | met by the model, fitted with tia_core and tia_hpbuf extracted |
-| imbalance_untrimmed | no limit | % | 0.1434 | 0.07661 | 0.5554 | 0.188 | 0.2211 |  | measured with tia_core and tia_hpbuf extracted (stretch) |
-| dynamic_range | at least 46 | dB | 54.77 | 52.15 | 54.07 | 53.94 | 57.16 | 6.15 at ss_hot | met by the model, fitted with tia_core and tia_hpbuf extracted (stretch) |
-| supply_rejection | at least 20 | dB | 5.227 | 4.081 | 4.757 | 6.522 | 4.235 | -15.9 at ss_hot | missed with tia_core and tia_hpbuf extracted (stretch) |
-| inverting_gain | at least -1.2, at most -0.7 |  | -0.8129 | -0.8151 | -0.8934 | -0.8431 | -0.8066 | 0.107 at ff_cold | met with tia_core and tia_hpbuf extracted |
-| trim_range_mismatch | at least 0 | % | 1.174 to 14.81 |  | -5.838 to 14.01 | 1.688 to 10.63 |  | -5.84 at ss_cold sample 1 | missed with tia_core and tia_hpbuf extracted |
-| trim_supply | at most 0.5 |  | 0.2023 |  | 2.378 | 0.8444 |  | -1.88 at ss_cold | missed with tia_core and tia_hpbuf extracted |
-| imbalance_mismatch_corners | at most 3 | % |  |  | 0.00119 to 0.6096 | 0.005856 to 0.5444 |  | 2.39 at ss_cold sample 2 | met with tia_core and tia_hpbuf extracted |
-| startup_offset | at most 100 | us | 14.04 to 14.78 | 21.43 to 21.53 | 28.89 to 32.58 | 9.73 to 9.747 | 9.672 to 10.5 | 67.4 at ss_cold ipd=0.0002 offset=0.024 | met with tia_core and tia_hpbuf extracted |
-| startup_input | at most 100 | us | 12.22 to 13.16 | 17.08 to 18.46 | 27.27 to 32.35 | 7.214 to 7.939 | 8.736 to 9.52 | 67.7 at ss_cold ipd=0.0 | met with tia_core and tia_hpbuf extracted |
-| light_step_input | at most 50 | us | 3.448 | 5.451 | 10.23 | 2.47 | 2.146 | 39.8 at ss_cold | met with tia_core and tia_hpbuf extracted |
-| light_step_outputs | at most 50 | us | 7.582 | 10.11 | 13.41 | 8.695 | 6.059 | 36.6 at ss_cold | met with tia_core and tia_hpbuf extracted |
-| forward_flatness | at most 1 | dB | 0.03112 to 0.03231 | 0.05414 to 0.05641 | 0.1242 to 0.1252 | 0.04288 to 0.0448 | 0.0326 to 0.03337 | 0.875 at ss_cold ipd=0.0002 | met with tia_core and tia_hpbuf extracted |
-| servo_a_phase_margin | at least 45 | deg | 82.04 | 85.14 | 82.36 | 81.6 | 77.94 | 32.9 at ff_cold | met with tia_core and tia_hpbuf extracted |
-| servo_b_phase_margin | at least 45 | deg | 79.92 | 83.31 | 80.32 | 79.06 | 75.38 | 30.4 at ff_cold | met with tia_core and tia_hpbuf extracted |
-| model_phase_margin | at least 50 | deg | 77.4 | 79.56 | 78.63 | 80.95 | 77.37 | 27.4 at ff_cold | met by the model, fitted with tia_core and tia_hpbuf extracted |
+| gain | at least 64 | dBOhm | 68.56 | 70.44 | 67.14 | 68.27 | 65.72 | 1.72 at ff_cold | met with tia_core and tia_hpbuf extracted |
+| bandwidth | at least 1 | GHz | 1.555 | 1.19 | 1.249 | 1.86 | 2.23 | 0.19 at ss_hot | met with tia_core and tia_hpbuf extracted |
+| peaking | at most 1.5 | dB | 0.7817 | 0.7267 | 0.9761 | 0.5555 | 0.6565 | 0.524 at ss_cold | met with tia_core and tia_hpbuf extracted |
+| noise | at most 400 | nA | 279.3 | 285.7 | 274.8 | 295.9 | 276.2 | 104 at ff_hot | met with tia_core and tia_hpbuf extracted |
+| thd | at most 5 | % | 0.7674 | 1.157 | 2.54 | 0.4311 | 0.5277 | 2.46 at ss_cold | met with tia_core and tia_hpbuf extracted |
+| imbalance | at most 3 | % | 0.145 | 0.2146 | 0.1838 | 0.1655 | 0.2094 | 2.79 at ss_hot | met with tia_core and tia_hpbuf extracted |
+| imbalance_mismatch | at most 3 | % | 0.04751 to 0.5525 |  |  |  |  | 2.45 at tt sample 7 | met with tia_core and tia_hpbuf extracted |
+| dcr_phase_margin | at least 50 | deg | 82.84 to 86.77 | 83.78 to 86.59 | 82.06 to 86.16 | 84.8 to 88.27 | 82.7 to 87 | 32.1 at ss_cold ipd=0.0002 | met with tia_core and tia_hpbuf extracted |
+| power | at most 8 | mW | 3.971 |  |  |  |  | 4.03 at tt | met with tia_core and tia_hpbuf extracted |
+| trim_step | at most 3 | % | 2.456 | 2.277 | 2.726 | 1.738 | 2.308 | 0.274 at ss_cold | met with tia_core and tia_hpbuf extracted |
+| trim_range | at least 0 | % | 16.05 | 13.89 | 14.62 | 8.793 | 15.85 | 8.79 at ff_hot | met with tia_core and tia_hpbuf extracted |
+| function_typical | at least 40 | mV | 125 |  |  |  |  | 85 at tt | met with tia_core and tia_hpbuf extracted |
+| function | at least 40 | mV | 125 | 159.7 | 111.6 | 121.4 | 92.57 | 52.6 at ff_cold | met with tia_core and tia_hpbuf extracted |
+| startup | at most 100 | us | 13.94 to 18.78 | 19.63 to 24.91 | 25.42 to 33.29 | 9.894 to 10.27 | 10.48 to 12.52 | 66.7 at ss_cold ipd=0.0 | met with tia_core and tia_hpbuf extracted |
+| model_bandwidth | at most 10 | % | 3.175 | 3.03 | 3.068 | 3.069 | 3.326 | 6.67 at ff_cold | met by the model, fitted with tia_core and tia_hpbuf extracted |
+| imbalance_untrimmed | no limit | % | 0.145 | 0.3575 | 0.1083 | 0.3074 | 0.2094 |  | measured with tia_core and tia_hpbuf extracted (stretch) |
+| dynamic_range | at least 46 | dB | 53.42 | 50.86 | 46.05 | 52.54 | 56.18 | 0.053 at ss_cold | met by the model, fitted with tia_core and tia_hpbuf extracted (stretch) |
+| supply_rejection | at least 20 | dB | 7.718 | 6.808 | 5.794 | 8.663 | 4.789 | -15.2 at ff_cold | missed with tia_core and tia_hpbuf extracted (stretch) |
+| inverting_gain | at least -1.2, at most -0.7 |  | -0.859 | -0.8404 | -0.8769 | -0.8572 | -0.855 | 0.14 at ss_hot | met with tia_core and tia_hpbuf extracted |
+| trim_range_mismatch | at least 0 | % | 5.605 to 17.69 |  | 2.245 to 18.25 | 2.773 to 13.74 |  | 2.25 at ss_cold sample 13 | met with tia_core and tia_hpbuf extracted |
+| trim_supply | at most 0.5 |  | 0.175 |  | 0.2461 | 0.2606 |  | 0.239 at ff_hot | met with tia_core and tia_hpbuf extracted |
+| imbalance_mismatch_corners | at most 3 | % |  |  | 0.02626 to 0.5207 | 0.1003 to 0.4958 |  | 2.48 at ss_cold sample 2 | met with tia_core and tia_hpbuf extracted |
+| startup_offset | at most 100 | us | 13.74 to 14.66 | 19.94 to 20.29 | 24.92 to 26.42 | 10.32 to 10.74 | 10.27 to 11.25 | 73.6 at ss_cold ipd=0.0002 offset=0.024 | met with tia_core and tia_hpbuf extracted |
+| startup_input | at most 100 | us | 11.94 to 14.8 | 15.78 to 19.08 | 22.6 to 28.56 | 7.77 to 8.486 | 9.3 to 10.45 | 71.4 at ss_cold ipd=0.0 | met with tia_core and tia_hpbuf extracted |
+| light_step_input | at most 50 | us | 4.401 | 5.977 | 7.76 | 3.231 | 2.847 | 42.2 at ss_cold | met with tia_core and tia_hpbuf extracted |
+| light_step_outputs | at most 50 | us | 8.838 | 11.03 | 11.53 | 10.29 | 7.049 | 38.5 at ss_cold | met with tia_core and tia_hpbuf extracted |
+| forward_flatness | at most 1 | dB | 0.3915 to 0.4054 | 0.3932 to 0.4103 | 0.6575 to 0.6683 | 0.2313 to 0.2417 | 0.36 to 0.3688 | 0.332 at ss_cold ipd=0.0002 | met with tia_core and tia_hpbuf extracted |
+| servo_a_phase_margin | at least 45 | deg | 78.38 | 82.58 | 80.39 | 77.92 | 74.19 | 29.2 at ff_cold | met with tia_core and tia_hpbuf extracted |
+| servo_b_phase_margin | at least 45 | deg | 76.25 | 79.72 | 76.29 | 75.35 | 71.63 | 26.6 at ff_cold | met with tia_core and tia_hpbuf extracted |
+| nwell_loop_margin | at least 0.5 |  | 0.9999 | 0.9976 | 0.9999 | 1 | 1 | 0.498 at ss_hot | met with tia_core and tia_hpbuf extracted |
+| model_phase_margin | at least 50 | deg | 80.39 | 81.29 | 79.42 | 83.15 | 80.43 | 29.4 at ss_cold | met by the model, fitted with tia_core and tia_hpbuf extracted |
+| gain_margin | at least 65 | dBOhm | 68.56 | 70.44 | 67.14 | 68.27 | 65.72 | 0.723 at ff_cold | met with tia_core and tia_hpbuf extracted |
+| bandwidth_margin | at least 1.15 | GHz | 1.555 | 1.19 | 1.249 | 1.86 | 2.23 | 0.0399 at ss_hot | met with tia_core and tia_hpbuf extracted |
+| peaking_margin | at most 1.2 | dB | 0.7817 | 0.7267 | 0.9761 | 0.5555 | 0.6565 | 0.224 at ss_cold | met with tia_core and tia_hpbuf extracted |
+| flatness | at most 1 | dB | 0 | 0 | 0 | 0 | 0 | 1 at tt | met with tia_core and tia_hpbuf extracted |
+| output_balance_hf | at most 3 | % | 0.322 | 1.084 | 1.505 | 0.3411 | 0.2196 | 1.49 at ss_cold | met with tia_core and tia_hpbuf extracted |
+| output_phase_hf | at most 3 | deg | 0.1212 | 0.3795 | 0.39 | 0.3714 | 0.07791 | 2.61 at ss_cold | met with tia_core and tia_hpbuf extracted |
+| power_corners | at most 8 | mW | 3.971 | 3.067 | 2.374 | 7.325 | 6.045 | 0.675 at ff_hot | met with tia_core and tia_hpbuf extracted |
+| body_bias_startup | at most 0.5 | V | 0.1927 | 0.3007 | 0.4219 | 0.1673 | 0.2049 | 0.0781 at ss_cold | met with tia_core and tia_hpbuf extracted |
+| wiring_bandwidth | at least 1 | GHz | 1.532 | 1.172 | 1.224 | 1.838 | 2.204 | 0.172 at ss_hot | met with tia_core and tia_hpbuf extracted |
+| wiring_peaking | at most 1.5 | dB | 0.9328 | 0.8711 | 1.129 | 0.6824 | 0.8014 | 0.371 at ss_cold | met with tia_core and tia_hpbuf extracted |
 <!-- end of results -->
 
-Two rows are not met, and `signoff/pending` lists them. The trim range over mismatch misses
-balance in 2 of 20 seeds at ss_cold (by 5.84 and 4.18 %), while every seed is covered at tt
-(1.17 to 14.8 %) and ff_hot (1.69 to 10.6 %). The project's own trim_supply row, which holds the
-code-8 monitor ratio within half a trim step from 1.14 to 1.26 V, is met at tt (0.20 steps) and
-missed at ss_cold (2.38) and ff_hot (0.84). At ss_cold the core runs at a fifth of its typical
-stack current and the balance follows its low loop gain (`doc/design_notes.rst`, tia_bias). The
-model's bandwidth lies within 4.6 % of the transistors' at every corner. One stretch row is
-missed: supply rejection is 4.1 to 6.5 dB better at the differential output, not the 20 dB asked
-for. The dynamic range from the model is 52.2 to 57.2 dB. On the extracted core, ss_cold keeps
-2.9 % of bandwidth (1.029 GHz) and 0.41 dB of peaking margin (1.09 dB). The typical part balances at code 8 (monitor ratio
-0.990), and V(inb)/V(in) is -0.81 to -0.89.
+Every row is met. The halves stay equal across the band: outp and outn differ by at most 1.5 %
+in amplitude and 0.4 degrees in phase at 0.5 and 1 GHz, and the response has no dip before its
+roll-off. The own margin rows hold the extracted core to 65 dBOhm, 1.15 GHz and 1.2 dB at every
+corner, with ss_hot the closest in bandwidth (1.190 GHz) and ss_cold in peaking (0.98 dB); with
+20 % more wiring capacitance in the drawn cells the lane still keeps 1.17 GHz and 1.13 dB. The
+n-well bias raises the stack current to 184 uA a half at ss_cold and 306 uA at ss_hot (vnw 0.42
+and 0.30 V below vdd) and stays off at tt and the fast corners, so the power spans 2.4 to 7.3 mW
+over the corners. The trim covers every seed of the mismatch runs at tt, ss_cold and ff_hot
+(2.25 % least, at ss_cold) and holds its balance within 0.26 steps from 1.14 to 1.26 V. The
+model's bandwidth lies within 3.3 % of the transistors' at every corner.
 
-The bias generator takes its bleeds from a sense device at the replica's trip point, so the DC
-loop's forward path (photocurrent to von, sink gate held) is flat within 0.13 dB from 100 Hz to
-10 MHz, and the loop keeps 79.8 to 86.5 degrees. The two servos that drive the follower's gate
-biases keep 75.4 to 85.1 degrees. After photocurrent steps of up to 200 uA, `in` settles within
-10 mV of its operating point in 2.1 to 10.2 us and the outputs' split in 6.1 to 13.4 us; after
-start-up `in` settles in 7.2 to 32.4 us.
+`signoff/pending` lists what is still open: one crossed corner, ss at 1.14 V and -40 C with
+best-case passives, reaches 61.97 dBOhm against 64 (`doc/crossings.rst`); the trim step spreads
+to 7.7 % in single mismatch samples at ss_cold; the stretch row supply rejection is 4.8 to 8.7 dB
+better at the differential output, not the 20 dB asked for; and two tool items. The dynamic
+range from the model is 46.05 dB at ss_cold, 0.05 dB above its stretch row, and 50.9 to 56.2 dB
+elsewhere.
+
+The DC loop keeps 82.1 to 88.3 degrees and the two servos 71.6 to 82.6 degrees; the n-well bias
+loop stays at least 0.99 from -1. After photocurrent steps of up to 200 uA, `in` settles within
+10 mV of its operating point in 2.8 to 7.8 us and the outputs' split in 7.0 to 11.5 us; after
+start-up `in` settles in 7.8 to 28.6 us.
 
 `signoff run signoff/core.toml` passes in the same run: DRC and LVS of both cells, the bandwidth
 at the output buffer at the five corners, and the planted layout fault, the NMOS cross-coupling
@@ -178,13 +200,12 @@ because the capacitance-only extraction keeps the DC point and numbers the devic
 
 | Least vds - vdsat (mV) | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| input devices M1, M2, M5, M6 | 32.9 | 41.3 | 53.2 | 9.5 | 27.1 |
-| cascodes M3, M4, M7, M8 | 141.8 | 132.8 | 244.6 | 43.9 | 145.6 |
-| tia_bias and tia_dcr, mirrors, tails and cascodes | 102.7 | 58.7 | 87.8 | 52.9 | 152.2 |
+| input devices M1, M2, M5, M6 | 40.8 | 31.9 | 40.9 | 10.4 | 32.4 |
+| cascodes M3, M4, M7, M8 | 135.4 | 93.3 | 206.4 | 36.1 | 141.0 |
+| tia_bias and tia_dcr, mirrors, tails and cascodes | 97.1 | 82.3 | 73.1 | 53.2 | 150.3 |
 
-The input devices' margin at ff_hot fell from 29.0 mV with the old bias to 9.5 mV, because the
-re-centred trim bleeds the right half less and v5 sits 36 mV below v1; the core's own repair
-takes it up.
+At ff_hot the stack carries 936 uA a half, which the body bias cannot lower, so the input
+devices keep only 10.4 mV there.
 
 ![Differential transimpedance at each corner](doc/transimpedance.png)
 
