@@ -39,15 +39,9 @@ let dip_db = 0
 let n = length(zdiff) - 1
 let k = 1
 while k < n
-  if f[k] > 10e6
-    if f[k] < f_last
-      if zdiff[k] < zdiff[k-1]
-        if zdiff[k] <= zdiff[k+1]
-          if zt_dbohm - zdiff[k] > dip_db
-            let dip_db = zt_dbohm - zdiff[k]
-          end
-        end
-      end
+  if f[k] > 10e6 and f[k] < f_last and zdiff[k] < zdiff[k-1] and zdiff[k] <= zdiff[k+1]
+    if zt_dbohm - zdiff[k] > dip_db
+      let dip_db = zt_dbohm - zdiff[k]
     end
   end
   let k = k + 1
