@@ -1,7 +1,7 @@
 .subckt tia_bias iref t0 t1 t2 t3 vbn vbp vbsn vbsp i1n i1p i5n i5p vbtail vbmon vbota vbped vnw vdd vss
 
 * replica of the right half
-* one finger of each input device; cascodes at the right half's density, which carries its bleeds
+* one finger of each input device; cascodes near the right half's density, which carries its bleeds
 xmr5 r5 vt vss vss sg13_lv_nmos w=1.5u l=0.18u ng=1
 xmr6 r6 vt vdd vnw sg13_lv_pmos w=3.75u l=0.18u ng=1
 xmr7 vt vbn r5 vss sg13_lv_nmos w=2.08u l=0.13u ng=1
