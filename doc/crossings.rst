@@ -157,6 +157,10 @@ and the transimpedance about 0.64 RF. The n-well bias raised it from 61.3 dBOhm;
 and their limits are in the design notes (tia_core, "Gain at ss with best-case passives at
 -40 C").
 
+The eight mixes are not every mix. With best-case resistors at -40 C the gain also falls below
+64 dBOhm for typical and skewed transistors at 1.14 V and for slow transistors at 1.26 V, and
+the run does not include these mixes. They are listed in ``signoff/pending``.
+
 Since the core repair the halves stay equal across the band, so the dip that put the first
 -3 dB crossing of ff_hot_wcs and ff_cold_wcs at 0.557 and 0.618 GHz is gone (1.563 and
 1.947 GHz now).

@@ -122,7 +122,10 @@ Crossed corners
 temperature and passives that the five corners do not cover, with the core extracted. Seven of
 the eight meet every limit (run of commit e8c031a, ``doc/crossings.rst``). ss at 1.14 V and
 -40 C with best-case passives gives 61.97 dBOhm against 64, and it stands in
-``signoff/pending``.
+``signoff/pending``. The eight mixes are not every mix. With best-case resistors at -40 C the
+gain also falls below 64 dBOhm for typical and skewed transistors at 1.14 V and for slow
+transistors at 1.26 V, and the run does not include these mixes. They stand in
+``signoff/pending`` too.
 
 Electrical characteristics
 --------------------------

@@ -570,6 +570,11 @@ response and the layout were not run. Findings and what became of them:
        best-case passives at -40 C"); listed.
      - row trim_range_mismatch at tt, ss_cold and ff_hot in the signoff run of commit e8c031a;
        ``make crossings`` (doc/crossings.rst); pending crossing-ss_cold_bcs
+   * - Mixes outside the eight crossings, best-case resistors at -40 C, also miss 64 dBOhm; the
+       documents named ss_cold_bcs alone.
+     - misleads a reader
+     - Named in the documents; listed.
+     - pending crossing-bcs-cold-not-run
 
 .. review figures: written by doc/review_figures.py
 

@@ -180,11 +180,13 @@ over the corners. The trim covers every seed of the mismatch runs at tt, ss_cold
 model's bandwidth lies within 3.3 % of the transistors' at every corner.
 
 `signoff/pending` lists what is still open: one crossed corner, ss at 1.14 V and -40 C with
-best-case passives, reaches 61.97 dBOhm against 64 (`doc/crossings.rst`); the trim step spreads
-to 7.7 % in single mismatch samples at ss_cold; the stretch row supply rejection is 4.8 to 8.7 dB
-better at the differential output, not the 20 dB asked for; and two tool items. The dynamic
-range from the model is 46.05 dB at ss_cold, 0.05 dB above its stretch row, and 50.9 to 56.2 dB
-elsewhere.
+best-case passives, is the failing one among the eight that `make crossings` runs and reaches
+61.97 dBOhm against 64 (`doc/crossings.rst`), and other mixes with best-case resistors at
+-40 C, which that run does not include, also fall below 64 dBOhm (datasheet, Crossed corners);
+the trim step spreads to 7.7 % in single mismatch samples at ss_cold; the stretch row supply
+rejection is 4.8 to 8.7 dB better at the differential output, not the 20 dB asked for; and two
+tool items. The dynamic range from the model is 46.05 dB at ss_cold, 0.05 dB above its stretch
+row, and 50.9 to 56.2 dB elsewhere.
 
 The DC loop keeps 82.1 to 88.3 degrees and the two servos 71.6 to 82.6 degrees; the n-well bias
 loop stays at least 0.99 from -1. After photocurrent steps of up to 200 uA, `in` settles within
