@@ -3,13 +3,13 @@ export PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: test function pytest layout layout-png antenna signoff crossings records clean docs
+.PHONY: test function pytest layout layout-png antenna wide-space signoff crossings records clean docs
 
 function: layout
 	signoff sim signoff/tia.toml func --corner tt
 
 # every configuration runs even when one fails, and the pending list is always printed
-test: pytest layout antenna
+test: pytest layout antenna wide-space
 	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \
@@ -32,6 +32,11 @@ antenna: layout
 			|| { echo "antenna: $$cell fails, see build/antenna-$$cell.log"; exit 1; }; \
 		echo "antenna: $$cell passes"; \
 	done
+
+# the kit's space rules beside wide metal (M1.e, M1.f, Mn.e, Mn.f), which the kit's deck does
+# not flag between two wide lines
+wide-space: layout
+	$(KLAYOUT) -r layout/wide_space.py -rd gds=build/layout
 
 # the layout pictures in doc/, drawn from that GDS
 layout-png: layout

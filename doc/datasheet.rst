@@ -608,8 +608,10 @@ of the core is a row of two-finger units in ABBA order with a dummy unit at each
 and rf2 are eight rsil segments each, interdigitated between two dummy segments. RD is one row
 of ten rsil segments, five on each side of the centre line, between two dummies. The two PMOS
 rows stand in one n-well with its own tap on vnw. tia_hpbuf abuts
-the core's left edge in the lane. Both cells are clean in the kit's KLayout DRC deck, match their
-schematics in LVS, and pass the kit's antenna deck.
+the core's left edge in the lane. Both cells are clean in the kit's KLayout DRC deck without its
+density rules, match their schematics in LVS, pass the kit's antenna deck, and meet the kit's
+space rules beside wide metal (M1.e, M1.f, Mn.e, Mn.f), which ``make wide-space`` checks because
+the kit's deck does not flag the space between two wide lines.
 
 .. list-table::
    :header-rows: 1
@@ -617,9 +619,9 @@ schematics in LVS, and pass the kit's antenna deck.
    * - Cell
      - Bounding box (um^2)
    * - tia_core
-     - 18,769
+     - 18,817
    * - tia_hpbuf
-     - 4,676
+     - 4,695
 
 The bias generator, the DC-restoration loop and the output buffer are not drawn, so the macro
 has no area of its own yet, and the wiring between the blocks of a lane is not drawn either.

@@ -1382,6 +1382,18 @@ node, at every corner with the servo offset. Each gate now has the drain of an o
 gate and source on a substrate tap beside it), whose junction the deck counts as the diode and
 whose model carries the start-up.
 
+Capacitor plates side by side
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The capacitors of each column were drawn 1.5 um apart, so their Metal5 bottom plates, each
+wider than 10 um, faced each other 0.3 um apart over 26 um (the cross-coupling capacitors) and
+36 um (the dummy load and the high-pass capacitors), where the kit asks 0.6 um (M5.f): three
+places in tia_core, one in tia_hpbuf. The kit's deck draws the rule as a separation between the
+metal and its wide part, which reports a wide line beside a narrow one but not two wide lines,
+so neither it nor signoff's DRC flagged them. The capacitors of a column are now 1.8 um apart
+(``MIM_GAP``), and ``make wide-space`` (``layout/wide_space.py``) checks the space beside wide
+metal on Metal1 to Metal5 between any two edges, with the values of the kit's rule table.
+
 Magic's resistance extraction
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 

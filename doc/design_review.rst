@@ -303,6 +303,14 @@ Findings and what became of them:
      - risks peaking
      - feeds taken below xcb2 and above xcb4: 0.13 and 0.39 fF.
      - row peaking at ss_cold
+   * - Found after this review, outside this project's runs: the Metal5 plates of the
+       capacitors stacked in each column stood 0.3 um apart over 26 and 36 um, under the kit's
+       0.6 um beside lines wider than 10 um (M5.f), three times in tia_core and once in
+       tia_hpbuf; the kit's deck, and so signoff's DRC, did not flag them.
+     - blocks fabrication
+     - the capacitors of a column 1.8 um apart, their plates 0.6 um.
+     - ``make wide-space`` in ``make test``, with its planted case
+       ``tests/faults/mim_plates_close.patch``
 
 Review of the model
 -------------------

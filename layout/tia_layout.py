@@ -26,6 +26,7 @@ TRACK = 0.2        # Metal2 track width
 RF_SEGMENT = 10.0   # eight in series make the feedback resistor
 RD_SEGMENT = 30.0   # ten in series make the damping resistor across the outputs
 CF = 5.0            # the capacitors across the feedback resistors
+MIM_GAP = 1.8       # MIMs in a column: their Metal5 plates 0.6 um apart (M5.f)
 
 
 def snap(v):
@@ -321,8 +322,8 @@ def draw_core(ly):
     cross = [  # cap x, cap y, top plate net, its riser's crossing y, gate net, gate y, bias
         (-47.5, -16.0, "v5", 1.5, "g3", 9.4, "vbn"),
         (21.5, -16.0, "v1", 5.0, "g7", 9.4, "vbn"),
-        (-47.5, 11.5, "v6", 15.0, "g4", 17.0, "vbp"),
-        (21.5, 11.5, "v2", 18.5, "g8", 17.0, "vbp"),
+        (-47.5, 10.0 + MIM_GAP, "v6", 15.0, "g4", 17.0, "vbp"),
+        (21.5, 10.0 + MIM_GAP, "v2", 18.5, "g8", 17.0, "vbp"),
     ]
     for x, y, top, yc, gate, yg, bias in cross:
         sign = -1 if x < 0 else 1
@@ -350,7 +351,8 @@ def draw_core(ly):
     # dummy load on v5 and v6: the high-pass capacitor into its bias resistor (rppd, six
     # 31.665 um segments), to vss and to vdd
     xs = [98.5 + 1.5 * k for k in range(6)]
-    for y, top, ytop, rail, yrail in ((-17.0, "v5", -19.0, "vss", -0.75), (20.5, "v6", 40.0, "vdd", 25.45)):
+    for y, top, ytop, rail, yrail in ((-17.0, "v5", -19.0, "vss", -0.75),
+                                      (19.0 + MIM_GAP, "v6", 40.0, "vdd", 25.45)):
         mim(d, 60.0, y, 36.0)
         (xd, yh), (xe, _) = resistor(d, "rppd", 0.5, 31.665, xs, y + 0.5)
         d.via(xd, yh, 1, 5)
@@ -386,7 +388,7 @@ def draw_hpbuf(ly):
     """The high-pass and follower, drawn as the mirror image of the core's dummy-load column."""
     d = Drawing(ly, "tia_hpbuf")
     xs = [-2.0 - 1.5 * k for k in range(6)]
-    for y, top, gate, bias in ((0.0, "v1", "g9", "vbsn"), (37.5, "v2", "g10", "vbsp")):
+    for y, top, gate, bias in ((0.0, "v1", "g9", "vbsn"), (36.0 + MIM_GAP, "v2", "g10", "vbsp")):
         mim(d, 0.0, y, 36.0)
         (xg, yh), (xb, _) = resistor(d, "rppd", 0.5, 31.665, xs, y + 0.5)
         d.via(xg, yh, 1, 5)
@@ -400,7 +402,7 @@ def draw_hpbuf(ly):
         d.label(3, top, 37.5, y + 18.0)
     # followers: source strips (even) on inb, drain strips (odd) on their rail
     xd = 42.0
-    fol = [("nmos", "0.3", 45.0, 5, 5.0, 0.0, 52.5), ("pmos", "0.18", 75.0, 8, 45.0, 37.5, 51.5)]
+    fol = [("nmos", "0.3", 45.0, 5, 5.0, 0.0, 52.5), ("pmos", "0.18", 75.0, 8, 45.0, 36.0 + MIM_GAP, 51.5)]
     for kind, l, w, ng, y, yc, xrail in fol:
         cell = d.pcell(kind, xd, y, w=f"{w}u", l=f"{l}u", ng=ng)
         sx, gates, aw = strips(cell, ly)

@@ -80,11 +80,14 @@ of ten rsil segments, five each side of the centre line. The two PMOS rows share
 tap is the vnw pin. The cross-coupling
 capacitors and their resistors stand in mirrored columns, and the dummy load on v5 and v6 is
 drawn as the mirror image of tia_hpbuf, which abuts the core's left edge in the lane. The
-bounding boxes are 18,769 um^2 for tia_core and 4,676 um^2 for tia_hpbuf, most of it capacitors.
-Both cells are clean in the kit's KLayout DRC deck and match their schematics in LVS (Magic and
-Netgen, through `signoff run signoff/core.toml`); the kit's antenna deck, which signoff does not
-run, passes through `make antenna`. The bias generator, the DC-restoration loop and the output
-buffer are not drawn.
+bounding boxes are 18,817 um^2 for tia_core and 4,695 um^2 for tia_hpbuf, most of it capacitors.
+Both cells are clean in the kit's KLayout DRC deck, without its density rules, which a chip meets
+with fill, and match their schematics in LVS (Magic and Netgen, through
+`signoff run signoff/core.toml`). The kit's antenna deck, which signoff does not run, passes
+through `make antenna`. The kit's deck does not flag the space between two lines that are both
+wider than its limit (M1.e, M1.f, Mn.e, Mn.f), such as two capacitor plates side by side;
+`make wide-space` (`layout/wide_space.py`) checks those rules on both cells and passes. The bias
+generator, the DC-restoration loop and the output buffer are not drawn.
 
 ![Layout of tia_core](doc/layout_tia_core.png)
 
@@ -220,17 +223,18 @@ devices keep only 10.4 mV there.
 | What | Command |
 |---|---|
 | main job: 2 Gb/s PRBS7 through the whole macro at the typical corner | `make function` |
-| tests: the Python tests, the layout and its antenna check, then `signoff run` on every configuration in `signoff/`, then the pending list | `make test` |
+| tests: the Python tests, the layout and its antenna and wide-space checks, then `signoff run` on every configuration in `signoff/`, then the pending list | `make test` |
 | the GDS of tia_core and tia_hpbuf in `build/layout` | `make layout` |
 | the kit's antenna rules on both cells | `make antenna` |
+| the kit's space rules beside wide metal on both cells | `make wide-space` |
 | the layout pictures in `doc/` | `make layout-png` |
 | the plots and the results table above, from the last `signoff run` | `make docs LABEL="..."` |
 | the ac, codes and pm benches at crossed corners, outside CI (results in `doc/crossings.rst`) | `make crossings` |
 | the model's long records, outside CI (results in `doc/records.rst`) | `make records LABEL="..."` |
 
 They run on a machine with ngspice 45, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`;
-`.ci/run` installs the rest (make, pytest, numpy, and KLayout where it is missing). The plots
-also need matplotlib.
+`.ci/run` installs the rest (make, patch, pytest, numpy, and KLayout where it is missing). The
+plots also need matplotlib.
 
 `signoff/tia.toml` holds every row of the specification, `signoff/core.toml` holds the drawn
 cells to DRC, LVS and the bandwidth row, and `signoff/op.toml` holds the saturation margins of
