@@ -310,7 +310,8 @@ Findings and what became of them:
      - blocks fabrication
      - the capacitors of a column 1.8 um apart, their plates 0.6 um.
      - ``make wide-space`` in ``make test``, with its planted case
-       ``tests/faults/mim_plates_close.patch``
+       ``tests/faults/mim_plates_close.patch``; signoff's DRC does not cover it, so listed as
+       ``wide-metal-space``
 
 Review of the model
 -------------------

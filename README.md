@@ -187,7 +187,7 @@ best-case passives, is the failing one among the eight that `make crossings` run
 61.97 dBOhm against 64 (`doc/crossings.rst`), and other mixes with best-case resistors at
 -40 C, which that run does not include, also fall below 64 dBOhm (datasheet, Crossed corners);
 the trim step spreads to 7.7 % in single mismatch samples at ss_cold; the stretch row supply
-rejection is 4.8 to 8.7 dB better at the differential output, not the 20 dB asked for; and two
+rejection is 4.8 to 8.7 dB better at the differential output, not the 20 dB asked for; and three
 tool items. The dynamic range from the model is 46.05 dB at ss_cold, 0.05 dB above its stretch
 row, and 50.9 to 56.2 dB elsewhere.
 
