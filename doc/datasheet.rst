@@ -529,6 +529,13 @@ layout, the other blocks on the schematic, and "model" for the Python model.
 
 .. end of characteristics
 
+The table comes from the run of commit e8c031a. The capacitors of each column now stand 1.8 um
+apart (Layout). The signoff run of commit b47da10, with that layout, meets every row. Its
+figures lie within 1.3 % of the table's, the most being the supply rejection at ff_cold
+(4.73 dB). The rows over mismatch seeds are the exception: their spread differs. The least
+trim range over the seeds is 2.17 % (ff_hot, sample 17), and the trimmed imbalance reaches
+0.548 %.
+
 Typical curves
 ~~~~~~~~~~~~~~
 

@@ -182,13 +182,20 @@ over the corners. The trim covers every seed of the mismatch runs at tt, ss_cold
 (2.25 % least, at ss_cold) and holds its balance within 0.26 steps from 1.14 to 1.26 V. The
 model's bandwidth lies within 3.3 % of the transistors' at every corner.
 
+The table and the paragraph above come from the run of commit e8c031a. The capacitors of each
+column now stand 1.8 um apart (see Layout). The signoff run of commit b47da10, with that layout,
+meets every row. Its figures lie within 1.3 % of the table's, the most being supply_rejection
+at ff_cold (4.73 dB). The rows over mismatch seeds are the exception, since their spread
+differs: the least trim range over the seeds is 2.17 % (ff_hot, sample 17), and the trimmed
+imbalance reaches 0.548 %.
+
 `signoff/pending` lists what is still open: one crossed corner, ss at 1.14 V and -40 C with
 best-case passives, is the failing one among the eight that `make crossings` runs and reaches
 61.97 dBOhm against 64 (`doc/crossings.rst`), and other mixes with best-case resistors at
 -40 C, which that run does not include, also fall below 64 dBOhm (datasheet, Crossed corners);
-the trim step spreads to 7.7 % in single mismatch samples at ss_cold; the stretch row supply
-rejection is 4.8 to 8.7 dB better at the differential output, not the 20 dB asked for; and three
-tool items. The dynamic range from the model is 46.05 dB at ss_cold, 0.05 dB above its stretch
+the trim step spreads to 6.7 % in single mismatch samples at ss_cold; the stretch row supply
+rejection is 4.7 to 8.6 dB better at the differential output, not the 20 dB asked for (both
+from the run of commit b47da10); and three tool items. The dynamic range from the model is 46.05 dB at ss_cold, 0.05 dB above its stretch
 row, and 50.9 to 56.2 dB elsewhere.
 
 The DC loop keeps 82.1 to 88.3 degrees and the two servos 71.6 to 82.6 degrees; the n-well bias
