@@ -15,16 +15,15 @@ import sys
 
 import pya
 
-TABLE = os.path.join(os.environ["PDK_ROOT"],
-                     "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json")
+TABLE = "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 METALS = [("M1", "Metal1", (8, 0), "M1_"), ("M2", "Metal2", (10, 0), "Mn_"), ("M3", "Metal3", (30, 0), "Mn_"),
           ("M4", "Metal4", (50, 0), "Mn_"), ("M5", "Metal5", (67, 0), "Mn_")]
 CELLS = ("tia_core", "tia_hpbuf")
 
 
 def rules():
-    """(rule, space, width, run) for each metal, from the kit's table."""
-    table = json.load(open(TABLE))
+    """(rule, metal, layer, space, width, run) for each metal, from the kit's table."""
+    table = json.load(open(os.path.join(os.environ["PDK_ROOT"], TABLE)))
     table = table.get("drc_rules", table)
     out = []
     for short, name, layer, key in METALS:
