@@ -44,7 +44,7 @@ Results
 -------
 
 The figures come from one run of ``make crossings`` (``signoff run benches/crossings.toml``) with
-the circuits of commit e8c031a, ngspice 45 and signoff 1.6c. tia_core and tia_hpbuf are
+the circuits of commit edbaa64, ngspice 45 and signoff 1.6c. tia_core and tia_hpbuf are
 simulated as extracted from the layout (capacitance only), the other blocks from the schematic.
 signoff reports only the worst value of each row, so each cell below is read from its run's
 values. A missed figure is in bold, and the phase margin is given at 0, 100 and 200 uA.
@@ -67,37 +67,37 @@ values. A missed figure is in bold, and the phase margin is given at 0, 100 and 
      - ss, 1.26 V, -40 C, wcs
      - 68.48
      - 1.545
-     - 0.752
+     - 0.756
      - -0.885
      - 2.52
-     - 13.78
+     - 13.79
      - 84.9, 82.1, 80.5
      - met
    * - ss_hot_high
      - ss, 1.26 V, 85 C, wcs
      - 71.13
      - 1.312
-     - 0.623
+     - 0.625
      - -0.863
      - 2.26
-     - 15.23
+     - 15.24
      - 86.5, 84.2, 83.2
      - met
    * - ff_hot_low
      - ff, 1.14 V, 85 C, bcs
      - 67.70
      - 1.681
-     - 0.722
+     - 0.724
      - -0.841
      - 2.06
-     - 10.72
+     - 10.71
      - 88.2, 86.1, 85.5
      - met
    * - ff_cold_low
      - ff, 1.14 V, -40 C, bcs
      - 64.79
      - 1.863
-     - 0.862
+     - 0.865
      - -0.858
      - 2.74
      - 16.74
@@ -107,37 +107,37 @@ values. A missed figure is in bold, and the phase margin is given at 0, 100 and 
      - ss, 1.14 V, 85 C, bcs
      - 66.01
      - 1.314
-     - 0.968
+     - 0.971
      - -0.811
      - 2.29
-     - 11.24
+     - 11.23
      - 88.6, 86.8, 86.5
      - met
    * - ss_cold_bcs
      - ss, 1.14 V, -40 C, bcs
-     - **61.97**
-     - 1.303
-     - 1.143
+     - **61.96**
+     - 1.302
+     - 1.147
      - -0.843
      - 2.60
-     - 14.96
+     - 14.97
      - 89.4, 87.3, 86.3
      - missed: gain
    * - ff_hot_wcs
      - ff, 1.26 V, 85 C, wcs
      - 72.12
      - 1.563
-     - 0.179
+     - 0.180
      - -0.896
      - 1.57
-     - 10.40
+     - 10.39
      - 86.3, 83.6, 82.3
      - met
    * - ff_cold_wcs
      - ff, 1.26 V, -40 C, wcs
      - 69.84
      - 1.947
-     - 0.349
+     - 0.351
      - -0.886
      - 2.30
      - 13.75
@@ -150,7 +150,7 @@ Seven of the eight crossings meet every limit. The failing case is listed in
 Failures
 --------
 
-At ss_cold_bcs (slow transistors with best-case passives, cold) the gain is 61.97 dBOhm, against
+At ss_cold_bcs (slow transistors with best-case passives, cold) the gain is 61.96 dBOhm, against
 64; bandwidth, peaking, the trim and the DC-restoration loop meet their limits there. rf1 is at
 its lowest there and the devices at their slowest, so the left half's voltage gain is below two
 and the transimpedance about 0.64 RF. The n-well bias raised it from 61.3 dBOhm; the attempts

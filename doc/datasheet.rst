@@ -120,8 +120,8 @@ Crossed corners
 
 ``make crossings`` runs the ac, codes and pm benches at eight mixes of process, supply,
 temperature and passives that the five corners do not cover, with the core extracted. Seven of
-the eight meet every limit (run of commit e8c031a, ``doc/crossings.rst``). ss at 1.14 V and
--40 C with best-case passives gives 61.97 dBOhm against 64, and it stands in
+the eight meet every limit (run of commit edbaa64, ``doc/crossings.rst``). ss at 1.14 V and
+-40 C with best-case passives gives 61.96 dBOhm against 64, and it stands in
 ``signoff/pending``. The eight mixes are not every mix. With best-case resistors at -40 C the
 gain also falls below 64 dBOhm for typical and skewed transistors at 1.14 V and for slow
 transistors at 1.26 V, and the run does not include these mixes. They stand in
@@ -139,7 +139,7 @@ production trim.
 
 .. characteristics: written by doc/datasheet.py
 
-Figures from signoff run of commit e8c031a. Typ is the value at tt, and min and max are the least and greatest
+Figures from signoff run of commit c724b1b. Typ is the value at tt, and min and max are the least and greatest
 values over every corner, photocurrent and seed that the row runs.
 In the Source column "extracted core" stands for tia_core and tia_hpbuf extracted from the
 layout, the other blocks on the schematic, and "model" for the Python model.
@@ -169,7 +169,7 @@ layout, the other blocks on the schematic, and "model" for the Python model.
    * - Bandwidth at -3 dB (bandwidth)
      - five corners
      - 1.19
-     - 1.555
+     - 1.554
      - 2.23
      - GHz
      - at least 1
@@ -177,16 +177,16 @@ layout, the other blocks on the schematic, and "model" for the Python model.
      - ac bench, extracted core
    * - Peaking of the transimpedance above its 10 MHz value (peaking)
      - five corners
-     - 0.5555
-     - 0.7817
-     - 0.9761
+     - 0.5571
+     - 0.7845
+     - 0.9801
      - dB
      - at most 1.5
      - met
      - ac bench, extracted core
    * - Input-referred noise, rms over 1 MHz to 1 GHz, at zero photocurrent (noise)
      - five corners
-     - 274.8
+     - 274.9
      - 279.3
      - 295.9
      - nA
@@ -195,27 +195,27 @@ layout, the other blocks on the schematic, and "model" for the Python model.
      - noise bench, extracted core
    * - THD for a 100 uA pk-pk 50 MHz input, after trim (thd)
      - five corners
-     - 0.4311
-     - 0.7674
-     - 2.54
+     - 0.4313
+     - 0.7695
+     - 2.549
      - %
      - at most 5
      - met
      - trim bench, extracted core
    * - Amplitude imbalance at 10 MHz, after trim (imbalance)
      - five corners
-     - 0.145
-     - 0.145
-     - 0.2146
+     - 0.1455
+     - 0.1455
+     - 0.2151
      - %
      - at most 3
      - met
      - trim bench, extracted core
    * - Amplitude imbalance at 10 MHz, after trim, over a fixed-seed mismatch run (imbalance_mismatch)
      - tt, 20 seeds
-     - 0.04751
-     - 0.04751 to 0.5525
-     - 0.5525
+     - 0.0536
+     - 0.0536 to 0.5479
+     - 0.5479
      - %
      - at most 3
      - met
@@ -249,7 +249,7 @@ layout, the other blocks on the schematic, and "model" for the Python model.
      - codes bench, extracted core
    * - Distance by which the trim range of the monitor ratio reaches past balance, at its nearer end (trim_range)
      - five corners
-     - 8.793
+     - 8.784
      - 16.05
      - 16.05
      - %
@@ -278,25 +278,25 @@ layout, the other blocks on the schematic, and "model" for the Python model.
      - five corners, photocurrent 0 and 200 uA
      - 9.894
      - 13.94 to 18.78
-     - 33.29
+     - 33.27
      - us
      - at most 100
      - met
      - startup bench, extracted core
    * - Model against transistors: error of the -3 dB bandwidth (model_bandwidth)
      - five corners
-     - 3.03
-     - 3.175
-     - 3.326
+     - 3.02
+     - 3.163
+     - 3.313
      - %
      - at most 10
      - met
      - model bench, model
    * - Amplitude imbalance at 10 MHz at the default trim code (imbalance_untrimmed)
      - five corners
-     - 0.1083
-     - 0.145
-     - 0.3575
+     - 0.1078
+     - 0.1455
+     - 0.358
      - %
      - no limit (stretch)
      - printed
@@ -312,9 +312,9 @@ layout, the other blocks on the schematic, and "model" for the Python model.
      - model bench, model
    * - Supply rejection at 100 MHz, differential output against a single-ended one (supply_rejection)
      - five corners
-     - 4.789
-     - 7.718
-     - 8.663
+     - 4.73
+     - 7.672
+     - 8.605
      - dB
      - at least 20 (stretch)
      - missed
@@ -322,35 +322,35 @@ layout, the other blocks on the schematic, and "model" for the Python model.
    * - Real part of V(inb)/V(in) at 10 MHz and code 8 (inverting_gain)
      - five corners
      - -0.8769
-     - -0.859
-     - -0.8404
+     - -0.8589
+     - -0.8403
      - –
      - at least -1.2, at most -0.7
      - met
      - ac bench, extracted core
    * - Trim range past balance over a fixed-seed mismatch run (trim_range_mismatch)
      - tt, ss_cold and ff_hot, 20 seeds
-     - 2.245
-     - 5.605 to 17.69
-     - 18.25
+     - 2.172
+     - 3.985 to 18.82
+     - 19.72
      - %
      - at least 0
      - met
      - codes bench, extracted core
    * - Move of the monitor ratio at code 8 from 1.14 to 1.26 V, in trim steps at code 8 (trim_supply)
      - tt, ss_cold and ff_hot
-     - 0.175
-     - 0.175
-     - 0.2606
+     - 0.1745
+     - 0.1745
+     - 0.2613
      - –
      - at most 0.5
      - met
      - supply bench, extracted core
    * - Amplitude imbalance at 10 MHz after trim, over a fixed-seed mismatch run (imbalance_mismatch_corners)
      - ss_cold and ff_hot, 20 seeds
-     - 0.02626
+     - 0.01469
      - not run at tt
-     - 0.5207
+     - 0.5177
      - %
      - at most 3
      - met
@@ -366,9 +366,9 @@ layout, the other blocks on the schematic, and "model" for the Python model.
      - startup bench, extracted core
    * - Time from the supply ramp until the input stays within 10 mV of its operating point, at 0 and 200 uA of photocurrent (startup_input)
      - five corners, photocurrent 0 and 200 uA
-     - 7.77
-     - 11.94 to 14.8
-     - 28.56
+     - 7.771
+     - 11.93 to 14.8
+     - 28.54
      - us
      - at most 100
      - met
@@ -377,7 +377,7 @@ layout, the other blocks on the schematic, and "model" for the Python model.
      - five corners
      - 2.847
      - 4.401
-     - 7.76
+     - 7.762
      - us
      - at most 50
      - met
@@ -395,7 +395,7 @@ layout, the other blocks on the schematic, and "model" for the Python model.
      - five corners, photocurrent 0, 100 and 200 uA
      - 0.2313
      - 0.3915 to 0.4054
-     - 0.6683
+     - 0.6682
      - dB
      - at most 1
      - met
@@ -404,7 +404,7 @@ layout, the other blocks on the schematic, and "model" for the Python model.
      - five corners
      - 74.19
      - 78.38
-     - 82.58
+     - 82.57
      - deg
      - at least 45
      - met
@@ -429,9 +429,9 @@ layout, the other blocks on the schematic, and "model" for the Python model.
      - servo bench, extracted core
    * - Model: phase margin of the DC loop from its fitted OTA, loop capacitor and filter, least over 0, 100 and 200 uA (model_phase_margin)
      - five corners
-     - 79.42
-     - 80.39
-     - 83.15
+     - 79.41
+     - 80.38
+     - 83.14
      - deg
      - at least 50
      - met
@@ -448,7 +448,7 @@ layout, the other blocks on the schematic, and "model" for the Python model.
    * - First -3 dB crossing, 15 % above the specification's floor, so that the lane's wiring fits (bandwidth_margin)
      - five corners
      - 1.19
-     - 1.555
+     - 1.554
      - 2.23
      - GHz
      - at least 1.15
@@ -456,9 +456,9 @@ layout, the other blocks on the schematic, and "model" for the Python model.
      - ac bench, extracted core
    * - Peaking above the 10 MHz value, 0.3 dB below the specification's ceiling (peaking_margin)
      - five corners
-     - 0.5555
-     - 0.7817
-     - 0.9761
+     - 0.5571
+     - 0.7845
+     - 0.9801
      - dB
      - at most 1.2
      - met
@@ -474,18 +474,18 @@ layout, the other blocks on the schematic, and "model" for the Python model.
      - ac bench, extracted core
    * - Amplitude imbalance of outp and outn at 0.5 and 1 GHz, the larger of the two (output_balance_hf)
      - five corners
-     - 0.2196
-     - 0.322
-     - 1.505
+     - 0.2199
+     - 0.3237
+     - 1.508
      - %
      - at most 3
      - met
      - ac bench, extracted core
    * - Departure of outp from the opposite of outn in phase at 0.5 and 1 GHz, the larger of the two (output_phase_hf)
      - five corners
-     - 0.07791
+     - 0.07771
      - 0.1212
-     - 0.39
+     - 0.3909
      - deg
      - at most 3
      - met
@@ -501,8 +501,8 @@ layout, the other blocks on the schematic, and "model" for the Python model.
      - power bench, extracted core
    * - Largest forward bias of the core's n-well (vdd - vnw) during start-up (body_bias_startup)
      - five corners
-     - 0.1673
-     - 0.1927
+     - 0.1674
+     - 0.1929
      - 0.4219
      - V
      - at most 0.5
@@ -512,29 +512,22 @@ layout, the other blocks on the schematic, and "model" for the Python model.
      - five corners
      - 1.172
      - 1.532
-     - 2.204
+     - 2.203
      - GHz
      - at least 1
      - met
      - wiring bench, extracted core
    * - Peaking with the same 20 % more wiring capacitance (wiring_peaking)
      - five corners
-     - 0.6824
-     - 0.9328
-     - 1.129
+     - 0.6845
+     - 0.9361
+     - 1.134
      - dB
      - at most 1.5
      - met
      - wiring bench, extracted core
 
 .. end of characteristics
-
-The table comes from the run of commit e8c031a. The capacitors of each column now stand 1.8 um
-apart (Layout). The signoff run of commit b47da10, with that layout, meets every row. Its
-figures lie within 1.3 % of the table's, the most being the supply rejection at ff_cold
-(4.73 dB). The rows over mismatch seeds are the exception: their spread differs. The least
-trim range over the seeds is 2.17 % (ff_hot, sample 17), and the trimmed imbalance reaches
-0.548 %.
 
 Typical curves
 ~~~~~~~~~~~~~~
@@ -675,11 +668,13 @@ The model's -3 dB bandwidth is held within 10 % of an ac run of the whole lane a
 noise) is printed. The long records that use it (THD against amplitude, the trim curve and the
 noise density at each corner) are written by ``make records LABEL=...`` into ``doc/records.rst``.
 
-At every corner the model's bandwidth lies 2.7 to 3.1 % above the transistors' and its noise
-within 4 % of the noise bench. Over the mismatch run it finds the same two ss_cold samples short
-of balance as the transistors. Its THD at 100 uA peak-to-peak reads 0.07 (tt) to 0.24 (ss_cold)
-points above a transient of the lane, so its dynamic range is slightly pessimistic. The model's
-figures at each corner are in ``doc/records.rst``.
+In the records of commit edbaa64 against the signoff run of commit c724b1b, the model's
+bandwidth lies 3.0 to 3.3 % above the transistors' at every corner and its noise within 2 % of
+the noise bench. Over the mismatch run it finds every sample within the trim's reach, as the
+transistors do, with the least range at the same sample (ff_hot, sample 17: 2.06 % against
+2.17 %). Its THD at 100 uA peak-to-peak reads 0.01 (ff_hot) to 0.22 (ss_cold) points above a
+transient of the lane, so its dynamic range is slightly pessimistic. The model's figures at
+each corner are in ``doc/records.rst``.
 
 .. image:: model_thd_amplitude.png
 

@@ -587,7 +587,7 @@ response and the layout were not run. Findings and what became of them:
 
 .. review figures: written by doc/review_figures.py
 
-Figures of the signoff run of commit e8c031a: operating points from the op bench (signoff/op.toml, on the
+Figures of the signoff run of commit c724b1b: operating points from the op bench (signoff/op.toml, on the
 schematic, whose DC point the capacitance-only extraction keeps), the rows from the monitor
 ratio to the dip from the ac bench and the last one from the psrr bench (signoff/tia.toml,
 with tia_core and tia_hpbuf extracted).
@@ -717,17 +717,17 @@ The number after each figure is the finding that it measures: 1 to 9 in the orde
      - 0.0243
      - 0.00395
    * - monitor ratio at code 8 (dB) (2)
-     - 0.0321
-     - -0.205
-     - 0.404
+     - 0.0315
+     - -0.206
+     - 0.403
      - -0.277
-     - -0.0337
+     - -0.0342
    * - peaking (dB) (16)
-     - 0.782
-     - 0.727
-     - 0.976
-     - 0.556
-     - 0.656
+     - 0.784
+     - 0.729
+     - 0.98
+     - 0.557
+     - 0.659
    * - bandwidth (GHz) (16)
      - 1.55
      - 1.19
@@ -741,17 +741,17 @@ The number after each figure is the finding that it measures: 1 to 9 in the orde
      - 68.3
      - 65.7
    * - imbalance of outp and outn at 0.5 and 1 GHz (%) (17)
-     - 0.322
-     - 1.08
+     - 0.324
+     - 1.09
      - 1.51
-     - 0.341
+     - 0.342
      - 0.22
    * - phase error of outp and outn at 0.5 and 1 GHz (deg) (17)
      - 0.121
      - 0.38
-     - 0.39
-     - 0.371
-     - 0.0779
+     - 0.391
+     - 0.372
+     - 0.0777
    * - deepest dip below the 10 MHz value (dB) (17)
      - 0
      - 0
@@ -759,10 +759,10 @@ The number after each figure is the finding that it measures: 1 to 9 in the orde
      - 0
      - 0
    * - supply rejection of the differential output over a single one at 100 MHz (dB) (18)
-     - 7.72
-     - 6.81
+     - 7.67
+     - 6.8
      - 5.79
-     - 8.66
-     - 4.79
+     - 8.61
+     - 4.73
 
 .. end of review figures

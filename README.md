@@ -123,52 +123,52 @@ run of a row fails, signoff reports the row as not measured. The rows after supp
 are the project's own.
 
 <!-- results: written by doc/results.py -->
-Figures from signoff run of commit e8c031a. Each cell is the value at that corner (a range where the row runs at
+Figures from signoff run of commit c724b1b. Each cell is the value at that corner (a range where the row runs at
 several photocurrents); an empty cell was not measured or is not required there.
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_hot | ff_cold | Margin at the worst corner | Status |
 |---|---|---|---|---|---|---|---|---|---|
 | gain | at least 64 | dBOhm | 68.56 | 70.44 | 67.14 | 68.27 | 65.72 | 1.72 at ff_cold | met with tia_core and tia_hpbuf extracted |
-| bandwidth | at least 1 | GHz | 1.555 | 1.19 | 1.249 | 1.86 | 2.23 | 0.19 at ss_hot | met with tia_core and tia_hpbuf extracted |
-| peaking | at most 1.5 | dB | 0.7817 | 0.7267 | 0.9761 | 0.5555 | 0.6565 | 0.524 at ss_cold | met with tia_core and tia_hpbuf extracted |
-| noise | at most 400 | nA | 279.3 | 285.7 | 274.8 | 295.9 | 276.2 | 104 at ff_hot | met with tia_core and tia_hpbuf extracted |
-| thd | at most 5 | % | 0.7674 | 1.157 | 2.54 | 0.4311 | 0.5277 | 2.46 at ss_cold | met with tia_core and tia_hpbuf extracted |
-| imbalance | at most 3 | % | 0.145 | 0.2146 | 0.1838 | 0.1655 | 0.2094 | 2.79 at ss_hot | met with tia_core and tia_hpbuf extracted |
-| imbalance_mismatch | at most 3 | % | 0.04751 to 0.5525 |  |  |  |  | 2.45 at tt sample 7 | met with tia_core and tia_hpbuf extracted |
+| bandwidth | at least 1 | GHz | 1.554 | 1.19 | 1.249 | 1.86 | 2.23 | 0.19 at ss_hot | met with tia_core and tia_hpbuf extracted |
+| peaking | at most 1.5 | dB | 0.7845 | 0.7295 | 0.9801 | 0.5571 | 0.6594 | 0.52 at ss_cold | met with tia_core and tia_hpbuf extracted |
+| noise | at most 400 | nA | 279.3 | 285.7 | 274.9 | 295.9 | 276.2 | 104 at ff_hot | met with tia_core and tia_hpbuf extracted |
+| thd | at most 5 | % | 0.7695 | 1.159 | 2.549 | 0.4313 | 0.5295 | 2.45 at ss_cold | met with tia_core and tia_hpbuf extracted |
+| imbalance | at most 3 | % | 0.1455 | 0.2151 | 0.1844 | 0.1659 | 0.2098 | 2.78 at ss_hot | met with tia_core and tia_hpbuf extracted |
+| imbalance_mismatch | at most 3 | % | 0.0536 to 0.5479 |  |  |  |  | 2.45 at tt sample 7 | met with tia_core and tia_hpbuf extracted |
 | dcr_phase_margin | at least 50 | deg | 82.84 to 86.77 | 83.78 to 86.59 | 82.06 to 86.16 | 84.8 to 88.27 | 82.7 to 87 | 32.1 at ss_cold ipd=0.0002 | met with tia_core and tia_hpbuf extracted |
 | power | at most 8 | mW | 3.971 |  |  |  |  | 4.03 at tt | met with tia_core and tia_hpbuf extracted |
 | trim_step | at most 3 | % | 2.456 | 2.277 | 2.726 | 1.738 | 2.308 | 0.274 at ss_cold | met with tia_core and tia_hpbuf extracted |
-| trim_range | at least 0 | % | 16.05 | 13.89 | 14.62 | 8.793 | 15.85 | 8.79 at ff_hot | met with tia_core and tia_hpbuf extracted |
+| trim_range | at least 0 | % | 16.05 | 13.88 | 14.63 | 8.784 | 15.85 | 8.78 at ff_hot | met with tia_core and tia_hpbuf extracted |
 | function_typical | at least 40 | mV | 125 |  |  |  |  | 85 at tt | met with tia_core and tia_hpbuf extracted |
 | function | at least 40 | mV | 125 | 159.7 | 111.6 | 121.4 | 92.57 | 52.6 at ff_cold | met with tia_core and tia_hpbuf extracted |
-| startup | at most 100 | us | 13.94 to 18.78 | 19.63 to 24.91 | 25.42 to 33.29 | 9.894 to 10.27 | 10.48 to 12.52 | 66.7 at ss_cold ipd=0.0 | met with tia_core and tia_hpbuf extracted |
-| model_bandwidth | at most 10 | % | 3.175 | 3.03 | 3.068 | 3.069 | 3.326 | 6.67 at ff_cold | met by the model, fitted with tia_core and tia_hpbuf extracted |
-| imbalance_untrimmed | no limit | % | 0.145 | 0.3575 | 0.1083 | 0.3074 | 0.2094 |  | measured with tia_core and tia_hpbuf extracted (stretch) |
-| dynamic_range | at least 46 | dB | 53.42 | 50.86 | 46.05 | 52.54 | 56.18 | 0.053 at ss_cold | met by the model, fitted with tia_core and tia_hpbuf extracted (stretch) |
-| supply_rejection | at least 20 | dB | 7.718 | 6.808 | 5.794 | 8.663 | 4.789 | -15.2 at ff_cold | missed with tia_core and tia_hpbuf extracted (stretch) |
-| inverting_gain | at least -1.2, at most -0.7 |  | -0.859 | -0.8404 | -0.8769 | -0.8572 | -0.855 | 0.14 at ss_hot | met with tia_core and tia_hpbuf extracted |
-| trim_range_mismatch | at least 0 | % | 5.605 to 17.69 |  | 2.245 to 18.25 | 2.773 to 13.74 |  | 2.25 at ss_cold sample 13 | met with tia_core and tia_hpbuf extracted |
-| trim_supply | at most 0.5 |  | 0.175 |  | 0.2461 | 0.2606 |  | 0.239 at ff_hot | met with tia_core and tia_hpbuf extracted |
-| imbalance_mismatch_corners | at most 3 | % |  |  | 0.02626 to 0.5207 | 0.1003 to 0.4958 |  | 2.48 at ss_cold sample 2 | met with tia_core and tia_hpbuf extracted |
-| startup_offset | at most 100 | us | 13.74 to 14.66 | 19.94 to 20.29 | 24.92 to 26.42 | 10.32 to 10.74 | 10.27 to 11.25 | 73.6 at ss_cold ipd=0.0002 offset=0.024 | met with tia_core and tia_hpbuf extracted |
-| startup_input | at most 100 | us | 11.94 to 14.8 | 15.78 to 19.08 | 22.6 to 28.56 | 7.77 to 8.486 | 9.3 to 10.45 | 71.4 at ss_cold ipd=0.0 | met with tia_core and tia_hpbuf extracted |
-| light_step_input | at most 50 | us | 4.401 | 5.977 | 7.76 | 3.231 | 2.847 | 42.2 at ss_cold | met with tia_core and tia_hpbuf extracted |
+| startup | at most 100 | us | 13.94 to 18.78 | 19.63 to 24.91 | 25.42 to 33.27 | 9.894 to 10.27 | 10.48 to 12.52 | 66.7 at ss_cold ipd=0.0 | met with tia_core and tia_hpbuf extracted |
+| model_bandwidth | at most 10 | % | 3.163 | 3.02 | 3.057 | 3.051 | 3.313 | 6.69 at ff_cold | met by the model, fitted with tia_core and tia_hpbuf extracted |
+| imbalance_untrimmed | no limit | % | 0.1455 | 0.358 | 0.1078 | 0.3078 | 0.2098 |  | measured with tia_core and tia_hpbuf extracted (stretch) |
+| dynamic_range | at least 46 | dB | 53.42 | 50.86 | 46.05 | 52.54 | 56.18 | 0.05 at ss_cold | met by the model, fitted with tia_core and tia_hpbuf extracted (stretch) |
+| supply_rejection | at least 20 | dB | 7.672 | 6.797 | 5.79 | 8.605 | 4.73 | -15.3 at ff_cold | missed with tia_core and tia_hpbuf extracted (stretch) |
+| inverting_gain | at least -1.2, at most -0.7 |  | -0.8589 | -0.8403 | -0.8769 | -0.8571 | -0.855 | 0.14 at ss_hot | met with tia_core and tia_hpbuf extracted |
+| trim_range_mismatch | at least 0 | % | 3.985 to 18.82 |  | 3.166 to 19.72 | 2.172 to 14.18 |  | 2.17 at ff_hot sample 17 | met with tia_core and tia_hpbuf extracted |
+| trim_supply | at most 0.5 |  | 0.1745 |  | 0.2454 | 0.2613 |  | 0.239 at ff_hot | met with tia_core and tia_hpbuf extracted |
+| imbalance_mismatch_corners | at most 3 | % |  |  | 0.01469 to 0.5177 | 0.07822 to 0.4862 |  | 2.48 at ss_cold sample 7 | met with tia_core and tia_hpbuf extracted |
+| startup_offset | at most 100 | us | 13.74 to 14.66 | 19.94 to 20.29 | 24.91 to 26.42 | 10.32 to 10.73 | 10.27 to 11.25 | 73.6 at ss_cold ipd=0.0002 offset=0.024 | met with tia_core and tia_hpbuf extracted |
+| startup_input | at most 100 | us | 11.93 to 14.8 | 15.78 to 19.08 | 22.6 to 28.54 | 7.771 to 8.484 | 9.3 to 10.45 | 71.5 at ss_cold ipd=0.0 | met with tia_core and tia_hpbuf extracted |
+| light_step_input | at most 50 | us | 4.401 | 5.977 | 7.762 | 3.23 | 2.847 | 42.2 at ss_cold | met with tia_core and tia_hpbuf extracted |
 | light_step_outputs | at most 50 | us | 8.838 | 11.03 | 11.53 | 10.29 | 7.049 | 38.5 at ss_cold | met with tia_core and tia_hpbuf extracted |
-| forward_flatness | at most 1 | dB | 0.3915 to 0.4054 | 0.3932 to 0.4103 | 0.6575 to 0.6683 | 0.2313 to 0.2417 | 0.36 to 0.3688 | 0.332 at ss_cold ipd=0.0002 | met with tia_core and tia_hpbuf extracted |
-| servo_a_phase_margin | at least 45 | deg | 78.38 | 82.58 | 80.39 | 77.92 | 74.19 | 29.2 at ff_cold | met with tia_core and tia_hpbuf extracted |
-| servo_b_phase_margin | at least 45 | deg | 76.25 | 79.72 | 76.29 | 75.35 | 71.63 | 26.6 at ff_cold | met with tia_core and tia_hpbuf extracted |
+| forward_flatness | at most 1 | dB | 0.3915 to 0.4054 | 0.3932 to 0.4102 | 0.6574 to 0.6682 | 0.2313 to 0.2417 | 0.36 to 0.3687 | 0.332 at ss_cold ipd=0.0002 | met with tia_core and tia_hpbuf extracted |
+| servo_a_phase_margin | at least 45 | deg | 78.38 | 82.57 | 80.39 | 77.92 | 74.19 | 29.2 at ff_cold | met with tia_core and tia_hpbuf extracted |
+| servo_b_phase_margin | at least 45 | deg | 76.25 | 79.72 | 76.28 | 75.34 | 71.63 | 26.6 at ff_cold | met with tia_core and tia_hpbuf extracted |
 | nwell_loop_margin | at least 0.5 |  | 0.9999 | 0.9976 | 0.9999 | 1 | 1 | 0.498 at ss_hot | met with tia_core and tia_hpbuf extracted |
-| model_phase_margin | at least 50 | deg | 80.39 | 81.29 | 79.42 | 83.15 | 80.43 | 29.4 at ss_cold | met by the model, fitted with tia_core and tia_hpbuf extracted |
-| gain_margin | at least 65 | dBOhm | 68.56 | 70.44 | 67.14 | 68.27 | 65.72 | 0.723 at ff_cold | met with tia_core and tia_hpbuf extracted |
-| bandwidth_margin | at least 1.15 | GHz | 1.555 | 1.19 | 1.249 | 1.86 | 2.23 | 0.0399 at ss_hot | met with tia_core and tia_hpbuf extracted |
-| peaking_margin | at most 1.2 | dB | 0.7817 | 0.7267 | 0.9761 | 0.5555 | 0.6565 | 0.224 at ss_cold | met with tia_core and tia_hpbuf extracted |
+| model_phase_margin | at least 50 | deg | 80.38 | 81.28 | 79.41 | 83.14 | 80.41 | 29.4 at ss_cold | met by the model, fitted with tia_core and tia_hpbuf extracted |
+| gain_margin | at least 65 | dBOhm | 68.56 | 70.44 | 67.14 | 68.27 | 65.72 | 0.722 at ff_cold | met with tia_core and tia_hpbuf extracted |
+| bandwidth_margin | at least 1.15 | GHz | 1.554 | 1.19 | 1.249 | 1.86 | 2.23 | 0.0397 at ss_hot | met with tia_core and tia_hpbuf extracted |
+| peaking_margin | at most 1.2 | dB | 0.7845 | 0.7295 | 0.9801 | 0.5571 | 0.6594 | 0.22 at ss_cold | met with tia_core and tia_hpbuf extracted |
 | flatness | at most 1 | dB | 0 | 0 | 0 | 0 | 0 | 1 at tt | met with tia_core and tia_hpbuf extracted |
-| output_balance_hf | at most 3 | % | 0.322 | 1.084 | 1.505 | 0.3411 | 0.2196 | 1.49 at ss_cold | met with tia_core and tia_hpbuf extracted |
-| output_phase_hf | at most 3 | deg | 0.1212 | 0.3795 | 0.39 | 0.3714 | 0.07791 | 2.61 at ss_cold | met with tia_core and tia_hpbuf extracted |
+| output_balance_hf | at most 3 | % | 0.3237 | 1.087 | 1.508 | 0.3421 | 0.2199 | 1.49 at ss_cold | met with tia_core and tia_hpbuf extracted |
+| output_phase_hf | at most 3 | deg | 0.1212 | 0.3797 | 0.3909 | 0.3719 | 0.07771 | 2.61 at ss_cold | met with tia_core and tia_hpbuf extracted |
 | power_corners | at most 8 | mW | 3.971 | 3.067 | 2.374 | 7.325 | 6.045 | 0.675 at ff_hot | met with tia_core and tia_hpbuf extracted |
-| body_bias_startup | at most 0.5 | V | 0.1927 | 0.3007 | 0.4219 | 0.1673 | 0.2049 | 0.0781 at ss_cold | met with tia_core and tia_hpbuf extracted |
-| wiring_bandwidth | at least 1 | GHz | 1.532 | 1.172 | 1.224 | 1.838 | 2.204 | 0.172 at ss_hot | met with tia_core and tia_hpbuf extracted |
-| wiring_peaking | at most 1.5 | dB | 0.9328 | 0.8711 | 1.129 | 0.6824 | 0.8014 | 0.371 at ss_cold | met with tia_core and tia_hpbuf extracted |
+| body_bias_startup | at most 0.5 | V | 0.1929 | 0.3007 | 0.4219 | 0.1674 | 0.2051 | 0.0781 at ss_cold | met with tia_core and tia_hpbuf extracted |
+| wiring_bandwidth | at least 1 | GHz | 1.532 | 1.172 | 1.224 | 1.838 | 2.203 | 0.171 at ss_hot | met with tia_core and tia_hpbuf extracted |
+| wiring_peaking | at most 1.5 | dB | 0.9361 | 0.8745 | 1.134 | 0.6845 | 0.8048 | 0.366 at ss_cold | met with tia_core and tia_hpbuf extracted |
 <!-- end of results -->
 
 Every row is met. The halves stay equal across the band: outp and outn differ by at most 1.5 %
@@ -179,29 +179,22 @@ corner, with ss_hot the closest in bandwidth (1.190 GHz) and ss_cold in peaking 
 n-well bias raises the stack current to 184 uA a half at ss_cold and 306 uA at ss_hot (vnw 0.42
 and 0.30 V below vdd) and stays off at tt and the fast corners, so the power spans 2.4 to 7.3 mW
 over the corners. The trim covers every seed of the mismatch runs at tt, ss_cold and ff_hot
-(2.25 % least, at ss_cold) and holds its balance within 0.26 steps from 1.14 to 1.26 V. The
+(2.17 % least, at ff_hot) and holds its balance within 0.26 steps from 1.14 to 1.26 V. The
 model's bandwidth lies within 3.3 % of the transistors' at every corner.
-
-The table and the paragraph above come from the run of commit e8c031a. The capacitors of each
-column now stand 1.8 um apart (see Layout). The signoff run of commit b47da10, with that layout,
-meets every row. Its figures lie within 1.3 % of the table's, the most being supply_rejection
-at ff_cold (4.73 dB). The rows over mismatch seeds are the exception, since their spread
-differs: the least trim range over the seeds is 2.17 % (ff_hot, sample 17), and the trimmed
-imbalance reaches 0.548 %.
 
 `signoff/pending` lists what is still open: one crossed corner, ss at 1.14 V and -40 C with
 best-case passives, is the failing one among the eight that `make crossings` runs and reaches
-61.97 dBOhm against 64 (`doc/crossings.rst`), and other mixes with best-case resistors at
+61.96 dBOhm against 64 (`doc/crossings.rst`), and other mixes with best-case resistors at
 -40 C, which that run does not include, also fall below 64 dBOhm (datasheet, Crossed corners);
 the trim step spreads to 6.7 % in single mismatch samples at ss_cold; the stretch row supply
-rejection is 4.7 to 8.6 dB better at the differential output, not the 20 dB asked for (both
-from the run of commit b47da10); and three tool items. The dynamic range from the model is 46.05 dB at ss_cold, 0.05 dB above its stretch
+rejection is 4.7 to 8.6 dB better at the differential output, not the 20 dB asked for; and three
+tool items. The dynamic range from the model is 46.05 dB at ss_cold, 0.05 dB above its stretch
 row, and 50.9 to 56.2 dB elsewhere.
 
 The DC loop keeps 82.1 to 88.3 degrees and the two servos 71.6 to 82.6 degrees; the n-well bias
 loop stays at least 0.99 from -1. After photocurrent steps of up to 200 uA, `in` settles within
 10 mV of its operating point in 2.8 to 7.8 us and the outputs' split in 7.0 to 11.5 us; after
-start-up `in` settles in 7.8 to 28.6 us.
+start-up `in` settles in 7.8 to 28.5 us.
 
 `signoff run signoff/core.toml` passes in the same run: DRC and LVS of both cells, the bandwidth
 at the output buffer at the five corners, and the planted layout fault, the NMOS cross-coupling
