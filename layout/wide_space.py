@@ -75,7 +75,11 @@ def main():
             print(f"wide-space: {path} is missing")
             return 2
         layout = pya.Layout()
-        layout.read(path)
+        try:
+            layout.read(path)
+        except RuntimeError as err:
+            print(f"wide-space: cannot read {path}: {err}")
+            return 2
         cell = layout.cell(name)
         if cell is None:
             print(f"wide-space: {path} holds no cell {name}")

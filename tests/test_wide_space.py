@@ -32,3 +32,11 @@ def test_missing_layout_is_an_error(tmp_path):
     checked = klayout(ROOT / "layout/wide_space.py", gds=tmp_path)
     assert checked.returncode == 2, checked.stdout + checked.stderr
     assert "is missing" in checked.stdout
+
+
+def test_garbled_layout_is_an_error(tmp_path):
+    for name in ("tia_core", "tia_hpbuf"):
+        (tmp_path / f"{name}.gds").write_text("not a layout\n")
+    checked = klayout(ROOT / "layout/wide_space.py", gds=tmp_path)
+    assert checked.returncode == 2, checked.stdout + checked.stderr
+    assert "cannot read" in checked.stdout
